@@ -1,0 +1,36 @@
+PYTHON ?= python3
+CORNER ?= tt
+VDDL ?= 1.8
+VDDH ?= 5.0
+TEMP ?= 27
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim trim test signoff check duty datasheet clean
+
+all: check
+
+sim:
+	$(PYTHON) -m gatedriver.commands sim --corner $(CORNER) --vddl $(VDDL) --vddh $(VDDH) --temp $(TEMP)
+
+trim:
+	$(PYTHON) -m gatedriver.commands trim --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+	@echo "open items in signoff/pending:"
+	@cat signoff/pending
+
+# Not built yet, and listed in signoff/pending
+duty datasheet:
+	@echo "make $@ is not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+* function: the converter's 30 ns off pulse three times, then 20 ns and 10 ns low pulses and a 50 % period
+.include ../cells/bondpadgatedriver.spice
+.include fixture.spice
+
+VL vddl 0 {vdd}
+VH vddh 0 {vddh}
+VSH vssh 0 0
+VBUF vbuf 0 {vdd}
+IBIAS vddl ibias 10u
+
+VSRC src 0 pwl(0 0 10n 0 10.1n {vdd}
++ 180n {vdd} 180.1n 0 210n 0 210.1n {vdd}
++ 380n {vdd} 380.1n 0 410n 0 410.1n {vdd}
++ 580n {vdd} 580.1n 0 610n 0 610.1n {vdd}
++ 650n {vdd} 650.1n 0 670n 0 670.1n {vdd}
++ 700n {vdd} 700.1n 0 710n 0 710.1n {vdd}
++ 730n {vdd} 730.1n 0 780n 0 780.1n {vdd})
+XIN src in vbuf input_driver
+XDUT in 0 0 0 ibias gate vddl 0 vddh vssh bondpadgatedriver
+XLOAD gate cap gate_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 50p 800n 0 200p
+wrdata function.txt v(in) v(cap) v(vddl) v(vddh)
+.endc
+.end

@@ -1,0 +1,28 @@
+* powerup: VDDH ramps from 0 in 1 us with VDDL present and the input static
+.include ../cells/bondpadgatedriver.spice
+.include fixture.spice
+
+VL vddl 0 {vdd}
+VBUF vbuf 0 {vdd}
+VSH vssh 0 0
+IBIAS1 vddl ibias1 10u
+IBIAS2 vddl ibias2 10u
+VH vddh 0 pwl(0 0 10n 0 1010n {vddh})
+
+VSRCH srch 0 {vdd}
+VSRCL srcl 0 0
+XINH srch inh vbuf input_driver
+XINL srcl inl vbuf input_driver
+XHIGH inh 0 0 0 ibias1 gateh vddl 0 vddh vssh bondpadgatedriver
+XLOW inl 0 0 0 ibias2 gatel vddl 0 vddh vssh bondpadgatedriver
+XLOADH gateh caph gate_load
+XLOADL gatel capl gate_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 100p 1.5u 0 1n
+wrdata powerup.txt v(caph) v(capl) v(gateh) v(gatel) v(vddh)
+.endc
+.end

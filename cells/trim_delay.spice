@@ -1,0 +1,37 @@
+.subckt trim_delay in out trim0 trim1 trim2 ibias vddl vssl
+
+* INPUT INVERTER
+XA1 a in vssl vssl sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  ; light load on in
+XA2 a in vddl vddl sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  ; twice the NMOS for equal edges
+
+* STARVED STAGE
+XB1 b a starve vssl sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch only, the legs set the current
+XB2 b a vddl vddl sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  ; rising edge unstarved
+XB3 vssl b vssl vssl sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; gate load, sets t(0) near 0.34 ns at tt
+
+* MIRROR
+* every leg unit is 1/1 um, the same as the reference, so one unit carries about 10 uA
+XM0 ibias ibias vssl vssl sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; reference, one unit
+XM1 starve ibias vssl vssl sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; base leg, unit 1 of 3
+XM2 starve ibias vssl vssl sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; base leg, unit 2 of 3
+XM3 starve ibias vssl vssl sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; base leg, unit 3 of 3
+
+* TRIM LEGS
+XS0 starve trim0 leg0 vssl sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch, scaled with its leg
+XL0 leg0 ibias vssl vssl sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; one unit
+XS1 starve trim1 leg1 vssl sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL1a leg1 ibias vssl vssl sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; two units
+XL1b leg1 ibias vssl vssl sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2 starve trim2 leg2 vssl sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL2a leg2 ibias vssl vssl sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; four units
+XL2b leg2 ibias vssl vssl sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL2c leg2 ibias vssl vssl sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL2d leg2 ibias vssl vssl sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RESTORING INVERTERS
+XC1 c b vssl vssl sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  ; squares up the slow edge of b
+XC2 c b vddl vddl sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XD1 out c vssl vssl sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  ; restores the polarity of in
+XD2 out c vddl vddl sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+
+.ends

@@ -1,0 +1,153 @@
+import os
+import sys
+
+import numpy as np
+
+from gatedriver import waveform
+from gatedriver.waveform import MeasureError
+
+LOW_RAIL_V = 0.5
+HIGH_RAIL_SHARE = 0.9
+SETTLE_NS = 5e-9  # skips the edge that sets the latch
+
+
+def signal(trace, name):
+    if name not in trace:
+        raise MeasureError(f"the trace has no {name}")
+    return trace[name]
+
+
+def supply_levels(trace):
+    return float(np.median(signal(trace, "v(vddl)"))), float(np.median(signal(trace, "v(vddh)")))
+
+
+# DELAY AND EDGES
+
+def delay_figures(trace):
+    t, vin, vout = signal(trace, "time"), signal(trace, "v(in)"), signal(trace, "v(cap)")
+    vdd, vddh = supply_levels(trace)
+    rise_in = waveform.crossing(t, vin, vdd / 2, "rise", after=SETTLE_NS)
+    fall_in = waveform.crossing(t, vin, vdd / 2, "fall", after=rise_in)
+    return {
+        "tplh_ns": waveform.delay(t, vin, vout, vdd / 2, vddh / 2, "rise", "rise", after=SETTLE_NS) * 1e9,
+        "tphl_ns": waveform.delay(t, vin, vout, vdd / 2, vddh / 2, "fall", "fall", after=rise_in) * 1e9,
+        "rise_ns": waveform.transition(t, vout, 0.1 * vddh, 0.9 * vddh, "rise", after=rise_in) * 1e9,
+        "fall_ns": waveform.transition(t, vout, 0.1 * vddh, 0.9 * vddh, "fall", after=fall_in) * 1e9,
+    }
+
+
+def distortion_ps(trace, after=SETTLE_NS):
+    t = signal(trace, "time")
+    vdd, vddh = supply_levels(trace)
+    return waveform.distortion(t, signal(trace, "v(in)"), signal(trace, "v(cap)"), vdd / 2, vddh / 2, after=after) * 1e12
+
+
+# NARROW PULSE
+
+def short_pulse_figures(trace, recovery=10e-9):
+    t, vin, vout = signal(trace, "time"), signal(trace, "v(in)"), signal(trace, "v(cap)")
+    vdd, _ = supply_levels(trace)
+    fall_in = waveform.crossing(t, vin, vdd / 2, "fall", after=10e-9)
+    rise_in = waveform.crossing(t, vin, vdd / 2, "rise", after=fall_in)
+    probe = rise_in + recovery
+    if probe > t[-1]:
+        raise MeasureError("trace ends before the recovery point")
+    high = np.interp(probe, t, vout) / np.interp(probe, t, signal(trace, "v(vddh)"))
+    return {
+        "gate_low_v": waveform.extreme(t, vout, "min", start=fall_in, stop=probe),
+        "gate_high_pct": 100 * high,
+    }
+
+
+# SUPPLY STEPS
+
+def supply_step_figures(trace, start=15e-9):
+    t = signal(trace, "time")
+    window = t >= start
+    errors = {}
+    for node in ("cap", "gate"):
+        errors[f"{node} high"] = np.max(np.abs(signal(trace, f"v({node}h)") - signal(trace, "v(vddh)"))[window])
+        errors[f"{node} low"] = np.max(np.abs(signal(trace, f"v({node}l)") - signal(trace, "v(vssh)"))[window])
+    _, worst = waveform.worst(errors, "max")
+    flips = sum(
+        waveform.sign_changes(t, signal(trace, f"v(x{name}.q)"), signal(trace, f"v(x{name}.qb)"), start=start)
+        for name in ("high", "low"))
+    return {"gate_error_v": worst, "flips": flips}
+
+
+# POWER-UP
+
+def powerup_figures(trace, ramp_end=4.5):
+    t, vddh = signal(trace, "time"), signal(trace, "v(vddh)")
+    peak = max(waveform.extreme(t, signal(trace, "v(capl)"), "max"), waveform.extreme(t, signal(trace, "v(gatel)"), "max"))
+    reached = np.nonzero(vddh >= ramp_end - 1e-3)[0]
+    if reached.size == 0:
+        raise MeasureError("VDDH never reaches 4.5 V")
+    start = t[reached[0]]
+    settle = waveform.settle_time(t, signal(trace, "v(caph)") - HIGH_RAIL_SHARE * vddh, 0.0, start)
+    return {"gate_peak_v": peak, "settle_ns": settle * 1e9}
+
+
+# POWER
+
+def power_figures(trace, start=1.05e-6, stop=2.05e-6):
+    t = signal(trace, "time")
+    if t[0] > start or t[-1] < stop - 1e-12:
+        raise MeasureError("trace does not cover the second period")
+    delivered = -(signal(trace, "i(vl)") * signal(trace, "v(vddl)") + signal(trace, "i(vh)") * signal(trace, "v(vddh)")
+                  + signal(trace, "i(vsh)") * signal(trace, "v(vssh)"))
+    grid = np.linspace(start, stop, 20001)
+    energy = np.trapezoid(np.interp(grid, t, delivered), grid)
+    return {"total_mw": energy / (stop - start) * 1e3}
+
+
+# WHOLE-CIRCUIT FUNCTION
+
+def missed_edges(trace):
+    t, vin, vout = signal(trace, "time"), signal(trace, "v(in)"), signal(trace, "v(cap)")
+    vdd, vddh = supply_levels(trace)
+    edges = sorted([(x, "rise") for x in waveform.crossings(t, vin, vdd / 2, "rise")]
+                   + [(x, "fall") for x in waveform.crossings(t, vin, vdd / 2, "fall")])
+    if not edges:
+        raise MeasureError("the input never switches")
+    missed = []
+    for index, (time, edge) in enumerate(edges):
+        stop = edges[index + 1][0] if index + 1 < len(edges) else t[-1]
+        if edge == "rise":
+            followed = waveform.extreme(t, vout, "max", start=time, stop=stop) >= HIGH_RAIL_SHARE * vddh
+        else:
+            followed = waveform.extreme(t, vout, "min", start=time, stop=stop) <= LOW_RAIL_V
+        if not followed:
+            missed.append((time, edge))
+    return missed
+
+
+def function_figures(trace):
+    return {"errors": len(missed_edges(trace))}
+
+
+BENCHES = {
+    "delay": delay_figures,
+    "short_pulse": short_pulse_figures,
+    "supply_step": supply_step_figures,
+    "powerup": powerup_figures,
+    "power": power_figures,
+    "function": function_figures,
+}
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        sys.exit(f"usage: python3 -m gatedriver.figures {{{','.join(BENCHES)}}}")
+    bench = argv[0]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    report(BENCHES[bench](waveform.load(os.path.join(folder, f"{bench}.txt"))))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,155 @@
+import numpy as np
+import pytest
+
+from gatedriver import figures
+from gatedriver.waveform import MeasureError
+
+VDD = 1.8
+VDDH = 5.0
+
+
+def ramp_wave(time, points):
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def trace(time, **signals):
+    data = {"time": time, "v(vddl)": np.full_like(time, VDD), "v(vddh)": np.full_like(time, VDDH)}
+    data.update({f"v({name})": value for name, value in signals.items()})
+    return data
+
+
+# DELAY AND EDGES
+
+def delay_trace():
+    time = np.linspace(0, 60e-9, 60001)
+    vin = ramp_wave(time, [(0, VDD), (2e-9, VDD), (2.1e-9, 0), (10e-9, 0), (10.1e-9, VDD), (35e-9, VDD), (35.1e-9, 0)])
+    cap = ramp_wave(time, [(0, VDDH), (4e-9, VDDH), (5e-9, 0), (11e-9, 0), (13e-9, VDDH), (36e-9, VDDH), (37e-9, 0)])
+    return trace(time, **{"in": vin, "cap": cap})
+
+
+def test_delay_figures_known_edges():
+    result = figures.delay_figures(delay_trace())
+    assert result["tplh_ns"] == pytest.approx(12.0 - 10.05, abs=2e-3)
+    assert result["tphl_ns"] == pytest.approx(36.5 - 35.05, abs=2e-3)
+    assert result["rise_ns"] == pytest.approx(1.6, abs=2e-3)
+    assert result["fall_ns"] == pytest.approx(0.8, abs=2e-3)
+
+
+def test_delay_figures_missing_output_edge_fails():
+    data = delay_trace()
+    data["v(cap)"] = np.full_like(data["time"], VDDH)
+    with pytest.raises(MeasureError):
+        figures.delay_figures(data)
+
+
+def test_missing_column_fails():
+    data = delay_trace()
+    del data["v(cap)"]
+    with pytest.raises(MeasureError):
+        figures.delay_figures(data)
+
+
+# DISTORTION
+
+@pytest.mark.parametrize("stretch", [0.3e-9, -0.12e-9])
+def test_distortion_sign_and_size(stretch):
+    time = np.linspace(0, 60e-9, 60001)
+    vin = ramp_wave(time, [(0, VDD), (20e-9, VDD), (20.1e-9, 0), (40.1e-9, 0), (40.2e-9, VDD)])
+    cap = ramp_wave(time, [(0, VDDH), (22e-9, VDDH), (23e-9, 0), (42.1e-9 + stretch, 0), (43.1e-9 + stretch, VDDH)])
+    assert figures.distortion_ps(trace(time, **{"in": vin, "cap": cap})) == pytest.approx(stretch * 1e12, abs=2)
+
+
+# NARROW PULSE
+
+def test_short_pulse_levels():
+    time = np.linspace(0, 40e-9, 40001)
+    vin = ramp_wave(time, [(0, VDD), (15e-9, VDD), (15.1e-9, 0), (25.1e-9, 0), (25.2e-9, VDD)])
+    cap = ramp_wave(time, [(0, VDDH), (17e-9, VDDH), (19e-9, 0.2), (27e-9, 0.2), (40e-9, 4.0)])
+    result = figures.short_pulse_figures(trace(time, **{"in": vin, "cap": cap}))
+    assert result["gate_low_v"] == pytest.approx(0.2, abs=1e-3)
+    expected = np.interp(25.15e-9 + 10e-9, [27e-9, 40e-9], [0.2, 4.0]) / VDDH * 100
+    assert result["gate_high_pct"] == pytest.approx(expected, abs=0.1)
+
+
+# SUPPLY STEPS
+
+def step_trace(high_error, low_error, flip_at=None):
+    time = np.linspace(0, 180e-9, 18001)
+    vddh = ramp_wave(time, [(0, VDDH), (20e-9, VDDH), (22e-9, VDDH + 0.5), (40e-9, VDDH + 0.5), (42e-9, VDDH)])
+    vssh = np.zeros_like(time)
+    caph = vddh - ramp_wave(time, [(0, 0), (21e-9, 0), (22e-9, high_error), (25e-9, 0)])
+    capl = vssh + ramp_wave(time, [(0, 0), (101e-9, 0), (102e-9, low_error), (105e-9, 0)])
+    data = trace(time, caph=caph, capl=capl, gateh=caph, gatel=capl)
+    data["v(vddh)"], data["v(vssh)"] = vddh, vssh
+    data["v(xhigh.q)"], data["v(xhigh.qb)"] = vddh, vssh
+    flipped = time > flip_at if flip_at else np.zeros(time.shape, dtype=bool)
+    data["v(xlow.q)"] = np.where(flipped, vddh, vssh)
+    data["v(xlow.qb)"] = np.where(flipped, vssh, vddh)
+    return data
+
+
+@pytest.mark.parametrize("high_error,low_error", [(0.3, 0.1), (0.1, 0.3)])
+def test_supply_step_worst_in_both_orders(high_error, low_error):
+    result = figures.supply_step_figures(step_trace(high_error, low_error))
+    assert result["gate_error_v"] == pytest.approx(0.3, abs=2e-3)
+    assert result["flips"] == 0
+
+
+def test_supply_step_counts_a_flip():
+    assert figures.supply_step_figures(step_trace(0.1, 0.1, flip_at=120e-9))["flips"] == 1
+
+
+# POWER-UP
+
+def powerup_trace(settle_at):
+    time = np.linspace(0, 1.5e-6, 15001)
+    vddh = ramp_wave(time, [(0, 0), (10e-9, 0), (1010e-9, VDDH)])
+    caph = np.where(time > settle_at, vddh, 0.5 * vddh)
+    capl = ramp_wave(time, [(0, 0), (300e-9, 0.3), (600e-9, 0)])
+    return {"time": time, "v(vddh)": vddh, "v(caph)": caph, "v(gateh)": caph, "v(capl)": capl, "v(gatel)": capl}
+
+
+def test_powerup_settle_and_peak():
+    passing = 10e-9 + 0.9e-6  # VDDH passes 4.5 V
+    result = figures.powerup_figures(powerup_trace(passing + 120e-9))
+    assert result["settle_ns"] == pytest.approx(120, abs=0.5)
+    assert result["gate_peak_v"] == pytest.approx(0.3, abs=1e-3)
+    assert figures.powerup_figures(powerup_trace(0))["settle_ns"] == 0
+
+
+# POWER
+
+def test_power_average_with_a_burst():
+    time = np.linspace(0, 2.05e-6, 20501)
+    data = trace(time)
+    data["v(vssh)"] = np.zeros_like(time)
+    data["i(vl)"] = np.full_like(time, -1e-3)
+    data["i(vh)"] = -0.1e-3 - ramp_wave(time, [(0, 0), (1.5e-6, 0), (1.5e-6 + 1e-12, 10e-3), (1.51e-6, 10e-3), (1.51e-6 + 1e-12, 0)])
+    data["i(vsh)"] = np.full_like(time, 5e-3)
+    assert figures.power_figures(data)["total_mw"] == pytest.approx(1.8 + 0.5 + 0.5, rel=2e-3)
+
+
+# WHOLE-CIRCUIT FUNCTION
+
+def function_trace(miss_second_pulse):
+    time = np.linspace(0, 200e-9, 20001)
+    vin = ramp_wave(time, [(0, 0), (10e-9, 0), (10.1e-9, VDD), (60e-9, VDD), (60.1e-9, 0), (90e-9, 0),
+                           (90.1e-9, VDD), (140e-9, VDD), (140.1e-9, 0), (150e-9, 0), (150.1e-9, VDD)])
+    second_low = 2.0 if miss_second_pulse else 0.1
+    cap = ramp_wave(time, [(0, 0), (12e-9, 0), (13e-9, VDDH), (62e-9, VDDH), (63e-9, 0), (92e-9, 0), (93e-9, VDDH),
+                           (142e-9, VDDH), (143e-9, second_low), (152e-9, second_low), (153e-9, VDDH)])
+    return trace(time, **{"in": vin, "cap": cap})
+
+
+def test_function_counts_missed_edges():
+    assert figures.function_figures(function_trace(False))["errors"] == 0
+    missed = figures.missed_edges(function_trace(True))
+    assert [edge for _, edge in missed] == ["fall"]
+    assert missed[0][0] == pytest.approx(140.05e-9, abs=1e-11)
+
+
+def test_function_without_input_edges_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError):
+        figures.function_figures(trace(time, **{"in": np.zeros_like(time), "cap": np.zeros_like(time)}))

@@ -1,0 +1,117 @@
+# bondpadgatedriver
+
+bondpadgatedriver is a SKY130 hard macro that drives the gate of the off-chip switch of a 5 V to 150 V boost converter on a lab-on-chip DNA analysis chip. It takes the converter's 1.8 V PWM and drives the switch gate (10 pF behind 5 ohm on the bench) to VDDH (5 V). A 3-bit trim pin set, chosen once in production, cancels the skew between the rising and the falling delay, because at the converter's 97 % duty the off pulse is short and any skew moves the high voltage.
+
+The level shift is pulse-triggered. Each input edge becomes a short set or reset pulse that flips a cross-coupled 5 V PMOS latch through wide 5 V NMOS pull-downs. Weak pull-downs driven by the input's static level give the latch its state at power-up and hold the low node during supply steps. Once the latch has settled, nothing draws static current.
+
+```
+             VDDL / VSSL (1.62-1.98 V)                        VDDH / VSSH (4.5-5.5 V)
+  in ─► trim_delay ─► edge_detector ──set────────────► level_shifter ─q─► driver ─► gate ─ pad ─ 5 ohm ─ 10 pF
+        falling edge   inverter delay + NOR ─reset───► PMOS latch     qb (dummy load)
+        delayed only   level, levelb (static) ───────► weak pull-downs
+  trim[2:0], ibias ─┘
+        └──────────────────────── core ─────────────────────────────┘   └ driver ┘
+```
+
+## Status
+
+The whole circuit is on transistors and meets every binding row that has a bench, at every corner, on the schematic. The core is not drawn yet, so no figure below comes from an extracted layout. The Verilog-A model, the duty sweep, the datasheet and the planted faults are not built yet. They are listed in `signoff/pending`, and `signoff run` therefore ends SIGNOFF OPEN.
+
+Every figure in this table comes from `signoff run signoff/bondpadgatedriver.toml` on the schematic (transistors, estimated wire loads), at the four corners of the locked limits.
+
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| delay_rise | at most 3.5 ns | 2.15 ns | ss_hot | met, schematic |
+| delay_fall | at most 3.5 ns | 2.26 ns | ss_hot | met, schematic |
+| rise_time | at most 2.5 ns | 1.27 ns | ss_hot | met, schematic |
+| fall_time | at most 2.5 ns | 1.09 ns | ss_hot | met, schematic |
+| delay_rise_slow_stretch | at most 2.5 ns (stretch, after extraction) | 2.15 ns | ss_hot | met on the schematic only |
+| delay_fall_slow_stretch | at most 2.5 ns (stretch, after extraction) | 2.26 ns | ss_hot | met on the schematic only |
+| distortion_trimmed | within ±200 ps | 94.0 ps | ss_hot | met, schematic |
+| distortion_trimmed_stretch | within ±80 ps (stretch) | 94.0 ps | ss_hot | missed, schematic |
+| distortion_untrimmed | reported, code 4 | 49.5 to 152.8 ps | ss_cold, ss_hot | reported, schematic |
+| pulse_10ns_low | at most 0.5 V | −0.009 V | ff_cold | met, schematic |
+| pulse_10ns_high | at least 90 % | 100 % | every corner | met, schematic |
+| pulse_10ns_low_mismatch | at most 0.5 V, 20 samples | −0.010 V | ss_cold | met, schematic |
+| pulse_10ns_high_mismatch | at least 90 %, 20 samples | 100 % | ss_hot, ss_cold | met, schematic |
+| supply_step_gate | at most 0.5 V | 0.108 V | ss_hot | met, schematic |
+| supply_step_latch | no flip | 0 | every corner | met, schematic |
+| powerup_low | at most 0.5 V | 0.012 V | ss_cold | met, schematic |
+| powerup_high | at most 200 ns | 0 ns | every corner | met, schematic |
+| power | at most 1 mW, tt | 0.332 mW | tt | met, schematic |
+| function_typical | no missed edge, tt | 0 | tt | met, schematic |
+| function | no missed edge | 0 | every corner | met, schematic |
+| model_delay | at most 10 % | not measured | | pending, the model is not built |
+
+Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Use
+
+```
+make sim CORNER=ss VDDL=1.62 VDDH=4.5 TEMP=85   # delay, edges and distortion at every trim code, at one corner
+make check                                       # what CI runs: pytest, signoff run, then the pending list
+```
+
+`make sim` with no arguments runs tt at 1.8 V, 5.0 V and 27 C. `make trim CORNER=tt` is the production procedure. It measures the distortion of a 20 ns low pulse at codes 0 and 7, fits D = a + b/I in the trim stage's current I = (3 + code) units, rounds the nulling current to a code, measures that code and its neighbours, and prints the best code with its residual. It fails when the best code is 0 or 7 and its residual is outside ±200 ps. Both commands simulate the schematic.
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| in | input | VDDL | PWM, high turns the external switch on |
+| trim0, trim1, trim2 | input | VDDL | static trim code, binary, trim0 is the LSB |
+| ibias | input | VDDL | 10 uA into the pin, sunk by a diode-connected nfet_01v8 |
+| gate | output | VDDH | to the bond pad and the switch gate, follows in |
+| vddl, vssl | supply | | input-side supply and ground, vssl is the substrate |
+| vddh, vssh | supply | | gate-drive supply and its own ground |
+
+Code 0 (the always-on base leg of 3 units alone) gives the longest falling delay and code 7 the shortest. The 5 V NMOS bulks are on vssh, because they sit in an isolated p-well in the drawn core.
+
+## Blocks
+
+| Block | File | Job |
+|---|---|---|
+| trim_delay | cells/trim_delay.spice | delays the falling edge of in by a current-starved inverter, 3 + code units of mirror current |
+| edge_detector | cells/edge_detector.spice | set pulse on a rising edge and reset pulse on a falling edge (three long-channel inverters and a NOR each), and the static levels |
+| level_shifter | cells/level_shifter.spice | PMOS latch, pulsed pull-downs (8 um) and static pull-downs (0.42/2 um) |
+| core | cells/core.spice | the three blocks above with their estimated wire loads, to be drawn as one layout |
+| driver | cells/driver.spice | four inverters tapered by about 4, output pair 100 um NMOS and 200 um PMOS at L = 0.5 um |
+| bondpadgatedriver | cells/bondpadgatedriver.spice | core, driver and the dummy load on qb |
+
+The trim window was set from the distortion of a 20 ns low pulse at 27 C and nominal supplies (`make sim` at tt, ss and ff, schematic). The fitted skew without the starved delay (a in D = a + b/I) is 274 ps at tt, 289 ps at ss and 262 ps at ff. The starved delay b/I is 360 ps at code 1 and 160 ps at code 6, so the skew sits inside the window that the trim can null, and the nulling code is 2 at all three processes.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| D at tt (ps) | −206.4 | −54.3 | 27.2 | 72.2 | 97.5 | 113.4 | 123.1 | 130.2 |
+| D at ss (ps) | −204.6 | −50.4 | 32.4 | 78.9 | 105.9 | 122.6 | 133.3 | 140.6 |
+| D at ff (ps) | −219.4 | −65.4 | 16.7 | 61.9 | 87.5 | 102.2 | 112.0 | 117.6 |
+
+The steps are 152, 81, 45, 25, 16, 10 and 7 ps at tt. They shrink faster than the 1/I law predicts, so the neighbour search after the fit matters.
+
+## Testbenches
+
+Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, loads gate with 1 pF of pad estimate, then 5 ohm and 10 pF, and feeds ibias with 10 uA. Times are taken at 50 % of the swing on in and at the 10 pF capacitor. The decks in `benches/` write their traces, and `gatedriver/figures.py` measures them. Every deck except powerup starts with an input edge that sets the latch, because the DC operating point of a latch is not defined.
+
+| Bench | Stimulus | Figures | CPU at tt (s) |
+|---|---|---|---|
+| delay | one rising and one falling edge, code 0, 60 ns | tplh_ns, tphl_ns, rise_ns, fall_ns | 6.6 |
+| distortion | trim procedure at the corner's process, 27 C and nominal supplies, then a 20 ns low pulse at the corner with the chosen code and with code 4 | trim_code, d0_ps, d7_ps, residual_ps, trimmed_ps, untrimmed_ps | 23.6 (7 runs) |
+| short_pulse | a 10 ns low pulse, code 0, 40 ns | gate_low_v, gate_high_pct | 5.0 |
+| supply_step | two instances (in high, in low), 0.5 V steps in 2 ns up and down on VDDH, then on VSSH, 180 ns | gate_error_v, flips | 8.1 |
+| powerup | two instances, VDDH ramps from 0 in 1 us with VDDL present, 1.5 us | gate_peak_v, settle_ns | 5.2 |
+| power | 1 MHz, 50 % duty, code 4, second of two periods | total_mw | 7.1 |
+| function | three 200 ns periods with 30 ns low, then 20 ns and 10 ns low pulses and a 50 % period, 0.8 us | errors | 8.0 |
+
+The CPU times are ngspice's user time for one run at tt on the schematic, model loading included (the distortion figure is the command's whole user time). The whole `signoff run`, 40 mismatch samples included, took 41 s of wall time on 8 cores.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off (`signoff run signoff/bondpadgatedriver.toml`), which runs the benches at every corner and holds each figure to its limit |
+| ngspice 45 | every simulation |
+| SKY130 PDK (sky130A) under PDK_ROOT | sky130_fd_pr device models and the sky130_fd_sc_hd input buffer |
+| Python 3.11 with NumPy and pytest | measurements, the trim procedure and their tests |
+| GNU make | the commands above |
+
+`.ci/run` installs make, NumPy and pytest, checks that ngspice, signoff and the PDK are present, and runs `make check`.

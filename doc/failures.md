@@ -1,0 +1,19 @@
+# Design failures
+
+## Latch started in the wrong state at ss
+
+The first delay deck at ss showed no rising edge at the gate. The DC operating point had solved the latch with q high while the input was low, because the static pull-down is deliberately weaker than a fully-on latch PMOS, so both states are valid DC solutions. The gate was already high, so the first rising edge did nothing.
+
+Fix: every bench except powerup starts with an input edge that sets the latch before anything is measured. The powerup bench shows the real start, where the weak pull-downs set the state while VDDH rises and the PMOS are still off.
+
+## Starved delay too long for the trim window
+
+With a reference diode of two units, the starved stage's extra delay at code 0 was about 0.78 ns at tt. The zero of the distortion fell between codes 5 and 7, with steps under 20 ps there and no margin at code 7.
+
+Fix: the reference diode was cut to one unit, which doubles the leg currents and brings the extra delay at code 0 to about 0.34 ns.
+
+## Skew too small after the mirror change
+
+With the output PMOS at 250 um the skew without the starved delay was about 0.18 ns, so the distortion crossed zero near code 5 at tt, ss and ff. A small drift at a corner would have pushed the chosen code to the end of the range.
+
+Fix: the output PMOS was cut to 200 um. The rising edge slows by about 70 ps, the fitted skew becomes 262 to 289 ps and the nulling code is 2 at every process. Rise time at ss_hot grew from 1.03 ns to 1.27 ns, well inside 2.5 ns.
