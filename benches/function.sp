@@ -8,7 +8,7 @@ VSH vssh 0 0
 VBUF vbuf 0 {vdd}
 IBIAS vddl ibias 10u
 
-VSRC src 0 pwl(0 0 10n 0 10.1n {vdd}
+VSRC src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 12n 0 12.1n {vdd}
 + 180n {vdd} 180.1n 0 210n 0 210.1n {vdd}
 + 380n {vdd} 380.1n 0 410n 0 410.1n {vdd}
 + 580n {vdd} 580.1n 0 610n 0 610.1n {vdd}

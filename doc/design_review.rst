@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation, with only the requirements and the plan in hand. Each finding below was fixed in the plan before design started, except where the last column says otherwise. No limit was eased.
+The plan was reviewed against the requirements before any circuit existed. Each finding below was fixed in the plan before design started, and the last column names the test or run in this repository that covers it. No limit was eased.
 
 .. list-table::
    :header-rows: 1

@@ -90,7 +90,7 @@ The steps are 152, 81, 45, 25, 16, 10 and 7 ps at tt. They shrink faster than th
 
 ## Testbenches
 
-Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, loads gate with 1 pF of pad estimate, then 5 ohm and 10 pF, and feeds ibias with 10 uA. Times are taken at 50 % of the swing on in and at the 10 pF capacitor. The decks in `benches/` write their traces, and `gatedriver/figures.py` measures them. Every deck except powerup starts with an input edge that sets the latch, because the DC operating point of a latch is not defined.
+Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, loads gate with 1 pF of pad estimate, then 5 ohm and 10 pF, and feeds ibias with 10 uA. Times are taken at 50 % of the swing on in and at the 10 pF capacitor. The decks in `benches/` write their traces, and `gatedriver/figures.py` measures them. The DC operating point of a latch is not defined, so the delay, distortion, short_pulse, supply_step and function decks start with an input edge that sets the latch, and the power deck averages its second period only. The powerup deck starts from VDDH at 0 V, which sets the latch through the weak pull-downs.
 
 | Bench | Stimulus | Figures | CPU at tt (s) |
 |---|---|---|---|
@@ -100,7 +100,7 @@ Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, lo
 | supply_step | two instances (in high, in low), 0.5 V steps in 2 ns up and down on VDDH, then on VSSH, 180 ns | gate_error_v, flips | 8.1 |
 | powerup | two instances, VDDH ramps from 0 in 1 us with VDDL present, 1.5 us | gate_peak_v, settle_ns | 5.2 |
 | power | 1 MHz, 50 % duty, code 4, second of two periods | total_mw | 7.1 |
-| function | three 200 ns periods with 30 ns low, then 20 ns and 10 ns low pulses and a 50 % period, 0.8 us | errors | 8.0 |
+| function | a 10 ns low pulse, three 200 ns periods with 30 ns low, then 20 ns and 10 ns low pulses and a 50 % period, 0.8 us | errors | 8.0 |
 
 The CPU times are ngspice's user time for one run at tt on the schematic, model loading included (the distortion figure is the command's whole user time). The whole `signoff run`, 40 mismatch samples included, took 41 s of wall time on 8 cores.
 

@@ -8,9 +8,9 @@ Fix: every bench except powerup starts with an input edge that sets the latch be
 
 ## Starved delay too long for the trim window
 
-With a reference diode of two units, the starved stage's extra delay at code 0 was about 0.78 ns at tt. The zero of the distortion fell between codes 5 and 7, with steps under 20 ps there and no margin at code 7.
+With a reference diode of two units, the falling edge at the output of trim_delay lagged the rising edge by 0.78 ns at code 0 at tt. The zero of the distortion fell between codes 5 and 7, with steps under 20 ps there and no margin at code 7.
 
-Fix: the reference diode was cut to one unit, which doubles the leg currents and brings the extra delay at code 0 to about 0.34 ns.
+Fix: the reference diode was cut to one unit, which doubles the leg currents. At the output of trim_delay the falling edge now lags the rising edge by 0.34 ns at code 0 and by 7 ps at code 7.
 
 ## Skew too small after the mirror change
 
