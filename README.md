@@ -102,7 +102,7 @@ Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, lo
 | power | 1 MHz, 50 % duty, code 4, second of two periods | total_mw | 7.1 |
 | function | a 10 ns low pulse, three 200 ns periods with 30 ns low, then 20 ns and 10 ns low pulses and a 50 % period, 0.8 us | errors | 8.0 |
 
-The CPU times are ngspice's user time for one run at tt on the schematic, model loading included (the distortion figure is the command's whole user time). The whole `signoff run`, 40 mismatch samples included, took 41 s of wall time on 8 cores.
+The CPU times are ngspice's user time for one run at tt on the schematic, model loading included (the distortion figure is the command's whole user time). The whole `signoff run`, 40 mismatch samples included, took 36 s of wall time on 8 cores, and `.ci/run` in a fresh clone took 44 s.
 
 ## Tools
 
