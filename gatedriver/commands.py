@@ -40,10 +40,13 @@ class Distortion:
         return self.values[code]
 
 
-def production_trim(process, folder):
-    # Codes 0 and 7 first, then the nulling code and its neighbours, each pair of steps run
+def trim_condition(process):
+    return Condition(process, NOMINAL_VDD, NOMINAL_VDDH, TRIM_TEMP)
+
+
+def production_trim(measure):
+    # Codes 0 and 7 first, then the nulling code and its neighbours, each group run
     # side by side. trim.search then repeats the procedure on the cached values.
-    measure = Distortion(Condition(process, NOMINAL_VDD, NOMINAL_VDDH, TRIM_TEMP), folder)
     measure.fetch([0, 7])
     a, b = trim.fit(measure.values[0], measure.values[7])
     center = trim.nulling_code(a, b)
@@ -58,14 +61,15 @@ def distortion_bench():
     process = os.environ["SIGNOFF_PROCESS"]
     corner = Condition(process, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDH"]),
                        float(os.environ["SIGNOFF_TEMP"]))
+    at_trim = Distortion(trim_condition(process), folder)
     try:
-        result = production_trim(process, folder)
+        result = production_trim(at_trim)
     except trim.TrimOutOfRange as error:
         # The end code is still measured at the corner, so the row shows how far off it is.
         print(f"note: trim out of range: {error}")
         result = error.result
     print(f"note: trim at {process}, 27 C, 1.8 V, 5.0 V: {trim.format_result(result)}")
-    at_corner = Distortion(corner, folder)
+    at_corner = at_trim if corner == at_trim.condition else Distortion(corner, folder)
     at_corner.fetch([result.code, UNTRIMMED_CODE])
     figures.report({
         "trim_code": result.code,
@@ -81,7 +85,7 @@ def trim_command(args):
     with tempfile.TemporaryDirectory(prefix="trim_") as scratch:
         folder = args.folder or scratch
         try:
-            result = production_trim(args.corner, folder)
+            result = production_trim(Distortion(trim_condition(args.corner), folder))
         except trim.TrimOutOfRange as error:
             print(f"trim out of range at {args.corner}: {error}")
             return 1

@@ -19,9 +19,9 @@ def test_production_trim_simulates_each_code_once(monkeypatch, tmp_path, a, b, e
     monkeypatch.setattr(commands.Distortion, "simulate", simulate)
     if expected == 7:
         with pytest.raises(trim.TrimOutOfRange):
-            commands.production_trim("tt", tmp_path)
+            commands.production_trim(commands.Distortion(commands.trim_condition("tt"), tmp_path))
     else:
-        result = commands.production_trim("tt", tmp_path)
+        result = commands.production_trim(commands.Distortion(commands.trim_condition("tt"), tmp_path))
         assert result.code == expected
     assert sorted(simulated) == sorted(set(simulated))
     assert simulated[:2] in ([0, 7], [7, 0])

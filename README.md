@@ -95,7 +95,7 @@ Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, lo
 | Bench | Stimulus | Figures | CPU at tt (s) |
 |---|---|---|---|
 | delay | one rising and one falling edge, code 0, 60 ns | tplh_ns, tphl_ns, rise_ns, fall_ns | 6.6 |
-| distortion | trim procedure at the corner's process, 27 C and nominal supplies, then a 20 ns low pulse at the corner with the chosen code and with code 4 | trim_code, d0_ps, d7_ps, residual_ps, trimmed_ps, untrimmed_ps | 23.6 (7 runs) |
+| distortion | trim procedure at the corner's process, 27 C and nominal supplies, then a 20 ns low pulse at the corner with the chosen code and with code 4 | trim_code, d0_ps, d7_ps, residual_ps, trimmed_ps, untrimmed_ps | 21.1 (6 runs, the trim runs serve the tt corner too) |
 | short_pulse | a 10 ns low pulse, code 0, 40 ns | gate_low_v, gate_high_pct | 5.0 |
 | supply_step | two instances (in high, in low), 0.5 V steps in 2 ns up and down on VDDH, then on VSSH, 180 ns | gate_error_v, flips | 8.1 |
 | powerup | two instances, VDDH ramps from 0 in 1 us with VDDL present, 1.5 us | gate_peak_v, settle_ns | 5.2 |
