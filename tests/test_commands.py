@@ -17,11 +17,11 @@ def test_production_trim_simulates_each_code_once(monkeypatch, tmp_path, a, b, e
         return a + b / trim.current(code)
 
     monkeypatch.setattr(commands.Distortion, "simulate", simulate)
+    measure = commands.Distortion(commands.trim_condition("tt"), tmp_path)
     if expected == 7:
         with pytest.raises(trim.TrimOutOfRange):
-            commands.production_trim(commands.Distortion(commands.trim_condition("tt"), tmp_path))
+            commands.production_trim(measure)
     else:
-        result = commands.production_trim(commands.Distortion(commands.trim_condition("tt"), tmp_path))
-        assert result.code == expected
+        assert commands.production_trim(measure).code == expected
     assert sorted(simulated) == sorted(set(simulated))
     assert simulated[:2] in ([0, 7], [7, 0])

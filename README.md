@@ -100,9 +100,9 @@ Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, lo
 | supply_step | two instances (in high, in low), 0.5 V steps in 2 ns up and down on VDDH, then on VSSH, 180 ns | gate_error_v, flips | 8.1 |
 | powerup | two instances, VDDH ramps from 0 in 1 us with VDDL present, 1.5 us | gate_peak_v, settle_ns | 5.2 |
 | power | 1 MHz, 50 % duty, code 4, second of two periods | total_mw | 7.1 |
-| function | a 10 ns low pulse, three 200 ns periods with 30 ns low, then 20 ns and 10 ns low pulses and a 50 % period, 0.8 us | errors | 8.0 |
+| function | a 10 ns low pulse, three 200 ns periods with 30 ns low, then 20 ns and 10 ns low pulses and a 50 % period, 0.8 us | errors | 5.0 |
 
-The CPU times are ngspice's user time for one run at tt on the schematic, model loading included (the distortion figure is the command's whole user time). The whole `signoff run`, 40 mismatch samples included, took 36 s of wall time on 8 cores, and `.ci/run` in a fresh clone took 44 s.
+The CPU times are ngspice's user time for one run at tt on the schematic, model loading included (the distortion figure is the command's whole user time). The whole `signoff run`, 40 mismatch samples included, took 42 s of wall time on 8 cores, and `.ci/run` in a fresh clone took 53 s.
 
 ## Tools
 

@@ -4,7 +4,7 @@
 
 The first delay deck at ss showed no rising edge at the gate. The DC operating point had solved the latch with q high while the input was low, because the static pull-down is deliberately weaker than a fully-on latch PMOS, so both states are valid DC solutions. The gate was already high, so the first rising edge did nothing.
 
-Fix: every bench except powerup starts with an input edge that sets the latch before anything is measured. The powerup bench shows the real start, where the weak pull-downs set the state while VDDH rises and the PMOS are still off.
+Fix: the delay, distortion, short_pulse, supply_step and function decks start with an input edge that sets the latch before anything is measured, and the power deck averages its second period only. The powerup bench shows the real start, where the weak pull-downs set the state while VDDH rises and the PMOS are still off.
 
 ## Starved delay too long for the trim window
 
