@@ -61,6 +61,16 @@ def short_pulse_figures(trace, recovery=10e-9):
 
 # SUPPLY STEPS
 
+def latch_losses(trace, name, start):
+    # A collapse (both nodes low together) is a lost state even when q - qb keeps its sign.
+    t = signal(trace, "time")
+    q, qb = signal(trace, f"v(x{name}.q)"), signal(trace, f"v(x{name}.qb)")
+    half_swing = 0.5 * (signal(trace, "v(vddh)") - signal(trace, "v(vssh)"))
+    flips = waveform.sign_changes(t, q, qb, start=start)
+    collapses = waveform.runs_below(t, np.abs(q - qb), half_swing, start=start)
+    return max(flips, collapses)
+
+
 def supply_step_figures(trace, start=15e-9):
     t = signal(trace, "time")
     window = t >= start
@@ -69,22 +79,27 @@ def supply_step_figures(trace, start=15e-9):
         errors[f"{node} high"] = np.max(np.abs(signal(trace, f"v({node}h)") - signal(trace, "v(vddh)"))[window])
         errors[f"{node} low"] = np.max(np.abs(signal(trace, f"v({node}l)") - signal(trace, "v(vssh)"))[window])
     _, worst = waveform.worst(errors, "max")
-    flips = sum(
-        waveform.sign_changes(t, signal(trace, f"v(x{name}.q)"), signal(trace, f"v(x{name}.qb)"), start=start)
-        for name in ("high", "low"))
+    flips = sum(latch_losses(trace, name, start) for name in ("high", "low"))
     return {"gate_error_v": worst, "flips": flips}
 
 
 # POWER-UP
 
+LOW_INSTANCES = ("l", "d")  # input low with VDDL present, and VDDL late
+
+
 def powerup_figures(trace, ramp_end=4.5):
     t, vddh = signal(trace, "time"), signal(trace, "v(vddh)")
-    peak = max(waveform.extreme(t, signal(trace, "v(capl)"), "max"), waveform.extreme(t, signal(trace, "v(gatel)"), "max"))
+    peak = max(waveform.extreme(t, signal(trace, f"v({node}{name})"), "max")
+               for name in LOW_INSTANCES for node in ("cap", "gate"))
     reached = np.nonzero(vddh >= ramp_end - 1e-3)[0]
     if reached.size == 0:
         raise MeasureError("VDDH never reaches 4.5 V")
     start = t[reached[0]]
-    settle = waveform.settle_time(t, signal(trace, "v(caph)") - HIGH_RAIL_SHARE * vddh, 0.0, start)
+
+    # The gate tracks the ramp itself, so it is held against the final VDDH.
+    final = float(vddh[-1])
+    settle = waveform.settle_time(t, signal(trace, "v(caph)"), HIGH_RAIL_SHARE * final, start)
     return {"gate_peak_v": peak, "settle_ns": settle * 1e9}
 
 

@@ -213,3 +213,9 @@ def sign_changes(t, a, b, start=None):
     if decided.size == 0:
         raise MeasureError(f"the two signals never differ by {SIGN_BAND_V} V, the state is undecided")
     return int(np.count_nonzero(decided[1:] != decided[:-1]))
+
+
+def runs_below(t, v, floor, start=None):
+    t, v, floor = _signals(t, v, np.broadcast_to(floor, np.shape(t)))
+    below = (v < floor)[_window(t, start, None)].astype(int)
+    return int(np.count_nonzero(np.diff(below) == 1) + below[0])

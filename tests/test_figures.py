@@ -100,14 +100,31 @@ def test_supply_step_counts_a_flip():
     assert figures.supply_step_figures(step_trace(0.1, 0.1, flip_at=120e-9))["flips"] == 1
 
 
+def test_supply_step_counts_a_collapse_without_a_sign_change():
+    data = step_trace(0.1, 0.1)
+    time = data["time"]
+    sag = ramp_wave(time, [(0, 0), (141e-9, 0), (142e-9, 4.0), (150e-9, 4.0), (151e-9, 0)])
+    data["v(xhigh.q)"] = data["v(vddh)"] - sag  # both nodes near VSSH, q still above qb
+    assert figures.supply_step_figures(data)["flips"] == 1
+
+
+def test_supply_step_sag_above_half_swing_is_no_loss():
+    data = step_trace(0.1, 0.1)
+    sag = ramp_wave(data["time"], [(0, 0), (141e-9, 0), (142e-9, 1.5), (150e-9, 1.5), (151e-9, 0)])
+    data["v(xhigh.q)"] = data["v(vddh)"] - sag
+    assert figures.supply_step_figures(data)["flips"] == 0
+
+
 # POWER-UP
 
-def powerup_trace(settle_at):
-    time = np.linspace(0, 1.5e-6, 15001)
+def powerup_trace(settle_at, late_peak=0.0):
+    time = np.linspace(0, 2.5e-6, 25001)
     vddh = ramp_wave(time, [(0, 0), (10e-9, 0), (1010e-9, VDDH)])
     caph = np.where(time > settle_at, vddh, 0.5 * vddh)
     capl = ramp_wave(time, [(0, 0), (300e-9, 0.3), (600e-9, 0)])
-    return {"time": time, "v(vddh)": vddh, "v(caph)": caph, "v(gateh)": caph, "v(capl)": capl, "v(gatel)": capl}
+    capd = ramp_wave(time, [(0, 0), (1500e-9, 0), (1600e-9, late_peak), (1700e-9, 0)])
+    return {"time": time, "v(vddh)": vddh, "v(caph)": caph, "v(gateh)": caph, "v(capl)": capl, "v(gatel)": capl,
+            "v(capd)": capd, "v(gated)": capd}
 
 
 def test_powerup_settle_and_peak():
@@ -115,7 +132,29 @@ def test_powerup_settle_and_peak():
     result = figures.powerup_figures(powerup_trace(passing + 120e-9))
     assert result["settle_ns"] == pytest.approx(120, abs=0.5)
     assert result["gate_peak_v"] == pytest.approx(0.3, abs=1e-3)
-    assert figures.powerup_figures(powerup_trace(0))["settle_ns"] == 0
+    assert figures.powerup_figures(powerup_trace(0))["settle_ns"] == pytest.approx(0, abs=0.5)
+
+
+@pytest.mark.parametrize("late_peak,expected", [(0.45, 0.45), (0.2, 0.3)])
+def test_powerup_peak_takes_the_late_vddl_instance(late_peak, expected):
+    result = figures.powerup_figures(powerup_trace(0, late_peak=late_peak))
+    assert result["gate_peak_v"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_powerup_settle_holds_to_the_final_vddh():
+    # The gate follows 95 % of the ramp, so it is above 90 % of the momentary VDDH from the
+    # start but reaches 90 % of the final VDDH only when the ramp has passed 4.737 V.
+    data = powerup_trace(0)
+    data["v(caph)"] = data["v(gateh)"] = 0.95 * data["v(vddh)"]
+    expected = 10e-9 + 1e-6 * (0.9 / 0.95) - (10e-9 + 0.9e-6)
+    assert figures.powerup_figures(data)["settle_ns"] == pytest.approx(expected * 1e9, abs=0.5)
+
+
+def test_powerup_without_the_late_vddl_instance_fails():
+    data = powerup_trace(0)
+    del data["v(gated)"]
+    with pytest.raises(MeasureError):
+        figures.powerup_figures(data)
 
 
 # POWER
