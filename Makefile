@@ -5,7 +5,7 @@ VDDH ?= 5.0
 TEMP ?= 27
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim trim test signoff check duty datasheet clean
+.PHONY: all sim trim test layout signoff check duty datasheet clean
 
 all: check
 
@@ -14,6 +14,19 @@ sim:
 
 trim:
 	$(PYTHON) -m gatedriver.commands trim --corner $(CORNER)
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q "^Error" build/layout/magic.log && { grep "^Error" build/layout/magic.log; exit 1; } || true
+	test -s $@
+
+doc/plots/layout.png: build/layout/core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 900
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -24,7 +37,7 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test layout signoff
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 

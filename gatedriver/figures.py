@@ -36,6 +36,16 @@ def delay_figures(trace):
     }
 
 
+def core_delay_figures(trace):
+    t, vin, vq = signal(trace, "time"), signal(trace, "v(in)"), signal(trace, "v(q)")
+    vdd, vddh = supply_levels(trace)
+    rise_in = waveform.crossing(t, vin, vdd / 2, "rise", after=SETTLE_NS)
+    return {
+        "tplh_ns": waveform.delay(t, vin, vq, vdd / 2, vddh / 2, "rise", "rise", after=SETTLE_NS) * 1e9,
+        "tphl_ns": waveform.delay(t, vin, vq, vdd / 2, vddh / 2, "fall", "fall", after=rise_in) * 1e9,
+    }
+
+
 def distortion_ps(trace, after=SETTLE_NS):
     t = signal(trace, "time")
     vdd, vddh = supply_levels(trace)
@@ -143,6 +153,7 @@ def function_figures(trace):
 
 BENCHES = {
     "delay": delay_figures,
+    "core_delay": core_delay_figures,
     "short_pulse": short_pulse_figures,
     "supply_step": supply_step_figures,
     "powerup": powerup_figures,

@@ -36,6 +36,14 @@ def test_delay_figures_known_edges():
     assert result["fall_ns"] == pytest.approx(0.8, abs=2e-3)
 
 
+def test_core_delay_reads_the_latch_node():
+    data = delay_trace()
+    data["v(q)"] = data.pop("v(cap)")
+    result = figures.core_delay_figures(data)
+    assert result["tplh_ns"] == pytest.approx(12.0 - 10.05, abs=2e-3)
+    assert result["tphl_ns"] == pytest.approx(36.5 - 35.05, abs=2e-3)
+
+
 def test_delay_figures_missing_output_edge_fails():
     data = delay_trace()
     data["v(cap)"] = np.full_like(data["time"], VDDH)

@@ -1,0 +1,31 @@
+* core_delay: in to q on both edges at trim code 0, each latch node loaded by a first driver stage
+.include ../cells/core.spice
+.include fixture.spice
+
+.subckt stage_load in vddh vssh
+XN out in vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XP out in vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CW out vssh 5f
+.ends
+
+VL vddl 0 {vdd}
+VH vddh 0 {vddh}
+VSH vssh 0 0
+VBUF vbuf 0 {vdd}
+IBIAS vddl ibias 10u
+
+* the first falling edge only sets the latch
+VSRC src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0)
+XIN src in vbuf input_driver
+XDUT in 0 0 0 ibias q qb vddl 0 vddh vssh core
+XLQ q vddh vssh stage_load
+XLQB qb vddh vssh stage_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 10p 30n 0 20p
+wrdata core_delay.txt v(in) v(q) v(vddl) v(vddh)
+.endc
+.end

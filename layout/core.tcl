@@ -1,0 +1,415 @@
+# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl
+
+set unit 0.005       ;# magic internal unit in um
+set pitch 0.6        ;# routing track pitch
+set wire 0.26        ;# m1 track and m2 drop width
+set clear 0.43       ;# least centre distance of two m2 verticals on different nets
+
+# DRAWING
+
+proc on_grid {value} {
+    global unit
+    return [expr {round($value / $unit) * $unit}]
+}
+
+proc draw_rect {layer x1 y1 x2 y2} {
+    box [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
+        [on_grid [expr {max($x1, $x2)}]]um [on_grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc draw_via {layer x y width height} {
+    draw_rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+proc label_port {name layer x y} {
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make
+}
+
+# DEVICES
+# The generator's tall li-to-m1 vias are the source and drain strips, short ones
+# the gate pads, and the wide row at the ring's m1 side is the guard ring.
+
+proc read_terminals {celldef} {
+    global unit
+    set file [open $celldef.mag]
+    set section ""
+    set vias {}
+    set lo {1e9 1e9}
+    set hi {-1e9 -1e9}
+    while {[gets $file line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> section]} continue
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            set fixed [list $a $b $c $d]
+        }
+        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} continue
+        if {$section ne "checkpaint"} {
+            set lo [list [expr {min([lindex $lo 0], $a)}] [expr {min([lindex $lo 1], $b)}]]
+            set hi [list [expr {max([lindex $hi 0], $c)}] [expr {max([lindex $hi 1], $d)}]]
+        }
+        if {$section eq "viali"} {
+            lappend vias [lmap v [list $a $b $c $d] {expr {$v * $unit}}]
+        }
+    }
+    close $file
+
+    set tallest 0
+    foreach v $vias { set tallest [expr {max($tallest, [lindex $v 3] - [lindex $v 1])}] }
+    set strips {}
+    set pads {}
+    foreach v $vias {
+        lassign $v a b c d
+        if {abs($d - $b - $tallest) < 1e-6} {
+            lappend strips [list [expr {($a + $c) / 2.0}] $b $d]
+        } else {
+            lappend pads [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
+        }
+    }
+    # ring vias sit on the outermost row, gate pads between it and the strips
+    set stripmid [expr {([lindex $strips 0 1] + [lindex $strips 0 2]) / 2.0}]
+    set far 0
+    foreach p $pads { set far [expr {max($far, abs([lindex $p 1] - $stripmid))}] }
+    set gates {}
+    set ring {}
+    foreach p $pads {
+        if {abs(abs([lindex $p 1] - $stripmid) - $far) < 1e-6} {
+            lappend ring $p
+        } else {
+            lappend gates $p
+        }
+    }
+    set extent [list [expr {[lindex $lo 0] * $unit}] [expr {[lindex $lo 1] * $unit}] \
+        [expr {[lindex $hi 0] * $unit}] [expr {[lindex $hi 1] * $unit}]]
+    return [dict create strips [lsort -real -index 0 $strips] gates [lsort -real -index 0 $gates] \
+        ring [lindex $ring 0 1] extent $extent fixed [lmap v $fixed {expr {$v * $unit}}]]
+}
+
+# Rows: kind n (NMOS, gates up, strips and ring down) or p (the reverse), the
+# y of the row's guard-ring line, its bulk net and its two channels.
+proc row {name kind y bulk below above} {
+    global rows
+    dict set rows $name [dict create kind $kind y $y bulk $bulk below $below above $above]
+}
+
+# Channels hold horizontal m1 tracks from y upwards, one net per track where
+# the nets overlap.
+proc channel {name y tracks} {
+    global channels
+    dict set channels $name [dict create y $y tracks $tracks]
+}
+
+set drops {}      ;# m2 verticals: net channel x y (the terminal end)
+set spines {}     ;# m2 verticals joining tracks: net x channels
+set extents {}    ;# device extents, for the wells
+set generated {}  ;# one generated cell for each kind of device
+
+# Places a device centred on x with its ring line on the row's y. Strips count
+# from the left: even ones are the source, odd ones the drain.
+proc place {rowname inst type w l nf x nets} {
+    global rows drops extents generated
+    set row [dict get $rows $rowname]
+    set kind [dict get $row kind]
+    lassign $nets drain gate source
+    if {$kind eq "n"} {
+        set options {topc 1 botc 0 viagb 100 viagt 0}
+    } else {
+        set options {topc 0 botc 1 viagb 0 viagt 100}
+    }
+    set key "$type $w $l $nf $kind"
+    if {![dict exists $generated $key]} {
+        set celldef [magic::gencell_makecell sky130::sky130_fd_pr__$type \
+            w [expr {$w / double($nf)}] l $l nf $nf {*}$options]
+        writeall force $celldef
+        dict set generated $key [list $celldef [read_terminals $celldef]]
+    }
+    lassign [dict get $generated $key] celldef t
+    set dx [on_grid $x]
+    set dy [on_grid [expr {[dict get $row y] - [dict get $t ring]}]]
+    box 0um 0um 0um 0um
+    getcell $celldef child 0 0 parent ${dx}um ${dy}um
+    identify $inst
+    select clear
+    lassign [dict get $t extent] ex1 ey1 ex2 ey2
+    lappend extents [list $rowname [expr {$ex1 + $dx}] [expr {$ey1 + $dy}] [expr {$ex2 + $dx}] [expr {$ey2 + $dy}]]
+
+    set out [expr {$kind eq "n" ? "below" : "above"}]
+    set in [expr {$kind eq "n" ? "above" : "below"}]
+    set index 0
+    foreach strip [dict get $t strips] {
+        lassign $strip sx sy1 sy2
+        set net [expr {$index % 2 == 0 ? $source : $drain}]
+        set sx [expr {$sx + $dx}]
+        set end [expr {$kind eq "n" ? $sy1 + $dy + 0.16 : $sy2 + $dy - 0.16}]
+        draw_via via1 $sx $end 0.26 0.32
+        lappend drops [list $net [dict get $row $out] $sx $end]
+        if {$net eq [dict get $row bulk]} {
+            draw_via via1 $sx [dict get $row y] 0.26 0.32
+        }
+        incr index
+    }
+    foreach pad [dict get $t gates] {
+        lassign $pad gx gy
+        set gx [expr {$gx + $dx}]
+        set gy [expr {$gy + $dy}]
+        draw_via via1 $gx $gy 0.32 0.26
+        lappend drops [list $gate [dict get $row $in] $gx $gy]
+    }
+}
+
+# One n-well over each row of PMOS, so that the generators' wells merge.
+proc row_wells {} {
+    global rows extents
+    dict for {name row} $rows {
+        if {[dict get $row kind] ne "p"} continue
+        set boxes [lsearch -all -inline -index 0 $extents $name]
+        set x1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]]
+        set y1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 2}]]
+        set x2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]
+        set y2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 4}]]
+        draw_rect nwell $x1 $y1 $x2 $y2
+    }
+}
+
+proc spine {net x channels} {
+    global spines
+    lappend spines [list $net $x $channels]
+}
+
+# WIRING
+
+proc track_y {channel net} {
+    global channels pitch
+    set c [dict get $channels $channel]
+    set index -1
+    foreach entry [dict get $c tracks] {
+        incr index
+        if {$net in [split $entry /]} break
+    }
+    if {$net ni [split $entry /]} { set index -1 }
+    if {$index < 0} { error "net $net has no track in channel $channel" }
+    return [expr {[dict get $c y] + ($index + 0.5) * $pitch}]
+}
+
+# Every m2 vertical must clear those of other nets.
+proc check_verticals {} {
+    global drops spines clear
+    set segments {}
+    foreach d $drops {
+        lassign $d net channel x y
+        set ty [track_y $channel $net]
+        lappend segments [list $net $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]]
+    }
+    foreach s $spines {
+        lassign $s net x list
+        set ys [lmap c $list {track_y $c $net}]
+        lappend segments [list $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    }
+    set faults {}
+    set count [llength $segments]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $segments $i] net1 x1 low1 high1
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $segments $j] net2 x2 low2 high2
+            if {$net1 eq $net2 || abs($x1 - $x2) >= $clear} continue
+            if {$low1 > $high2 + 0.3 || $low2 > $high1 + 0.3} continue
+            lappend faults "$net1 at x $x1 and $net2 at x $x2"
+        }
+    }
+    if {[llength $faults]} { error "m2 verticals too close: [join $faults {; }]" }
+}
+
+proc wire_all {} {
+    global drops spines channels wire
+    check_verticals
+    set reach {}
+    foreach d $drops {
+        lassign $d net channel x y
+        set ty [track_y $channel $net]
+        draw_rect metal2 [expr {$x - $wire / 2}] [expr {min($y, $ty) - 0.03}] [expr {$x + $wire / 2}] [expr {max($y, $ty) + 0.03}]
+        draw_via via1 $x $ty 0.32 0.26
+        dict lappend reach "$channel $net" $x
+    }
+    foreach s $spines {
+        lassign $s net x list
+        set ys [lmap c $list {track_y $c $net}]
+        draw_rect metal2 [expr {$x - $wire / 2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] \
+            [expr {$x + $wire / 2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+        foreach c $list y $ys {
+            draw_via via1 $x $y 0.32 0.26
+            dict lappend reach "$c $net" $x
+        }
+    }
+    dict for {key xs} $reach {
+        lassign $key channel net
+        set y [track_y $channel $net]
+        draw_rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - $wire / 2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + $wire / 2}]
+    }
+}
+
+# ISOLATED P-WELL
+# Deep n-well under the 5 V NMOS row, ringed by n-well that runs up into the
+# PMOS row's well on vddh.
+proc isolated_well {rowname margin above} {
+    global extents
+    set boxes [lsearch -all -inline -index 0 $extents $rowname]
+    set x1 [expr {[tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] - $margin}]
+    set y1 [expr {[tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 2}]] - $margin}]
+    set x2 [expr {[tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]] + $margin}]
+    set y2 [expr {[tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 4}]] + $margin}]
+    draw_rect dnwell $x1 $y1 $x2 $y2
+    set outside 0.4
+    set inside 1.03
+    draw_rect nwell [expr {$x1 - $outside}] [expr {$y1 - $outside}] [expr {$x2 + $outside}] [expr {$y1 + $inside}]
+    draw_rect nwell [expr {$x1 - $outside}] [expr {$y1 - $outside}] [expr {$x1 + $inside}] [expr {$y2 + $outside}]
+    draw_rect nwell [expr {$x2 - $inside}] [expr {$y1 - $outside}] [expr {$x2 + $outside}] [expr {$y2 + $outside}]
+    draw_rect nwell [expr {$x1 - $outside}] [expr {$y2 - $inside}] [expr {$x2 + $outside}] $above
+}
+
+# FLOORPLAN
+# x = 0 is the latch's mirror axis. Bands from the top: 5 V PMOS, 5 V NMOS in
+# the isolated p-well, the edge detector, the trim stage and its mirror row.
+
+load core -silent
+set column 3.5
+proc col {side index} { global column; return [expr {$side * ($index - 0.5) * $column}] }
+set left [expr {-8 * $column}]
+set right [expr {8 * $column}]
+
+# 5 V BAND
+row hv_p p 40.2 vddh hv_mid hv_top
+row hv_n n 25.0 vssh hv_bot hv_mid
+channel hv_top 41.0 {vddh q qb absent/present leak1 leak2 hold}
+channel hv_mid 31.8 {set/reset level/levelb hold absent q qb present leak1 leak2}
+channel hv_bot 20.0 {vssh q qb present/hold}
+
+# latch pair and pull-downs, set side left of the axis
+place hv_p XP2 pfet_g5v0d10v5 1 0.5 1 [col -1 1] {qb q vddh}
+place hv_p XP1 pfet_g5v0d10v5 1 0.5 1 [col 1 1] {q qb vddh}
+place hv_n XN1 nfet_g5v0d10v5 8 0.5 2 [col -1 1] {qb set vssh}
+place hv_n XN2 nfet_g5v0d10v5 8 0.5 2 [col 1 1] {q reset vssh}
+place hv_n XN4 nfet_g5v0d10v5 0.42 2 1 [col -1 3] {qb level vssh}
+place hv_n XN3 nfet_g5v0d10v5 0.42 2 1 [col 1 3] {q levelb vssh}
+
+
+# EDGE DETECTOR BAND
+row edge_p p 13.3 vddl edge_mid edge_top
+row edge_n n 0 vssl edge_bot edge_mid
+channel edge_top 14.0 {vddl inb/inbb level/levelb sd1/rd1 sd2/rd2 sd3/rd3 sp/rp set/reset}
+channel edge_mid 3.2 {delayed inb inbb sd1/rd1 sd2/rd2 sd3/rd3}
+channel edge_bot -5.0 {inb/inbb level/levelb sd1/rd1 sd2/rd2 sd3/rd3 set/reset vssl}
+
+# input pair and levels beside the axis
+place edge_n XI1 nfet_01v8 0.65 0.15 1 [col -1 1] {inb delayed vssl}
+place edge_p XI2 pfet_01v8 1.3 0.15 1 [col -1 1] {inb delayed vddl}
+place edge_n XI3 nfet_01v8 0.65 0.15 1 [col 1 1] {inbb inb vssl}
+place edge_p XI4 pfet_01v8 1.3 0.15 1 [col 1 1] {inbb inb vddl}
+place edge_n XV3 nfet_01v8 0.42 0.15 1 [col -1 2] {level inb vssl}
+place edge_p XV4 pfet_01v8 0.84 0.15 1 [col -1 2] {level inb vddl}
+place edge_n XV1 nfet_01v8 0.42 0.15 1 [col 1 2] {levelb inbb vssl}
+place edge_p XV2 pfet_01v8 0.84 0.15 1 [col 1 2] {levelb inbb vddl}
+
+# set chain and NOR left of the axis, reset chain and NOR mirrored on the right
+foreach side {-1 1} prefix {S R} in {inb inbb} d {sd rd} p {sp rp} out {set reset} static {level levelb} {
+    place edge_n X${prefix}D1 nfet_01v8 0.42 0.5 1 [col $side 3] [list ${d}1 $in vssl]
+    place edge_p X${prefix}D2 pfet_01v8 0.84 0.5 1 [col $side 3] [list ${d}1 $in vddl]
+    place edge_n X${prefix}D3 nfet_01v8 0.42 0.5 1 [col $side 4] [list ${d}2 ${d}1 vssl]
+    place edge_p X${prefix}D4 pfet_01v8 0.84 0.5 1 [col $side 4] [list ${d}2 ${d}1 vddl]
+    place edge_n X${prefix}D5 nfet_01v8 0.42 0.5 1 [col $side 5] [list ${d}3 ${d}2 vssl]
+    place edge_p X${prefix}D6 pfet_01v8 0.84 0.5 1 [col $side 5] [list ${d}3 ${d}2 vddl]
+    place edge_n X${prefix}N1 nfet_01v8 1 0.15 1 [col $side 6] [list $out $in vssl]
+    place edge_p X${prefix}P1 pfet_01v8 4 0.15 1 [col $side 6] [list $p $in vddl]
+    place edge_n X${prefix}N2 nfet_01v8 1 0.15 1 [col $side 7] [list $out ${d}3 vssl]
+    place edge_p X${prefix}P2 pfet_01v8 4 0.15 1 [col $side 7] [list $out ${d}3 $p]
+
+    spine $in [expr {$side * $column}] {edge_top edge_mid edge_bot}
+    spine $static [expr {$side * 2 * $column}] {edge_top edge_bot hv_mid}
+    spine ${d}1 [expr {$side * 3 * $column}] {edge_top edge_mid edge_bot}
+    spine ${d}2 [expr {$side * 4 * $column}] {edge_top edge_mid edge_bot}
+    spine ${d}3 [expr {$side * 5 * $column}] {edge_top edge_mid edge_bot}
+    spine $out [expr {$side * 7 * $column}] {edge_top edge_bot hv_mid}
+}
+
+# TRIM BAND
+row trim_p p -10.6 vddl trim_mid trim_top
+row trim_n n -27.0 vssl trim_bot trim_mid
+row mirror_n n -38.5 vssl mirror_bot trim_bot
+channel trim_top -10.0 {vddl a b c delayed biased/bypass unbiased}
+channel trim_mid -20.6 {trim0 trim1 trim2 bypass in a b c unbiased biased vssl}
+channel trim_bot -35.0 {ibias starve leg0 leg1 leg2 a b c delayed biased bypass vssl}
+channel mirror_bot -43.5 {starve leg0 leg1 leg2 ibias unbiased vssl}
+
+# inverter, starved stage and restoring inverters left of the axis
+place trim_n XA1 nfet_01v8 0.65 0.15 1 [col -1 5] {a in vssl}
+place trim_p XA2 pfet_01v8 1.3 0.15 1 [col -1 5] {a in vddl}
+place trim_n XB3 nfet_01v8 2 1 1 [col -1 4] {vssl b vssl}
+place trim_n XB1 nfet_01v8 1 0.15 1 [col -1 3] {b a starve}
+place trim_p XB2 pfet_01v8 1.3 0.15 1 [col -1 3] {b a vddl}
+place trim_n XC1 nfet_01v8 0.65 0.15 1 [col -1 2] {c b vssl}
+place trim_p XC2 pfet_01v8 1.3 0.15 1 [col -1 2] {c b vddl}
+place trim_n XD1 nfet_01v8 0.65 0.15 1 [col -1 1] {delayed c vssl}
+place trim_p XD2 pfet_01v8 1.3 0.15 1 [col -1 1] {delayed c vddl}
+
+# bias-loss detector and trim switches right of the axis
+place trim_n XK3 nfet_01v8 0.42 0.15 1 [col 1 1] {biased unbiased vssl}
+place trim_p XK4 pfet_01v8 0.84 0.15 1 [col 1 1] {biased unbiased vddl}
+place trim_n XK5 nfet_01v8 0.42 0.15 1 [col 1 2] {bypass biased vssl}
+place trim_p XK6 pfet_01v8 0.84 0.15 1 [col 1 2] {bypass biased vddl}
+place trim_n XK7 nfet_01v8 1 0.15 1 [col 1 3] {starve bypass vssl}
+place trim_p XK2 pfet_01v8 0.42 8 1 [col 1 4.5] {unbiased vssl vddl}
+place trim_n XS0 nfet_01v8 1 0.15 1 [col 1 4] {starve trim0 leg0}
+place trim_n XS1 nfet_01v8 2 0.15 1 [col 1 5] {starve trim1 leg1}
+place trim_n XS2 nfet_01v8 4 0.15 1 [col 1 6] {starve trim2 leg2}
+
+# mirror row: the reference in the middle of the ten legs, the detector's unit at the end
+set unit_pitch $column
+set mirror_centre 7.0
+set index 0
+foreach name {XL2a XL1a XM1 XL0 XL2b XM0 XL2c XM2 XL1b XM3 XL2d XK1} \
+        drain {leg2 leg1 starve leg0 leg2 ibias leg2 starve leg1 starve leg2 unbiased} {
+    place mirror_n $name nfet_01v8 1 1 1 [expr {$mirror_centre + ($index - 5.5) * $unit_pitch}] [list $drain ibias vssl]
+    incr index
+}
+proc gap {index} { global mirror_centre unit_pitch; return [expr {$mirror_centre + ($index - 5) * $unit_pitch}] }
+
+spine a [expr {-4 * $column}] {trim_top trim_mid trim_bot}
+spine b [expr {-3 * $column}] {trim_top trim_mid trim_bot}
+spine c [expr {-1 * $column}] {trim_top trim_mid trim_bot}
+spine delayed 0 {trim_top trim_bot edge_mid}
+spine biased [expr {1 * $column}] {trim_top trim_mid trim_bot}
+spine bypass [expr {2 * $column}] {trim_top trim_mid trim_bot}
+spine unbiased [gap 10] {trim_top trim_mid mirror_bot}
+spine starve [gap 3] {trim_bot mirror_bot}
+spine leg0 [gap 4] {trim_bot mirror_bot}
+spine ibias [gap 5] {trim_bot mirror_bot}
+spine leg1 [gap 8] {trim_bot mirror_bot}
+spine leg2 [gap 9] {trim_bot mirror_bot}
+
+# SUPPLIES AND PORTS
+spine qb -4.0 {hv_top hv_mid hv_bot}
+spine q 4.0 {hv_top hv_mid hv_bot}
+spine vddh $left {hv_top}
+spine vssh $left {hv_bot}
+spine vddl [expr {$left - 0.6}] {edge_top trim_top}
+spine vssl [expr {$left - 1.2}] {edge_bot trim_mid trim_bot mirror_bot}
+foreach net {in} { spine $net $left {trim_mid} }
+foreach net {trim0 trim1 trim2} { spine $net $right {trim_mid} }
+
+row_wells
+isolated_well hv_n 1.5 38.0
+wire_all
+
+foreach {net channel x} [list q hv_top 4.0 qb hv_top -4.0 \
+        vddh hv_top $left vssh hv_bot $left vddl trim_top [expr {$left - 0.6}] \
+        vssl trim_bot [expr {$left - 1.2}] in trim_mid $left trim0 trim_mid $right \
+        trim1 trim_mid $right trim2 trim_mid $right ibias mirror_bot [gap 5]] {
+    label_port $net metal1 $x [track_y $channel $net]
+}
+
+select top cell
+writeall force core
+gds write core.gds
+quit -noprompt
