@@ -3,14 +3,15 @@ CORNER ?= tt
 VDDL ?= 1.8
 VDDH ?= 5.0
 TEMP ?= 27
+VIEW ?= schematic
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim trim test layout signoff check duty datasheet clean
+.PHONY: all sim trim test layout extract signoff check duty datasheet clean
 
 all: check
 
-sim:
-	$(PYTHON) -m gatedriver.commands sim --corner $(CORNER) --vddl $(VDDL) --vddh $(VDDH) --temp $(TEMP)
+sim: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
+	$(PYTHON) -m gatedriver.commands sim --corner $(CORNER) --vddl $(VDDL) --vddh $(VDDH) --temp $(TEMP) --view $(VIEW)
 
 trim:
 	$(PYTHON) -m gatedriver.commands trim --corner $(CORNER)
@@ -24,6 +25,11 @@ build/layout/core.gds: layout/core.tcl
 	cd build/layout && $(MAGIC) ../../layout/core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep -q "^Error" build/layout/magic.log && { grep "^Error" build/layout/magic.log; exit 1; } || true
 	test -s $@
+
+extract: build/extracted/core.spice
+
+build/extracted/core.spice: build/layout/core.gds cells/core.spice
+	signoff extract signoff/core.toml core
 
 doc/plots/layout.png: build/layout/core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 900

@@ -94,7 +94,7 @@ def trim_command(args):
 
 
 def sim_command(args):
-    condition = Condition(args.corner, args.vddl, args.vddh, args.temp)
+    condition = Condition(args.corner, args.vddl, args.vddh, args.temp, args.view)
     with tempfile.TemporaryDirectory(prefix="sim_") as scratch:
         folder = Path(args.folder or scratch)
         measure = Distortion(condition, folder)
@@ -102,7 +102,7 @@ def sim_command(args):
         jobs += [lambda code=code: measure(code) for code in trim.CODES]
         delay_trace = run_many(jobs, workers=args.jobs)[0]
         edges = figures.delay_figures(waveform.load(delay_trace))
-    print(f"{condition.label()}, schematic, trim code 0")
+    print(f"{condition.label()}, {condition.view}, trim code 0")
     for name, value in edges.items():
         print(f"  {name:10s} {value:8.3f}")
     print("distortion of a 20 ns low pulse by trim code")
@@ -123,6 +123,7 @@ def main(argv):
     sim_parser.add_argument("--vddl", type=float, default=NOMINAL_VDD)
     sim_parser.add_argument("--vddh", type=float, default=NOMINAL_VDDH)
     sim_parser.add_argument("--temp", type=float, default=TRIM_TEMP)
+    sim_parser.add_argument("--view", default="schematic", choices=["schematic", "extracted"])
     sim_parser.add_argument("--jobs", type=int, default=min(9, os.cpu_count() or 1))
     sim_parser.add_argument("--folder", help="keep the runs here")
     args = parser.parse_args(argv)

@@ -7,7 +7,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-TOP = ROOT / "cells" / "bondpadgatedriver.spice"
+CELLS = ROOT / "cells"
+TOP = CELLS / "bondpadgatedriver.spice"
+EXTRACTED_CORE = ROOT / "build" / "extracted" / "core.spice"
+VIEWS = ("schematic", "extracted")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 TIMEOUT_S = 600
 
@@ -22,6 +25,7 @@ class Condition:
     vdd: float
     vddh: float
     temp: float
+    view: str = "schematic"
 
     def label(self):
         return f"{self.process}_{self.vdd:g}V_{self.vddh:g}V_{self.temp:g}C"
@@ -47,10 +51,26 @@ def cell_netlist():
     return f".include {netlist}\n" if netlist else ""
 
 
+def top_level(view):
+    # Under signoff the netlist already holds core and driver in the view that it judges.
+    text = TOP.read_text()
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return re.sub(r"^\.include .*$", "", text, flags=re.M)
+    if view not in VIEWS:
+        raise SimulationError(f"unknown view {view!r}, expected one of {', '.join(VIEWS)}")
+    core = CELLS / "core.spice"
+    if view == "extracted":
+        if not EXTRACTED_CORE.exists():
+            raise SimulationError(f"no extracted core at {EXTRACTED_CORE}, run make extract first")
+        core = EXTRACTED_CORE
+    text = text.replace(".include core.spice", f".include {core}")
+    return text.replace(".include driver.spice", f".include {CELLS / 'driver.spice'}")
+
+
 def deck(bench, condition, params=None):
     body = (BENCHES / f"{bench}.sp").read_text()
     title, _, body = body.partition("\n")
-    body = body.replace(".include ../cells/bondpadgatedriver.spice", f".include {TOP}")
+    body = body.replace(".include ../cells/bondpadgatedriver.spice", top_level(condition.view))
     body = body.replace(".include fixture.spice", f".include {BENCHES / 'fixture.spice'}")
     body = body.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     overrides = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
