@@ -28,6 +28,17 @@ XL2b leg2 ibias vssl vssl sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 XL2c leg2 ibias vssl vssl sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL2d leg2 ibias vssl vssl sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* BIAS-LOSS DETECTOR
+* One mirror unit holds unbiased low against a pull-up of 0.7 to 2.4 uA. With no current into
+* ibias the unit turns off and the bypass shorts starve to vssl, so the falling edge still passes.
+XK1 unbiased ibias vssl vssl sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; one unit, matches the reference
+XK2 unbiased vssl vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; at most a quarter of a unit, ff at 1.98 V
+XK3 biased unbiased vssl vssl sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK4 biased unbiased vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XK5 bypass biased vssl vssl sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; holds the bypass gate at vssl while biased
+XK6 bypass biased vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XK7 starve bypass vssl vssl sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, its junction on starve shortens t(code)
+
 * RESTORING INVERTERS
 XC1 c b vssl vssl sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  ; squares up the slow edge of b
 XC2 c b vddl vddl sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18

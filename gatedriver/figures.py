@@ -133,6 +133,7 @@ BENCHES = {
     "powerup": powerup_figures,
     "power": power_figures,
     "function": function_figures,
+    "bias_open": function_figures,
 }
 
 

@@ -43,6 +43,8 @@ Every figure in this table comes from `signoff run signoff/bondpadgatedriver.tom
 | function | no missed edge | 0 | every corner | met, schematic |
 | model_delay | at most 10 % | not measured | | pending, the model is not built |
 
+The project's own row bias_open (no missed edge with nothing driving ibias, which the specification does not ask for) has not been through a whole `signoff run` yet. `signoff sim` on the schematic gave 0 missed edges at all four corners. The detector added for it draws 1.4 uA from vddl, and the power bench at tt now reads 0.334 mW.
+
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
@@ -60,7 +62,7 @@ make check                                       # what CI runs: pytest, signoff
 |---|---|---|---|
 | in | input | VDDL | PWM, high turns the external switch on |
 | trim0, trim1, trim2 | input | VDDL | static trim code, binary, trim0 is the LSB |
-| ibias | input | VDDL | 10 uA into the pin, sunk by a diode-connected nfet_01v8 |
+| ibias | input | VDDL | 10 uA into the pin, sunk by a diode-connected nfet_01v8. An open pin turns on the bias-loss bypass |
 | gate | output | VDDH | to the bond pad and the switch gate, follows in |
 | vddl, vssl | supply | | input-side supply and ground, vssl is the substrate |
 | vddh, vssh | supply | | gate-drive supply and its own ground |
@@ -71,26 +73,42 @@ Code 0 (the always-on base leg of 3 units alone) gives the longest falling delay
 
 | Block | File | Job |
 |---|---|---|
-| trim_delay | cells/trim_delay.spice | delays the falling edge of in by a current-starved inverter, 3 + code units of mirror current |
+| trim_delay | cells/trim_delay.spice | delays the falling edge of in by a current-starved inverter, 3 + code units of mirror current, and bypasses the starved legs while ibias carries no current |
 | edge_detector | cells/edge_detector.spice | set pulse on a rising edge and reset pulse on a falling edge (three long-channel inverters and a NOR each), and the static levels |
 | level_shifter | cells/level_shifter.spice | PMOS latch, pulsed pull-downs (8 um) and static pull-downs (0.42/2 um) |
 | core | cells/core.spice | the three blocks above with their estimated wire loads, to be drawn as one layout |
 | driver | cells/driver.spice | four inverters tapered by about 4, output pair 100 um NMOS and 200 um PMOS at L = 0.5 um |
 | bondpadgatedriver | cells/bondpadgatedriver.spice | core, driver and the dummy load on qb |
 
-The trim window was set from the distortion of a 20 ns low pulse at 27 C and nominal supplies (`make sim` at tt, ss and ff, schematic). The fitted skew without the starved delay (a in D = a + b/I) is 274 ps at tt, 289 ps at ss and 262 ps at ff. The starved delay b/I is 360 ps at code 1 and 160 ps at code 6, so the skew sits inside the window that the trim can null, and the nulling code is 2 at all three processes.
+The trim window was set from the distortion of a 20 ns low pulse at 27 C and nominal supplies. The table below comes from `make sim` at tt, ss and ff on the schematic, with the bias-loss detector in place. The fitted skew without the starved delay (a in D = a + b/I) is 274 ps at tt, 288 ps at ss and 262 ps at ff. The starved delay b/I is 358 ps at code 1 and 159 ps at code 6, so the skew sits inside the window that the trim can null, and the nulling code is 2 at all three processes.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| D at tt (ps) | −206.4 | −54.3 | 27.2 | 72.2 | 97.5 | 113.4 | 123.1 | 130.2 |
-| D at ss (ps) | −204.6 | −50.4 | 32.4 | 78.9 | 105.9 | 122.6 | 133.3 | 140.6 |
-| D at ff (ps) | −219.4 | −65.4 | 16.7 | 61.9 | 87.5 | 102.2 | 112.0 | 117.6 |
+| D at tt (ps) | −204.0 | −53.2 | 27.7 | 72.4 | 97.6 | 113.5 | 123.3 | 130.4 |
+| D at ss (ps) | −201.6 | −49.2 | 32.9 | 79.0 | 105.9 | 122.7 | 133.4 | 140.8 |
+| D at ff (ps) | −217.6 | −64.9 | 17.0 | 62.1 | 87.7 | 102.3 | 112.1 | 117.8 |
 
-The steps are 152, 81, 45, 25, 16, 10 and 7 ps at tt. They shrink faster than the 1/I law predicts, so the neighbour search after the fit matters.
+The steps are 151, 81, 45, 25, 16, 10 and 7 ps at tt. They shrink faster than the 1/I law predicts, so the neighbour search after the fit matters.
+
+### Bias loss
+
+Every leg mirrors the current into ibias, so with the pin open the starved stage would never pass a falling edge and the gate would stay at VDDH. trim_delay therefore holds one more mirror unit against a long PMOS pull-up (0.42/8 um, gate on vssl). While ibias carries its 10 uA the unit holds the detector node below 41 mV, and two inverters keep the bypass gate at vssl. Once the reference drops below the pull-up current, the node rises, and a 0.42 um NMOS shorts the starved node to vssl, so the falling edge passes unstarved.
+
+We checked the detector at tt, ss, ff, sf and fs, at 1.62 and 1.98 V and at 0 and 85 C (DC, trim_delay alone, schematic):
+
+| Figure | Range |
+|---|---|
+| pull-up current, the detector's static current from vddl | 0.75 to 2.34 uA (1.40 uA at tt) |
+| reference current at which the bypass turns on | 0.74 to 2.2 uA |
+| detector node with 10 uA in ibias | at most 41 mV |
+| bypass gate with 10 uA in ibias | at most 0.08 mV |
+| bypass gate with ibias open | vddl |
+
+The pin's own capacitance sets how fast the detector reacts. With only the devices on ibias, the bypass turns on 6 to 16 ns after the current stops and off 4 ns after it returns. With 1 pF on the pin this becomes 42 to 129 ns and 23 to 29 ns, and falling edges in that time are starved. Between the trip and 10 uA the legs still starve the edge. Just above the trip at ss the falling delay reaches 6.0 ns, and the function pattern still passes.
 
 ## Testbenches
 
-Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, loads gate with 1 pF of pad estimate, then 5 ohm and 10 pF, and feeds ibias with 10 uA. Times are taken at 50 % of the swing on in and at the 10 pF capacitor. The decks in `benches/` write their traces, and `gatedriver/figures.py` measures them. The DC operating point of a latch is not defined, so the delay, distortion, short_pulse, supply_step and function decks start with an input edge that sets the latch, and the power deck averages its second period only. The powerup deck starts from VDDH at 0 V, which sets the latch through the weak pull-downs.
+Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, loads gate with 1 pF of pad estimate, then 5 ohm and 10 pF, and feeds ibias with 10 uA (bias_open leaves it open). Times are taken at 50 % of the swing on in and at the 10 pF capacitor. The decks in `benches/` write their traces, and `gatedriver/figures.py` measures them. The DC operating point of a latch is not defined, so the delay, distortion, short_pulse, supply_step and function decks start with an input edge that sets the latch, and the power deck averages its second period only. The powerup deck starts from VDDH at 0 V, which sets the latch through the weak pull-downs.
 
 | Bench | Stimulus | Figures | CPU at tt (s) |
 |---|---|---|---|
@@ -101,8 +119,9 @@ Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, lo
 | powerup | two instances, VDDH ramps from 0 in 1 us with VDDL present, 1.5 us | gate_peak_v, settle_ns | 5.2 |
 | power | 1 MHz, 50 % duty, code 4, second of two periods | total_mw | 7.1 |
 | function | a 10 ns low pulse, three 200 ns periods with 30 ns low, then 20 ns and 10 ns low pulses and a 50 % period, 0.8 us | errors | 5.0 |
+| bias_open | the function pattern with nothing driving ibias | errors | 3.2 |
 
-The CPU times are ngspice's user time for one run at tt on the schematic, model loading included (the distortion figure is the command's whole user time). The whole `signoff run`, 40 mismatch samples included, took 42 s of wall time on 8 cores, and `.ci/run` in a fresh clone took 53 s.
+The CPU times are ngspice's user time for one run at tt on the schematic, model loading included (the distortion figure is the command's whole user time). bias_open was timed later, on a machine where function took 4.0 s. The whole `signoff run`, 40 mismatch samples included, took 42 s of wall time on 8 cores, and `.ci/run` in a fresh clone took 53 s.
 
 ## Tools
 

@@ -17,3 +17,15 @@ Fix: the reference diode was cut to one unit, which doubles the leg currents. At
 With the output PMOS at 250 um the skew without the starved delay was about 0.18 ns, so the distortion crossed zero near code 5 at tt, ss and ff. A small drift at a corner would have pushed the chosen code to the end of the range.
 
 Fix: the output PMOS was cut to 200 um. The rising edge slows by about 70 ps, the fitted skew becomes 262 to 289 ps and the nulling code is 2 at every process. Rise time at ss_hot grew from 1.03 ns to 1.27 ns, well inside 2.5 ns.
+
+## Falling edge lost with ibias open
+
+With nothing driving ibias, the function pattern at tt missed all seven falling edges and left the gate at 5.0 V. Every leg of the starved stage mirrors the current into ibias, so with no reference the starved node had no path to vssl and b never fell. A keep-alive current was not used. To pass the 10 ns low pulse at ss_hot it would need about 17 % of the reference at tt, which would move the null towards code 0, where the steps are largest.
+
+Fix: a bias-loss detector in trim_delay. One mirror unit holds a node low against a 0.42/8 um PMOS pull-up, and while the reference is below the pull-up current an NMOS shorts the starved node to vssl. The bias_open bench now misses no edge at any corner.
+
+## Bypass switch shortened the trimmed delay
+
+The first bypass switch was 1 um wide, like the starved stage's own switch. Its drain junction on the starved node shortened the falling delay at code 0 by 11.6 ps at tt and 10.4 ps at ss_hot, although the switch was off.
+
+Fix: the switch was cut to the minimum width of 0.42 um. The shift at code 0 is now 2.4 ps at tt and 2.5 ps at ss_hot, and no code moves by more than 3 ps. The falling delay with ibias open grew from 1.25 to 2.02 ns to 1.30 to 2.16 ns over the four corners.
