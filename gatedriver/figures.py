@@ -159,6 +159,7 @@ BENCHES = {
     "powerup": powerup_figures,
     "power": power_figures,
     "function": function_figures,
+    "bias_open": function_figures,
 }
 
 
