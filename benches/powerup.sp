@@ -1,4 +1,4 @@
-* powerup: VDDH ramps from 0 in 1 us with VDDL present and the input static
+* powerup: VDDH ramps from 0 in 1 us, with VDDL present or late, and the input static
 .include ../cells/bondpadgatedriver.spice
 .include fixture.spice
 
@@ -9,20 +9,28 @@ IBIAS1 vddl ibias1 10u
 IBIAS2 vddl ibias2 10u
 VH vddh 0 pwl(0 0 10n 0 1010n {vddh})
 
+* LATE VDDL
+* a separate supply, at 0 V through the VDDH ramp, feeds this instance, its buffer and its bias
+VLD vddld 0 pwl(0 0 1200n 0 2200n {vdd})
+IBIAS3 vddld ibias3 pwl(0 0 1200n 0 2200n 10u)  ; a bias block on the same supply
+
 VSRCH srch 0 {vdd}
 VSRCL srcl 0 0
 XINH srch inh vbuf input_driver
 XINL srcl inl vbuf input_driver
+XIND srcl ind vddld input_driver
 XHIGH inh 0 0 0 ibias1 gateh vddl 0 vddh vssh bondpadgatedriver
 XLOW inl 0 0 0 ibias2 gatel vddl 0 vddh vssh bondpadgatedriver
+XLATE ind 0 0 0 ibias3 gated vddld 0 vddh vssh bondpadgatedriver
 XLOADH gateh caph gate_load
 XLOADL gatel capl gate_load
+XLOADD gated capd gate_load
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 100p 1.5u 0 1n
-wrdata powerup.txt v(caph) v(capl) v(gateh) v(gatel) v(vddh)
+tran 100p 2.5u 0 1n
+wrdata powerup.txt v(caph) v(capl) v(capd) v(gateh) v(gatel) v(gated) v(vddh) v(vddld) v(xlate.xcore.xshift.hold)
 .endc
 .end

@@ -26,6 +26,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran 20p 180n 0 100p
-wrdata supply_step.txt v(caph) v(capl) v(gateh) v(gatel) v(vddh) v(vssh) v(xhigh.q) v(xhigh.qb) v(xlow.q) v(xlow.qb)
+wrdata supply_step.txt v(caph) v(capl) v(gateh) v(gatel) v(vddh) v(vssh) v(xhigh.q) v(xhigh.qb) v(xlow.q) v(xlow.qb) v(xhigh.xcore.xshift.hold) v(xlow.xcore.xshift.hold)
 .endc
 .end

@@ -2,7 +2,7 @@
 
 XTRIM in delayed trim0 trim1 trim2 ibias vddl vssl trim_delay
 XEDGE delayed set reset level levelb vddl vssl edge_detector
-XSHIFT set reset level levelb q qb vddh vssh level_shifter
+XSHIFT set reset level levelb q qb vddl vssl vddh vssh level_shifter
 
 * ESTIMATED WIRE LOAD
 CW1 delayed vssl 3f

@@ -1,4 +1,4 @@
-.subckt level_shifter set reset level levelb q qb vddh vssh
+.subckt level_shifter set reset level levelb q qb vddl vssl vddh vssh
 
 * PMOS LATCH
 XP1 q qb vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; charges the driver input in about 0.2 ns
@@ -13,5 +13,26 @@ XN2 q reset vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.3
 * weak enough that a flipping PMOS wins, strong enough to hold the low node on supply steps
 XN3 q levelb vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN4 qb level vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* HOLD PULL-DOWN
+XN5 q hold vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; beats a fully-on latch PMOS
+
+* VDDL MONITOR
+* The sense NMOS sits on the substrate with its source on vssl, so a step of vssh leaves its gate drive alone.
+XM1 absent vddl vssl vssl sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; releases at 0.95 to 1.07 V of VDDL
+XM2 absent present vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; keeper, a few uA
+
+* LEAKER
+* Three diodes in series carry 28 to 111 nA into the sense NMOS while VDDL is up. When VDDL fails they lift absent until the keeper takes over.
+* The long gate of XM5 also couples absent to vddh, so absent follows a fast VDDH ramp.
+XM3 leak1 leak1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4 leak2 leak2 leak1 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5 absent absent leak2 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* HOLD DRIVE
+XM6 present absent vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak, puts the trip near 1 V
+XM7 present absent vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8 hold present vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9 hold present vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends

@@ -2,7 +2,7 @@
 
 bondpadgatedriver is a SKY130 hard macro that drives the gate of the off-chip switch of a 5 V to 150 V boost converter on a lab-on-chip DNA analysis chip. It takes the converter's 1.8 V PWM and drives the switch gate (10 pF behind 5 ohm on the bench) to VDDH (5 V). A 3-bit trim pin set, chosen once in production, cancels the skew between the rising and the falling delay, because at the converter's 97 % duty the off pulse is short and any skew moves the high voltage.
 
-The level shift is pulse-triggered. Each input edge becomes a short set or reset pulse that flips a cross-coupled 5 V PMOS latch through wide 5 V NMOS pull-downs. Weak pull-downs driven by the input's static level give the latch its state at power-up and hold the low node during supply steps. Once the latch has settled, nothing draws static current.
+The level shift is pulse-triggered. Each input edge becomes a short set or reset pulse that flips a cross-coupled 5 V PMOS latch through wide 5 V NMOS pull-downs. Weak pull-downs driven by the input's static level give the latch its state at power-up and hold the low node during supply steps. A VDDL monitor in the VDDH domain holds q low while VDDL is absent, so the gate stays low when VDDH comes up first. Once the latch has settled, only the monitor's leaker draws static current, tens of nanoamperes from VDDH.
 
 ```
              VDDL / VSSL (1.62-1.98 V)                        VDDH / VSSH (4.5-5.5 V)
@@ -73,10 +73,16 @@ Code 0 (the always-on base leg of 3 units alone) gives the longest falling delay
 |---|---|---|
 | trim_delay | cells/trim_delay.spice | delays the falling edge of in by a current-starved inverter, 3 + code units of mirror current |
 | edge_detector | cells/edge_detector.spice | set pulse on a rising edge and reset pulse on a falling edge (three long-channel inverters and a NOR each), and the static levels |
-| level_shifter | cells/level_shifter.spice | PMOS latch, pulsed pull-downs (8 um) and static pull-downs (0.42/2 um) |
+| level_shifter | cells/level_shifter.spice | PMOS latch, pulsed pull-downs (8 um), static pull-downs (0.42/2 um), and a VDDL monitor that holds q low through a 2 um NMOS (hold) while VDDL is below about 1 V. With VDDL up the monitor's leaker draws 28 nA (ss_hot), 54 nA (tt), 72 nA (ss_cold) and 111 nA (ff_cold) from VDDH, and the latch under 0.4 nA (a 2 us transient of level_shifter alone with static inputs, ngspice, schematic) |
 | core | cells/core.spice | the three blocks above with their estimated wire loads, to be drawn as one layout |
 | driver | cells/driver.spice | four inverters tapered by about 4, output pair 100 um NMOS and 200 um PMOS at L = 0.5 um |
 | bondpadgatedriver | cells/bondpadgatedriver.spice | core, driver and the dummy load on qb |
+
+The VDDL monitor senses vddl against vssl, so a step of VSSH cannot trip it. Its sense NMOS (1/0.5 um) is the only 5 V NMOS with its bulk on vssl, and it must be drawn on the substrate outside the isolated p-well. While VDDL is up it holds the node absent at vssl against the leaker, three diode-connected PMOS of 0.42/20 um in series. Without VDDL the leaker and a keeper lift absent to VDDH, and two inverters turn it into hold. The long gate of the last leaker diode couples absent to VDDH, so hold follows a fast VDDH ramp as well as a slow one. The leaker's current comes from the VDDH source, so the power bench counts it. We measured on the schematic:
+
+- In the powerup deck the late-VDDL instance's hold reaches 90 % of VDDH at a VDDH of 0.98 to 1.14 V, while both latch nodes are still below 0.37 V, and releases at a VDDL of 0.95 to 1.07 V. With VDDL present, hold peaks at 0.13 to 0.22 V during the ramp.
+- In the supply_step deck hold stays within 2.1 mV of VSSH at every corner.
+- With VDDH up and VDDL falling at 0.09 V/us, the gate falls at a VDDL of 0.25 V (ss_hot) to 0.61 V (ss_cold). After a collapse of VDDL in 100 ns it falls 0.33 us (ff_cold) to 2.2 us (ss_hot) later. Once VDDL returns, the gate stays low until the next rising edge of in. These two cases are ngspice decks outside the bench set.
 
 The trim window was set from the distortion of a 20 ns low pulse at 27 C and nominal supplies (`make sim` at tt, ss and ff, schematic). The fitted skew without the starved delay (a in D = a + b/I) is 274 ps at tt, 289 ps at ss and 262 ps at ff. The starved delay b/I is 360 ps at code 1 and 160 ps at code 6, so the skew sits inside the window that the trim can null, and the nulling code is 2 at all three processes.
 
@@ -90,15 +96,15 @@ The steps are 152, 81, 45, 25, 16, 10 and 7 ps at tt. They shrink faster than th
 
 ## Testbenches
 
-Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, loads gate with 1 pF of pad estimate, then 5 ohm and 10 pF, and feeds ibias with 10 uA. Times are taken at 50 % of the swing on in and at the 10 pF capacitor. The decks in `benches/` write their traces, and `gatedriver/figures.py` measures them. The DC operating point of a latch is not defined, so the delay, distortion, short_pulse, supply_step and function decks start with an input edge that sets the latch, and the power deck averages its second period only. The powerup deck starts from VDDH at 0 V, which sets the latch through the weak pull-downs.
+Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, loads gate with 1 pF of pad estimate, then 5 ohm and 10 pF, and feeds ibias with 10 uA. Times are taken at 50 % of the swing on in and at the 10 pF capacitor. The decks in `benches/` write their traces, and `gatedriver/figures.py` measures them. The DC operating point of a latch is not defined, so the delay, distortion, short_pulse, supply_step and function decks start with an input edge that sets the latch, and the power deck averages its second period only. The powerup deck starts from VDDH at 0 V, which sets the latch through the weak pull-downs where VDDL is present and through the monitor where it is not.
 
 | Bench | Stimulus | Figures | CPU at tt (s) |
 |---|---|---|---|
 | delay | one rising and one falling edge, code 0, 60 ns | tplh_ns, tphl_ns, rise_ns, fall_ns | 6.6 |
 | distortion | trim procedure at the corner's process, 27 C and nominal supplies, then a 20 ns low pulse at the corner with the chosen code and with code 4 | trim_code, d0_ps, d7_ps, residual_ps, trimmed_ps, untrimmed_ps | 21.1 (6 runs, the trim runs serve the tt corner too) |
 | short_pulse | a 10 ns low pulse, code 0, 40 ns | gate_low_v, gate_high_pct | 5.0 |
-| supply_step | two instances (in high, in low), 0.5 V steps in 2 ns up and down on VDDH, then on VSSH, 180 ns | gate_error_v, flips | 8.1 |
-| powerup | two instances, VDDH ramps from 0 in 1 us with VDDL present, 1.5 us | gate_peak_v, settle_ns | 5.2 |
+| supply_step | two instances (in high, in low), 0.5 V steps in 2 ns up and down on VDDH, then on VSSH, 180 ns, with each monitor's hold saved | gate_error_v, flips | 8.1 |
+| powerup | three instances, VDDH ramps from 0 in 1 us: VDDL present with in high, VDDL present with in low, and VDDL on its own source at 0 V until 1.2 us, then ramped up in 1 us with in low, 2.5 us | gate_peak_v (both low instances), settle_ns | 3.8 |
 | power | 1 MHz, 50 % duty, code 4, second of two periods | total_mw | 7.1 |
 | function | a 10 ns low pulse, three 200 ns periods with 30 ns low, then 20 ns and 10 ns low pulses and a 50 % period, 0.8 us | errors | 5.0 |
 

@@ -17,3 +17,21 @@ Fix: the reference diode was cut to one unit, which doubles the leg currents. At
 With the output PMOS at 250 um the skew without the starved delay was about 0.18 ns, so the distortion crossed zero near code 5 at tt, ss and ff. A small drift at a corner would have pushed the chosen code to the end of the range.
 
 Fix: the output PMOS was cut to 200 um. The rising edge slows by about 70 ps, the fitted skew becomes 262 to 289 ps and the nulling code is 2 at every process. Rise time at ss_hot grew from 1.03 ns to 1.27 ns, well inside 2.5 ns.
+
+## Gate at VDDH when VDDH comes up without VDDL
+
+With VDDL at 0 V both static levels are 0 V, so neither weak pull-down acts while VDDH ramps. The latch resolved at random and the third powerup instance (VDDL held at 0 V through the ramp) came up with its gate at VDDH at all four corners. It stayed there after VDDL returned, because the input was low and gave no edge.
+
+Fix: a VDDL monitor in level_shifter that pulls q low through a 2 um NMOS while VDDL is absent. Its sense NMOS has its source and bulk on vssl, so the VSSH steps of the supply_step deck cannot trip it.
+
+## Monitor slow to see a VDDL brown-out at ss_hot
+
+The first monitor (sense NMOS 2/0.5 um, keeper 0.42/10 um, hold drive 0.42/1 um PMOS against 0.42/0.5 um NMOS) asserted hold at ss_hot only when a falling VDDL had reached 0.03 V, and 3.8 us after a collapse of VDDL in 100 ns. The diode leaker's current falls steeply as absent rises (2.4 nA at 1 V at ss_hot against 28 nA at 0 V), the hold drive tripped near 1.4 V (at tt), and at 85 C the wide sense NMOS still leaked enough to hold absent below that.
+
+Fix: the hold drive was skewed to trip near 1 V (PMOS 0.42/4 um, NMOS 1/0.5 um), the sense NMOS was halved to 1/0.5 um and the keeper lengthened to 0.42/20 um. Hold now asserts at 0.25 V of VDDL at ss_hot and 2.2 us after the collapse, and at 0.45 to 0.61 V and within 1 us at the other corners.
+
+## Short leaker diode delayed the hold at power-up
+
+Cutting the last leaker diode to 0.42/4 um made the brown-out response about 1.5 times faster, but the late-VDDL instance's hold then reached 90 % of VDDH only at 1.2 to 1.4 V of VDDH instead of 0.98 to 1.14 V. The long gate of that diode is what couples absent to VDDH during a fast ramp. A MOS capacitor from present to VSSH did not bring the hold earlier either, because the hold's PMOS needs its threshold of VDDH in any case, and it raised the hold in the instances with VDDL present from 0.22 V to 0.46 V.
+
+Fix: the leaker keeps three 0.42/20 um diodes and present has no added capacitance. Note that the kit's pfet_g5v0d10v5 has no model for L = 40 um, so a longer leaker must be built from devices in series.
