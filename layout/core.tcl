@@ -193,7 +193,7 @@ proc track_y {channel net} {
     return [expr {[dict get $c y] + ($index + 0.5) * $pitch}]
 }
 
-# Every m2 vertical must clear those of other nets.
+# Every m2 vertical must clear the others.
 proc check_verticals {} {
     global drops spines clear
     set segments {}
@@ -213,7 +213,8 @@ proc check_verticals {} {
         lassign [lindex $segments $i] net1 x1 low1 high1
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             lassign [lindex $segments $j] net2 x2 low2 high2
-            if {$net1 eq $net2 || abs($x1 - $x2) >= $clear} continue
+            # verticals of one net either overlap or keep the same clearance
+            if {abs($x1 - $x2) >= $clear || ($net1 eq $net2 && abs($x1 - $x2) < 0.2)} continue
             if {$low1 > $high2 + 0.3 || $low2 > $high1 + 0.3} continue
             lappend faults "$net1 at x $x1 and $net2 at x $x2"
         }
@@ -280,11 +281,15 @@ set left [expr {-8 * $column}]
 set right [expr {8 * $column}]
 
 # 5 V BAND
+row leak_b p 55.7 vddh leak_mid leak_top
+row leak_a p 48.6 vddh hv_top leak_mid
 row hv_p p 40.2 vddh hv_mid hv_top
 row hv_n n 25.0 vssh hv_bot hv_mid
-channel hv_top 41.0 {vddh q qb absent/present leak1 leak2 hold}
-channel hv_mid 31.8 {set/reset level/levelb hold absent q qb present leak1 leak2}
-channel hv_bot 20.0 {vssh q qb present/hold}
+channel leak_top 56.4 {leak2 absent vddh}
+channel leak_mid 49.3 {vddh leak1 leak2 absent present}
+channel hv_top 41.0 {q qb present hold vddh leak1 leak2}
+channel hv_mid 31.8 {set/reset level/levelb hold absent present q qb}
+channel hv_bot 20.0 {vssh q qb present hold}
 
 # latch pair and pull-downs, set side left of the axis
 place hv_p XP2 pfet_g5v0d10v5 1 0.5 1 [col -1 1] {qb q vddh}
@@ -294,13 +299,33 @@ place hv_n XN2 nfet_g5v0d10v5 8 0.5 2 [col 1 1] {q reset vssh}
 place hv_n XN4 nfet_g5v0d10v5 0.42 2 1 [col -1 3] {qb level vssh}
 place hv_n XN3 nfet_g5v0d10v5 0.42 2 1 [col 1 3] {q levelb vssh}
 
+# VDDL monitor right of the axis, its leaker in two rows above
+place hv_n XN5 nfet_g5v0d10v5 2 0.5 1 [col 1 2] {q hold vssh}
+place hv_n XM7 nfet_g5v0d10v5 1 0.5 1 [col 1 4] {present absent vssh}
+place hv_p XM6 pfet_g5v0d10v5 0.42 4 1 [col 1 4] {present absent vddh}
+place hv_n XM9 nfet_g5v0d10v5 0.42 0.5 1 [col 1 6] {hold present vssh}
+place hv_p XM8 pfet_g5v0d10v5 1 0.5 1 [col 1 6] {hold present vddh}
+place leak_a XM3 pfet_g5v0d10v5 0.42 20 1 -11.5 {leak1 leak1 vddh}
+place leak_a XM4 pfet_g5v0d10v5 0.42 20 1 11.5 {leak2 leak2 leak1}
+place leak_b XM5 pfet_g5v0d10v5 0.42 20 1 -11.5 {absent absent leak2}
+place leak_b XM2 pfet_g5v0d10v5 0.42 20 1 11.5 {absent present vddh}
+
+spine qb -4.0 {hv_top hv_mid hv_bot}
+spine q 4.0 {hv_top hv_mid hv_bot}
+spine present 15.0 {hv_top hv_mid hv_bot leak_mid}
+spine hold [expr {5 * $column}] {hv_top hv_mid hv_bot}
+spine leak1 0 {hv_top leak_mid}
+spine leak2 23.0 {hv_top leak_mid leak_top}
+spine absent [expr {$right + 4}] {edge_bot hv_mid leak_mid leak_top}
+spine vddh $left {hv_top leak_mid leak_top}
+spine vssh $left {hv_bot}
 
 # EDGE DETECTOR BAND
 row edge_p p 13.3 vddl edge_mid edge_top
 row edge_n n 0 vssl edge_bot edge_mid
 channel edge_top 14.0 {vddl inb/inbb level/levelb sd1/rd1 sd2/rd2 sd3/rd3 sp/rp set/reset}
-channel edge_mid 3.2 {delayed inb inbb sd1/rd1 sd2/rd2 sd3/rd3}
-channel edge_bot -5.0 {inb/inbb level/levelb sd1/rd1 sd2/rd2 sd3/rd3 set/reset vssl}
+channel edge_mid 3.2 {delayed/vddl inb inbb sd1/rd1 sd2/rd2 sd3/rd3}
+channel edge_bot -5.0 {inb/inbb/absent level/levelb sd1/rd1 sd2/rd2 sd3/rd3 set/reset vssl}
 
 # input pair and levels beside the axis
 place edge_n XI1 nfet_01v8 0.65 0.15 1 [col -1 1] {inb delayed vssl}
@@ -333,6 +358,10 @@ foreach side {-1 1} prefix {S R} in {inb inbb} d {sd rd} p {sp rp} out {set rese
     spine $out [expr {$side * 7 * $column}] {edge_top edge_bot hv_mid}
 }
 
+# the monitor's sense NMOS is a 5 V device on the substrate, beside the detector
+place edge_n XM1 nfet_g5v0d10v5 1 0.5 1 [col 1 9] {absent vddl vssl}
+spine vddl [expr {$right + 3}] {edge_mid edge_top}
+
 # TRIM BAND
 row trim_p p -10.6 vddl trim_mid trim_top
 row trim_n n -27.0 vssl trim_bot trim_mid
@@ -358,7 +387,7 @@ place trim_n XK3 nfet_01v8 0.42 0.15 1 [col 1 1] {biased unbiased vssl}
 place trim_p XK4 pfet_01v8 0.84 0.15 1 [col 1 1] {biased unbiased vddl}
 place trim_n XK5 nfet_01v8 0.42 0.15 1 [col 1 2] {bypass biased vssl}
 place trim_p XK6 pfet_01v8 0.84 0.15 1 [col 1 2] {bypass biased vddl}
-place trim_n XK7 nfet_01v8 1 0.15 1 [col 1 3] {starve bypass vssl}
+place trim_n XK7 nfet_01v8 0.42 0.15 1 [col 1 3] {starve bypass vssl}
 place trim_p XK2 pfet_01v8 0.42 8 1 [col 1 4.5] {unbiased vssl vddl}
 place trim_n XS0 nfet_01v8 1 0.15 1 [col 1 4] {starve trim0 leg0}
 place trim_n XS1 nfet_01v8 2 0.15 1 [col 1 5] {starve trim1 leg1}
@@ -389,10 +418,6 @@ spine leg1 [gap 8] {trim_bot mirror_bot}
 spine leg2 [gap 9] {trim_bot mirror_bot}
 
 # SUPPLIES AND PORTS
-spine qb -4.0 {hv_top hv_mid hv_bot}
-spine q 4.0 {hv_top hv_mid hv_bot}
-spine vddh $left {hv_top}
-spine vssh $left {hv_bot}
 spine vddl [expr {$left - 0.6}] {edge_top trim_top}
 spine vssl [expr {$left - 1.2}] {edge_bot trim_mid trim_bot mirror_bot}
 foreach net {in} { spine $net $left {trim_mid} }
