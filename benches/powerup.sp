@@ -26,11 +26,16 @@ XLOADH gateh caph gate_load
 XLOADL gatel capl gate_load
 XLOADD gated capd gate_load
 
+* The monitor's hold node is kept in a raw file under its schematic and its extracted
+* name, because wrdata stops on a vector that the view lacks and .save does not.
+.save v(caph) v(capl) v(capd) v(gateh) v(gatel) v(gated) v(vddh) v(vddld) v(xlate.xcore.xshift.hold) v(xlate.xcore.xshift_hold)
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran 100p 2.5u 0 1n
-wrdata powerup.txt v(caph) v(capl) v(capd) v(gateh) v(gatel) v(gated) v(vddh) v(vddld) v(xlate.xcore.xshift.hold)
+wrdata powerup.txt v(caph) v(capl) v(capd) v(gateh) v(gatel) v(gated) v(vddh) v(vddld)
+write powerup_hold.raw
 .endc
 .end

@@ -21,11 +21,16 @@ XLOW inl 0 0 0 ibias2 gatel vddl 0 vddh vssh bondpadgatedriver
 XLOADH gateh caph gate_load
 XLOADL gatel capl gate_load
 
+* The monitor's hold node is kept in a raw file under its schematic and its extracted
+* name, because wrdata stops on a vector that the view lacks and .save does not.
+.save v(caph) v(capl) v(gateh) v(gatel) v(vddh) v(vssh) v(xhigh.q) v(xhigh.qb) v(xlow.q) v(xlow.qb) v(xhigh.xcore.xshift.hold) v(xhigh.xcore.xshift_hold) v(xlow.xcore.xshift.hold) v(xlow.xcore.xshift_hold)
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran 20p 180n 0 100p
-wrdata supply_step.txt v(caph) v(capl) v(gateh) v(gatel) v(vddh) v(vssh) v(xhigh.q) v(xhigh.qb) v(xlow.q) v(xlow.qb) v(xhigh.xcore.xshift.hold) v(xlow.xcore.xshift.hold)
+wrdata supply_step.txt v(caph) v(capl) v(gateh) v(gatel) v(vddh) v(vssh) v(xhigh.q) v(xhigh.qb) v(xlow.q) v(xlow.qb)
+write supply_step_hold.raw
 .endc
 .end

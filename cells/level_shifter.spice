@@ -5,9 +5,10 @@ XP1 q qb vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 XP2 qb q vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PULSED PULL-DOWNS
-* 8 to 1 against the latch PMOS, enough to flip it with 1.62 V on the gate at ss_cold
-XN1 qb set vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XN2 q reset vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 12 to 1 against the latch PMOS, so that the flip at ss_cold (1.62 V on the gate, 5.5 V on
+* the PMOS) still fits the core's delay share with the routed wiring
+XN1 qb set vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XN2 q reset vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * STATIC PULL-DOWNS
 * weak enough that a flipping PMOS wins, strong enough to hold the low node on supply steps

@@ -1,13 +1,13 @@
 .subckt trim_delay in out trim0 trim1 trim2 ibias vddl vssl
 
 * INPUT INVERTER
-XA1 a in vssl vssl sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  ; light load on in
-XA2 a in vddl vddl sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  ; twice the NMOS for equal edges
+XA1 a in vssl vssl sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  ; drives the routed wire to the starved stage
+XA2 a in vddl vddl sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  ; twice the NMOS for equal edges
 
 * STARVED STAGE
 XB1 b a starve vssl sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch only, the legs set the current
-XB2 b a vddl vddl sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  ; rising edge unstarved
-XB3 vssl b vssl vssl sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; gate load, sets t(0) near 0.34 ns at tt
+XB2 b a vddl vddl sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  ; rising edge unstarved
+XB3 vssl b vssl vssl sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; gate load, sets t(0) near 0.37 ns at tt with the routed core
 
 * MIRROR
 * every leg unit is 1/1 um, the same as the reference, so one unit carries about 10 uA
@@ -40,9 +40,9 @@ XK6 bypass biased vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XK7 starve bypass vssl vssl sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, its junction on starve shortens t(code)
 
 * RESTORING INVERTERS
-XC1 c b vssl vssl sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  ; squares up the slow edge of b
-XC2 c b vddl vddl sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XD1 out c vssl vssl sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  ; restores the polarity of in
-XD2 out c vddl vddl sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XC1 c b vssl vssl sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  ; squares up the slow edge of b
+XC2 c b vddl vddl sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XD1 out c vssl vssl sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  ; restores the polarity of in
+XD2 out c vddl vddl sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 .ends

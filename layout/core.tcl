@@ -88,17 +88,17 @@ proc read_terminals {celldef} {
 }
 
 # Rows: kind n (NMOS, gates up, strips and ring down) or p (the reverse), the
-# y of the row's guard-ring line, its bulk net and its two channels.
-proc row {name kind y bulk below above} {
+# row's bulk net and its two channels. stack sets the y of its guard-ring line.
+proc row {name kind bulk below above} {
     global rows
-    dict set rows $name [dict create kind $kind y $y bulk $bulk below $below above $above]
+    dict set rows $name [dict create kind $kind bulk $bulk below $below above $above]
 }
 
 # Channels hold horizontal m1 tracks from y upwards, one net per track where
 # the nets overlap.
-proc channel {name y tracks} {
+proc channel {name tracks} {
     global channels
-    dict set channels $name [dict create y $y tracks $tracks]
+    dict set channels $name [dict create tracks $tracks]
 }
 
 set drops {}      ;# m2 verticals: net channel x y (the terminal end)
@@ -106,13 +106,11 @@ set spines {}     ;# m2 verticals joining tracks: net x channels
 set extents {}    ;# device extents, for the wells
 set generated {}  ;# one generated cell for each kind of device
 
-# Places a device centred on x with its ring line on the row's y. Strips count
-# from the left: even ones are the source, odd ones the drain.
-proc place {rowname inst type w l nf x nets} {
-    global rows drops extents generated
-    set row [dict get $rows $rowname]
-    set kind [dict get $row kind]
-    lassign $nets drain gate source
+set placed {}     ;# devices in the order they were placed
+
+# Generates each kind of device once and returns its cell and terminals.
+proc generate {kind type w l nf} {
+    global generated
     if {$kind eq "n"} {
         set options {topc 1 botc 0 viagb 100 viagt 0}
     } else {
@@ -125,14 +123,76 @@ proc place {rowname inst type w l nf x nets} {
         writeall force $celldef
         dict set generated $key [list $celldef [read_terminals $celldef]]
     }
-    lassign [dict get $generated $key] celldef t
+    return [dict get $generated $key]
+}
+
+# Places a device centred on x in a row. Strips count from the left: even ones
+# are the source, odd ones the drain.
+proc place {rowname inst type w l nf x nets} {
+    global rows placed
+    set kind [dict get $rows $rowname kind]
+    generate $kind $type $w $l $nf
+    lappend placed [list $rowname $inst $type $w $l $nf $x $nets]
+}
+
+# Stacks channels and rows from y0 upwards, each row as tall as its tallest
+# device, with gap between neighbours. A number in the list is extra space.
+proc stack {y0 gap items} {
+    global rows channels placed pitch
+    set y $y0
+    foreach item $items {
+        if {[string is double $item]} {
+            set y [expr {$y + $item}]
+        } elseif {[dict exists $channels $item]} {
+            dict set channels $item y $y
+            puts "channel $item at $y"
+            set y [expr {$y + [llength [dict get $channels $item tracks]] * $pitch + $gap}]
+        } else {
+            set below 0
+            set above 0
+            foreach device [lsearch -all -inline -index 0 $placed $item] {
+                lassign $device rowname inst type w l nf
+                set t [lindex [generate [dict get $rows $item kind] $type $w $l $nf] 1]
+                lassign [dict get $t extent] ex1 ey1 ex2 ey2
+                set below [expr {max($below, [dict get $t ring] - $ey1)}]
+                set above [expr {max($above, $ey2 - [dict get $t ring])}]
+            }
+            set ring [on_grid [expr {$y + $below}]]
+            dict set rows $item y $ring
+            puts "row $item ring at $ring"
+            set y [expr {$ring + $above + $gap}]
+        }
+    }
+}
+
+proc draw_devices {} {
+    global placed
+    foreach device $placed { draw_device {*}$device }
+}
+
+# Centre distance at which two devices of one kind share their guard-ring line.
+proc ring_pitch {kind type w l nf} {
+    lassign [dict get [lindex [generate $kind $type $w $l $nf] 1] fixed] x1 y1 x2 y2
+    return [expr {$x2 - $x1}]
+}
+
+proc draw_device {rowname inst type w l nf x nets} {
+    global rows drops extents
+    set row [dict get $rows $rowname]
+    set kind [dict get $row kind]
+    lassign $nets drain gate source
+    lassign [generate $kind $type $w $l $nf] celldef t
     set dx [on_grid $x]
     set dy [on_grid [expr {[dict get $row y] - [dict get $t ring]}]]
     box 0um 0um 0um 0um
     getcell $celldef child 0 0 parent ${dx}um ${dy}um
     identify $inst
     select clear
+    # the ring's m1 runs to the ring line at both ends, so abutted rings join
+    lassign [dict get $t fixed] fx1 fy1 fx2 fy2
+    draw_rect metal1 [expr {$dx + $fx1}] [expr {[dict get $row y] - 0.115}] [expr {$dx + $fx2}] [expr {[dict get $row y] + 0.115}]
     lassign [dict get $t extent] ex1 ey1 ex2 ey2
+    puts "device $inst $rowname x [expr {$ex1 + $dx}] to [expr {$ex2 + $dx}]"
     lappend extents [list $rowname [expr {$ex1 + $dx}] [expr {$ey1 + $dy}] [expr {$ex2 + $dx}] [expr {$ey2 + $dy}]]
 
     set out [expr {$kind eq "n" ? "below" : "above"}]
@@ -213,8 +273,9 @@ proc check_verticals {} {
         lassign [lindex $segments $i] net1 x1 low1 high1
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             lassign [lindex $segments $j] net2 x2 low2 high2
-            # verticals of one net either overlap or keep the same clearance
-            if {abs($x1 - $x2) >= $clear || ($net1 eq $net2 && abs($x1 - $x2) < 0.2)} continue
+            # verticals of one net either overlap or clear each other's vias
+            set dx [expr {abs($x1 - $x2)}]
+            if {$net1 eq $net2 ? ($dx <= 0.3 || $dx >= $clear + 0.04) : $dx >= $clear} continue
             if {$low1 > $high2 + 0.3 || $low2 > $high1 + 0.3} continue
             lappend faults "$net1 at x $x1 and $net2 at x $x2"
         }
@@ -222,8 +283,24 @@ proc check_verticals {} {
     if {[llength $faults]} { error "m2 verticals too close: [join $faults {; }]" }
 }
 
+# Channels must stay clear of the device rows.
+proc check_channels {} {
+    global channels extents pitch
+    set faults {}
+    dict for {name c} $channels {
+        set y1 [expr {[dict get $c y] - 0.25}]
+        set y2 [expr {[dict get $c y] + [llength [dict get $c tracks]] * $pitch + 0.25}]
+        foreach e $extents {
+            lassign $e row ex1 ey1 ex2 ey2
+            if {$ey2 > $y1 && $ey1 < $y2} { lappend faults "$name ($y1 to $y2) and row $row ($ey1 to $ey2)" }
+        }
+    }
+    if {[llength $faults]} { error "channels overlap rows: [join [lsort -unique $faults] {; }]" }
+}
+
 proc wire_all {} {
     global drops spines channels wire
+    check_channels
     check_verticals
     set reach {}
     foreach d $drops {
@@ -281,57 +358,57 @@ set left [expr {-8 * $column}]
 set right [expr {8 * $column}]
 
 # 5 V BAND
-row leak_b p 55.7 vddh leak_mid leak_top
-row leak_a p 48.6 vddh hv_top leak_mid
-row hv_p p 40.2 vddh hv_mid hv_top
-row hv_n n 25.0 vssh hv_bot hv_mid
-channel leak_top 56.4 {leak2 absent vddh}
-channel leak_mid 49.3 {vddh leak1 leak2 absent present}
-channel hv_top 41.0 {q qb present hold vddh leak1 leak2}
-channel hv_mid 31.8 {set/reset level/levelb hold absent present q qb}
-channel hv_bot 20.0 {vssh q qb present hold}
+row leak_b p vddh leak_mid leak_top
+row leak_a p vddh hv_top leak_mid
+row hv_p p vddh hv_mid hv_top
+row hv_n n vssh hv_bot hv_mid
+channel leak_top {leak2 absent vddh}
+channel leak_mid {vddh leak1 leak2 absent present}
+channel hv_top {q qb present hold vddh leak1 leak2}
+channel hv_mid {set/reset level/levelb hold absent present q qb}
+channel hv_bot {vssh q qb present hold}
 
 # latch pair and pull-downs, set side left of the axis
-place hv_p XP2 pfet_g5v0d10v5 1 0.5 1 [col -1 1] {qb q vddh}
-place hv_p XP1 pfet_g5v0d10v5 1 0.5 1 [col 1 1] {q qb vddh}
-place hv_n XN1 nfet_g5v0d10v5 8 0.5 2 [col -1 1] {qb set vssh}
-place hv_n XN2 nfet_g5v0d10v5 8 0.5 2 [col 1 1] {q reset vssh}
-place hv_n XN4 nfet_g5v0d10v5 0.42 2 1 [col -1 3] {qb level vssh}
-place hv_n XN3 nfet_g5v0d10v5 0.42 2 1 [col 1 3] {q levelb vssh}
+place hv_p XP2 pfet_g5v0d10v5 1 0.5 1 -2.5 {qb q vddh}
+place hv_p XP1 pfet_g5v0d10v5 1 0.5 1 2.5 {q qb vddh}
+place hv_n XN1 nfet_g5v0d10v5 12 0.5 3 -2.5 {qb set vssh}
+place hv_n XN2 nfet_g5v0d10v5 12 0.5 3 2.5 {q reset vssh}
+place hv_n XN4 nfet_g5v0d10v5 0.42 2 1 -12.5 {qb level vssh}
+place hv_n XN3 nfet_g5v0d10v5 0.42 2 1 12.5 {q levelb vssh}
 
 # VDDL monitor right of the axis, its leaker in two rows above
-place hv_n XN5 nfet_g5v0d10v5 2 0.5 1 [col 1 2] {q hold vssh}
-place hv_n XM7 nfet_g5v0d10v5 1 0.5 1 [col 1 4] {present absent vssh}
-place hv_p XM6 pfet_g5v0d10v5 0.42 4 1 [col 1 4] {present absent vddh}
-place hv_n XM9 nfet_g5v0d10v5 0.42 0.5 1 [col 1 6] {hold present vssh}
-place hv_p XM8 pfet_g5v0d10v5 1 0.5 1 [col 1 6] {hold present vddh}
+place hv_n XN5 nfet_g5v0d10v5 2 0.5 1 8.6 {q hold vssh}
+place hv_n XM7 nfet_g5v0d10v5 1 0.5 1 16.8 {present absent vssh}
+place hv_p XM6 pfet_g5v0d10v5 0.42 4 1 16.8 {present absent vddh}
+place hv_n XM9 nfet_g5v0d10v5 0.42 0.5 1 22.5 {hold present vssh}
+place hv_p XM8 pfet_g5v0d10v5 1 0.5 1 22.5 {hold present vddh}
 place leak_a XM3 pfet_g5v0d10v5 0.42 20 1 -11.5 {leak1 leak1 vddh}
 place leak_a XM4 pfet_g5v0d10v5 0.42 20 1 11.5 {leak2 leak2 leak1}
 place leak_b XM5 pfet_g5v0d10v5 0.42 20 1 -11.5 {absent absent leak2}
 place leak_b XM2 pfet_g5v0d10v5 0.42 20 1 11.5 {absent present vddh}
 
-spine qb -4.0 {hv_top hv_mid hv_bot}
-spine q 4.0 {hv_top hv_mid hv_bot}
-spine present 15.0 {hv_top hv_mid hv_bot leak_mid}
-spine hold [expr {5 * $column}] {hv_top hv_mid hv_bot}
+spine qb -5.3 {hv_top hv_mid hv_bot}
+spine q 5.3 {hv_top hv_mid hv_bot}
+spine present 18.0 {hv_top hv_mid hv_bot leak_mid}
+spine hold 25.3 {hv_top hv_mid hv_bot}
 spine leak1 0 {hv_top leak_mid}
-spine leak2 23.0 {hv_top leak_mid leak_top}
+spine leak2 26.2 {hv_top leak_mid leak_top}
 spine absent [expr {$right + 4}] {edge_bot hv_mid leak_mid leak_top}
 spine vddh $left {hv_top leak_mid leak_top}
 spine vssh $left {hv_bot}
 
 # EDGE DETECTOR BAND
-row edge_p p 13.3 vddl edge_mid edge_top
-row edge_n n 0 vssl edge_bot edge_mid
-channel edge_top 14.0 {vddl inb/inbb level/levelb sd1/rd1 sd2/rd2 sd3/rd3 sp/rp set/reset}
-channel edge_mid 3.2 {delayed/vddl inb inbb sd1/rd1 sd2/rd2 sd3/rd3}
-channel edge_bot -5.0 {inb/inbb/absent level/levelb sd1/rd1 sd2/rd2 sd3/rd3 set/reset vssl}
+row edge_p p vddl edge_mid edge_top
+row edge_n n vssl edge_bot edge_mid
+channel edge_top {vddl inb/inbb level/levelb sd1/rd1 sd2/rd2 sd3/rd3 sp/rp set/reset}
+channel edge_mid {delayed/vddl inb inbb sd1/rd1 sd2/rd2 sd3/rd3}
+channel edge_bot {inb/inbb/absent level/levelb sd1/rd1 sd2/rd2 sd3/rd3 set/reset vssl}
 
 # input pair and levels beside the axis
-place edge_n XI1 nfet_01v8 0.65 0.15 1 [col -1 1] {inb delayed vssl}
-place edge_p XI2 pfet_01v8 1.3 0.15 1 [col -1 1] {inb delayed vddl}
-place edge_n XI3 nfet_01v8 0.65 0.15 1 [col 1 1] {inbb inb vssl}
-place edge_p XI4 pfet_01v8 1.3 0.15 1 [col 1 1] {inbb inb vddl}
+place edge_n XI1 nfet_01v8 2 0.15 1 [col -1 1] {inb delayed vssl}
+place edge_p XI2 pfet_01v8 4 0.15 1 [col -1 1] {inb delayed vddl}
+place edge_n XI3 nfet_01v8 2 0.15 1 [col 1 1] {inbb inb vssl}
+place edge_p XI4 pfet_01v8 4 0.15 1 [col 1 1] {inbb inb vddl}
 place edge_n XV3 nfet_01v8 0.42 0.15 1 [col -1 2] {level inb vssl}
 place edge_p XV4 pfet_01v8 0.84 0.15 1 [col -1 2] {level inb vddl}
 place edge_n XV1 nfet_01v8 0.42 0.15 1 [col 1 2] {levelb inbb vssl}
@@ -345,10 +422,16 @@ foreach side {-1 1} prefix {S R} in {inb inbb} d {sd rd} p {sp rp} out {set rese
     place edge_p X${prefix}D4 pfet_01v8 0.84 0.5 1 [col $side 4] [list ${d}2 ${d}1 vddl]
     place edge_n X${prefix}D5 nfet_01v8 0.42 0.5 1 [col $side 5] [list ${d}3 ${d}2 vssl]
     place edge_p X${prefix}D6 pfet_01v8 0.84 0.5 1 [col $side 5] [list ${d}3 ${d}2 vddl]
-    place edge_n X${prefix}N1 nfet_01v8 1 0.15 1 [col $side 6] [list $out $in vssl]
-    place edge_p X${prefix}P1 pfet_01v8 4 0.15 1 [col $side 6] [list $p $in vddl]
-    place edge_n X${prefix}N2 nfet_01v8 1 0.15 1 [col $side 7] [list $out ${d}3 vssl]
-    place edge_p X${prefix}P2 pfet_01v8 4 0.15 1 [col $side 7] [list $out ${d}3 $p]
+    # The NOR PMOS are drawn finger by finger on one shared ring, because the
+    # generator alternates the gate contacts of short multi-finger devices.
+    set finger [ring_pitch p pfet_01v8 4 0.15 1]
+    set centre [expr {$side * 6 * $column}]
+    place edge_n X${prefix}N1 nfet_01v8 1 0.15 1 [expr {$centre - $side * $finger}] [list $out $in vssl]
+    place edge_n X${prefix}N2 nfet_01v8 1 0.15 1 [expr {$centre + $side * $finger}] [list $out ${d}3 vssl]
+    foreach name {P1a P1b P2a P2b} offset {-1.5 -0.5 0.5 1.5} nets [list [list $p $in vddl] [list $p $in vddl] \
+            [list $out ${d}3 $p] [list $out ${d}3 $p]] {
+        place edge_p X${prefix}$name pfet_01v8 4 0.15 1 [expr {$centre + $side * $offset * $finger}] $nets
+    }
 
     spine $in [expr {$side * $column}] {edge_top edge_mid edge_bot}
     spine $static [expr {$side * 2 * $column}] {edge_top edge_bot hv_mid}
@@ -363,24 +446,24 @@ place edge_n XM1 nfet_g5v0d10v5 1 0.5 1 [col 1 9] {absent vddl vssl}
 spine vddl [expr {$right + 3}] {edge_mid edge_top}
 
 # TRIM BAND
-row trim_p p -10.6 vddl trim_mid trim_top
-row trim_n n -27.0 vssl trim_bot trim_mid
-row mirror_n n -38.5 vssl mirror_bot trim_bot
-channel trim_top -10.0 {vddl a b c delayed biased/bypass unbiased}
-channel trim_mid -20.6 {trim0 trim1 trim2 bypass in a b c unbiased biased vssl}
-channel trim_bot -35.0 {ibias starve leg0 leg1 leg2 a b c delayed biased bypass vssl}
-channel mirror_bot -43.5 {starve leg0 leg1 leg2 ibias unbiased vssl}
+row trim_p p vddl trim_mid trim_top
+row trim_n n vssl trim_bot trim_mid
+row mirror_n n vssl mirror_bot trim_bot
+channel trim_top {vddl a b c delayed biased/bypass unbiased}
+channel trim_mid {trim0 trim1 trim2 bypass in a b c unbiased biased vssl}
+channel trim_bot {ibias starve leg0 leg1 leg2 a b c delayed biased bypass vssl}
+channel mirror_bot {starve leg0 leg1 leg2 ibias unbiased vssl}
 
 # inverter, starved stage and restoring inverters left of the axis
-place trim_n XA1 nfet_01v8 0.65 0.15 1 [col -1 5] {a in vssl}
-place trim_p XA2 pfet_01v8 1.3 0.15 1 [col -1 5] {a in vddl}
-place trim_n XB3 nfet_01v8 2 1 1 [col -1 4] {vssl b vssl}
+place trim_n XA1 nfet_01v8 1.3 0.15 1 [col -1 5] {a in vssl}
+place trim_p XA2 pfet_01v8 2.6 0.15 1 [col -1 5] {a in vddl}
+place trim_n XB3 nfet_01v8 1.5 1 1 [col -1 4] {vssl b vssl}
 place trim_n XB1 nfet_01v8 1 0.15 1 [col -1 3] {b a starve}
-place trim_p XB2 pfet_01v8 1.3 0.15 1 [col -1 3] {b a vddl}
-place trim_n XC1 nfet_01v8 0.65 0.15 1 [col -1 2] {c b vssl}
-place trim_p XC2 pfet_01v8 1.3 0.15 1 [col -1 2] {c b vddl}
-place trim_n XD1 nfet_01v8 0.65 0.15 1 [col -1 1] {delayed c vssl}
-place trim_p XD2 pfet_01v8 1.3 0.15 1 [col -1 1] {delayed c vddl}
+place trim_p XB2 pfet_01v8 2.6 0.15 1 [col -1 3] {b a vddl}
+place trim_n XC1 nfet_01v8 1.3 0.15 1 [col -1 2] {c b vssl}
+place trim_p XC2 pfet_01v8 2.6 0.15 1 [col -1 2] {c b vddl}
+place trim_n XD1 nfet_01v8 1.3 0.15 1 [col -1 1] {delayed c vssl}
+place trim_p XD2 pfet_01v8 2.6 0.15 1 [col -1 1] {delayed c vddl}
 
 # bias-loss detector and trim switches right of the axis
 place trim_n XK3 nfet_01v8 0.42 0.15 1 [col 1 1] {biased unbiased vssl}
@@ -417,6 +500,12 @@ spine ibias [gap 5] {trim_bot mirror_bot}
 spine leg1 [gap 8] {trim_bot mirror_bot}
 spine leg2 [gap 9] {trim_bot mirror_bot}
 
+# VERTICAL STACK
+# The extra space under the 5 V band keeps the deep n-well clear of the 1.8 V wells.
+stack 0 0.35 {mirror_bot mirror_n trim_bot trim_n trim_mid trim_p trim_top edge_bot edge_n edge_mid edge_p edge_top \
+    2.0 hv_bot hv_n hv_mid hv_p hv_top leak_a leak_mid leak_b leak_top}
+draw_devices
+
 # SUPPLIES AND PORTS
 spine vddl [expr {$left - 0.6}] {edge_top trim_top}
 spine vssl [expr {$left - 1.2}] {edge_bot trim_mid trim_bot mirror_bot}
@@ -424,10 +513,10 @@ foreach net {in} { spine $net $left {trim_mid} }
 foreach net {trim0 trim1 trim2} { spine $net $right {trim_mid} }
 
 row_wells
-isolated_well hv_n 1.5 38.0
+isolated_well hv_n 1.5 [dict get $channels hv_top y]
 wire_all
 
-foreach {net channel x} [list q hv_top 4.0 qb hv_top -4.0 \
+foreach {net channel x} [list q hv_top 5.3 qb hv_top -5.3 \
         vddh hv_top $left vssh hv_bot $left vddl trim_top [expr {$left - 0.6}] \
         vssl trim_bot [expr {$left - 1.2}] in trim_mid $left trim0 trim_mid $right \
         trim1 trim_mid $right trim2 trim_mid $right ibias mirror_bot [gap 5]] {
