@@ -108,8 +108,16 @@ def powerup_figures(trace, ramp_end=4.5):
     start = t[reached[0]]
 
     # The gate tracks the ramp itself, so it is held against the final VDDH.
-    final = float(vddh[-1])
-    settle = waveform.settle_time(t, signal(trace, "v(caph)"), HIGH_RAIL_SHARE * final, start)
+    gate = signal(trace, "v(caph)")
+    level = HIGH_RAIL_SHARE * float(vddh[-1])
+    if start > t[-1]:
+        raise MeasureError("VDDH reaches 4.5 V after the trace ends")
+    if gate[-1] <= level:
+        # A gate that never settles is reported with the rest of the trace, a bound that fails.
+        print(f"note: the high instance's gate ends at {gate[-1]:.4g} V, below {level:.4g} V")
+        settle = t[-1] - start
+    else:
+        settle = waveform.settle_time(t, gate, level, start)
     return {"gate_peak_v": peak, "settle_ns": settle * 1e9}
 
 

@@ -2,15 +2,15 @@ import sys
 
 import klayout.lay as lay
 
-LAYERS = {  # GDS layer, datatype: fill colour
-    (64, 18): 0x9a7fd1,  # deep n-well
-    (64, 20): 0xd9c7a0,  # n-well
-    (65, 20): 0x44aa44,  # diffusion
-    (66, 20): 0xd04040,  # poly
-    (67, 20): 0x6080ff,  # li
-    (68, 20): 0x30c0d0,  # metal 1
-    (69, 20): 0xe0a020,  # metal 2
-}
+LAYERS = [  # GDS layer, datatype, colour, dither pattern
+    (64, 18, 0xc8b8f0, 0),   # deep n-well
+    (64, 20, 0xf0e2c0, 0),   # n-well
+    (65, 20, 0x2e9e3e, 0),   # diffusion
+    (66, 20, 0xd03030, 0),   # poly
+    (67, 20, 0x6080ff, 9),   # li
+    (68, 20, 0x1090b0, 5),   # metal 1
+    (69, 20, 0xd08010, 3),   # metal 2
+]
 
 
 def render(gds, png, width=1200):
@@ -19,15 +19,14 @@ def render(gds, png, width=1200):
     view.max_hier()
     view.clear_layers()
     layout = view.cellview(0).layout()
-    for (layer, datatype), colour in LAYERS.items():
-        index = layout.find_layer(layer, datatype)
-        if index is None:
+    for layer, datatype, colour, pattern in LAYERS:
+        if layout.find_layer(layer, datatype) is None:
             continue
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@1"
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 1
+        props.dither_pattern = pattern
         view.insert_layer(view.end_layers(), props)
     view.set_config("background-color", "#ffffff")
     view.zoom_fit()

@@ -158,6 +158,13 @@ def test_powerup_settle_holds_to_the_final_vddh():
     assert figures.powerup_figures(data)["settle_ns"] == pytest.approx(expected * 1e9, abs=0.5)
 
 
+def test_powerup_gate_that_never_settles_reads_the_rest_of_the_trace():
+    data = powerup_trace(0)
+    data["v(caph)"] = data["v(gateh)"] = np.zeros_like(data["time"])
+    passing = 10e-9 + 0.9e-6
+    assert figures.powerup_figures(data)["settle_ns"] == pytest.approx((2.5e-6 - passing) * 1e9, abs=0.5)
+
+
 def test_powerup_without_the_late_vddl_instance_fails():
     data = powerup_trace(0)
     del data["v(gated)"]
