@@ -13,8 +13,8 @@ all: check
 sim: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
 	$(PYTHON) -m gatedriver.commands sim --corner $(CORNER) --vddl $(VDDL) --vddh $(VDDH) --temp $(TEMP) --view $(VIEW)
 
-trim:
-	$(PYTHON) -m gatedriver.commands trim --corner $(CORNER)
+trim: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
+	$(PYTHON) -m gatedriver.commands trim --corner $(CORNER) --view $(VIEW)
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

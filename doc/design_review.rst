@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit existed. Each finding below was fixed in the plan before design started, and the last column names the test or run in this repository that covers it. No limit was eased.
+The plan was reviewed against the requirements before any circuit existed, and R1 to R9 were fixed in the plan before design started. The first circuit was then reviewed by reading its netlists and running its decks with one change each (R10 to R13), and the plan for the drawn core by hand calculation (R14, R15). The last column names the test or run in this repository that covers each finding. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed against the requirements before any circuit existed. Each 
      - A drawn core with every NMOS in the common p-substrate would short vssh to vssl, fail LVS, and make the ground-step row impossible to simulate.
      - serious
      - vssl is the substrate, and the 5 V NMOS sit in an isolated p-well on vssh. The schematic ties every 5 V NMOS bulk to vssh.
-     - The supply_step bench, which steps vssh alone, on the schematic now. LVS of the drawn core with separate vssh and vssl pins is not built yet (signoff/pending).
+     - LVS of the drawn core in ``signoff run signoff/core.toml``, with vssh and vssl as separate pins, and the no_deep_nwell fault there, which leaves the deep n-well out and must fail LVS. The supply_step bench steps vssh alone on the extracted core.
    * - R4
      - With vssh 0.5 V above vssl at ss_cold, a 1.62 V pulse leaves about 0.2 V of overdrive on the pulsed pull-down, so switching under that offset could not be promised.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed against the requirements before any circuit existed. Each 
      - Steps of 100 ps and ±40 ps of drift cannot meet the ±80 ps stretch.
      - minor
      - The stretch needs steps of at most 60 ps near the chosen code and drift within ±30 ps.
-     - distortion_trimmed_stretch, missed at ss_hot with 94 ps (steps of 81 ps near code 2 and about 60 ps of drift from 27 C). Left for the corner work.
+     - distortion_trimmed_stretch. Missed on the extracted core at ss_cold with −97.8 ps (steps of 68 and 30 ps beside code 2, drift of −109 ps from the trim condition), see doc/distortion.md.
    * - R7
      - Interpolation of the 1/(n + code) law read as interpolation in delay lands up to one code away.
      - minor
@@ -57,3 +57,33 @@ The plan was reviewed against the requirements before any circuit existed. Each 
      - serious
      - a and K come from core runs at codes 0 and 7, and the model bench compares the model with the transistors at both codes and reports the largest error.
      - Not built yet. The rule stands in the model_delay row of signoff/pending.
+   * - R10
+     - With nothing driving ibias the starved stage had no path to vssl, so the function deck at tt missed all seven falling edges and left the gate at 5.0 V. A boost switch held on shorts the converter's input through its inductor.
+     - serious
+     - A bias-loss detector in trim_delay: one mirror unit against a 0.42/8 um PMOS pull-up, and a minimum NMOS that shorts the starved node to vssl while the reference is below the pull-up current (0.74 to 2.2 uA).
+     - The bias_open bench (the function pattern with ibias open) and its own row, 0 missed edges at every corner on the extracted core.
+   * - R11
+     - With VDDL at 0 V (so the input low too) and VDDH ramping, neither weak pull-down was on and both powerup instances came up with the gate at 5.0 V.
+     - serious
+     - A VDDL monitor in level_shifter that holds q low through a 2 um NMOS while VDDL is below about 1 V, with a leaker of 28 to 111 nA from VDDH that the power bench counts.
+     - The third powerup instance, whose VDDL stays at 0 V through the VDDH ramp and then ramps up, in gate_peak_v. 0.017 V at worst on the extracted core.
+   * - R12
+     - settle_ns compared the gate with 90 % of the momentary VDDH, which the gate tracks during the ramp, so it read 0 at every corner.
+     - minor
+     - settle_ns holds the gate against 90 % of the final VDDH. A gate that never gets there reads the rest of the trace, which fails the row.
+     - tests/test_figures.py (a gate at 95 % of the ramp, and a gate that never rises). powerup_high now reads 82 ns at ss_cold and ff_cold.
+   * - R13
+     - At ff, 85 C, VDDH 4.5 V, a VSSH step of −1.25 V turned both pulsed pull-downs on, both latch nodes fell together, and flips still read 0 because q − qb kept its sign.
+     - serious
+     - flips also counts every interval in which |q − qb| falls below half of VDDH − VSSH.
+     - tests/test_figures.py (a trace where both nodes collapse together, and one that sags but stays above half the swing).
+   * - R14
+     - A monitor sensing vddl against vssh sees only 1.12 V with VDDL at 1.62 V and VSSH 0.5 V up, and at ss_cold it would assert and flip the high instance's latch.
+     - serious
+     - The monitor's sense NMOS is a 5 V device on the substrate with its source on vssl, drawn outside the isolated p-well, and releases at a VDDL of 0.95 to 1.07 V.
+     - supply_step at every corner on the extracted core, 0 flips, with the monitor's hold node saved in the deck.
+   * - R15
+     - A keep-alive current into the reference small enough for the trim swallows the 10 and 20 ns pulses with ibias open, and one large enough to pass them (17 % of the reference at tt) moves the null towards code 0.
+     - serious
+     - The bias-loss detector of R10, which adds 2.4 ps or less to t(code) while ibias is driven.
+     - bias_open at every corner, and the trim table of the README from ``make sim``.

@@ -40,8 +40,8 @@ class Distortion:
         return self.values[code]
 
 
-def trim_condition(process):
-    return Condition(process, NOMINAL_VDD, NOMINAL_VDDH, TRIM_TEMP)
+def trim_condition(process, view="schematic"):
+    return Condition(process, NOMINAL_VDD, NOMINAL_VDDH, TRIM_TEMP, view)
 
 
 def production_trim(measure):
@@ -85,11 +85,11 @@ def trim_command(args):
     with tempfile.TemporaryDirectory(prefix="trim_") as scratch:
         folder = args.folder or scratch
         try:
-            result = production_trim(Distortion(trim_condition(args.corner), folder))
+            result = production_trim(Distortion(trim_condition(args.corner, args.view), folder))
         except trim.TrimOutOfRange as error:
             print(f"trim out of range at {args.corner}: {error}")
             return 1
-        print(f"trim at {args.corner}, 27 C, 1.8 V, 5.0 V: {trim.format_result(result)}")
+        print(f"trim at {args.corner}, 27 C, 1.8 V, 5.0 V, {args.view}: {trim.format_result(result)}")
     return 0
 
 
@@ -117,6 +117,7 @@ def main(argv):
     commands.add_parser("distortion", help="signoff bench: trim at 27 C and nominal supplies, then measure at the corner")
     trim_parser = commands.add_parser("trim", help="production trim at one process")
     trim_parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff", "sf", "fs"])
+    trim_parser.add_argument("--view", default="schematic", choices=["schematic", "extracted"])
     trim_parser.add_argument("--folder", help="keep the runs here")
     sim_parser = commands.add_parser("sim", help="delay, edges and distortion at one corner")
     sim_parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff", "sf", "fs"])

@@ -47,3 +47,33 @@ Fix: the hold drive was skewed to trip near 1 V (PMOS 0.42/4 um, NMOS 1/0.5 um),
 Cutting the last leaker diode to 0.42/4 um made the brown-out response about 1.5 times faster, but the late-VDDL instance's hold then reached 90 % of VDDH only at 1.2 to 1.4 V of VDDH instead of 0.98 to 1.14 V. The long gate of that diode is what couples absent to VDDH during a fast ramp. A MOS capacitor from present to VSSH did not bring the hold earlier either, because the hold's PMOS needs its threshold of VDDH in any case, and it raised the hold in the instances with VDDL present from 0.22 V to 0.46 V.
 
 Fix: the leaker keeps three 0.42/20 um diodes and present has no added capacitance. Note that the kit's pfet_g5v0d10v5 has no model for L = 40 um, so a longer leaker must be built from devices in series.
+
+## Routed core too slow for its delay share
+
+The first extraction of the drawn core put in to q at 1.52 and 1.68 ns at ss_hot and 1.55 and 1.90 ns at ss_cold (`signoff sim signoff/core.toml core_delay`), against 0.87 and 1.05 ns for the schematic without wire loads. Every routed node carries 5 to 11 fF, which doubled the load of the 0.65/1.3 um inverters of trim_delay and of the edge detector's input pair. The trim chain's rising edge alone lost 0.26 ns.
+
+Fix: a sizing sweep on the extracted netlist chose the trim chain's inverters and its unstarved PMOS at twice their width, the edge detector's input pair at three times, the NOR PMOS at 8 um and the pulsed pull-downs at 12 um. The drawn core now takes 1.12 and 1.22 ns at ss_hot and 1.09 and 1.39 ns at ss_cold.
+
+## Extraction moved the null to the end of the window
+
+With the resized core extracted, D was −20 ps at code 1 and +70 ps at code 2 at tt, so the skew sat next to t(1), one step from the edge of the trim window. The routed wiring slows the latch node that rises through its 1 um PMOS more than the one that falls through the pulsed pull-down.
+
+Fix: the driver's output PMOS went back to 250 um, which takes about 90 ps off the gate's rising delay, and the starved stage's gate load XB3 was cut from 2 to 1.5 um, which shortens t(0) to about 0.37 ns and the core's falling delay at ss_cold by 0.12 ns. The null is now at code 2 at tt, ss and ff on the extracted core.
+
+## Generated devices placed on the wrong instance
+
+The first full layout failed LVS with two NMOS missing and the detector's devices wired into the edge detector. `magic::gencell` reuses the cell of an earlier device with the same parameters and then selects the new instance by a default name, which can pick an older instance. The script then moved the older one.
+
+Fix: each kind of device is generated once with `magic::gencell_makecell`, and every instance is placed with `getcell` at the device's own origin and named with `identify`.
+
+## Alternating gate contacts of the NOR PMOS
+
+Drawn as one device with two fingers at L = 0.15 um, each NOR PMOS got one gate contact at the top and one at the bottom, because the generator alternates the contacts of short multi-finger gates. The top contact's wire then ran down across the source and drain wires.
+
+Fix: each NOR PMOS is drawn as its two fingers, two devices of 4 um on one shared guard ring. LVS merges them back into the schematic's single device.
+
+## Monitor node not found on the extracted core
+
+The supply_step and powerup decks saved `v(xhigh.xcore.xshift.hold)`, which exists only in the schematic. On the extracted core the node is `xshift_hold` inside core, and ngspice stopped the run.
+
+Fix: the decks keep the monitor's node with `.save` under both names and write it to a raw file beside the trace. `.save` passes over the name that the view lacks, where `wrdata` stops.
