@@ -3,9 +3,10 @@ CORNER ?= tt
 VDDL ?= 1.8
 VDDH ?= 5.0
 TEMP ?= 27
+JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim trim test signoff check duty datasheet clean
+.PHONY: all sim trim corners mismatch test signoff check duty datasheet clean
 
 all: check
 
@@ -14,6 +15,13 @@ sim:
 
 trim:
 	$(PYTHON) -m gatedriver.commands trim --corner $(CORNER)
+
+# Recorded runs outside CI (doc/corners.md and doc/mismatch.md)
+corners:
+	$(PYTHON) -m gatedriver.commands corners --jobs $(JOBS)
+
+mismatch:
+	$(PYTHON) -m gatedriver.commands mismatch --jobs $(JOBS)
 
 test:
 	$(PYTHON) -m pytest -q tests
