@@ -3,15 +3,16 @@ CORNER ?= tt
 VDDL ?= 1.8
 VDDH ?= 5.0
 TEMP ?= 27
+VIEW ?= schematic
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim trim corners mismatch test signoff check duty datasheet clean
+.PHONY: all sim trim corners mismatch test layout extract signoff check duty datasheet clean
 
 all: check
 
-sim:
-	$(PYTHON) -m gatedriver.commands sim --corner $(CORNER) --vddl $(VDDL) --vddh $(VDDH) --temp $(TEMP)
+sim: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
+	$(PYTHON) -m gatedriver.commands sim --corner $(CORNER) --vddl $(VDDL) --vddh $(VDDH) --temp $(TEMP) --view $(VIEW)
 
 trim:
 	$(PYTHON) -m gatedriver.commands trim --corner $(CORNER)
@@ -23,6 +24,24 @@ corners:
 mismatch:
 	$(PYTHON) -m gatedriver.commands mismatch --jobs $(JOBS)
 
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q "^Error" build/layout/magic.log && { grep "^Error" build/layout/magic.log; exit 1; } || true
+	test -s $@
+
+extract: build/extracted/core.spice
+
+build/extracted/core.spice: build/layout/core.gds cells/core.spice
+	signoff extract signoff/core.toml core
+
+doc/plots/layout.png: build/layout/core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 900
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -32,7 +51,7 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test layout signoff
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 
