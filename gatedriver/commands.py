@@ -27,7 +27,7 @@ CROSSINGS = (
     Condition("ss", 1.62, 4.5, 0.0),
     Condition("ss", 1.62, 4.5, 85.0),
 )
-CROSSING_BENCHES = ("delay", "short_pulse", "supply_step", "powerup", "function")
+CROSSING_BENCHES = ("delay", "short_pulse", "supply_step", "powerup", "function", "bias_open")
 
 MISMATCH_CORNERS = {
     "ss_hot": Condition("ss", 1.62, 4.5, 85.0),
