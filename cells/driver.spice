@@ -14,7 +14,7 @@ XP3 n3 n2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=8 ad=9.28 as=11.6
 
 * OUTPUT STAGE
 XN4 out n3 vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  ; 11 pF in about 1 ns
-XP4 out n3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4  ; slower rise puts the skew in the trim window
+XP4 out n3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=220 l=0.5 nf=22 ad=31.9 as=34.8 pd=226.38 ps=246.96  ; slower rise puts the null of the trim at code 3
 
 * ESTIMATED WIRE LOAD
 CW1 n1 vssh 5f
