@@ -14,8 +14,8 @@ all: check
 sim: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
 	$(PYTHON) -m gatedriver.commands sim --corner $(CORNER) --vddl $(VDDL) --vddh $(VDDH) --temp $(TEMP) --view $(VIEW)
 
-trim:
-	$(PYTHON) -m gatedriver.commands trim --corner $(CORNER)
+trim: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
+	$(PYTHON) -m gatedriver.commands trim --corner $(CORNER) --view $(VIEW)
 
 # Recorded runs outside CI (doc/corners.md and doc/mismatch.md)
 corners:
