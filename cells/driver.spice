@@ -14,7 +14,7 @@ XP3 n3 n2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=8 ad=9.28 as=11.6
 
 * OUTPUT STAGE
 XN4 out n3 vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  ; 11 pF in about 1 ns
-XP4 out n3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=250 l=0.5 nf=25 ad=36.25 as=36.25 pd=257.25 ps=257.25  ; puts the skew of the drawn core in the middle of the trim window
+XP4 out n3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=280 l=0.5 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7  ; puts the null of the drawn core at code 2 to 3, where the steps are finer
 
 * ESTIMATED WIRE LOAD
 CW1 n1 vssh 5f
