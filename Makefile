@@ -18,11 +18,11 @@ trim: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
 	$(PYTHON) -m gatedriver.commands trim --corner $(CORNER) --view $(VIEW)
 
 # Recorded runs outside CI (doc/corners.md and doc/mismatch.md)
-corners:
-	$(PYTHON) -m gatedriver.commands corners --jobs $(JOBS)
+corners: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
+	$(PYTHON) -m gatedriver.commands corners --view $(VIEW) --jobs $(JOBS)
 
-mismatch:
-	$(PYTHON) -m gatedriver.commands mismatch --jobs $(JOBS)
+mismatch: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
+	$(PYTHON) -m gatedriver.commands mismatch --view $(VIEW) --jobs $(JOBS)
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import os
 import sys
 import tempfile
@@ -148,7 +149,8 @@ def crossings_table(results, rows):
 def corners_command(args):
     limit_simulations(args.jobs)
     rows = binding_rows()
-    pairs = [(bench, condition) for condition in CROSSINGS for bench in CROSSING_BENCHES]
+    conditions = [dataclasses.replace(condition, view=args.view) for condition in CROSSINGS]
+    pairs = [(bench, condition) for condition in conditions for bench in CROSSING_BENCHES]
     with tempfile.TemporaryDirectory(prefix="corners_") as scratch:
         folder = Path(args.folder or scratch)
 
@@ -161,15 +163,15 @@ def corners_command(args):
         outcomes = run_many([lambda pair=pair: job(pair) for pair in pairs], workers=args.jobs)
     table, failures, misses = crossings_table(dict(zip(pairs, outcomes)), rows)
     print(table)
-    print(f"\n{len(pairs)} runs, {failures} failed, {misses} figures outside their rows (schematic, "
+    print(f"\n{len(pairs)} runs, {failures} failed, {misses} figures outside their rows (core {args.view}, "
           "kit header without a res or cap corner)")
     return 1 if failures or misses else 0
 
 
 # MISMATCH
 
-def mismatch_seed(seed, folder):
-    at_trim = Distortion(Condition("ss", NOMINAL_VDD, NOMINAL_VDDH, TRIM_TEMP, seed=seed), folder)
+def mismatch_seed(seed, folder, view="schematic"):
+    at_trim = Distortion(Condition("ss", NOMINAL_VDD, NOMINAL_VDDH, TRIM_TEMP, view, seed), folder)
     note = ""
     try:
         result = production_trim(at_trim)
@@ -178,18 +180,18 @@ def mismatch_seed(seed, folder):
         result = error.result
     outcome = {"trim_code": result.code, "residual_ps": result.residual_ps, "d0_ps": result.measured[0], "note": note}
     for name, corner in MISMATCH_CORNERS.items():
-        sample = Condition(corner.process, corner.vdd, corner.vddh, corner.temp, seed=seed)
+        sample = dataclasses.replace(corner, view=view, seed=seed)
         outcome[f"{name}_trimmed_ps"] = Distortion(sample, folder)(result.code)
         trace = run("function", sample, Path(folder) / f"{sample.label()}_function")
         outcome[f"{name}_errors"] = figures.function_figures(waveform.load(trace))["errors"]
     return outcome
 
 
-def repeat_check(results, folder):
+def repeat_check(results, folder, view="schematic"):
     # The first seed's code-0 run is repeated in a folder of its own and must agree, and
     # the seeds must not all draw the same die.
     first = min(results)
-    again = Distortion(Condition("ss", NOMINAL_VDD, NOMINAL_VDDH, TRIM_TEMP, seed=first), Path(folder) / "repeat")(0)
+    again = Distortion(Condition("ss", NOMINAL_VDD, NOMINAL_VDDH, TRIM_TEMP, view, first), Path(folder) / "repeat")(0)
     spread = max(outcome["d0_ps"] for outcome in results.values()) - min(outcome["d0_ps"] for outcome in results.values())
     problems = []
     if abs(again - results[first]["d0_ps"]) > 0.01:
@@ -228,9 +230,10 @@ def mismatch_command(args):
     seeds = list(range(args.first_seed, args.first_seed + args.seeds))
     with tempfile.TemporaryDirectory(prefix="mismatch_") as scratch:
         folder = Path(args.folder or scratch)
-        outcomes = run_many([lambda seed=seed: mismatch_seed(seed, folder) for seed in seeds], workers=args.jobs)
+        outcomes = run_many([lambda seed=seed: mismatch_seed(seed, folder, args.view) for seed in seeds],
+                            workers=args.jobs)
         results = dict(zip(seeds, outcomes))
-        again, spread, problems = repeat_check(results, folder)
+        again, spread, problems = repeat_check(results, folder, args.view)
     table, worst, misses = mismatch_table(results, rows)
     print(table)
     print()
@@ -239,7 +242,8 @@ def mismatch_command(args):
     for seed, outcome in sorted(results.items()):
         if outcome["note"]:
             print(f"note: seed {seed}: {outcome['note']}")
-    print(f"seed {seeds[0]} repeated at code 0: {again:.2f} ps, spread of code 0 over the seeds: {spread:.1f} ps")
+    print(f"core {args.view}; seed {seeds[0]} repeated at code 0: {again:.2f} ps, "
+          f"spread of code 0 over the seeds: {spread:.1f} ps")
     for line in misses:
         print(f"missed: {line}")
     for line in problems:
@@ -321,11 +325,13 @@ def main(argv):
     sim_parser.add_argument("--jobs", type=int, default=min(9, os.cpu_count() or 1))
     sim_parser.add_argument("--folder", help="keep the runs here")
     corners_parser = commands.add_parser("corners", help="short benches at the crossings outside the signoff corners")
+    corners_parser.add_argument("--view", default="schematic", choices=["schematic", "extracted"])
     corners_parser.add_argument("--jobs", type=int, default=SIMULTANEOUS_RUNS)
     corners_parser.add_argument("--folder", help="keep the runs here")
     mismatch_parser = commands.add_parser("mismatch", help="trimmed distortion and function over mismatch seeds at ss")
     mismatch_parser.add_argument("--first-seed", type=int, default=MISMATCH_SEEDS[0])
     mismatch_parser.add_argument("--seeds", type=int, default=len(MISMATCH_SEEDS))
+    mismatch_parser.add_argument("--view", default="schematic", choices=["schematic", "extracted"])
     mismatch_parser.add_argument("--jobs", type=int, default=SIMULTANEOUS_RUNS)
     mismatch_parser.add_argument("--folder", help="keep the runs here")
     args = parser.parse_args(argv)
