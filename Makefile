@@ -17,7 +17,7 @@ sim: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
 trim: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
 	$(PYTHON) -m gatedriver.commands trim --corner $(CORNER) --view $(VIEW)
 
-# Recorded runs outside CI (doc/corners.md and doc/mismatch.md)
+# Recorded runs outside CI
 corners: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
 	$(PYTHON) -m gatedriver.commands corners --view $(VIEW) --jobs $(JOBS)
 

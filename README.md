@@ -52,7 +52,11 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN 
 ```
 make sim CORNER=ss VDDL=1.62 VDDH=4.5 TEMP=85   # delay, edges and distortion at every trim code, at one corner
 make check                                       # what CI runs: pytest, signoff run, then the pending list
+make corners VIEW=extracted                      # short benches at the crossings outside the signoff corners
+make mismatch VIEW=extracted                     # trim and distortion on 20 mismatch seeds at ss_hot and ss_cold
 ```
+
+`make corners` and `make mismatch` are recorded runs outside CI, at most four simulations at a time (`JOBS=4`). Their results are recorded in the notes Crossings outside the signoff corners and Mismatch at the slow corners, and the drift of the trimmed distortion from the trim condition to the corners is analysed in Trimmed distortion across the corners, all three under doc/.
 
 `make sim` with no arguments runs tt at 1.8 V, 5.0 V and 27 C. `make trim CORNER=tt` is the production procedure. It measures the distortion of a 20 ns low pulse at codes 0 and 7, fits D = a + b/I in the trim stage's current I = (3 + code) units, rounds the nulling current to a code, measures that code and its neighbours, and prints the best code with its residual. It fails when the best code is 0 or 7 and its residual is outside ±200 ps. Both commands simulate the schematic.
 
@@ -77,18 +81,18 @@ Code 0 (the always-on base leg of 3 units alone) gives the longest falling delay
 | edge_detector | cells/edge_detector.spice | set pulse on a rising edge and reset pulse on a falling edge (three long-channel inverters and a NOR each), and the static levels |
 | level_shifter | cells/level_shifter.spice | PMOS latch, pulsed pull-downs (8 um), static pull-downs (0.42/2 um), and a VDDL monitor that holds q low through a 2 um NMOS (hold) while VDDL is below about 1 V. With VDDL up the monitor's leaker draws 28 nA (ss_hot), 54 nA (tt), 72 nA (ss_cold) and 111 nA (ff_cold) from VDDH, and the latch under 0.4 nA (a 2 us transient of level_shifter alone with static inputs, ngspice, schematic) |
 | core | cells/core.spice | the three blocks above with their estimated wire loads, to be drawn as one layout |
-| driver | cells/driver.spice | four inverters tapered by about 4, output pair 100 um NMOS and 200 um PMOS at L = 0.5 um |
+| driver | cells/driver.spice | four inverters tapered by about 4, output pair 100 um NMOS and 280 um PMOS at L = 0.5 um |
 | bondpadgatedriver | cells/bondpadgatedriver.spice | core, driver and the dummy load on qb |
 
-The trim window was set from the distortion of a 20 ns low pulse at 27 C and nominal supplies. The table below comes from `make sim` at tt, ss and ff on the schematic, with the bias-loss detector in place. The fitted skew without the starved delay (a in D = a + b/I) is 274 ps at tt, 288 ps at ss and 262 ps at ff. The starved delay b/I is 358 ps at code 1 and 159 ps at code 6, so the skew sits inside the window that the trim can null, and the nulling code is 2 at all three processes.
+The trim window was set from the distortion of a 20 ns low pulse at 27 C and nominal supplies. The table below comes from `make sim VIEW=extracted` at tt, ss and ff, with the core extracted and the driver's output PMOS at 280 um. The fitted skew without the starved delay (a in D = a + b/I) is 180 ps at tt, 200 ps at ss and 167 ps at ff. The starved delay b/I at tt is 281 ps at code 1 and 125 ps at code 6, so the skew sits inside the window that the trim can null. The nulling code is 3 at tt and ss and 2 at ff.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| D at tt (ps) | −204.0 | −53.2 | 27.7 | 72.4 | 97.6 | 113.5 | 123.3 | 130.4 |
-| D at ss (ps) | −201.6 | −49.2 | 32.9 | 79.0 | 105.9 | 122.7 | 133.4 | 140.8 |
-| D at ff (ps) | −217.6 | −64.9 | 17.0 | 62.1 | 87.7 | 102.3 | 112.1 | 117.8 |
+| D at tt (ps) | −194.2 | −88.5 | −20.1 | 9.6 | 37.6 | 50.9 | 60.4 | 67.7 |
+| D at ss (ps) | −225.4 | −107.9 | −30.5 | 4.9 | 37.1 | 52.4 | 63.9 | 72.2 |
+| D at ff (ps) | −167.9 | −70.2 | −8.6 | 16.6 | 40.4 | 51.8 | 59.7 | 66.2 |
 
-The steps are 151, 81, 45, 25, 16, 10 and 7 ps at tt. They shrink faster than the 1/I law predicts, so the neighbour search after the fit matters.
+The steps are 106, 68, 30, 28, 13, 9 and 7 ps at tt. They shrink faster than the 1/I law predicts, so the neighbour search after the fit matters.
 
 ### Bias loss
 

@@ -77,3 +77,21 @@ Fix: each NOR PMOS is drawn as its two fingers, two devices of 4 um on one share
 The supply_step and powerup decks saved `v(xhigh.xcore.xshift.hold)`, which exists only in the schematic. On the extracted core the node is `xshift_hold` inside core, and ngspice stopped the run.
 
 Fix: the decks keep the monitor's node with `.save` under both names and write it to a raw file beside the trace. `.save` passes over the name that the view lacks, where `wrdata` stops.
+
+## Trimmed distortion beyond −80 ps at ss_cold on the drawn core
+
+With the core extracted, the trimmed distortion at ss_cold read −97.8 ps against the ±80 ps stretch. Both slow corners run at 1.62 V while the trim runs at 1.8 V, and at 1.62 V the falling path through trim_delay and edge_detector slows by about 53 ps more than the rising path. The starved edge and the inverter that squares it sit on routed nodes, and the reset path is one inverter longer than the set path. At ss_cold the low temperature and the high VDDH add about −50 ps more.
+
+Fix: partial. The driver's output PMOS was widened from 250 to 280 um, which moves the null to code 3 and reads −87.8 ps at ss_cold. The stretch is still missed (see Trimmed distortion across the corners).
+
+## Null at code 4 left the ss_cold drift in place
+
+An output PMOS of 320 um moved the null to code 4, on the idea that the starved delay carries the drift. The drift from the trim condition to ss_cold only fell from −93 to −81 ps, because most of it comes from the unstarved stages and the edge detector, and D at code 7 at the trim condition fell to 26 ps.
+
+Fix: none. The 280 um PMOS was kept, which leaves D at code 7 above 66 ps.
+
+## Matched starved stage on the rising path overshot the trim window
+
+A starved stage for the rising edge (five mirror units under the input inverter's NMOS and a 1.5/1 um gate load on node a), with the output PMOS at 400 um to take its delay out of the skew, was meant to cancel the starved stage's dependence on VDDL. On the extracted netlist with the devices added by hand, the starved edge of the routed node a added more delay than the wider PMOS removed. D at code 0 stayed above +106 ps at the trim condition, and every process trimmed to code 0.
+
+Fix: none, the stage was left out. A match would need nodes a and b to carry the same wiring, which is a layout change.

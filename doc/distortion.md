@@ -1,0 +1,85 @@
+# Trimmed distortion across the corners
+
+The distortion D is the gate's low-pulse width minus the input's, so D = tpLH − tpHL. The trim code is chosen once, at the process's 27 C, 1.8 V and 5.0 V, and then held. Whatever D does between that trim condition and a corner is drift, and the trim cannot see it. The binding row holds the trimmed D within ±200 ps at every corner, and a stretch row asks for ±80 ps.
+
+On the drawn core (extracted, output PMOS at 250 um) the binding row is met with room, and the stretch is missed at ss_cold:
+
+| Corner | Code | Residual at the trim condition (ps) | Trimmed D (ps) |
+|---|---|---|---|
+| tt | 2 | 19.1 | 19.1 |
+| ss_hot | 2 | 11.0 | 49.4 |
+| ss_cold | 2 | 11.0 | −97.8 |
+| ff_cold | 2 | 28.5 | 21.9 |
+
+## Where the drift comes from
+
+We split D into the four blocks with a copy of the distortion deck that also saves delayed, set, reset and q. Each block's share is its rising delay minus its falling delay for the 20 ns low pulse, and the shares add up to D. The blocks are timed as follows:
+
+| Block | Rising path | Falling path | Levels |
+|---|---|---|---|
+| trim_delay | in to delayed | in to delayed | VDDL/2 |
+| edge_detector | delayed to the start of set | delayed to the start of reset | VDDL/2 |
+| level_shifter | set to q rising | reset to q falling | VDDL/2 in, VDDH/2 out |
+| driver | q to the capacitor, rising | q to the capacitor, falling | VDDH/2 |
+
+Block delays at ss, code 2, extracted core, output PMOS 250 um (rising / falling, ps):
+
+| Block | Trim condition | ss_hot | ss_cold |
+|---|---|---|---|
+| trim_delay | 269 / 457 | 325 / 527 | 338 / 571 |
+| edge_detector | 189 / 276 | 230 / 329 | 236 / 346 |
+| level_shifter | 454 / 143 | 561 / 186 | 514 / 215 |
+| driver | 949 / 973 | 1120 / 1144 | 858 / 912 |
+| D | 11.0 | 49.4 | −97.8 |
+
+Change of each block's share from the trim condition, in ps. The last six columns move one condition at a time from 27 C, 1.8 V and 5.0 V:
+
+| Block | ss_hot | ss_cold | 85 C | 0 C | VDDL 1.62 V | VDDL 1.98 V | VDDH 4.5 V | VDDH 5.5 V |
+|---|---|---|---|---|---|---|---|---|
+| trim_delay | −13.6 | −44.2 | +17.5 | −10.0 | −33.7 | +27.5 | 0.0 | 0.0 |
+| edge_detector | −12.5 | −23.1 | +3.7 | −1.7 | −19.3 | +12.6 | 0.0 | 0.0 |
+| level_shifter | +64.0 | −11.5 | +25.6 | −12.6 | +15.7 | −7.8 | +22.4 | −16.8 |
+| driver | +0.4 | −29.9 | −0.1 | −1.1 | −18.5 | +9.9 | +15.1 | −9.5 |
+| D | +38.4 | −108.8 | +46.8 | −25.4 | −55.7 | +42.1 | +37.5 | −26.3 |
+
+What the tables show:
+
+- VDDL is the largest single cause. Both slow corners run at 1.62 V while the trim runs at 1.8 V, and that alone moves D by −56 ps. Temperature and VDDH move the two slow corners in opposite directions, so ss_hot ends near +38 ps and ss_cold near −109 ps.
+- At ss_hot the level shifter carries the drift. The rising q comes through the latch PMOS after regeneration, and heat, the low VDDH and the weaker pull-down at 1.62 V all slow it more than the falling q, which the pulsed NMOS pulls down directly.
+- At ss_cold every block pushes D down. In trim_delay the starved falling edge of b and the restoring inverter that squares it both slow at 1.62 V more than the unstarved rising edge (b 170 to 202 ps and c 152 to 189 ps, against 84 to 102 ps and 64 to 81 ps rising, at 27 C). In edge_detector the reset path is one inverter longer than the set path. The driver's falling delay follows the slope of q's falling edge, which the pulsed pull-down makes with VDDL on its gate.
+- The routed wiring roughly doubles the VDDL share of trim_delay. On the core schematic (code 4) the same stage moves by only −11 ps at 1.62 V, and the schematic meets the stretch with 37.7 ps at ss_hot and −42.6 ps at ss_cold.
+
+A trim at 27 C and nominal supplies cannot remove any of this. The stretch needs the rising and falling paths of the VDDL blocks to share their dependence on VDDL, and the two VDDL columns (−56 ps at 1.62 V, +42 ps at 1.98 V) show that they do not.
+
+## Attempts
+
+Each attempt was simulated with `gatedriver/sim.py` (the decks of `make sim`) at the trim condition of tt, ss and ff and at the four corners, with the core extracted. The production procedure chose the code at each process.
+
+| Attempt | Change | Codes tt, ss, ff | Residuals (ps) | tt | ss_hot | ss_cold | ff_cold | Stretch |
+|---|---|---|---|---|---|---|---|---|
+| before | output PMOS 250 um | 2, 2, 2 | 19.1, 11.0, 28.5 | 19.1 | 49.4 | −97.8 | 21.9 | missed |
+| 1 | output PMOS 280 um | 3, 3, 2 | 9.6, 4.9, −8.6 | 9.6 | 33.5 | −87.8 | −11.7 | missed |
+| 2 | output PMOS 320 um | 4, 4, 4 | −3.7, −6.8, 1.4 | −3.7 | 11.7 | −87.6 | 1.1 | missed |
+| 3 | matched starved stage on the rising path, output PMOS 400 um | 0, 0, 0 | 125.9, 106.2, 130.7 | 125.9 | 79.6 | −64.2 | 141.8 | missed |
+
+**Attempt 1.** The output PMOS went from 250 to 280 um (nf 28). A stronger pull-up leaves less skew for the trim to cancel, so the null moves to code 3, where the steps on either side are 35 and 32 ps instead of 77 and 35 ps, and the starved stage runs at more current. Every figure moved the right way, but ss_cold still missed by 7.8 ps. We ran every other row with `signoff sim` at the four corners (delay, short_pulse with its 40 mismatch samples, supply_step, powerup, function, power, distortion, bias_open), and all were met. Compared with 250 um, delay_fall at ss_hot grew from 2.366 to 2.380 ns, power at tt from 0.340 to 0.343 mW and the powerup gate peak from 16.8 to 16.9 mV. delay_rise fell from 2.236 to 2.201 ns, rise_time from 1.038 to 0.941 ns and the supply-step error from 90 to 82 mV.
+
+**Attempt 2.** The output PMOS went to 320 um (nf 32), to see whether a null further up the scale (code 4, steps of 15 to 32 ps) would shrink the drift at ss_cold. It did not: the drift from the trim condition to ss_cold only fell from −93 ps (attempt 1) to −81 ps, because most of it comes from the unstarved stages and the edge detector, not from the starved delay. ss_hot fell to 11.7 ps. D at code 7 at the trim condition fell to 26 to 28 ps, so a die with mismatch could land beyond the top code. delay_fall at ss_hot grew to 2.397 ns. The other benches were not run for this attempt.
+
+**Attempt 3.** The input inverter's NMOS (XA1) got its own starved source, fed by five mirror units of 1/1 um, and node a got a 1.5/1 um gate load like b. At code 2 both edges then see a starved stage with the same current and load, which should cancel the starved stage's dependence on VDDL. Its delay adds to the rising path, so the output PMOS went to 400 um to take that out of the skew. The layout is not redrawn here, so the extracted figures come from the extracted netlist with the six devices added by hand, without wiring of their own, and are an estimate. The rising starved edge on the routed node a turned out far slower than the starved edge on b. D at code 0 stayed above +106 ps at the trim condition, every process trimmed to code 0 with a residual above 100 ps, and the corners spread from −64 to +142 ps. On the core schematic the same change gave −80.9 ps at ss_cold. A first sizing with six units and the driver unchanged did no better (extracted D at code 0 at least +150 ps). The stage also adds six devices to the drawn core.
+
+We kept attempt 1. It meets every other row at every corner, moves only the driver, which is not drawn, and improves the worst trimmed distortion from −97.8 to −87.8 ps. Attempt 2 gains 0.2 ps over it at the cost of the top of the code range. The stretch stays missed at ss_cold on the drawn core.
+
+## After attempt 1
+
+Drift from the trim condition at ss, code 3, extracted core, output PMOS 280 um (ps):
+
+| Block | ss_hot | ss_cold | 85 C | 0 C | VDDL 1.62 V | VDDL 1.98 V | VDDH 4.5 V | VDDH 5.5 V |
+|---|---|---|---|---|---|---|---|---|
+| trim_delay | −15.4 | −32.5 | +11.2 | −6.4 | −26.8 | +21.9 | 0.0 | 0.0 |
+| edge_detector | −12.9 | −22.9 | +3.4 | −1.4 | −19.3 | +12.0 | 0.0 | 0.0 |
+| level_shifter | +63.8 | −11.8 | +25.6 | −12.8 | +15.6 | −8.1 | +22.4 | −16.7 |
+| driver | −6.9 | −25.6 | −3.5 | +0.5 | −18.5 | +9.9 | +11.6 | −6.8 |
+| D | +28.6 | −92.7 | +36.9 | −20.0 | −48.9 | +35.8 | +34.0 | −23.5 |
+
+The distortion with mismatch at the slow corners is in Mismatch at the slow corners.
