@@ -4,9 +4,10 @@ VDDL ?= 1.8
 VDDH ?= 5.0
 TEMP ?= 27
 VIEW ?= schematic
+JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim trim test layout extract signoff check duty datasheet clean
+.PHONY: all sim trim corners mismatch test layout extract signoff check duty datasheet clean
 
 all: check
 
@@ -15,6 +16,13 @@ sim: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
 
 trim: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
 	$(PYTHON) -m gatedriver.commands trim --corner $(CORNER) --view $(VIEW)
+
+# Recorded runs outside CI
+corners: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
+	$(PYTHON) -m gatedriver.commands corners --view $(VIEW) --jobs $(JOBS)
+
+mismatch: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
+	$(PYTHON) -m gatedriver.commands mismatch --view $(VIEW) --jobs $(JOBS)
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
