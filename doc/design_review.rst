@@ -21,7 +21,7 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - About 30 us of simulated time per run, most of it in 4 us decks, would cost about an hour for one extracted function run and break CI's limit once faults rerun it.
      - serious
      - function cut to 0.8 us and power to two 1 MHz periods, a maximum step in every deck, faults aimed at short rows only, and each bench's CPU time recorded.
-     - The CPU column of the README's bench table, and the wall time of each CI run (41 s for the whole schematic run).
+     - The CPU column of the README's bench table, and the wall time of each CI run (48 s for `make check` with the core extracted and both planted faults).
    * - R3
      - A drawn core with every NMOS in the common p-substrate would short vssh to vssl, fail LVS, and make the ground-step row impossible to simulate.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - Steps of 100 ps and ±40 ps of drift cannot meet the ±80 ps stretch.
      - minor
      - The stretch needs steps of at most 60 ps near the chosen code and drift within ±30 ps.
-     - distortion_trimmed_stretch. Missed on the extracted core at ss_cold with −97.8 ps (steps of 68 and 30 ps beside code 2, drift of −109 ps from the trim condition), see doc/distortion.md.
+     - distortion_trimmed_stretch. Missed on the extracted core at ss_cold with −87.8 ps at code 3 (steps of 30 and 28 ps beside it, and a drift of about −93 ps from the trim condition, most of it from VDDL at 1.62 V). Three attempts are recorded in the note Trimmed distortion across the corners.
    * - R7
      - Interpolation of the 1/(n + code) law read as interpolation in delay lands up to one code away.
      - minor
