@@ -46,6 +46,8 @@ The extracted column comes from `signoff run signoff/bondpadgatedriver.toml`, ru
 | bias_open (the project's own row) | no missed edge with ibias open | 0 | 0 | met |
 | model_delay | at most 10 % | not measured | not measured | pending, the model is not built |
 
+The trim codes differ between the views. Without wire loads the schematic core has less skew, and the trim lands on code 7, the top of the range, at every process with a residual within 4 ps. The routed wiring is what puts the skew of the drawn core in the middle of the window, at code 3 (tt and ss) and code 2 (ff).
+
 The drawn core has one row of its own in `signoff/core.toml`: in to q on both edges at trim code 0, each latch node loaded by a copy of the driver's first stage, at most 1.5 ns. This is the core's share of the 3.5 ns budget.
 
 | Row | Limit | Schematic core | Extracted core | Status |
@@ -177,7 +179,7 @@ Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, lo
 | bias_open | the function pattern with nothing driving ibias | errors | 4.0 |
 | core_delay | in to q, one rising and one falling edge at code 0, each latch node loaded by a first driver stage, 30 ns | tplh_ns, tphl_ns | 2.1 |
 
-The CPU times are ngspice's user time for one run at tt with the core extracted, model loading included, measured by rerunning the decks that `signoff run` wrote (the distortion figure adds up its six runs). flips counts every change of sign of q − qb and every interval in which |q − qb| is below half of VDDH − VSSH. settle_ns holds the gate against 90 % of the final VDDH. `make check` took 48 s of wall time on 8 cores, both configurations and the two planted faults included.
+The CPU times are ngspice's user time for one run at tt with the core extracted, model loading included, measured by rerunning the decks that `signoff run` wrote (the distortion figure adds up its six runs). flips counts every change of sign of q − qb and every interval in which |q − qb| is below half of VDDH − VSSH. settle_ns holds the gate against 90 % of the final VDDH. `make check` took 48 s of wall time on 8 cores, both configurations and the two planted faults included, and `.ci/run` in a fresh clone with an empty HOME took 51 s.
 
 ## Planted faults
 
