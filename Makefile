@@ -17,12 +17,17 @@ sim: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
 trim: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
 	$(PYTHON) -m gatedriver.commands trim --corner $(CORNER) --view $(VIEW)
 
-# Recorded runs outside CI
-corners: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
-	$(PYTHON) -m gatedriver.commands corners --view $(VIEW) --jobs $(JOBS)
+# Recorded runs outside CI, judged by signoff on runs/crossings.toml
+CROSSINGS := sf_weak_cold,sf_weak_hot,sf_strong_cold,sf_strong_hot,fs_weak_cold,fs_weak_hot,fs_strong_cold,fs_strong_hot,ff_strong_hot,ss_low_cold,ss_low_hot
+VIEW_FLAG = $(if $(filter schematic,$(VIEW)),--schematic)
 
-mismatch: $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
-	$(PYTHON) -m gatedriver.commands mismatch --view $(VIEW) --jobs $(JOBS)
+corners: build/layout/core.gds
+	signoff sim runs/crossings.toml delay short_pulse supply_step powerup function bias_open \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/corners-$(VIEW) $(VIEW_FLAG)
+
+mismatch: build/layout/core.gds
+	signoff sim runs/crossings.toml distortion function --corner ss_hot,ss_cold --samples 20 \
+		-j $(JOBS) --out build/mismatch-$(VIEW) $(VIEW_FLAG)
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -136,27 +136,34 @@ def power_figures(trace, start=1.05e-6, stop=2.05e-6):
 
 # WHOLE-CIRCUIT FUNCTION
 
-def missed_edges(trace):
+def edge_margins(trace):
+    # How far the gate went past its rail level after each input edge, until the next one.
+    # A negative margin is a missed edge.
     t, vin, vout = signal(trace, "time"), signal(trace, "v(in)"), signal(trace, "v(cap)")
     vdd, vddh = supply_levels(trace)
     edges = sorted([(x, "rise") for x in waveform.crossings(t, vin, vdd / 2, "rise")]
                    + [(x, "fall") for x in waveform.crossings(t, vin, vdd / 2, "fall")])
     if not edges:
         raise MeasureError("the input never switches")
-    missed = []
+    margins = []
     for index, (time, edge) in enumerate(edges):
         stop = edges[index + 1][0] if index + 1 < len(edges) else t[-1]
         if edge == "rise":
-            followed = waveform.extreme(t, vout, "max", start=time, stop=stop) >= HIGH_RAIL_SHARE * vddh
+            margin = waveform.extreme(t, vout, "max", start=time, stop=stop) - HIGH_RAIL_SHARE * vddh
         else:
-            followed = waveform.extreme(t, vout, "min", start=time, stop=stop) <= LOW_RAIL_V
-        if not followed:
-            missed.append((time, edge))
-    return missed
+            margin = LOW_RAIL_V - waveform.extreme(t, vout, "min", start=time, stop=stop)
+        margins.append((time, edge, margin))
+    return margins
+
+
+def missed_edges(trace):
+    return [(time, edge) for time, edge, margin in edge_margins(trace) if margin < 0]
 
 
 def function_figures(trace):
-    return {"errors": len(missed_edges(trace))}
+    margins = edge_margins(trace)
+    _, worst = waveform.worst({index: margin for index, (_, _, margin) in enumerate(margins)}, "min")
+    return {"errors": sum(margin < 0 for _, _, margin in margins), "margin_v": worst}
 
 
 BENCHES = {

@@ -1,7 +1,6 @@
 import os
 import re
 import subprocess
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,8 +14,6 @@ VIEWS = ("schematic", "extracted")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 TIMEOUT_S = 600
 
-_slots = threading.BoundedSemaphore(os.cpu_count() or 1)
-
 
 class SimulationError(Exception):
     pass
@@ -29,33 +26,23 @@ class Condition:
     vddh: float
     temp: float
     view: str = "schematic"
-    seed: int | None = None  # mismatch sample, None for the process corner alone
 
     def label(self):
-        text = f"{self.process}_{self.vdd:g}V_{self.vddh:g}V_{self.temp:g}C"
-        return text if self.seed is None else f"{text}_seed{self.seed}"
+        return f"{self.process}_{self.vdd:g}V_{self.vddh:g}V_{self.temp:g}C"
 
 
 # DECK ASSEMBLY
 
-def kit_header(process, seed=None):
+def kit_header(process):
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if seed is None:
-        return f".lib {library} {process}\n"
-
-    # The kit's _mm sections set MC_MM_SWITCH, so every device instance draws its own
-    # threshold offset. The draws follow the netlist order, so one seed gives one die at
-    # every temperature, supply and trim code.
-    return f".lib {library} {process}_mm\n.option seed={seed}\n"
+    return f".lib {library} {process}\n"
 
 
 def header(condition):
     # Under signoff the corner's own header (with res, cap and mismatch) is used, and the
     # later .temp and .param lines move it to the condition asked for.
     signoff_header = os.environ.get("SIGNOFF_HEADER")
-    if signoff_header and condition.seed is not None:
-        raise SimulationError("a seeded condition cannot run under signoff's own header")
-    text = Path(signoff_header).read_text() if signoff_header else kit_header(condition.process, condition.seed)
+    text = Path(signoff_header).read_text() if signoff_header else kit_header(condition.process)
     return text + f".temp {condition.temp}\n.param vdd={condition.vdd} vddh={condition.vddh}\n"
 
 
@@ -93,19 +80,12 @@ def deck(bench, condition, params=None):
 
 # RUNNING NGSPICE
 
-def limit_simulations(count):
-    global _slots
-    if count < 1:
-        raise ValueError(f"at least one simulation must be allowed, not {count}")
-    _slots = threading.BoundedSemaphore(count)
-
-
 def run(bench, condition, folder, params=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(deck(bench, condition, params))
-    with _slots, open(folder / "run.log", "w") as log:
+    with open(folder / "run.log", "w") as log:
         try:
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                     stderr=subprocess.STDOUT, timeout=TIMEOUT_S)

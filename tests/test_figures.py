@@ -186,13 +186,13 @@ def test_power_average_with_a_burst():
 
 # WHOLE-CIRCUIT FUNCTION
 
-def function_trace(miss_second_pulse):
+def function_trace(miss_second_pulse, high=VDDH, low=0.1):
     time = np.linspace(0, 200e-9, 20001)
     vin = ramp_wave(time, [(0, 0), (10e-9, 0), (10.1e-9, VDD), (60e-9, VDD), (60.1e-9, 0), (90e-9, 0),
                            (90.1e-9, VDD), (140e-9, VDD), (140.1e-9, 0), (150e-9, 0), (150.1e-9, VDD)])
-    second_low = 2.0 if miss_second_pulse else 0.1
-    cap = ramp_wave(time, [(0, 0), (12e-9, 0), (13e-9, VDDH), (62e-9, VDDH), (63e-9, 0), (92e-9, 0), (93e-9, VDDH),
-                           (142e-9, VDDH), (143e-9, second_low), (152e-9, second_low), (153e-9, VDDH)])
+    second_low = 2.0 if miss_second_pulse else low
+    cap = ramp_wave(time, [(0, 0), (12e-9, 0), (13e-9, high), (62e-9, high), (63e-9, 0), (92e-9, 0), (93e-9, high),
+                           (142e-9, high), (143e-9, second_low), (152e-9, second_low), (153e-9, high)])
     return trace(time, **{"in": vin, "cap": cap})
 
 
@@ -201,6 +201,18 @@ def test_function_counts_missed_edges():
     missed = figures.missed_edges(function_trace(True))
     assert [edge for _, edge in missed] == ["fall"]
     assert missed[0][0] == pytest.approx(140.05e-9, abs=1e-11)
+
+
+@pytest.mark.parametrize("high,low,expected", [(4.8, 0.1, 0.3), (4.6, 0.3, 0.1)])
+def test_function_margin_is_the_smallest_of_both_edges(high, low, expected):
+    data = function_trace(False, high=high, low=low)
+    assert figures.function_figures(data)["margin_v"] == pytest.approx(expected, abs=2e-3)
+
+
+def test_function_margin_of_a_missed_edge_is_negative():
+    result = figures.function_figures(function_trace(True))
+    assert result["errors"] == 1
+    assert result["margin_v"] == pytest.approx(0.5 - 2.0, abs=2e-3)
 
 
 def test_function_without_input_edges_fails():

@@ -38,38 +38,3 @@ def test_signoff_netlist_replaces_the_included_cells(monkeypatch):
     text = sim.top_level("schematic")
     assert ".include" not in text
     assert ".subckt bondpadgatedriver" in text
-
-
-# MISMATCH HEADER
-
-def test_seeded_condition_takes_the_mismatch_section(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    text = sim.header(sim.Condition("ss", 1.62, 4.5, 85, seed=7))
-    assert text.splitlines()[0].endswith("sky130.lib.spice ss_mm")
-    assert ".option seed=7" in text
-
-
-def test_unseeded_condition_takes_the_plain_section(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    text = sim.header(sim.Condition("ss", 1.62, 4.5, 85))
-    assert text.splitlines()[0].endswith("sky130.lib.spice ss")
-    assert "seed" not in text
-
-
-def test_seeds_get_their_own_folders():
-    first = sim.Condition("ss", 1.8, 5.0, 27, seed=1)
-    second = sim.Condition("ss", 1.8, 5.0, 27, seed=2)
-    assert first.label() != second.label() != sim.Condition("ss", 1.8, 5.0, 27).label()
-
-
-def test_seed_under_signoff_header_fails(monkeypatch, tmp_path):
-    signoff_header = tmp_path / "header.spice"
-    signoff_header.write_text(".option seed=3\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(signoff_header))
-    with pytest.raises(sim.SimulationError):
-        sim.header(sim.Condition("ss", 1.62, 4.5, 85, seed=1))
-
-
-def test_simulation_limit_must_be_positive():
-    with pytest.raises(ValueError):
-        sim.limit_simulations(0)

@@ -70,12 +70,12 @@ make layout                                                    # draws the core 
 make extract                                                   # LVS and extraction of the core, build/extracted/core.spice
 make check                                                     # what CI runs: pytest, layout, signoff run, the pending list
 make corners VIEW=extracted                                    # short benches at the crossings outside the signoff corners
-make mismatch VIEW=extracted                                   # trim and distortion on 20 mismatch seeds at ss_hot and ss_cold
+make mismatch VIEW=extracted                                   # trim, distortion and function on 20 mismatch samples at ss_hot and ss_cold
 ```
 
 `make sim` with no arguments runs tt at 1.8 V, 5.0 V and 27 C. VIEW is schematic or extracted (the default is schematic), and the extracted view builds the layout and its extraction first. `make trim` measures the distortion of a 20 ns low pulse at codes 0 and 7, fits D = a + b/I in the trim stage's current I = (3 + code) units, rounds the nulling current to a code, measures that code and its neighbours, and prints the best code with its residual. It fails when the best code is 0 or 7 and its residual is outside ±200 ps.
 
-`make corners` and `make mismatch` are recorded runs outside CI, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners (doc/mismatch.md). Every crossing met every row on the extracted core, and every one of the 20 seeds met ±200 ps with no missed edge.
+`make corners` and `make mismatch` are recorded runs outside CI, which signoff simulates and judges on runs/crossings.toml, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners (doc/mismatch.md). Every crossing met every row in both views, and every one of the 20 samples at each slow corner met ±200 ps with no missed edge.
 
 ## Ports
 

@@ -95,3 +95,9 @@ Fix: none. The 280 um PMOS was kept, which leaves D at code 7 above 66 ps.
 A starved stage for the rising edge (five mirror units under the input inverter's NMOS and a 1.5/1 um gate load on node a), with the output PMOS at 400 um to take its delay out of the skew, was meant to cancel the starved stage's dependence on VDDL. On the extracted netlist with the devices added by hand, the starved edge of the routed node a added more delay than the wider PMOS removed. D at code 0 stayed above +106 ps at the trim condition, and every process trimmed to code 0.
 
 Fix: none, the stage was left out. A match would need nodes a and b to carry the same wiring, which is a layout change.
+
+## Function pattern gave signoff nothing to see of mismatch
+
+The first mismatch run of the function bench was not measured: all 20 samples at ss_hot gave 0 missed edges, and a count alone cannot show that the mismatch took effect.
+
+Fix: the function and bias_open benches also print margin_v, the smallest distance by which the gate passed its rail level after an input edge, and the mismatch run reads it beside the count.
