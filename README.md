@@ -175,11 +175,11 @@ Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, lo
 | supply_step | two instances (in high, in low), 0.5 V steps in 2 ns up and down on VDDH, then on VSSH, 180 ns, with each monitor's hold saved | gate_error_v, flips | 4.6 |
 | powerup | three instances, VDDH ramps from 0 in 1 us: VDDL present with in high, VDDL present with in low, and VDDL on its own source at 0 V until 1.2 us, then ramped up in 1 us with in low, 2.5 us | gate_peak_v (both low instances), settle_ns | 8.1 |
 | power | 1 MHz, 50 % duty, code 4, second of two periods | total_mw | 4.4 |
-| function | a 10 ns low pulse, three 200 ns periods with 30 ns low, then 20 ns and 10 ns low pulses and a 50 % period, 0.8 us | errors | 5.3 |
-| bias_open | the function pattern with nothing driving ibias | errors | 4.0 |
+| function | a 10 ns low pulse, three 200 ns periods with 30 ns low, then 20 ns and 10 ns low pulses and a 50 % period, 0.8 us | errors, margin_v | 5.3 |
+| bias_open | the function pattern with nothing driving ibias | errors, margin_v | 4.0 |
 | core_delay | in to q, one rising and one falling edge at code 0, each latch node loaded by a first driver stage, 30 ns | tplh_ns, tphl_ns | 2.1 |
 
-The CPU times are ngspice's user time for one run at tt with the core extracted, model loading included, measured by rerunning the decks that `signoff run` wrote (the distortion figure adds up its six runs). flips counts every change of sign of q − qb and every interval in which |q − qb| is below half of VDDH − VSSH. settle_ns holds the gate against 90 % of the final VDDH. `make check` took 48 s of wall time on 8 cores, both configurations and the two planted faults included, and `.ci/run` in a fresh clone with an empty HOME took 51 s.
+The CPU times are ngspice's user time for one run at tt with the core extracted, model loading included, measured by rerunning the decks that `signoff run` wrote (the distortion figure adds up its six runs). flips counts every change of sign of q − qb and every interval in which |q − qb| is below half of VDDH − VSSH. settle_ns holds the gate against 90 % of the final VDDH. margin_v is the smallest distance by which the gate passed its rail level (90 % of VDDH, or 0.5 V) after an input edge. `make check` took 48 s of wall time on 8 cores, both configurations and the two planted faults included, and `.ci/run` in a fresh clone with an empty HOME took 51 s.
 
 ## Planted faults
 
