@@ -348,8 +348,9 @@ proc isolated_well {rowname margin above} {
 }
 
 # FLOORPLAN
-# x = 0 is the latch's mirror axis. Bands from the top: 5 V PMOS, 5 V NMOS in
-# the isolated p-well, the edge detector, the trim stage and its mirror row.
+# x = 0 is the latch's mirror axis. Bands from the top: the monitor's leaker, 5 V
+# PMOS, 5 V NMOS in the isolated p-well, the edge detector, the trim stage and its
+# mirror row.
 
 load core -silent
 set column 3.5
@@ -509,7 +510,7 @@ draw_devices
 # SUPPLIES AND PORTS
 spine vddl [expr {$left - 0.6}] {edge_top trim_top}
 spine vssl [expr {$left - 1.2}] {edge_bot trim_mid trim_bot mirror_bot}
-foreach net {in} { spine $net $left {trim_mid} }
+spine in $left {trim_mid}
 foreach net {trim0 trim1 trim2} { spine $net $right {trim_mid} }
 
 row_wells
