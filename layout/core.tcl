@@ -219,17 +219,20 @@ proc draw_device {rowname inst type w l nf x nets} {
     }
 }
 
+# Bounding box of a row's devices: x1 y1 x2 y2.
+proc row_box {rowname} {
+    global extents
+    set boxes [lsearch -all -inline -index 0 $extents $rowname]
+    return [list [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 2}]] \
+        [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]] [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 4}]]]
+}
+
 # One n-well over each row of PMOS, so that the generators' wells merge.
 proc row_wells {} {
-    global rows extents
+    global rows
     dict for {name row} $rows {
         if {[dict get $row kind] ne "p"} continue
-        set boxes [lsearch -all -inline -index 0 $extents $name]
-        set x1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]]
-        set y1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 2}]]
-        set x2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]
-        set y2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 4}]]
-        draw_rect nwell $x1 $y1 $x2 $y2
+        draw_rect nwell {*}[row_box $name]
     }
 }
 
@@ -243,14 +246,12 @@ proc spine {net x channels} {
 proc track_y {channel net} {
     global channels pitch
     set c [dict get $channels $channel]
-    set index -1
+    set index 0
     foreach entry [dict get $c tracks] {
+        if {$net in [split $entry /]} { return [expr {[dict get $c y] + ($index + 0.5) * $pitch}] }
         incr index
-        if {$net in [split $entry /]} break
     }
-    if {$net ni [split $entry /]} { set index -1 }
-    if {$index < 0} { error "net $net has no track in channel $channel" }
-    return [expr {[dict get $c y] + ($index + 0.5) * $pitch}]
+    error "net $net has no track in channel $channel"
 }
 
 # Every m2 vertical must clear the others.
@@ -332,12 +333,11 @@ proc wire_all {} {
 # Deep n-well under the 5 V NMOS row, ringed by n-well that runs up into the
 # PMOS row's well on vddh.
 proc isolated_well {rowname margin above} {
-    global extents
-    set boxes [lsearch -all -inline -index 0 $extents $rowname]
-    set x1 [expr {[tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] - $margin}]
-    set y1 [expr {[tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 2}]] - $margin}]
-    set x2 [expr {[tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]] + $margin}]
-    set y2 [expr {[tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 4}]] + $margin}]
+    lassign [row_box $rowname] x1 y1 x2 y2
+    set x1 [expr {$x1 - $margin}]
+    set y1 [expr {$y1 - $margin}]
+    set x2 [expr {$x2 + $margin}]
+    set y2 [expr {$y2 + $margin}]
     draw_rect dnwell $x1 $y1 $x2 $y2
     set outside 0.4
     set inside 1.03
