@@ -157,7 +157,7 @@ Floorplan, from the top, with x = 0 as the latch's mirror axis:
 - The set and reset paths are mirror images about the axis, devices, spines and tracks alike, so the two pulsed pull-downs, the two latch PMOS and the two static pull-downs match in shape and wiring.
 - The NOR PMOS are drawn finger by finger on one shared guard ring, because the generator alternates the gate contacts of short multi-finger devices. LVS merges the fingers.
 - Every device has its own guard ring. The rings of a row merge through its well, and the source of every device on the row's supply ties its ring to that supply.
-- The core is 6054 um2 (`signoff run signoff/core.toml`). Its extraction carries 4 to 14 fF of wiring on each signal node of the signal path (set and reset are the largest) and up to 28 fF on the monitor's slow nodes.
+- The core is 6054 um2 (`signoff run signoff/core.toml`). Its extraction (`make extract`, build/extracted/core.spice) carries 4 to 14 fF of wiring on each signal node of the signal path (set and reset are the largest) and up to 28 fF on the monitor's slow nodes.
 
 ![layout of the core](doc/plots/layout.png)
 
