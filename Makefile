@@ -7,7 +7,7 @@ VIEW ?= schematic
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim trim corners mismatch test layout extract signoff check duty datasheet clean
+.PHONY: all sim trim corners mismatch test layout extract model signoff check duty datasheet clean
 
 all: check
 
@@ -28,6 +28,14 @@ corners: build/layout/core.gds
 mismatch: build/layout/core.gds
 	signoff sim runs/crossings.toml distortion function --corner ss_hot,ss_cold --samples 20 \
 		-j $(JOBS) --out build/mismatch-$(VIEW) $(VIEW_FLAG)
+
+MODEL = build/model/bondpadgatedriver.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/bondpadgatedriver.va
+	mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -56,12 +64,19 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-check: test layout signoff
+check: test layout model signoff
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 
+# Recorded outside CI: the model's duty transfer, with parameters from block runs of the
+# extracted core at the corner
+duty: VIEW = extracted
+duty: build/extracted/core.spice $(MODEL)
+	$(PYTHON) -m gatedriver.commands duty --corner $(CORNER) --view $(VIEW) \
+		--table doc/results/duty_$(CORNER).csv --plot $(if $(filter tt,$(CORNER)),doc/plots/duty.png,doc/plots/duty_$(CORNER).png)
+
 # Not built yet, and listed in signoff/pending
-duty datasheet:
+datasheet:
 	@echo "make $@ is not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -1,4 +1,4 @@
-* core_delay: in to q on both edges at trim code 0, each latch node loaded by a first driver stage
+* core_delay: in to q on both edges at one trim code, code 0 unless set, each latch node loaded by a first driver stage
 .include ../cells/core.spice
 .include fixture.spice
 
@@ -8,16 +8,20 @@ XP out in vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 CW out vssh 5f
 .ends
 
+.param bit0=0 bit1=0 bit2=0
 VL vddl 0 {vdd}
 VH vddh 0 {vddh}
 VSH vssh 0 0
 VBUF vbuf 0 {vdd}
 IBIAS vddl ibias 10u
+VT0 trim0 0 {bit0*vdd}
+VT1 trim1 0 {bit1*vdd}
+VT2 trim2 0 {bit2*vdd}
 
 * the first falling edge only sets the latch
 VSRC src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0)
 XIN src in vbuf input_driver
-XDUT in 0 0 0 ibias q qb vddl 0 vddh vssh core
+XDUT in trim0 trim1 trim2 ibias q qb vddl 0 vddh vssh core
 XLQ q vddh vssh stage_load
 XLQB qb vddh vssh stage_load
 

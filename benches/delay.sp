@@ -1,17 +1,21 @@
-* delay: one rising and one falling edge at trim code 0
+* delay: one rising and one falling edge at one trim code, code 0 unless set
 .include ../cells/bondpadgatedriver.spice
 .include fixture.spice
 
+.param bit0=0 bit1=0 bit2=0
 VL vddl 0 {vdd}
 VH vddh 0 {vddh}
 VSH vssh 0 0
 VBUF vbuf 0 {vdd}
 IBIAS vddl ibias 10u
+VT0 trim0 0 {bit0*vdd}
+VT1 trim1 0 {bit1*vdd}
+VT2 trim2 0 {bit2*vdd}
 
 * the first falling edge only sets the latch
 VSRC src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd} 35n {vdd} 35.1n 0)
 XIN src in vbuf input_driver
-XDUT in 0 0 0 ibias gate vddl 0 vddh vssh bondpadgatedriver
+XDUT in trim0 trim1 trim2 ibias gate vddl 0 vddh vssh bondpadgatedriver
 XLOAD gate cap gate_load
 
 .control

@@ -49,6 +49,20 @@ def core_delay_figures(trace):
     return propagation_delays(trace, "q")
 
 
+def driver_delay_figures(trace):
+    # The driver's input is a latch node, so both ends switch at half of VDDH.
+    t, vq, vout = signal(trace, "time"), signal(trace, "v(q)"), signal(trace, "v(cap)")
+    vddh = float(np.median(signal(trace, "v(vddh)")))
+    rise_q = waveform.crossing(t, vq, vddh / 2, "rise", after=SETTLE_NS)
+    fall_q = waveform.crossing(t, vq, vddh / 2, "fall", after=rise_q)
+    return {
+        "tplh_ns": waveform.delay(t, vq, vout, vddh / 2, vddh / 2, "rise", "rise", after=SETTLE_NS) * 1e9,
+        "tphl_ns": waveform.delay(t, vq, vout, vddh / 2, vddh / 2, "fall", "fall", after=rise_q) * 1e9,
+        "rise_ns": waveform.transition(t, vout, 0.1 * vddh, 0.9 * vddh, "rise", after=rise_q) * 1e9,
+        "fall_ns": waveform.transition(t, vout, 0.1 * vddh, 0.9 * vddh, "fall", after=fall_q) * 1e9,
+    }
+
+
 def distortion_ps(trace, after=SETTLE_NS):
     t = signal(trace, "time")
     vdd, vddh = supply_levels(trace)
@@ -167,9 +181,31 @@ def function_figures(trace):
     return {"errors": sum(margin < 0 for _, _, margin in margins), "margin_v": worst}
 
 
+# DUTY TRANSFER
+
+def duty_figures(trace, lead, period, count):
+    """Input and output duty of each period, each edge taken at half its swing."""
+    t, vin, vout = signal(trace, "time"), signal(trace, "v(in)"), signal(trace, "v(cap)")
+    vdd, vddh = supply_levels(trace)
+    if t[-1] < lead + count * period - 1e-12:
+        raise MeasureError(f"the trace ends at {t[-1]:.4g} s, before period {count}")
+    duties = []
+    for index in range(count):
+        start = lead + index * period
+        rise_in = waveform.crossing(t, vin, vdd / 2, "rise", after=start - period / 100)
+        fall_in = waveform.crossing(t, vin, vdd / 2, "fall", after=rise_in)
+        rise_out = waveform.crossing(t, vout, vddh / 2, "rise", after=rise_in)
+        fall_out = waveform.crossing(t, vout, vddh / 2, "fall", after=fall_in)
+        if rise_out > fall_in or fall_out > start + period:
+            raise MeasureError(f"the gate does not follow period {index + 1}")
+        duties.append((100 * (fall_in - rise_in) / period, 100 * (fall_out - rise_out) / period))
+    return duties
+
+
 BENCHES = {
     "delay": delay_figures,
     "core_delay": core_delay_figures,
+    "driver_delay": driver_delay_figures,
     "short_pulse": short_pulse_figures,
     "supply_step": supply_step_figures,
     "powerup": powerup_figures,

@@ -10,7 +10,9 @@ BENCHES = ROOT / "benches"
 CELLS = ROOT / "cells"
 TOP = CELLS / "bondpadgatedriver.spice"
 EXTRACTED_CORE = ROOT / "build" / "extracted" / "core.spice"
-VIEWS = ("schematic", "extracted")
+MODEL_WRAPPER = ROOT / "model" / "bondpadgatedriver.spice"
+MODEL_OSDI = ROOT / "build" / "model" / "bondpadgatedriver.osdi"
+VIEWS = ("schematic", "extracted", "model")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 TIMEOUT_S = 600
 
@@ -51,26 +53,46 @@ def cell_netlist():
     return f".include {netlist}\n" if netlist else ""
 
 
-def top_level(view):
+def core_file(view):
+    if view not in VIEWS:
+        raise SimulationError(f"unknown view {view!r}, expected one of {', '.join(VIEWS)}")
+    if view != "extracted":
+        return CELLS / "core.spice"
+    if not EXTRACTED_CORE.exists():
+        raise SimulationError(f"no extracted core at {EXTRACTED_CORE}, run make extract first")
+    return EXTRACTED_CORE
+
+
+def model_level(model):
+    if model is None:
+        raise SimulationError("the model view needs fitted parameters")
+    return MODEL_WRAPPER.read_text() + model.card() + "\n"
+
+
+def top_level(view, model=None):
+    if view == "model":
+        return model_level(model)
+
     # Under signoff the netlist already holds core and driver in the view that it judges.
     text = TOP.read_text()
     if os.environ.get("SIGNOFF_NETLIST"):
         return re.sub(r"^\.include .*$", "", text, flags=re.M)
-    if view not in VIEWS:
-        raise SimulationError(f"unknown view {view!r}, expected one of {', '.join(VIEWS)}")
-    core = CELLS / "core.spice"
-    if view == "extracted":
-        if not EXTRACTED_CORE.exists():
-            raise SimulationError(f"no extracted core at {EXTRACTED_CORE}, run make extract first")
-        core = EXTRACTED_CORE
-    text = text.replace(".include core.spice", f".include {core}")
+    text = text.replace(".include core.spice", f".include {core_file(view)}")
     return text.replace(".include driver.spice", f".include {CELLS / 'driver.spice'}")
 
 
-def deck(bench, condition, params=None):
+def block(name, view):
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return ""
+    return f".include {core_file(view) if name == 'core' else CELLS / f'{name}.spice'}"
+
+
+def deck(bench, condition, params=None, model=None):
     body = (BENCHES / f"{bench}.sp").read_text()
     title, _, body = body.partition("\n")
-    body = body.replace(".include ../cells/bondpadgatedriver.spice", top_level(condition.view))
+    body = body.replace(".include ../cells/bondpadgatedriver.spice", top_level(condition.view, model))
+    body = body.replace(".include ../cells/core.spice", block("core", condition.view))
+    body = body.replace(".include ../cells/driver.spice", block("driver", condition.view))
     body = body.replace(".include fixture.spice", f".include {BENCHES / 'fixture.spice'}")
     body = body.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     overrides = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
@@ -78,13 +100,29 @@ def deck(bench, condition, params=None):
     return f"{title}\n{header(condition)}{cell_netlist()}{body}"
 
 
+def spiceinit(view):
+    # Under signoff its own start-up file, which loads the compiled model, must be the one
+    # read, and ngspice reads a local .spiceinit in its place.
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return None
+    if view != "model":
+        return SPICEINIT
+    if not MODEL_OSDI.exists():
+        raise SimulationError(f"no compiled model at {MODEL_OSDI}, run make model first")
+    return SPICEINIT + f"osdi {MODEL_OSDI}\n"
+
+
 # RUNNING NGSPICE
 
-def run(bench, condition, folder, params=None):
+def run(bench, condition, folder, params=None, model=None, files=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck(bench, condition, params))
+    init = spiceinit(condition.view)
+    if init is not None:
+        (folder / ".spiceinit").write_text(init)
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
+    (folder / "run.sp").write_text(deck(bench, condition, params, model))
     with open(folder / "run.log", "w") as log:
         try:
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,

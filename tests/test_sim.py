@@ -1,6 +1,6 @@
 import pytest
 
-from gatedriver import sim
+from gatedriver import model, sim
 
 
 def test_schematic_view_includes_the_cells_by_path(monkeypatch):
@@ -38,3 +38,51 @@ def test_signoff_netlist_replaces_the_included_cells(monkeypatch):
     text = sim.top_level("schematic")
     assert ".include" not in text
     assert ".subckt bondpadgatedriver" in text
+
+
+def test_model_view_puts_the_wrapper_and_its_card_in_place(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    parameters = model.Parameters(1e-9, 0.5e-9, 1.1e-9, 0.6e-9, 0.7e-9, 27, 33)
+    text = sim.top_level("model", parameters)
+    assert "NMODEL in trim0 trim1 trim2 ibias gate vddl vssl vddh vssh gatemodel" in text
+    assert parameters.card() in text
+    assert "core.spice" not in text
+
+
+def test_model_view_without_parameters_fails():
+    with pytest.raises(sim.SimulationError):
+        sim.top_level("model")
+
+
+def test_model_view_without_a_compiled_model_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    monkeypatch.setattr(sim, "MODEL_OSDI", tmp_path / "missing.osdi")
+    with pytest.raises(sim.SimulationError):
+        sim.spiceinit("model")
+
+
+def test_own_start_up_file_loads_the_model_outside_signoff(monkeypatch, tmp_path):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    compiled = tmp_path / "model.osdi"
+    compiled.write_bytes(b"")
+    monkeypatch.setattr(sim, "MODEL_OSDI", compiled)
+    assert f"osdi {compiled}" in sim.spiceinit("model")
+    assert "osdi" not in sim.spiceinit("extracted")
+    assert "num_threads=1" in sim.spiceinit("extracted")
+
+
+def test_signoff_start_up_file_is_left_in_charge(monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", "/somewhere/spice")
+    assert sim.spiceinit("model") is None
+    assert sim.spiceinit("schematic") is None
+
+
+def test_block_benches_take_the_view_of_each_cell(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    extracted = tmp_path / "core.spice"
+    extracted.write_text(".subckt core\n.ends\n")
+    monkeypatch.setattr(sim, "EXTRACTED_CORE", extracted)
+    assert sim.block("core", "extracted") == f".include {extracted}"
+    assert sim.block("driver", "extracted") == f".include {sim.CELLS / 'driver.spice'}"
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/somewhere/cells.spice")
+    assert sim.block("core", "extracted") == ""
