@@ -7,7 +7,7 @@ VIEW ?= schematic
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim trim corners mismatch test layout extract signoff check duty datasheet clean
+.PHONY: all sim trim corners mismatch test layout extract signoff check duty datasheet codes pulse_plot clean
 
 all: check
 
@@ -61,8 +61,25 @@ check: test layout signoff
 	@cat signoff/pending
 
 # Not built yet, and listed in signoff/pending
-duty datasheet:
+duty:
 	@echo "make $@ is not built yet (see signoff/pending)"; exit 1
+
+# DATASHEET
+# The datasheet reads what the last signoff runs left, so it never runs signoff itself.
+SIGNOFF_VALUES := build/signoff/bondpadgatedriver/spec/values.csv build/signoff/core/spec/values.csv
+
+datasheet: $(SIGNOFF_VALUES)
+	$(PYTHON) -m gatedriver.datasheet
+
+$(SIGNOFF_VALUES):
+	@echo "$@ is missing: run make check first"; exit 1
+
+# Recorded sweeps on the extracted core, outside CI
+codes: build/extracted/core.spice
+	$(PYTHON) -m gatedriver.sweeps codes --folder build/codes
+
+pulse_plot: build/extracted/core.spice
+	$(PYTHON) -m gatedriver.sweeps pulse --folder build/pulse_plot
 
 clean:
 	rm -rf build
