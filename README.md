@@ -71,9 +71,14 @@ make extract                                                   # LVS and extract
 make check                                                     # what CI runs: pytest, layout, signoff run, the pending list
 make corners VIEW=extracted                                    # short benches at the crossings outside the signoff corners
 make mismatch VIEW=extracted                                   # trim, distortion and function on 20 mismatch samples at ss_hot and ss_cold
+make codes                                                     # distortion at every trim code at the four corners and at the trim condition
+make pulse_plot                                                # plot of the 10 ns low pulse at the four corners
+make datasheet                                                 # doc/datasheet.md from the last signoff runs and the recorded sweeps
 ```
 
 `make sim` with no arguments runs tt at 1.8 V, 5.0 V and 27 C. VIEW is schematic or extracted (the default is schematic), and the extracted view builds the layout and its extraction first. `make trim` measures the distortion of a 20 ns low pulse at codes 0 and 7, fits D = a + b/I in the trim stage's current I = (3 + code) units, rounds the nulling current to a code, measures that code and its neighbours, and prints the best code with its residual. It fails when the best code is 0 or 7 and its residual is outside ±200 ps.
+
+`make codes` and `make pulse_plot` run the extracted core through ngspice directly, three simulations at a time, and write doc/results/distortion_codes.csv, doc/results/trim_sweep.csv and their plots in doc/plots. `make datasheet` simulates nothing. It reads build/signoff/*/spec/values.csv, which `make check` leaves, the limits in signoff/ and the recorded CSV files in doc/results, and fails without writing anything when one of them is missing or cannot be read.
 
 `make corners` and `make mismatch` are recorded runs outside CI, which signoff simulates and judges on runs/crossings.toml, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners (doc/mismatch.md). Every crossing met every row in both views, and every one of the 20 samples at each slow corner met ±200 ps with no missed edge.
 
