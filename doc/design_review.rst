@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit existed, and R1 to R9 were fixed in the plan before design started. The first circuit was then reviewed by reading its netlists and running its decks with one change each (R10 to R13), and the plan for the drawn core by hand calculation (R14, R15). The last column names the test or run in this repository that covers each finding. No limit was eased.
+The plan was reviewed against the requirements before any circuit existed, and R1 to R9 were fixed in the plan before design started. The first circuit was then reviewed by reading its netlists and running its decks with one change each (R10 to R13), and the plan for the drawn core and the model by hand calculation (R14 to R16). The last column names the test or run in this repository that covers each finding. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,8 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - serious
      - The bias-loss detector of R10, which adds 2.4 ps or less to t(code) while ibias is driven.
      - bias_open at every corner, and the trim table of the README from ``make sim``.
+   * - R16
+     - Fitted through codes 0 and 7, a model whose falling delay is linear in the code misses t(3) by about 134 ps at tt, and one that ignores the code by up to 168 ps. That is 6 to 10 % of the delay, inside model_delay's 10 %, so the per-cent row alone cannot see a wrong trim law.
+     - serious
+     - The model's falling delay is a + K/(3 + code), and the model bench also compares the distortion D of the model and of the transistors at codes 0, 3 and 7, code 3 held out of the fit. The project's own row d_error_ps holds the largest difference within 60 ps.
+     - The model bench in ``signoff run signoff/bondpadgatedriver.toml`` at every corner on the extracted core (d_error_ps and model_delay), tests/test_model.py (a known law recovered, a doubled delay and swapped edges caught), and the msb_switch_grounded fault, which moves the fitted K and must fail d_error_ps.

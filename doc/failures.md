@@ -101,3 +101,9 @@ Fix: none, the stage was left out. A match would need nodes a and b to carry the
 The first mismatch run of the function bench was not measured: all 20 samples at ss_hot gave 0 missed edges, and a count alone cannot show that the mismatch took effect.
 
 Fix: the function and bias_open benches also print margin_v, the smallest distance by which the gate passed its rail level after an input edge, and the mismatch run reads it beside the count.
+
+## Model's latch flipped on the time step, not on its path delay
+
+The first model carried the latch as a state node that the set and reset thresholds (1 mV wide) charged through 5 ps. In the duty sweep at a 1 ns maximum step, codes 0 and 1 gave the same output duty and codes 2 to 7 another, so the flip landed on whichever time point followed the threshold. Widening the thresholds to 20 mV would have let the state integrate the tail of the threshold and flip about 130 ps early, by an amount that depends on the slope of each path's node and so on the code.
+
+Fix: the model has no state node. While in is high the output switch follows the rising path's node, while in is low the falling path's, each through a 20 mV threshold that the solver can follow. The duty deck runs at a 50 ps maximum step, where the output duty repeats to 0.1 ps from one period to the next.
