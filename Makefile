@@ -77,12 +77,13 @@ duty: build/extracted/core.spice $(MODEL)
 
 # DATASHEET
 # The datasheet reads what the last signoff runs left, so it never runs signoff itself.
-SIGNOFF_VALUES := build/signoff/bondpadgatedriver/spec/values.csv build/signoff/core/spec/values.csv
+SIGNOFF_LEFT := $(foreach name,bondpadgatedriver core,build/signoff/$(name)/report.json build/signoff/$(name)/spec/table.md) \
+	build/signoff/bondpadgatedriver/spec/values.csv
 
-datasheet: $(SIGNOFF_VALUES)
+datasheet: $(SIGNOFF_LEFT)
 	$(PYTHON) -m gatedriver.datasheet
 
-$(SIGNOFF_VALUES):
+$(SIGNOFF_LEFT):
 	@echo "$@ is missing: run make check first"; exit 1
 
 # Recorded sweeps on the extracted core, outside CI

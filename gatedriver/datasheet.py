@@ -1,40 +1,46 @@
 import argparse
 import csv
+import json
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from gatedriver import plots, records, trim
+from gatedriver import model, plots, records, trim
 from gatedriver.records import RecordError
 
 ROOT = Path(__file__).resolve().parent.parent
-OUTPUT = ROOT / "doc" / "datasheet.md"
-RESULTS = ROOT / "doc" / "results"
-PLOTS = ROOT / "doc" / "plots"
+MACRO, CORE = "bondpadgatedriver", "core"
 
-VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-MODEL_FIGURES = ("model.delay_error_pct", "model.d_error_ps")
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL", "ERROR")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
 DELAY_ROWS = {"delay_rise": "tplh", "delay_fall": "tphl", "rise_time": "rise", "fall_time": "fall"}
+MODEL_ROWS = ("model_delay", "d_error_ps")
+MODEL_PARAMETERS = {  # printed name: column heading
+    "t_core_rise_ns": "t_core_rise (ns)",
+    "a_fall_ns": "a_fall (ns)",
+    "k_fall_ns": "k_fall (ns)",
+    "t_driver_rise_ns": "t_driver_rise (ns)",
+    "t_driver_fall_ns": "t_driver_fall (ns)",
+    "r_up_ohm": "r_up (ohm)",
+    "r_down_ohm": "r_down (ohm)",
+}
+MODEL_DISTORTIONS = [f"d{code}_{side}_ps" for code in model.CHECK_CODES for side in ("model", "circuit")]
+
 SHOWN_PLOTS = ("distortion_codes", "pulse_10ns", "duty", "layout")  # made by other targets
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 MINUS = "\u2212"
-
 IBIAS_UA = 10
-LOAD = "1 pF pad estimate, then 5 ohm in series with 10 pF (the switch gate)"
+PERIOD_PS = 1e6  # make duty runs at 1 MHz
 
 
 class DatasheetError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Configuration:
-    name: str
-    path: Path
-    values: Path
-    netlists: tuple[str, ...]  # what signoff writes in the netlist column of this configuration
 
 
 @dataclass(frozen=True)
@@ -50,225 +56,208 @@ class Corner:
 class Row:
     name: str
     figure: str
-    minimum: float | None
-    maximum: float | None
-    unit: str
-    stretch: bool
-    corners: tuple[str, ...]
-    samples: int
     about: str
-    configuration: str
+    maximum: float | None
 
 
 @dataclass(frozen=True)
-class Result:
+class Line:
     row: Row
-    values: tuple[tuple[str, float], ...]
-    worst: tuple[str, float]
+    limit: str
+    worst: float | None
+    unit: str
+    where: str
+    least: float | None
+    greatest: float | None
     status: str
     source: str
 
 
-def configurations(root=ROOT):
-    # Signoff labels the macro's rows "schematic" because its driver stays a schematic, although
-    # the core in that run is the extraction. The core's own run labels its rows "layout".
-    return [
-        Configuration("bondpadgatedriver", root / "signoff" / "bondpadgatedriver.toml",
-                      root / "build" / "signoff" / "bondpadgatedriver" / "spec" / "values.csv", ("schematic", "configured")),
-        Configuration("core", root / "signoff" / "core.toml",
-                      root / "build" / "signoff" / "core" / "spec" / "values.csv", ("layout",)),
-    ]
+@dataclass(frozen=True)
+class Run:
+    name: str
+    verdict: str
+    lines: list
+
+
+def read_text(path, hint=""):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path} is missing{hint}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: cannot read ({error})") from error
 
 
 # CONFIGURATIONS
 
 def load_toml(path):
     try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read the configuration ({error.strerror})") from error
+        return tomllib.loads(read_text(path))
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path}: not valid TOML ({error})") from error
 
 
-def _limit(entry, key, where):
-    value = entry.get(key)
-    if value is None:
-        return None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DatasheetError(f"{where}: {key} {value!r} is not a finite number")
-    return float(value)
-
-
-def _corner(entry, path):
-    try:
-        return Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["params"]["vddh"]),
-                      float(entry["temp"]))
-    except (KeyError, TypeError, ValueError) as error:
-        raise DatasheetError(f"{path}: corner {entry.get('name', '?')} lacks a name, process, vdd, vddh or temp ({error!r})") from error
-
-
-def _row(entry, configuration, corner_names, path):
-    name = entry.get("name")
-    where = f"{path}: row {name}"
-    if not isinstance(name, str) or not isinstance(entry.get("figure"), str):
-        raise DatasheetError(f"{path}: a [[spec]] entry lacks its name or figure")
-    corners = tuple(entry.get("corners", ()))
-    unknown = [corner for corner in corners if corner not in corner_names]
-    if unknown:
-        raise DatasheetError(f"{where}: unknown corners {', '.join(map(str, unknown))}")
-    samples = entry.get("samples", 0)
-    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
-        raise DatasheetError(f"{where}: samples {samples!r} is not a whole number")
-    return Row(name, entry["figure"], _limit(entry, "min", where), _limit(entry, "max", where),
-               str(entry.get("unit", "")), bool(entry.get("stretch", False)), corners, samples,
-               str(entry.get("about", name)), configuration)
-
-
-def load_configuration(configuration, root=ROOT):
-    data = load_toml(configuration.path)
+def load_configuration(path, root=ROOT):
+    data = load_toml(path)
     includes = data.get("include", [])
     parts = [load_toml(root / name) for name in ([includes] if isinstance(includes, str) else includes)] + [data]
-    corners = [_corner(entry, configuration.path) for part in parts for entry in part.get("corner", [])]
-    if not corners:
-        raise DatasheetError(f"{configuration.path}: no [[corner]] entries")
-    names = {corner.name for corner in corners}
-    rows = [_row(entry, configuration.name, names, configuration.path) for part in parts for entry in part.get("spec", [])]
-    if not rows:
-        raise DatasheetError(f"{configuration.path}: no [[spec]] rows")
+    try:
+        corners = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["params"]["vddh"]),
+                          float(entry["temp"])) for part in parts for entry in part.get("corner", [])]
+        rows = [Row(entry["name"], entry["figure"], entry.get("about", entry["name"]), entry.get("max"))
+                for part in parts for entry in part.get("spec", [])]
+    except (KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"{path}: a [[corner]] or [[spec]] entry lacks a key ({error!r})") from error
+    if not corners or not rows:
+        raise DatasheetError(f"{path}: no [[corner]] or no [[spec]] entries")
+    abouts = [row.about for row in rows]
+    shared = sorted({about for about in abouts if abouts.count(about) > 1})
+    if shared:
+        raise DatasheetError(f"{path}: rows share the about text {shared[0]!r}, so table.md cannot name them")
     return corners, rows
 
 
-# SIGNOFF FIGURES
+# WHAT SIGNOFF LEFT
 
-def load_values(configuration):
-    path = configuration.values
-    if not path.exists():
-        raise DatasheetError(f"{path} is missing: run make check first, which leaves the figures of the last signoff run there")
+def cells(text):
+    text = text.strip()
+    if len(text) < 2 or not (text.startswith("|") and text.endswith("|")):
+        return None
+    return [cell.strip() for cell in text[1:-1].split("|")]
+
+
+def table_number(path, number, column, text):
     try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path}: cannot read ({error})") from error
-    table = list(csv.reader(lines))
-    if not table or table[0] != VALUES_COLUMNS:
-        raise DatasheetError(f"{path}: the header is not {','.join(VALUES_COLUMNS)}")
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{path}:{number}: {column} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}:{number}: {column} {text!r} is not finite")
+    return value
 
+
+def source(configuration, row):
+    if configuration == MACRO and row.figure.startswith("model."):
+        return "model against the extracted core"
+    return "extracted core"
+
+
+def signoff_table(path, configuration, rows):
+    lines = read_text(path, ": run make check first, whose signoff runs leave it").splitlines()
+    if len(lines) < 2 or cells(lines[0]) != TABLE_HEADER or cells(lines[1]) != ["---"] * len(TABLE_HEADER):
+        raise DatasheetError(f"{path}: does not begin with the header | {' | '.join(TABLE_HEADER)} |")
+    by_about = {row.about: row for row in rows}
+
+    found = {}
+    for number, text in enumerate(lines[2:], 3):
+        if not text.strip():
+            continue
+        fields = cells(text)
+        if fields is None or len(fields) != len(TABLE_HEADER):
+            raise DatasheetError(f"{path}:{number}: not a table line of {len(TABLE_HEADER)} cells")
+        about, limit, worst, unit, where, least, greatest, status = fields
+        row = by_about.get(about)
+        if row is None:
+            raise DatasheetError(f"{path}:{number}: the row {about!r} is in no [[spec]] row of the {configuration} configuration")
+        if row.name in found:
+            raise DatasheetError(f"{path}:{number}: the row {row.name} appears twice")
+        if not limit or not status:
+            raise DatasheetError(f"{path}:{number}: the row {row.name} has no limit or no status")
+        if any((worst, where, least, greatest)) and not all((worst, where, least, greatest)):
+            raise DatasheetError(f"{path}:{number}: the row {row.name} gives only part of worst, where, least and greatest")
+        figures = [table_number(path, number, column, text) if text else None
+                   for column, text in (("worst", worst), ("least", least), ("greatest", greatest))]
+        found[row.name] = Line(row, limit, figures[0], unit, where, figures[1], figures[2], status,
+                               source(configuration, row))
+
+    missing = [row.name for row in rows if row.name not in found]
+    if missing:
+        raise DatasheetError(f"{path}: no line for the rows {', '.join(missing)} of the {configuration} configuration")
+    return [found[row.name] for row in rows]
+
+
+def verdict(path, configuration):
+    try:
+        report = json.loads(read_text(path, ": run make check first"))
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: not valid JSON ({error})") from error
+    if not isinstance(report, dict) or report.get("name") != configuration:
+        raise DatasheetError(f"{path}: not the report of the {configuration} configuration")
+    if "verdict" not in report:
+        raise DatasheetError(f"{path}: no verdict")
+    if report["verdict"] not in VERDICTS:
+        raise DatasheetError(f"{path}: verdict {report.get('verdict')!r} is not one of {', '.join(VERDICTS)}")
+    return report["verdict"]
+
+
+def pending_items(path):
+    items = []
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise DatasheetError(f"{path}:{number}: the key {line.strip()!r} has no reason")
+        items.append(parts)
+    return items
+
+
+def signoff_values(path):
+    table = list(csv.reader(read_text(path, ": run make check first").splitlines()))
+    if not table or table[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
     values = {}
     for number, fields in enumerate(table[1:], 2):
-        if len(fields) != len(VALUES_COLUMNS):
-            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, expected {len(VALUES_COLUMNS)}")
-        row, where, text, unit, netlist = fields
-        if not row or not where:
-            raise DatasheetError(f"{path}:{number}: empty row or where")
-        try:
-            value = float(text)
-        except ValueError:
-            raise DatasheetError(f"{path}:{number}: value {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}:{number}: value {text!r} is not finite")
-        if netlist not in configuration.netlists:
-            raise DatasheetError(f"{path}:{number}: netlist {netlist!r}, expected {' or '.join(configuration.netlists)} "
-                                 f"for the {configuration.name} configuration")
-        entries = values.setdefault(row, {})
-        if where in entries:
-            raise DatasheetError(f"{path}:{number}: {row} at {where} appears twice")
-        entries[where] = (value, unit)
-    if not values:
-        raise DatasheetError(f"{path}: no figures")
+        if len(fields) != len(VALUES_HEADER) or not fields[0] or not fields[1]:
+            raise DatasheetError(f"{path}:{number}: not a line of {len(VALUES_HEADER)} fields with a row and a place")
+        key = (fields[0], fields[1])
+        if key in values:
+            raise DatasheetError(f"{path}:{number}: {fields[0]} at {fields[1]} appears twice")
+        values[key] = table_number(path, number, "value", fields[2])
     return values
 
 
-def places(row, corners):
-    names = list(row.corners) or ([corner.name for corner in corners if corner.process == "tt"][:1] if row.samples
-                                  else [corner.name for corner in corners])
-    if row.samples:
-        return [f"{name} sample {index}" for name in names for index in range(1, row.samples + 1)]
-    return names
+def pick(values, path, names, corners):
+    missing = [f"{name} at {corner.name}" for name in names for corner in corners if (name, corner.name) not in values]
+    if missing:
+        raise DatasheetError(f"{path}: no value for {', '.join(missing)}")
+    return {name: {corner.name: values[(name, corner.name)] for corner in corners} for name in names}
 
 
-def worst(values, minimum=None, maximum=None):
-    # The first of equal values wins, so ties go to the earlier corner.
-    if not values:
-        raise DatasheetError("no values to pick the worst from")
-    if minimum is None and maximum is None:
-        def badness(value): return abs(value)
-    elif minimum is None:
-        def badness(value): return value
-    elif maximum is None:
-        def badness(value): return -value
-    else:
-        def badness(value): return -min(maximum - value, value - minimum)
-    return max(values, key=lambda item: badness(item[1]))
-
-
-def within(row, value):
-    return (row.minimum is None or value >= row.minimum) and (row.maximum is None or value <= row.maximum)
-
-
-def status(row, values):
-    if row.minimum is None and row.maximum is None:
-        return "reported"
-    word = "met" if all(within(row, value) for _, value in values) else "missed"
-    return f"{word} (stretch)" if row.stretch else word
-
-
-def source(row):
-    return "model, signoff run" if row.figure.startswith("model.") else "extracted core, signoff run"
-
-
-def judge(row, corners, figures, path):
-    if row.name not in figures:
-        raise DatasheetError(f"{path}: no figures for row {row.name}; run make check once its bench exists")
-    found = figures[row.name]
-    expected = places(row, corners)
-    missing = [where for where in expected if where not in found]
-    extra = [where for where in found if where not in expected]
-    if missing or extra:
-        raise DatasheetError(f"{path}: row {row.name} has no figure at {', '.join(missing) or '-'} "
-                             f"and unexpected ones at {', '.join(extra) or '-'}")
-    units = {unit for _, unit in found.values()}
-    if units != {row.unit}:
-        raise DatasheetError(f"{path}: row {row.name} is in {', '.join(sorted(units))}, its configuration says {row.unit!r}")
-    values = tuple((where, found[where][0]) for where in expected)
-    return Result(row, values, worst(values, row.minimum, row.maximum), status(row, values), source(row))
-
-
-def signoff_results(configurations_, root=ROOT):
-    corners, results, seen = None, [], set()
-    for configuration in configurations_:
-        own_corners, rows = load_configuration(configuration, root)
-        corners = corners or own_corners
-        figures = load_values(configuration)
-        for row in rows:
-            if row.name in seen:
-                raise DatasheetError(f"{configuration.path}: row {row.name} is defined twice")
-            seen.add(row.name)
-            results.append(judge(row, own_corners, figures, configuration.values))
-        unknown = sorted(set(figures) - {row.name for row in rows})
-        if unknown:
-            raise DatasheetError(f"{configuration.values}: rows {', '.join(unknown)} are in no row of {configuration.path}; "
-                                 "the figures are older or newer than the configuration")
-    held = {result.row.figure for result in results}
-    for figure in MODEL_FIGURES:
-        if figure not in held:
-            raise DatasheetError(f"no row of the configurations holds the model's figure {figure}; "
-                                 "the datasheet needs the model bench's rows")
-    return corners, results
+def printed_figures(path, names):
+    found = {}
+    for number, line in enumerate(read_text(path, ": the model bench prints its figures there").splitlines(), 1):
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name = match.group(1)
+        if name in found:
+            raise DatasheetError(f"{path}:{number}: {name} is printed twice")
+        found[name] = table_number(path, number, name, match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{path}: the model bench printed no {', '.join(missing)}")
+    return found
 
 
 # RECORDED SWEEPS
 
-RECORDED = {  # file stem: columns, the view its '#' lines must name
-    "distortion_codes": (("corner", "code", "distortion_ps"), "extracted"),
-    "trim_sweep": (("process", "code", "distortion_ps"), "extracted"),
-    "vssh_offset": (("corner", "direction", "largest_offset_v", "searched_to_v"), "extracted"),
-    "step_survival": (("corner", "supply", "edge_ns", "largest_step_v", "searched_to_v"), "extracted"),
-    "pulse_width": (("corner", "polarity", "shortest_ns", "resolution_ns"), "extracted"),
-    "bias_open_delay": (("corner", "tplh_ns", "tphl_ns"), "extracted"),
-    "duty_tt": (("code", "input_duty_pct", "output_duty_pct"), "model"),
+RECORDED = {  # file stem: key columns, number columns, the view its '#' lines name
+    "distortion_codes": (("corner", "code"), ("distortion_ps",), "extracted"),
+    "trim_sweep": (("process", "code"), ("distortion_ps",), "extracted"),
+    "vssh_offset": (("corner", "direction"), ("largest_offset_v", "searched_to_v"), "extracted"),
+    "step_survival": (("corner", "supply", "edge_ns"), ("largest_step_v", "searched_to_v"), "extracted"),
+    "pulse_width": (("corner", "polarity"), ("shortest_ns", "resolution_ns"), "extracted"),
+    "bias_open_delay": (("corner",), ("tplh_ns", "tphl_ns"), "extracted"),
+    "duty_tt": (("code", "input_duty_pct"), ("output_duty_pct",), "model"),
 }
-CODE_TEXT = [str(code) for code in trim.CODES]
+RANGES = {
+    "shortest_ns": (0, math.inf),
+    "resolution_ns": (0, math.inf),
+    "input_duty_pct": (0, 100),
+    "output_duty_pct": (0, 100),
+}
 EDGES_NS = (2.0, 0.2)
 
 
@@ -277,105 +266,84 @@ class Sweep:
     record: records.Record
     data: dict
 
-    def source(self):
-        view = "model" if RECORDED[self.record.path.stem][1] == "model" else "extracted core"
-        return f"{view}, make {self.record.target}"
-
     def caption(self):
-        return f"Source: {self.source()}, run on {self.record.date}."
+        view = "model" if RECORDED[self.record.path.stem][2] == "model" else "extracted core"
+        return f"Source: {view}, make {self.record.target}, run on {self.record.date}."
 
 
-def _keyed(record, data, line, key, *values):
-    if key in data:
-        raise RecordError(f"{record.path}:{line}: {', '.join(map(str, key))} appears twice")
-    data[key] = values[0] if len(values) == 1 else values
+def decimal(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise ValueError("is not a number") from None
 
 
-def _parse(record, corner_names, processes):
-    stem = record.path.stem
+def key_readers(corners):
+    def choice(allowed, convert=str):
+        def read(text):
+            if text not in allowed:
+                raise ValueError(f"is not one of {', '.join(allowed)}")
+            return convert(text)
+        return read
+
+    def edge(text):
+        matches = [known for known in EDGES_NS if math.isclose(decimal(text), known)]
+        if not matches:
+            raise ValueError(f"is not one of {', '.join(map(str, EDGES_NS))}")
+        return matches[0]
+
+    return {
+        "corner": choice([corner.name for corner in corners]),
+        "process": choice(list(dict.fromkeys(corner.process for corner in corners))),
+        "code": choice([str(code) for code in trim.CODES], int),
+        "direction": choice(("above", "below")),
+        "supply": choice(("vddh", "vssh")),
+        "polarity": choice(("low", "high")),
+        "edge_ns": edge,
+        "input_duty_pct": decimal,
+    }
+
+
+def read_sweep(path, corners):
+    keys, numbers, view = RECORDED[path.stem]
+    record = records.read(path, keys + numbers)
+    if not record.says(view):
+        raise RecordError(f"{path}: the '#' lines do not name the {view} view")
+    readers = key_readers(corners)
+
     data = {}
     for line, fields in record.rows:
-        def number(column):
-            return record.number(line, fields, column)
-
-        def choice(column, allowed):
-            return record.choice(line, fields, column, allowed)
-
-        if stem == "distortion_codes":
-            key = (choice("corner", corner_names), int(choice("code", CODE_TEXT)))
-            _keyed(record, data, line, key, number("distortion_ps"))
-        elif stem == "trim_sweep":
-            key = (choice("process", processes), int(choice("code", CODE_TEXT)))
-            _keyed(record, data, line, key, number("distortion_ps"))
-        elif stem == "vssh_offset":
-            key = (choice("corner", corner_names), choice("direction", ("above", "below")))
-            _keyed(record, data, line, key, number("largest_offset_v"), number("searched_to_v"))
-        elif stem == "step_survival":
-            edge = number("edge_ns")
-            matches = [known for known in EDGES_NS if math.isclose(edge, known)]
-            if not matches:
-                raise RecordError(f"{record.path}:{line}: edge_ns {edge:g} is not one of {', '.join(map(str, EDGES_NS))}")
-            key = (choice("corner", corner_names), choice("supply", ("vddh", "vssh")), matches[0])
-            _keyed(record, data, line, key, number("largest_step_v"), number("searched_to_v"))
-        elif stem == "pulse_width":
-            key = (choice("corner", corner_names), choice("polarity", ("low", "high")))
-            shortest, resolution = number("shortest_ns"), number("resolution_ns")
-            if shortest <= 0 or resolution <= 0:
-                raise RecordError(f"{record.path}:{line}: pulse width and resolution must be positive")
-            _keyed(record, data, line, key, shortest, resolution)
-        elif stem == "bias_open_delay":
-            key = (choice("corner", corner_names),)
-            _keyed(record, data, line, key, number("tplh_ns"), number("tphl_ns"))
-        elif stem == "duty_tt":
-            duty_in, duty_out = number("input_duty_pct"), number("output_duty_pct")
-            if not (0 < duty_in <= 100 and 0 <= duty_out <= 100):
-                raise RecordError(f"{record.path}:{line}: a duty outside 0 to 100 %")
-            key = (int(choice("code", CODE_TEXT)), duty_in)
-            _keyed(record, data, line, key, duty_out)
-    return data
-
-
-def _complete(record, data, corner_names, processes):
-    stem = record.path.stem
-    if stem == "distortion_codes":
-        missing = [f"{corner} code {code}" for corner in corner_names for code in trim.CODES if (corner, code) not in data]
-    elif stem == "trim_sweep":
-        missing = [f"{process} code {code}" for process in processes for code in trim.CODES if (process, code) not in data]
-    elif stem == "duty_tt":
-        inputs = {code: sorted(duty for other, duty in data if other == code) for code in trim.CODES}
-        missing = [f"code {code}" for code, duties in inputs.items() if len(duties) < 2]
-        if not missing and len({tuple(duties) for duties in inputs.values()}) != 1:
-            raise RecordError(f"{record.path}: the codes were swept over different input duties")
-    else:
-        return
-    if missing:
-        raise RecordError(f"{record.path}: no data for {', '.join(missing)}")
+        key = []
+        for column in keys:
+            try:
+                key.append(readers[column](fields[column]))
+            except ValueError as error:
+                raise RecordError(f"{path}:{line}: {column} {fields[column]!r} {error}") from None
+        values = [record.number(line, fields, column) for column in numbers]
+        for column, value in zip(keys + numbers, key + values):
+            low, high = RANGES.get(column, (-math.inf, math.inf))
+            if column in RANGES and not low <= value <= high:
+                raise RecordError(f"{path}:{line}: {column} {value:g} is outside {low:g} to {high:g}")
+        if tuple(key) in data:
+            raise RecordError(f"{path}:{line}: {', '.join(map(str, key))} appears twice")
+        data[tuple(key)] = values[0] if len(values) == 1 else tuple(values)
+    return Sweep(record, data)
 
 
 def recorded_sweeps(folder, corners):
-    corner_names = tuple(corner.name for corner in corners)
-    processes = tuple(dict.fromkeys(corner.process for corner in corners))
-    sweeps = {}
-    for stem, (columns, view) in RECORDED.items():
-        record = records.read(Path(folder) / f"{stem}.csv", columns)
-        if not record.says(view):
-            raise RecordError(f"{record.path}: the '#' lines do not say that it comes from the {view} "
-                              f"{'core' if view == 'extracted' else ''}".rstrip())
-        data = _parse(record, corner_names, processes)
-        _complete(record, data, corner_names, processes)
-        sweeps[stem] = Sweep(record, data)
+    sweeps = {stem: read_sweep(Path(folder) / f"{stem}.csv", corners) for stem in RECORDED}
+
+    # the trim and duty tables need every code
+    processes = dict.fromkeys(corner.process for corner in corners)
+    for stem, groups in (("distortion_codes", [corner.name for corner in corners]), ("trim_sweep", processes)):
+        missing = [f"{group} code {code}" for group in groups for code in trim.CODES
+                   if (group, code) not in sweeps[stem].data]
+        if missing:
+            raise RecordError(f"{sweeps[stem].record.path}: no data for {', '.join(missing)}")
+    duties = {code: sorted(duty for other, duty in sweeps["duty_tt"].data if other == code) for code in trim.CODES}
+    if len({tuple(each) for each in duties.values()}) != 1 or len(duties[0]) < 2:
+        raise RecordError(f"{sweeps['duty_tt'].record.path}: every code must be swept over the same two or more input duties")
     return sweeps
-
-
-def chosen_codes(sweep, processes):
-    chosen = {}
-    for process in processes:
-        measured = {code: sweep.data[(process, code)] for code in trim.CODES}
-        try:
-            chosen[process] = (trim.search(lambda code: measured[code]), True)
-        except trim.TrimOutOfRange as error:
-            chosen[process] = (error.result, False)
-    return chosen
 
 
 # FORMATTING
@@ -400,35 +368,8 @@ def volts(value):
     return text + "0" if text.endswith(".") else text
 
 
-def quantity(value, unit):
-    return f"{number(value)} {unit}".strip()
-
-
-def limit_text(row):
-    unit = f" {row.unit}" if row.unit else ""
-    low, high = row.minimum, row.maximum
-    if low is None and high is None:
-        return "none, reported"
-    if low is not None and high is not None:
-        if low == -high:
-            return f"within ±{high:g}{unit}"
-        return f"{low:g} to {high:g}{unit}".replace("-", MINUS)
-    if high is not None:
-        return f"at most {high:g}{unit}".replace("-", MINUS)
-    return f"at least {low:g}{unit}".replace("-", MINUS)
-
-
-def place_text(result):
-    values = [value for _, value in result.values]
-    if len(values) > 1 and len(set(values)) == 1:
-        return "every sample" if result.row.samples else "every corner"
-    return result.worst[0]
-
-
-def range_text(result):
-    values = [value for _, value in result.values]
-    low, high = min(values), max(values)
-    return number(low) if low == high else f"{number(low)} to {number(high)}"
+def spread(low, high, show=number):
+    return show(low) if show(low) == show(high) else f"{show(low)} to {show(high)}"
 
 
 def table(header, rows):
@@ -441,6 +382,17 @@ def figure_link(name, alt, made_by):
     return f"![{alt}](plots/{name}.png)\n\ndoc/plots/{name}.png, made by `make {made_by}`."
 
 
+def by_corner(corners, columns, cell):
+    return [[corner.name, *(cell(corner.name, column) for column in columns)] for corner in corners]
+
+
+def bounded(value, limit, unit):
+    # A search that found no failure reports its own end, so the figure is only a lower bound.
+    if abs(value) >= abs(limit):
+        return f"≥ {plain(abs(limit))} {unit}, no failure found"
+    return f"{number(value)} {unit}"
+
+
 # SECTIONS
 
 def description():
@@ -448,25 +400,20 @@ def description():
 
 bondpadgatedriver is a SKY130 hard macro that level-shifts the 1.8 V PWM of a boost converter and drives the gate of its off-chip switch to VDDH (5 V). The level shift is pulse-triggered. Each input edge becomes a short set or reset pulse that flips a cross-coupled 5 V PMOS latch, and weak pull-downs driven by the input's static level set the latch at power-up and hold its low node. A tapered inverter driver follows the latch. The falling edge of the input passes through a current-starved stage whose 3-bit trim, chosen once in production, cancels the skew between the rising and the falling delay.
 
-The core (trim_delay, edge_detector and level_shifter) is drawn in Magic and extracted. The driver stays a schematic with its estimated wire load. Every figure below names its source: "extracted core" is a simulation in ngspice of the extracted core with the schematic driver, and "model" is the Verilog-A model. Signoff labels the macro's rows "schematic", because the driver is a schematic, although the core in those runs is the extraction."""
+The core (trim_delay, edge_detector and level_shifter) is drawn in Magic and extracted. The driver stays a schematic with its estimated wire load. Every figure below names its source: "extracted core" is an ngspice simulation of the extracted core with the schematic driver, and "model" is the Verilog-A model."""
 
 
 def conditions_section(corners):
     typical = next((corner for corner in corners if corner.process == "tt"), None)
     if typical is None:
-        raise DatasheetError("the configuration has no typical (tt) corner")
-
-    def span(attribute):
-        values = [getattr(corner, attribute) for corner in corners]
-        return min(values), getattr(typical, attribute), max(values)
-
+        raise DatasheetError("the macro's configuration has no typical (tt) corner")
     rows = []
-    for label, attribute, unit in (("VDDL (vddl to vssl)", "vddl", "V"), ("VDDH (vddh to vssh)", "vddh", "V"),
-                                   ("Temperature", "temp", "C")):
-        low, typ, high = span(attribute)
-        show = volts if unit == "V" else plain
-        rows.append([label, show(low), show(typ), show(high), unit])
-    rows.append(["Bias current into ibias", "", f"{IBIAS_UA:g}", "", "uA"])
+    for label, attribute, unit, show in (("VDDL (vddl to vssl)", "vddl", "V", volts),
+                                         ("VDDH (vddh to vssh)", "vddh", "V", volts),
+                                         ("Temperature", "temp", "C", plain)):
+        values = [getattr(corner, attribute) for corner in corners]
+        rows.append([label, show(min(values)), show(getattr(typical, attribute)), show(max(values)), unit])
+    rows.append(["Bias current into ibias", "", str(IBIAS_UA), "", "uA"])
     rows.append(["vssh against vssl, while switching", "", "0", "", "V"])
     corner_rows = [[corner.name, corner.process, volts(corner.vddl), volts(corner.vddh), plain(corner.temp)]
                    for corner in corners]
@@ -474,7 +421,7 @@ def conditions_section(corners):
 
 {table(["Parameter", "Min", "Typ", "Max", "Unit"], rows)}
 
-The gate drives a {LOAD}. Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, and times are taken at 50 % of the swing on in and at the 10 pF capacitor. Switching is specified with the two grounds together. The latch must only hold its state while vssh steps against vssl with the input static.
+The gate drives a 1 pF pad estimate, then 5 ohm in series with 10 pF (the switch gate). Every testbench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, and times are taken at 50 % of the swing on in and at the 10 pF capacitor. Switching is specified with the two grounds together. While vssh steps against vssl the latch must only hold its state, with the input static.
 
 The figures are simulated at four corners:
 
@@ -484,7 +431,7 @@ The figures are simulated at four corners:
 PORTS = [
     ["in", "input", "VDDL", "gates of nfet_01v8 and pfet_01v8", "PWM, high turns the switch on"],
     ["trim0, trim1, trim2", "input", "VDDL", "gates of nfet_01v8", "static trim code, trim0 is the LSB"],
-    ["ibias", "input", "VDDL", "drain and gate of a diode-connected nfet_01v8", f"{IBIAS_UA} uA into the pin; open turns on the bias-loss bypass"],
+    ["ibias", "input", "VDDL", "drain and gate of a diode-connected nfet_01v8", f"{IBIAS_UA} uA into the pin, open turns on the bias-loss bypass"],
     ["gate", "output", "VDDH", "drains of nfet_g5v0d10v5 and pfet_g5v0d10v5", "to the bond pad and the switch gate, follows in"],
     ["vddl", "supply", "VDDL", "pfet_01v8 sources and n-wells, gate of the monitor's nfet_g5v0d10v5", "input-side supply"],
     ["vssl", "supply", "VDDL", "nfet_01v8 sources, the substrate, the monitor's nfet_g5v0d10v5", "input-side ground"],
@@ -498,44 +445,95 @@ def ports_section():
 
 {table(["Port", "Direction", "Domain", "Devices on the pin", "Description"], PORTS)}
 
-The 1.8 V side uses nfet_01v8 and pfet_01v8, and the 5 V side uses the g5v0d10v5 devices. No document of the project gives absolute maximum ratings, so none are stated here. A pin must stay within the operating range of its device class. The VDDL monitor senses vddl against vssl through a 5 V NMOS, which is the only g5v0d10v5 device on the VDDL pins."""
+The 1.8 V side uses nfet_01v8 and pfet_01v8, and the 5 V side uses the g5v0d10v5 devices. No document of the project gives absolute maximum ratings, so none are stated here, and every pin must stay within the operating range of its device class. The VDDL monitor senses vddl against vssl through a 5 V NMOS, which is the only g5v0d10v5 device on the VDDL pins."""
 
 
-def results_section(results):
-    rows = [[f"`{result.row.name}`", result.row.about, limit_text(result.row), quantity(result.worst[1], result.row.unit),
-             place_text(result), range_text(result), result.status, result.source] for result in results]
-    missed = [result for result in results if result.status.startswith("missed")]
-    notes = []
-    for result in missed:
-        kind = "a stretch row, which gates nothing" if result.row.stretch else "a binding row"
-        missed_at = ", ".join(f"{where} ({quantity(value, result.row.unit)})" for where, value in result.values
-                              if not within(result.row, value))
-        notes.append(f"- `{result.row.name}`, {kind}, is missed at {missed_at}.")
-    missed_text = "\n".join(notes) if notes else "Every row with a limit is met."
+def result_rows(lines):
+    rows = []
+    for line in lines:
+        limit = line.limit if line.limit == "no limit" or not line.unit else f"{line.limit} {line.unit}"
+        if line.worst is None:
+            worst, span = "none", "none"
+        else:
+            worst = f"{number(line.worst)} {line.unit}".strip() + f" at {line.where}"
+            span = spread(line.least, line.greatest)
+        rows.append([f"`{line.row.name}`", line.row.about, re.sub(r"-(?=\d)", MINUS, limit), worst, span,
+                     line.status, line.source])
+    return rows
+
+
+def results_section(runs, pending):
+    verdicts = table(["Configuration", "Last line of `signoff run`"],
+                     [[f"signoff/{run.name}.toml", f"SIGNOFF {run.verdict}"] for run in runs])
+    if pending:
+        open_items = ("The open items of signoff/pending, which signoff still runs and prints:\n\n"
+                      + table(["Key", "Reason"], [[f"`{key}`", reason] for key, reason in pending]))
+    else:
+        open_items = "signoff/pending lists no open items."
+    header = ["Row", "Parameter", "Limit", "Worst", "Least to greatest", "Status", "Source"]
+    macro, core = runs
     return f"""## Results
 
-Each row is judged at every corner that it names, and the mismatch rows at each of their samples. Worst is the value with the least margin to the limit (the largest magnitude for a row without one), At is where it occurs, and Range spans every corner or sample of the row.
+The tables below are taken from the last `signoff run` of each configuration, which `make check` runs. Only SIGNOFF PASS is a sign-off, and SIGNOFF OPEN means that everything that failed is on the pending list.
 
-{table(["Row", "Figure", "Limit", "Worst", "At", "Range", "Status", "Source"], rows)}
+{verdicts}
 
-{missed_text}
+{open_items}
 
-{figure_link("delay_corners", "delay and edge times at each corner", "datasheet")} It shows the rows delay_rise, delay_fall, rise_time and fall_time of the signoff run, extracted core."""
+Limit, worst, place and status are as signoff reports them. Least to greatest spans every corner of a row, or every mismatch sample of the mismatch rows.
+
+### Macro
+
+{table(header, result_rows(macro.lines))}
+
+The signoff report labels these rows "on the schematic" because the driver stays a schematic. In these runs the core is the extraction of the drawn layout.
+
+### Core alone
+
+{table(header, result_rows(core.lines))}
+
+{figure_link("delay_corners", "delay and edge times at each corner", "datasheet")} It shows the values of the rows delay_rise, delay_fall, rise_time and fall_time at each corner in the last `signoff run`, extracted core."""
+
+
+def model_section(corners, fitted, agreement):
+    parameters = [[corner.name, *(number(fitted[corner.name][name], 4) for name in MODEL_PARAMETERS)]
+                  for corner in corners]
+    rows = []
+    for corner in corners:
+        printed = fitted[corner.name]
+        rows.append([corner.name, *(fixed(printed[name]) for name in MODEL_DISTORTIONS),
+                     number(agreement["model_delay"][corner.name]), number(agreement["d_error_ps"][corner.name])])
+    headings = [f"D({code}) {side} (ps)" for code in model.CHECK_CODES for side in ("model", "circuit")]
+    return f"""## Verilog-A model
+
+The model (model/bondpadgatedriver.va) delays the rising edge by t_core_rise + t_driver_rise and the falling edge by a_fall + k_fall/({trim.BASE_UNITS} + code) + t_driver_fall, and drives the gate load through r_up or r_down. Its model bench fits these parameters at each corner from runs of the extracted core alone at codes 0 and 7 and of the schematic driver alone, then simulates the model and the whole circuit at codes 0, 3 and 7. Code 3 is held out of the fit. The parameters below are those that the bench printed in the last `signoff run`.
+
+{table(["Corner", *MODEL_PARAMETERS.values()], parameters)}
+
+D is the distortion of a 20 ns low pulse. The last two columns are the rows model_delay (largest delay error over both edges and the three codes) and d_error_ps (largest difference of D).
+
+{table(["Corner", *headings, "model_delay (%)", "d_error_ps (ps)"], rows)}"""
 
 
 def trim_section(sweeps, corners):
-    processes = tuple(dict.fromkeys(corner.process for corner in corners))
-    trims = chosen_codes(sweeps["trim_sweep"], processes)
-    trim_rows = []
-    for process, (result, in_range) in trims.items():
-        trim_rows.append([process, fixed(result.measured[0]), fixed(result.measured[7]), fixed(result.a),
-                          str(result.code) if in_range else f"{result.code}, out of range", fixed(result.residual_ps)])
-    codes = sweeps["distortion_codes"].data
+    measured = sweeps["trim_sweep"].data
+    chosen, trim_rows = {}, []
+    for process in dict.fromkeys(corner.process for corner in corners):
+        values = {code: measured[(process, code)] for code in trim.CODES}
+        try:
+            result, note = trim.search(lambda code: values[code]), ""
+        except trim.TrimOutOfRange as error:
+            result, note = error.result, ", out of range"
+        chosen[process] = result.code
+        trim_rows.append([process, fixed(values[0]), fixed(values[7]), fixed(result.a), f"{result.code}{note}",
+                          fixed(result.residual_ps)])
+
+    at_corners = sweeps["distortion_codes"].data
     corner_rows = []
     for corner in corners:
-        code = trims[corner.process][0].code
-        corner_rows.append([corner.name, *(fixed(codes[(corner.name, each)]) for each in trim.CODES),
-                            f"{fixed(codes[(corner.name, code)])} (code {code})"])
+        code = chosen[corner.process]
+        corner_rows.append([corner.name, *(fixed(at_corners[(corner.name, each)]) for each in trim.CODES),
+                            f"{fixed(at_corners[(corner.name, code)])} (code {code})"])
     return f"""## Trim
 
 The trim code is set on trim0 to trim2 and is held at every condition once chosen. The current of the starved stage is I = ({trim.BASE_UNITS} + code) Iu, so code 0 gives the longest falling delay and code 7 the shortest. `make trim CORNER=PROCESS VIEW=extracted` chooses the code at 27 C, VDDL 1.8 V and VDDH 5.0 V:
@@ -545,30 +543,19 @@ The trim code is set on trim0 to trim2 and is held at every condition once chose
 3. It rounds the current that nulls D to a code, and measures that code and its neighbours within 0 to 7.
 4. It prints the best code and its residual. A best code of 0 or 7 whose residual is outside ±{trim.LIMIT_PS:g} ps is out of range, and the command fails.
 
-The codes below come from the recorded sweep at the trim condition, with the procedure above applied to its values.
+The codes below come from the procedure applied to the recorded sweep at the trim condition.
 
 {table(["Process", "D at code 0 (ps)", "D at code 7 (ps)", "Fitted a (ps)", "Chosen code", "Residual (ps)"], trim_rows)}
 
 {sweeps["trim_sweep"].caption()}
 
-At each corner the code of its process is held, so the distortion drifts from the residual by the corner's own conditions. The last column is the distortion at the held code.
+Each corner holds the code of its process, so the distortion drifts from the residual with the corner's own conditions. The last column is the distortion at the held code.
 
 {table(["Corner", *(f"D({code}) ps" for code in trim.CODES), "Trimmed (ps)"], corner_rows)}
 
 {sweeps["distortion_codes"].caption()}
 
 {figure_link("distortion_codes", "distortion of a 20 ns low pulse by trim code at each corner", "codes")}"""
-
-
-def by_corner(corners, columns, cell):
-    return [[corner.name, *(cell(corner.name, column) for column in columns)] for corner in corners]
-
-
-def bounded(value, limit, unit):
-    # A search that found no failure reports its own limit, so the figure is a lower bound.
-    if abs(value) >= abs(limit):
-        return f"≥ {plain(abs(limit))} {unit}, no failure found"
-    return quantity(value, unit)
 
 
 def pulse_section(sweeps, corners):
@@ -594,28 +581,24 @@ The shortest input pulse, low and high, that the gate still follows to its rail,
 
 
 def supply_section(sweeps, corners):
-    steps = sweeps["step_survival"].data
-    offsets = sweeps["vssh_offset"].data
-    step_columns = [(supply, edge) for supply in ("vddh", "vssh") for edge in EDGES_NS]
+    steps, offsets = sweeps["step_survival"].data, sweeps["vssh_offset"].data
+    columns = [(supply, edge) for supply in ("vddh", "vssh") for edge in EDGES_NS]
 
     def step_cell(corner, column):
-        key = (corner, *column)
-        return bounded(*steps[key], "V") if key in steps else "not recorded"
+        return bounded(*steps[(corner, *column)], "V") if (corner, *column) in steps else "not recorded"
 
     def offset_cell(corner, direction):
-        key = (corner, direction)
-        return bounded(*offsets[key], "V") if key in offsets else "not recorded"
+        return bounded(*offsets[(corner, direction)], "V") if (corner, direction) in offsets else "not recorded"
 
-    headers = [f"{supply.upper()}, {edge:g} ns edge" for supply, edge in step_columns]
     return f"""## Supply steps and ground offset
 
-The latch holds its state through a step on VDDH or on VSSH alone with the input static, and the specification's rows hold it for 0.5 V in 2 ns (supply_step_gate and supply_step_latch). The largest step that the latch survives with either edge:
+The latch holds its state through a step on VDDH or on VSSH alone with the input static, and the rows supply_step_gate and supply_step_latch hold it for 0.5 V in 2 ns. The largest step that the latch survives with either edge:
 
-{table(["Corner", *headers], by_corner(corners, step_columns, step_cell))}
+{table(["Corner", *(f"{supply.upper()}, {edge:g} ns edge" for supply, edge in columns)], by_corner(corners, columns, step_cell))}
 
 {sweeps["step_survival"].caption()}
 
-Switching is specified with vssh at vssl. The pulsed pull-downs see their gate drive moved by any static offset of vssh, so the largest offset, above and below vssl, at which the gate still follows the input is:
+The pulsed pull-downs see their gate drive moved by any static offset of vssh. The largest offset, above and below vssl, at which the gate still follows the input:
 
 {table(["Corner", "vssh above vssl", "vssh below vssl"], by_corner(corners, ("above", "below"), offset_cell))}
 
@@ -626,9 +609,7 @@ def bias_section(sweeps, corners):
     data = sweeps["bias_open_delay"].data
 
     def cell(corner, column):
-        if (corner,) not in data:
-            return "not recorded"
-        return quantity(data[(corner,)][column], "ns")
+        return f"{number(data[(corner,)][column])} ns" if (corner,) in data else "not recorded"
 
     return f"""## Open bias pin
 
@@ -641,18 +622,17 @@ With nothing driving ibias the starved legs carry no current, and the bias-loss 
 
 def duty_section(sweeps):
     data = sweeps["duty_tt"].data
-    inputs = sorted({duty for _, duty in data})
-    low, high = inputs[0], inputs[-1]
+    duties = sorted({duty for _, duty in data})
     rows = []
     for code in trim.CODES:
-        errors = [data[(code, duty)] - duty for duty in inputs]
-        rows.append([str(code), fixed(data[(code, low)], 2), fixed(data[(code, high)], 2),
-                     number(max(errors, key=abs))])
-    return f"""## Duty cycle
+        changes = [(data[(code, duty)] - duty) / 100 * PERIOD_PS for duty in duties]
+        rows.append([str(code), spread(min(changes), max(changes), lambda value: fixed(value, 0))])
+    swept = ", ".join(f"{duty:.0f}" for duty in duties)
+    return f"""## Duty transfer
 
-The Verilog-A model takes the input duty from {plain(low)} to {plain(high)} % at 1 MHz at every trim code at tt. The largest error is the output duty minus the input duty with the greatest magnitude over the sweep.
+`make duty` sweeps the input duty over {swept} % at 1 MHz at every trim code on the Verilog-A model at tt. The table gives the output high time minus the input high time over the sweep.
 
-{table(["Code", f"Output at {plain(low)} % in (%)", f"Output at {plain(high)} % in (%)", "Largest error (points)"], rows)}
+{table(["Code", "Output minus input high time (ps)"], rows)}
 
 {sweeps["duty_tt"].caption()}
 
@@ -667,23 +647,6 @@ The core is drawn by one Magic Tcl script from the kit's device generators, with
 {figure_link("layout", "layout of the core", "doc/plots/layout.png")}"""
 
 
-def render(corners, results, sweeps):
-    sections = [
-        "<!-- Generated by gatedriver/datasheet.py through make datasheet (python3 -m gatedriver.datasheet). Edits are lost on the next build. -->",
-        description(),
-        conditions_section(corners),
-        ports_section(),
-        results_section(results),
-        trim_section(sweeps, corners),
-        pulse_section(sweeps, corners),
-        supply_section(sweeps, corners),
-        bias_section(sweeps, corners),
-        duty_section(sweeps),
-        layout_section(),
-    ]
-    return "\n\n".join(sections) + "\n"
-
-
 # BUILD
 
 def check_plots(folder):
@@ -692,57 +655,71 @@ def check_plots(folder):
         try:
             head = path.read_bytes()[:len(PNG_SIGNATURE)]
         except OSError as error:
-            raise DatasheetError(f"{path} is missing ({error.strerror}); the datasheet shows it") from error
+            raise DatasheetError(f"{path} is missing ({error.strerror}), and the datasheet shows it") from error
         if head != PNG_SIGNATURE:
             raise DatasheetError(f"{path} is not a PNG file")
 
 
-def delay_series(results, corners):
-    by_name = {result.row.name: result for result in results}
-    missing = [name for name in DELAY_ROWS if name not in by_name]
-    if missing:
-        raise DatasheetError(f"no rows {', '.join(missing)} for the delay plot")
-    names = [corner.name for corner in corners]
-    series = {}
-    for name, label in DELAY_ROWS.items():
-        values = dict(by_name[name].values)
-        if set(values) != set(names):
-            raise DatasheetError(f"row {name} is not measured at exactly the corners {', '.join(names)}")
-        series[f"{label} ({name})"] = values
-    limits = {f"delay limit, {by_name['delay_rise'].row.maximum:g} ns": by_name["delay_rise"].row.maximum,
-              f"rise and fall time limit, {by_name['rise_time'].row.maximum:g} ns": by_name["rise_time"].row.maximum}
-    return names, series, limits
+def delay_plot(rows, delays):
+    labels = {"delay_rise": "delay limit", "rise_time": "rise and fall time limit"}
+    limits = {f"{labels[row.name]}, {row.maximum:g} ns": row.maximum for row in rows
+              if row.name in labels and isinstance(row.maximum, (int, float))}
+    if len(limits) != len(labels):
+        raise DatasheetError("delay_rise or rise_time has no max to draw in the delay plot")
+    return {f"{label} ({name})": delays[name] for name, label in DELAY_ROWS.items()}, limits
 
 
-def build(configurations_, results_folder, plots_folder, root=ROOT):
-    corners, results = signoff_results(configurations_, root)
+def build(macro_config, core_config, signoff_folder, pending, results, plots_folder, root=ROOT):
+    corners, macro_rows = load_configuration(macro_config, root)
+    _, core_rows = load_configuration(core_config, root)
+    runs = [Run(name, verdict(Path(signoff_folder) / name / "report.json", name),
+                signoff_table(Path(signoff_folder) / name / "spec" / "table.md", name, rows))
+            for name, rows in ((MACRO, macro_rows), (CORE, core_rows))]
+
+    spec = Path(signoff_folder) / MACRO / "spec"
+    values = signoff_values(spec / "values.csv")
+    delays = pick(values, spec / "values.csv", DELAY_ROWS, corners)
+    agreement = pick(values, spec / "values.csv", MODEL_ROWS, corners)
+    fitted = {corner.name: printed_figures(spec / "model" / corner.name / "command.log",
+                                           [*MODEL_PARAMETERS, *MODEL_DISTORTIONS]) for corner in corners}
     try:
-        sweeps = recorded_sweeps(results_folder, corners)
+        sweeps = recorded_sweeps(results, corners)
     except RecordError as error:
         raise DatasheetError(str(error)) from error
     check_plots(plots_folder)
-    return render(corners, results, sweeps), delay_series(results, corners)
+
+    text = "\n\n".join([
+        "<!-- Generated by gatedriver/datasheet.py through make datasheet (python3 -m gatedriver.datasheet). Edits are lost on the next build. -->",
+        description(),
+        conditions_section(corners),
+        ports_section(),
+        results_section(runs, pending_items(pending)),
+        model_section(corners, fitted, agreement),
+        trim_section(sweeps, corners),
+        pulse_section(sweeps, corners),
+        supply_section(sweeps, corners),
+        bias_section(sweeps, corners),
+        duty_section(sweeps),
+        layout_section(),
+    ]) + "\n"
+    return text, ([corner.name for corner in corners], *delay_plot(macro_rows, delays))
 
 
 def main(argv):
-    defaults = configurations()
     parser = argparse.ArgumentParser(prog="python3 -m gatedriver.datasheet")
-    parser.add_argument("--macro-config", type=Path, default=defaults[0].path)
-    parser.add_argument("--macro-values", type=Path, default=defaults[0].values)
-    parser.add_argument("--core-config", type=Path, default=defaults[1].path)
-    parser.add_argument("--core-values", type=Path, default=defaults[1].values)
-    parser.add_argument("--results", type=Path, default=RESULTS)
-    parser.add_argument("--plots", type=Path, default=PLOTS)
-    parser.add_argument("--output", type=Path, default=OUTPUT)
+    parser.add_argument("--macro-config", type=Path, default=ROOT / "signoff" / "bondpadgatedriver.toml")
+    parser.add_argument("--core-config", type=Path, default=ROOT / "signoff" / "core.toml")
+    parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff", help="what signoff run left")
+    parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
+    parser.add_argument("--results", type=Path, default=ROOT / "doc" / "results")
+    parser.add_argument("--plots", type=Path, default=ROOT / "doc" / "plots")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
     args = parser.parse_args(argv)
-    chosen = [
-        Configuration(defaults[0].name, args.macro_config, args.macro_values, defaults[0].netlists),
-        Configuration(defaults[1].name, args.core_config, args.core_values, defaults[1].netlists),
-    ]
     try:
-        text, (corners, series, limits) = build(chosen, args.results, args.plots)
+        text, (corners, series, limits) = build(args.macro_config, args.core_config, args.signoff, args.pending,
+                                                args.results, args.plots)
         plots.delay_corners(corners, series, limits, args.plots / "delay_corners.png",
-                            "Delay and edge times at trim code 0, extracted core (signoff run)")
+                            "Delay and edge times at trim code 0, extracted core (last signoff run)")
         args.output.parent.mkdir(parents=True, exist_ok=True)
         args.output.write_text(text)
     except DatasheetError as error:

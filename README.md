@@ -78,7 +78,7 @@ make datasheet                                                 # doc/datasheet.m
 
 `make sim` with no arguments runs tt at 1.8 V, 5.0 V and 27 C. VIEW is schematic or extracted (the default is schematic), and the extracted view builds the layout and its extraction first. `make trim` measures the distortion of a 20 ns low pulse at codes 0 and 7, fits D = a + b/I in the trim stage's current I = (3 + code) units, rounds the nulling current to a code, measures that code and its neighbours, and prints the best code with its residual. It fails when the best code is 0 or 7 and its residual is outside ±200 ps.
 
-`make codes` and `make pulse_plot` run the extracted core through ngspice directly, three simulations at a time, and write doc/results/distortion_codes.csv, doc/results/trim_sweep.csv and their plots in doc/plots. `make datasheet` simulates nothing. It reads build/signoff/*/spec/values.csv, which `make check` leaves, the limits in signoff/ and the recorded CSV files in doc/results, and fails without writing anything when one of them is missing or cannot be read.
+`make codes` and `make pulse_plot` run the extracted core through ngspice directly, three simulations at a time, and write doc/results/distortion_codes.csv, doc/results/trim_sweep.csv and their plots in doc/plots. `make datasheet` simulates nothing and judges nothing. Each row's limit, worst value and status come from the table that the last `signoff run` of each configuration leaves in build/signoff/NAME/spec/table.md, and the last line of each run from build/signoff/NAME/report.json. The model's parameters come from what its bench printed in that run, the delay plot from build/signoff/bondpadgatedriver/spec/values.csv, and the rest from signoff/pending and the recorded CSV files in doc/results. It fails without writing anything when one of these is missing or cannot be read, or when a table.md and its configuration do not hold the same rows.
 
 `make corners` and `make mismatch` are recorded runs outside CI, which signoff simulates and judges on runs/crossings.toml, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners (doc/mismatch.md). Every crossing met every row in both views, and every one of the 20 samples at each slow corner met ±200 ps with no missed edge.
 
