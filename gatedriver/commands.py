@@ -7,7 +7,7 @@ import tomllib
 from datetime import date
 from pathlib import Path
 
-from gatedriver import characterise, figures, model, trim, waveform
+from gatedriver import characterise, figures, model, plots, trim, waveform
 from gatedriver.sim import ROOT, Condition, SimulationError, run, run_many
 
 NOMINAL_VDD = 1.8
@@ -121,7 +121,7 @@ def duty_command(args):
         parameters, _, _ = characterise.fit_blocks(condition, folder / "blocks")
         sweep = characterise.duty_sweep(condition, parameters, folder, DUTIES, list(trim.CODES))
     write_duty(args, parameters, sweep)
-    plot_duty(args, sweep)
+    plots.duty(sweep, args.plot, f"Duty transfer at 1 MHz, Verilog-A model, {args.corner}")
     print(f"duty transfer at {args.corner} on the model, parameters from the {args.view} core: {args.table}, {args.plot}")
     for code in trim.CODES:
         errors = [output - duty for duty, output in sweep[code]]
@@ -141,30 +141,6 @@ def write_duty(args, parameters, sweep):
         for code in trim.CODES:
             for duty, output in sweep[code]:
                 writer.writerow([code, f"{duty:.4f}", f"{output:.4f}"])
-
-
-def plot_duty(args, sweep):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, (transfer, error) = pyplot.subplots(1, 2, figsize=(9, 3.6), dpi=100)
-    for code in trim.CODES:
-        duty = [point[0] for point in sweep[code]]
-        output = [point[1] for point in sweep[code]]
-        transfer.plot(duty, output, marker=".", label=f"code {code}")
-        error.plot(duty, [1e4 * (b - a) for a, b in zip(duty, output)], marker=".", label=f"code {code}")
-    transfer.set_xlabel("input duty (%)")
-    transfer.set_ylabel("output duty (%)")
-    error.set_xlabel("input duty (%)")
-    error.set_ylabel("output minus input high time (ps)")
-    error.legend(fontsize=7, ncol=2, loc="center right")
-    for axes in (transfer, error):
-        axes.grid(alpha=0.3)
-    figure.suptitle(f"Duty transfer at 1 MHz, Verilog-A model, {args.corner}", fontsize=10)
-    figure.tight_layout()
-    Path(args.plot).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(args.plot)
 
 
 def trim_command(args):

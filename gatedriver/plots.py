@@ -100,3 +100,24 @@ def pulse(traces, figures, window_ns, low_rail_v, high_share, path, title):
     figure.suptitle(title, fontsize=10)
     figure.tight_layout()
     return save(figure, path)
+
+
+# DUTY TRANSFER
+
+def duty(sweep, path, title):
+    figure, (transfer, error) = plt.subplots(1, 2, figsize=(WIDTH_IN, 3.6))
+    for code, points in sweep.items():
+        inputs = [point[0] for point in points]
+        outputs = [point[1] for point in points]
+        transfer.plot(inputs, outputs, marker=".", label=f"code {code}")
+        error.plot(inputs, [1e4 * (b - a) for a, b in zip(inputs, outputs)], marker=".", label=f"code {code}")
+    transfer.set_xlabel("input duty (%)")
+    transfer.set_ylabel("output duty (%)")
+    error.set_xlabel("input duty (%)")
+    error.set_ylabel("output minus input high time (ps)")
+    error.legend(fontsize=7, ncol=2, loc="center right")
+    for axes in (transfer, error):
+        axes.grid(alpha=0.3)
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    return save(figure, path)
