@@ -7,7 +7,7 @@ VIEW ?= schematic
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim trim corners mismatch test layout extract signoff check duty datasheet clean
+.PHONY: all sim trim corners mismatch offset steps pulses bias_delay test layout extract signoff check duty datasheet clean
 
 all: check
 
@@ -28,6 +28,14 @@ corners: build/layout/core.gds
 mismatch: build/layout/core.gds
 	signoff sim runs/crossings.toml distortion function --corner ss_hot,ss_cold --samples 20 \
 		-j $(JOBS) --out build/mismatch-$(VIEW) $(VIEW_FLAG)
+
+# Datasheet sweeps outside CI, on the extracted core, each writing doc/results/*.csv
+CORNERS ?= tt,ss_hot,ss_cold,ff_cold
+SWEEPS := offset steps pulses bias_delay
+
+$(SWEEPS): JOBS = 3
+$(SWEEPS): build/extracted/core.spice
+	$(PYTHON) -m gatedriver.sweeps $@ --corner $(CORNERS) --jobs $(JOBS)
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
