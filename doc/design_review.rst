@@ -31,7 +31,7 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - With vssh 0.5 V above vssl at ss_cold, a 1.62 V pulse leaves about 0.2 V of overdrive on the pulsed pull-down, so switching under that offset could not be promised.
      - serious
      - Switching is specified with the grounds together, and the largest offset at which the gate still follows is to be measured for the datasheet.
-     - supply_step (input static). The offset sweep comes with the datasheet (signoff/pending).
+     - supply_step (input static). ``make offset`` measures the largest offset at which the gate follows (0.445 V above VSSL at ss_cold, extracted core).
    * - R5
      - An odd driver turns the fast falling latch node into the gate's rising edge, so the skew is negative and no falling-path code can cancel it.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - At ff, 85 C, VDDH 4.5 V, a VSSH step of −1.25 V turned both pulsed pull-downs on, both latch nodes fell together, and flips still read 0 because q − qb kept its sign.
      - serious
      - flips also counts every interval in which |q − qb| falls below half of VDDH − VSSH.
-     - tests/test_figures.py (a trace where both nodes collapse together, and one that sags but stays above half the swing).
+     - tests/test_figures.py (a trace where both nodes collapse together, and one that sags but stays above half the swing). ``make steps`` finds the largest VSSH step that both latches survive (1.047 to 1.156 V, extracted core).
    * - R14
      - A monitor sensing vddl against vssh sees only 1.12 V with VDDL at 1.62 V and VSSH 0.5 V up, and at ss_cold it would assert and flip the high instance's latch.
      - serious

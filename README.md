@@ -71,11 +71,14 @@ make extract                                                   # LVS and extract
 make check                                                     # what CI runs: pytest, layout, signoff run, the pending list
 make corners VIEW=extracted                                    # short benches at the crossings outside the signoff corners
 make mismatch VIEW=extracted                                   # trim, distortion and function on 20 mismatch samples at ss_hot and ss_cold
+make offset steps pulses bias_delay                            # datasheet sweeps on the extracted core, written to doc/results/
 ```
 
 `make sim` with no arguments runs tt at 1.8 V, 5.0 V and 27 C. VIEW is schematic or extracted (the default is schematic), and the extracted view builds the layout and its extraction first. `make trim` measures the distortion of a 20 ns low pulse at codes 0 and 7, fits D = a + b/I in the trim stage's current I = (3 + code) units, rounds the nulling current to a code, measures that code and its neighbours, and prints the best code with its residual. It fails when the best code is 0 or 7 and its residual is outside ±200 ps.
 
 `make corners` and `make mismatch` are recorded runs outside CI, which signoff simulates and judges on runs/crossings.toml, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners (doc/mismatch.md). Every crossing met every row in both views, and every one of the 20 samples at each slow corner met ±200 ps with no missed edge.
+
+The four datasheet sweeps (`make offset`, `make steps`, `make pulses` and `make bias_delay`) also run outside CI, on the extracted core at the four corners, three simulations at a time (`JOBS=3`). They are described with their results in the note Datasheet measurements. The VDDH step in 0.2 ns is undecided there, because ngspice stops on fast VDDH falls with the gate high, and high input pulses of 0.22 to 0.27 ns at the slow corners leave the gate at VDDH (see Design failures).
 
 ## Ports
 

@@ -101,3 +101,11 @@ Fix: none, the stage was left out. A match would need nodes a and b to carry the
 The first mismatch run of the function bench was not measured: all 20 samples at ss_hot gave 0 missed edges, and a count alone cannot show that the mismatch took effect.
 
 Fix: the function and bias_open benches also print margin_v, the smallest distance by which the gate passed its rail level after an input edge, and the mismatch run reads it beside the count.
+
+## Gate held at VDDH after a high input glitch
+
+`make pulses` on the extracted core left the gate at VDDH with the input back low after a high pulse of 0.22 ns at in at ss_hot, and of 0.23 and 0.27 ns at ss_cold, until the end of each run 25 ns later. A switch held on shorts the converter's input through its inductor. At tt and ff_cold the shortest high pulse (0.22 ns) only gave a runt on the gate, which came back to VSSH. Low pulses of 0.78 to 1.31 ns at tt, ss_hot and ss_cold did the mirror image and left the gate at VSSH with the input high, which misses a cycle but is safe. The specification's shortest pulse is 10 ns, and it passes at every corner.
+
+A rerun of the 0.27 ns case at ss_cold with the edge detector's nodes saved, outside the make targets, showed the cause. The rising edge gave a full set pulse, but the falling edge reached the reset NOR while its inverter chain was still settling from the rising edge, and the reset pulse peaked at 1.30 V instead of 1.62 V. That runt cannot pull q down against the latch PMOS at 5.5 V. qb was left at about 1.4 V with nothing driving it, because the static pull-down on qb is off while the input is low. The ss_hot case and the low pulses were not traced.
+
+Fix: none yet, the cells are unchanged. A deglitch stage ahead of the edge detector, which drops pulses shorter than the detector's chain delay on both polarities, would give either both pulses or neither. If it delays both edges equally the trim window stays where it is, but its delay must fit the 3.5 ns budget.

@@ -1,0 +1,101 @@
+# Datasheet measurements
+
+The datasheet quotes four figures that no signoff row holds: the largest ground offset at which the gate still switches, the largest supply step that the latch rides out, the shortest input pulse that the gate follows, and the delay with ibias open. Each comes from a make target outside CI that runs short decks at the four signoff corners on the core as drawn and extracted (build/extracted/core.spice), with the driver as a schematic, and writes a small CSV under doc/results/. The CSV's comment lines name the target, the view, the method and the date of the run, and list every search that failed.
+
+```
+make offset       # doc/results/vssh_offset.csv
+make steps        # doc/results/step_survival.csv
+make pulses       # doc/results/pulse_width.csv
+make bias_delay   # doc/results/bias_open_delay.csv
+```
+
+Each target builds the extraction first if needed and runs `python3 -m gatedriver.sweeps NAME`. `CORNERS=tt,ss_cold` picks a subset of the corners and `JOBS` sets the number of simulations at a time (3 by default). The run folders stay in build/sweeps/.
+
+| Target | Decks | Runs | Wall time |
+|---|---|---|---|
+| offset | benches/vssh_offset.sp | 72 | 2 min 48 s |
+| steps | benches/step_survival.sp | 104 | 5 min 19 s |
+| pulses | benches/pulse_width.sp | 80 | 2 min 41 s |
+| bias_delay | benches/bias_open_delay.sp, benches/delay.sp | 8 | 24 s |
+
+The wall times are for three simulations at a time on the shared 8-core machine. The corners use the process section of the kit library, which holds typical passives, because the macro has no kit resistor or capacitor.
+
+| Corner | Process | VDDL (V) | VDDH (V) | Temperature (C) |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 5.0 | 27 |
+| ss_hot | ss | 1.62 | 4.5 | 85 |
+| ss_cold | ss | 1.62 | 5.5 | 0 |
+| ff_cold | ff | 1.98 | 5.5 | 0 |
+
+## Method
+
+The decks follow the signoff benches. The input comes through the kit buffer (input_driver), the gate drives the gate_load fixture, ibias takes 10 uA (except with ibias open), the trim code is 0, and an input edge sets the latch before anything is measured. The maximum time step is 20 ps.
+
+Every search is a bisection with a fixed number of steps. Both ends of the range are run first: the start must pass, and a search that passes at the far end stops there and reports that end, meaning "at least" (or "at most" for a pulse width). Only the bisection's points are simulated, so the search assumes a single boundary between pass and fail. A run that ngspice cannot finish bounds the search like a failure. If no judged failure comes closer, the CSV lists the row as undecided and the target exits with an error after writing the file.
+
+## Ground offset
+
+VSSH is held at a static offset from VSSL, and VDDH is stacked on VSSH, so the 5 V domain keeps the corner's VDDH. After the setting edge the input rises, then gives a 10 ns low pulse and a 10 ns high pulse, 65 ns in all. After each falling edge the gate must pass below VSSH + 0.5 V, and after each rising edge above VSSH + 90 % of VDDH − VSSH, before the next input edge. The offset is searched above and below VSSL separately, from 0 to 1.5 V in 7 steps (11.7 mV).
+
+| Corner | VSSH above VSSL (V) | VSSH below VSSL (V) |
+|---|---|---|
+| tt | 0.668 | 1.020 |
+| ss_hot | 0.527 | 0.984 |
+| ss_cold | 0.445 | 1.125 |
+| ff_cold | 0.832 | 1.020 |
+
+- Every corner switches at 0 V.
+- Above VSSL the limit is the overdrive of the pulsed pull-downs, whose gate pulse is referred to VSSL. ss_cold is the worst case at 0.445 V, below the 0.5 V of the supply-step row, which bears out R4 of the design review. Switching is therefore specified with the grounds together. Past the limit the latch no longer flips on any edge, so the gate stays where it was.
+- Below VSSL the pulsed and static pull-downs, whose gates idle at VSSL, start to conduct near 1 V and hold the low latch node down. The gate then stays at VSSH, which is the safe state.
+
+## Supply steps
+
+Two instances share the supplies, one with the input high and one with the input low, as in the supply_step bench. The chosen rail steps up at 20 ns and returns at 40 ns, then steps down at 60 ns and returns at 80 ns. Each edge is a linear ramp of 2 ns or 0.2 ns, and the run ends at 100 ns. A run passes when neither latch flips or collapses after 15 ns (a change of sign of q − qb, or |q − qb| below half of VDDH − VSSH). The amplitude is searched from 0.5 V to 4 V in 6 steps (55 mV). A step that would leave VDDH − VSSH below 1 V (VDDH down, VSSH up) is capped there, which limits those steps to 3.5 V at ss_hot while the other direction takes the full amplitude.
+
+| Corner | VDDH, 2 ns (V) | VDDH, 0.2 ns (V) | VSSH, 2 ns (V) | VSSH, 0.2 ns (V) |
+|---|---|---|---|---|
+| tt | at least 4 | 1.266, undecided | 1.047 | 1.047 |
+| ss_hot | at least 4 (3.5 down) | 1.102, undecided | 1.047 | 1.047 |
+| ss_cold | at least 4 | 1.211, undecided | 1.156 | 1.156 |
+| ff_cold | at least 4 | 1.266, undecided | 1.047 | 1.047 |
+
+- In 2 ns both latches ride out VDDH steps of 4 V at every corner.
+- The VSSH limit is set by the downward step and does not depend on the edge. As in R13 of the design review, the pull-downs whose gates idle at VSSL conduct once VSSH falls about 1 V below VSSL. The instance with the input high loses its state first, and in all but one run it ends with q low (gate off). At the limit the loss builds up over 11 to 19 ns of the 20 ns step, so a longer step would fail at a smaller amplitude. The static case is the offset sweep above.
+- The VDDH search with 0.2 ns edges is undecided at every corner. ngspice stops with "timestep too small" on the falling VDDH edge once VDDH falls at 5.8 V/ns (ss_hot) to 6.6 V/ns (tt, ff_cold), so the figure is the largest step that ran. The latches held in every run that finished. The stall comes from the instance whose gate is high, where the 10 pF load must discharge into the falling VDDH through the driver's output PMOS. In diagnostic runs outside the targets the same step ran through with the 10 pF load replaced by the 1 pF pad alone, stalled on the schematic core as well, and stopped the same way or ran past 60 s with changes of abstol, reltol, gmin, rshunt and the integration method.
+
+## Shortest pulses
+
+Each run holds one low or one high input pulse, 13 ns after the setting edge, at trim code 0. The width is set at the source and measured at in (50 % to 50 %). A run passes when the gate reaches the pulse's rail (below 0.5 V for a low pulse, above 90 % of VDDH for a high one) and ends on the other rail, 25 ns or more after the pulse. The source width is searched from 10 ns down to 0.2 ns in 8 steps (0.038 ns), and the CSV gives the width at in of the shortest run that passed.
+
+| Corner | Low pulse (ns) | High pulse (ns) |
+|---|---|---|
+| tt | 0.904 | 0.874 |
+| ss_hot | 1.243 | 1.109 |
+| ss_cold | 1.345 | 0.315 |
+| ff_cold | 1.065 | 0.751 |
+
+- The 10 ns pulse of the specification passes at every corner, with a margin of more than 7 times.
+- Low pulses need more width than high ones, because the starved stage delays only the falling edge. A low pulse reaches the edge detector shortened by the starved delay, a high pulse lengthened by it.
+- Below these widths the gate does not always come back. Low pulses of 0.78 to 1.31 ns at tt, ss_hot and ss_cold left the gate at VSSH with the input high, which misses a cycle but is safe. High pulses of 0.22 ns at ss_hot and of 0.23 and 0.27 ns at ss_cold left the gate at VDDH with the input low until the end of the run, which holds the switch on. This is written down in the note Design failures, under "Gate held at VDDH after a high input glitch".
+
+## Delay with ibias open
+
+Nothing drives ibias, and the deck is otherwise the delay bench: one rising and one falling edge at trim code 0, with the delay from in at 50 % to the 10 pF capacitor at 50 % of VDDH. The same target runs the delay bench with 10 uA for comparison, and the CSV's comments carry those delays.
+
+| Corner | tplh, ibias open (ns) | tphl, ibias open (ns) | tplh, 10 uA (ns) | tphl, 10 uA (ns) |
+|---|---|---|---|---|
+| tt | 1.674 | 1.672 | 1.674 | 1.870 |
+| ss_hot | 2.201 | 2.241 | 2.201 | 2.380 |
+| ss_cold | 1.917 | 2.059 | 1.917 | 2.303 |
+| ff_cold | 1.380 | 1.354 | 1.380 | 1.569 |
+
+With ibias open the bias-loss detector shorts the starved node to VSSL, so the falling edge skips the starved delay and arrives 0.14 to 0.24 ns earlier than at code 0 with 10 uA. The rising edge does not pass the starved stage and is unchanged. The trim has no effect while ibias is open, and the skew tplh − tphl is then between −142 ps (ss_cold) and +26 ps (ff_cold). Both delays stay within the specification's 3.5 ns.
+
+## What was not run
+
+- The schematic core. Every figure above is from the extracted core at the four signoff corners, with no crossing corners and no mismatch samples.
+- Trim codes other than 0.
+- A ground offset with VDDH held against VSSL. The offset sweep moves VDDH with VSSH.
+- The steps up and down are judged together in one run, so the CSV does not say which direction set a limit. The bullets above come from the run folders of `make steps`.
+- VDDH steps in 0.2 ns above the amplitudes in the table, which ngspice did not finish.
+- Pulses shorter than 0.2 ns at the source, and the full range of widths for which a high pulse leaves the gate at VDDH. Only the bisection's points were run, and the held gate was followed only to the end of each run.
