@@ -18,7 +18,7 @@ Each target builds the extraction first if needed and runs `python3 -m gatedrive
 | pulses | benches/pulse_width.sp | 80 | 2 min 41 s |
 | bias_delay | benches/bias_open_delay.sp, benches/delay.sp | 8 | 24 s |
 
-The wall times are for three simulations at a time on the shared 8-core machine. The corners use the process section of the kit library, which holds typical passives, because the macro has no kit resistor or capacitor.
+The wall times are for three simulations at a time on the shared 8-core machine. The corners load only the process section of the kit library, with typical passives, which is enough because the macro has no kit resistor or capacitor.
 
 | Corner | Process | VDDL (V) | VDDH (V) | Temperature (C) |
 |---|---|---|---|---|
