@@ -7,7 +7,7 @@ VIEW ?= schematic
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim trim corners mismatch test layout extract model signoff check duty datasheet codes pulse_plot clean
+.PHONY: all sim trim corners mismatch offset steps pulses bias_delay test layout extract model signoff check duty datasheet codes pulse_plot clean
 
 all: check
 
@@ -36,6 +36,14 @@ model: $(MODEL)
 $(MODEL): model/bondpadgatedriver.va
 	mkdir -p build/model
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# Datasheet sweeps outside CI, on the extracted core, each writing doc/results/*.csv
+CORNERS ?= tt,ss_hot,ss_cold,ff_cold
+SWEEPS := offset steps pulses bias_delay
+
+$(SWEEPS): JOBS = 3
+$(SWEEPS): build/extracted/core.spice
+	$(PYTHON) -m gatedriver.margins $@ --corner $(CORNERS) --jobs $(JOBS)
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
