@@ -91,4 +91,4 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - Fitted through codes 0 and 7, a model whose falling delay is linear in the code misses t(3) by about 134 ps at tt, and one that ignores the code by up to 168 ps. That is 6 to 10 % of the delay, inside model_delay's 10 %, so the per-cent row alone cannot see a wrong trim law.
      - serious
      - The model's falling delay is a + K/(3 + code), and the model bench also compares the distortion D of the model and of the transistors at codes 0, 3 and 7, code 3 held out of the fit. The project's own row d_error_ps holds the largest difference within 60 ps.
-     - The model bench in ``signoff run signoff/bondpadgatedriver.toml`` at every corner on the extracted core (d_error_ps and model_delay), tests/test_model.py (a known law recovered, a doubled delay and swapped edges caught), and the msb_switch_grounded fault, which moves the fitted K and must fail d_error_ps.
+     - The model bench in ``signoff run signoff/bondpadgatedriver.toml`` at every corner on the extracted core: d_error_ps 38.0 ps and model_delay 2.53 % at worst, both at ss_cold. tests/test_model.py (a known law recovered, a doubled delay and swapped edges caught). The msb_switch_grounded fault, which moves the fitted k_fall and fails d_error_ps with 99.9 ps at ss_cold.

@@ -270,6 +270,11 @@ class Sweep:
         view = "model" if RECORDED[self.record.path.stem][2] == "model" else "extracted core"
         return f"Source: {view}, make {self.record.target}, run on {self.record.date}."
 
+    def remarks(self, prefix, heading):
+        # Findings that the sweep wrote among its '#' lines, listed as they stand
+        found = [comment for comment in self.record.comments if comment.startswith(prefix)]
+        return "" if not found else f"\n\n{heading}\n\n" + "\n".join(f"- {comment}" for comment in found)
+
 
 def decimal(text):
     try:
@@ -577,7 +582,7 @@ The shortest input pulse, low and high, that the gate still follows to its rail,
 
 {table(["Corner", "Low pulse", "High pulse"], by_corner(corners, ("low", "high"), cell))}
 
-{sweeps["pulse_width"].caption()}"""
+{sweeps["pulse_width"].caption()}{sweeps["pulse_width"].remarks("Gate held at", "Pulses that the search met on its way and that left the gate at a rail with the input back at the other:")}"""
 
 
 def supply_section(sweeps, corners):
@@ -596,7 +601,7 @@ The latch holds its state through a step on VDDH or on VSSH alone with the input
 
 {table(["Corner", *(f"{supply.upper()}, {edge:g} ns edge" for supply, edge in columns)], by_corner(corners, columns, step_cell))}
 
-{sweeps["step_survival"].caption()}
+{sweeps["step_survival"].caption()}{sweeps["step_survival"].remarks("Failed:", "Searches that ended undecided, where the figure is the largest step that passed:")}
 
 The pulsed pull-downs see their gate drive moved by any static offset of vssh. The largest offset, above and below vssl, at which the gate still follows the input:
 
