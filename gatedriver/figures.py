@@ -23,26 +23,32 @@ def supply_levels(trace):
 
 # DELAY AND EDGES
 
-def propagation_delays(trace, node):
-    t, vin, vout = signal(trace, "time"), signal(trace, "v(in)"), signal(trace, f"v({node})")
-    vdd, vddh = supply_levels(trace)
-    rise_in = waveform.crossing(t, vin, vdd / 2, "rise", after=SETTLE_NS)
+def _delays(t, vin, vout, in_level, out_level):
+    rise_in = waveform.crossing(t, vin, in_level, "rise", after=SETTLE_NS)
     return {
-        "tplh_ns": waveform.delay(t, vin, vout, vdd / 2, vddh / 2, "rise", "rise", after=SETTLE_NS) * 1e9,
-        "tphl_ns": waveform.delay(t, vin, vout, vdd / 2, vddh / 2, "fall", "fall", after=rise_in) * 1e9,
+        "tplh_ns": waveform.delay(t, vin, vout, in_level, out_level, "rise", "rise", after=SETTLE_NS) * 1e9,
+        "tphl_ns": waveform.delay(t, vin, vout, in_level, out_level, "fall", "fall", after=rise_in) * 1e9,
     }
 
 
-def delay_figures(trace):
-    t, vin, vout = signal(trace, "time"), signal(trace, "v(in)"), signal(trace, "v(cap)")
-    vdd, vddh = supply_levels(trace)
-    rise_in = waveform.crossing(t, vin, vdd / 2, "rise", after=SETTLE_NS)
-    fall_in = waveform.crossing(t, vin, vdd / 2, "fall", after=rise_in)
+def _edges(t, vin, vout, in_level, vddh):
+    rise_in = waveform.crossing(t, vin, in_level, "rise", after=SETTLE_NS)
+    fall_in = waveform.crossing(t, vin, in_level, "fall", after=rise_in)
     return {
-        **propagation_delays(trace, "cap"),
+        **_delays(t, vin, vout, in_level, vddh / 2),
         "rise_ns": waveform.transition(t, vout, 0.1 * vddh, 0.9 * vddh, "rise", after=rise_in) * 1e9,
         "fall_ns": waveform.transition(t, vout, 0.1 * vddh, 0.9 * vddh, "fall", after=fall_in) * 1e9,
     }
+
+
+def propagation_delays(trace, node):
+    vdd, vddh = supply_levels(trace)
+    return _delays(signal(trace, "time"), signal(trace, "v(in)"), signal(trace, f"v({node})"), vdd / 2, vddh / 2)
+
+
+def delay_figures(trace):
+    vdd, vddh = supply_levels(trace)
+    return _edges(signal(trace, "time"), signal(trace, "v(in)"), signal(trace, "v(cap)"), vdd / 2, vddh)
 
 
 def core_delay_figures(trace):
@@ -51,16 +57,8 @@ def core_delay_figures(trace):
 
 def driver_delay_figures(trace):
     # The driver's input is a latch node, so both ends switch at half of VDDH.
-    t, vq, vout = signal(trace, "time"), signal(trace, "v(q)"), signal(trace, "v(cap)")
     vddh = float(np.median(signal(trace, "v(vddh)")))
-    rise_q = waveform.crossing(t, vq, vddh / 2, "rise", after=SETTLE_NS)
-    fall_q = waveform.crossing(t, vq, vddh / 2, "fall", after=rise_q)
-    return {
-        "tplh_ns": waveform.delay(t, vq, vout, vddh / 2, vddh / 2, "rise", "rise", after=SETTLE_NS) * 1e9,
-        "tphl_ns": waveform.delay(t, vq, vout, vddh / 2, vddh / 2, "fall", "fall", after=rise_q) * 1e9,
-        "rise_ns": waveform.transition(t, vout, 0.1 * vddh, 0.9 * vddh, "rise", after=rise_q) * 1e9,
-        "fall_ns": waveform.transition(t, vout, 0.1 * vddh, 0.9 * vddh, "fall", after=fall_q) * 1e9,
-    }
+    return _edges(signal(trace, "time"), signal(trace, "v(q)"), signal(trace, "v(cap)"), vddh / 2, vddh)
 
 
 def distortion_ps(trace, after=SETTLE_NS):
@@ -151,13 +149,18 @@ def power_figures(trace, start=1.05e-6, stop=2.05e-6):
 
 # WHOLE-CIRCUIT FUNCTION
 
+def input_edges(t, vin, level):
+    """Every crossing of level by the input, in time order, with its direction."""
+    return sorted([(x, "rise") for x in waveform.crossings(t, vin, level, "rise")]
+                  + [(x, "fall") for x in waveform.crossings(t, vin, level, "fall")])
+
+
 def edge_margins(trace):
     # How far the gate went past its rail level after each input edge, until the next one.
     # A negative margin is a missed edge.
     t, vin, vout = signal(trace, "time"), signal(trace, "v(in)"), signal(trace, "v(cap)")
     vdd, vddh = supply_levels(trace)
-    edges = sorted([(x, "rise") for x in waveform.crossings(t, vin, vdd / 2, "rise")]
-                   + [(x, "fall") for x in waveform.crossings(t, vin, vdd / 2, "fall")])
+    edges = input_edges(t, vin, vdd / 2)
     if not edges:
         raise MeasureError("the input never switches")
     margins = []

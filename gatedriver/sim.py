@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,6 +11,7 @@ BENCHES = ROOT / "benches"
 CELLS = ROOT / "cells"
 TOP = CELLS / "bondpadgatedriver.spice"
 EXTRACTED_CORE = ROOT / "build" / "extracted" / "core.spice"
+LIMITS = ROOT / "signoff" / "bondpadgatedriver.limits.toml"
 MODEL_WRAPPER = ROOT / "model" / "bondpadgatedriver.spice"
 MODEL_OSDI = ROOT / "build" / "model" / "bondpadgatedriver.osdi"
 VIEWS = ("schematic", "extracted", "model")
@@ -31,6 +33,17 @@ class Condition:
 
     def label(self):
         return f"{self.process}_{self.vdd:g}V_{self.vddh:g}V_{self.temp:g}C"
+
+
+def corners(view, path=LIMITS):
+    """The specification's corners, from the locked limits, as conditions in one view."""
+    try:
+        with open(path, "rb") as stream:
+            entries = tomllib.load(stream)["corner"]
+        return {entry["name"]: Condition(entry["process"], float(entry["vdd"]), float(entry["params"]["vddh"]),
+                                         float(entry["temp"]), view) for entry in entries}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SimulationError(f"{path}: cannot read the corners ({error!r})") from error
 
 
 # DECK ASSEMBLY
@@ -73,15 +86,12 @@ def top_level(view, model=None):
     if view == "model":
         return model_level(model)
 
-    # Under signoff the netlist already holds core and driver in the view that it judges.
-    text = TOP.read_text()
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return re.sub(r"^\.include .*$", "", text, flags=re.M)
-    text = text.replace(".include core.spice", f".include {core_file(view)}")
-    return text.replace(".include driver.spice", f".include {CELLS / 'driver.spice'}")
+    text = TOP.read_text().replace(".include core.spice", block("core", view))
+    return text.replace(".include driver.spice", block("driver", view))
 
 
 def block(name, view):
+    # Under signoff the netlist already holds core and driver in the view that it judges.
     if os.environ.get("SIGNOFF_NETLIST"):
         return ""
     return f".include {core_file(view) if name == 'core' else CELLS / f'{name}.spice'}"

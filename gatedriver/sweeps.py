@@ -1,15 +1,13 @@
 import argparse
 import datetime
 import sys
-import tomllib
 from pathlib import Path
 
 from gatedriver import figures, plots, records, trim, waveform
 from gatedriver.commands import Distortion, trim_condition
 from gatedriver.records import RecordError
-from gatedriver.sim import ROOT, Condition, SimulationError, run, run_many
+from gatedriver.sim import ROOT, SimulationError, corners, run, run_many
 
-LIMITS = ROOT / "signoff" / "bondpadgatedriver.limits.toml"
 RESULTS = ROOT / "doc" / "results"
 PLOTS = ROOT / "doc" / "plots"
 VIEW = "extracted"
@@ -21,20 +19,6 @@ PULSE_WINDOW_NS = (12.0, 40.0)
 
 CODES_COLUMNS = ("corner", "code", "distortion_ps")
 TRIM_COLUMNS = ("process", "code", "distortion_ps")
-
-
-class SweepError(Exception):
-    pass
-
-
-def corners(path=LIMITS, view=VIEW):
-    try:
-        with open(path, "rb") as stream:
-            entries = tomllib.load(stream)["corner"]
-        return {entry["name"]: Condition(entry["process"], float(entry["vdd"]), float(entry["params"]["vddh"]),
-                                         float(entry["temp"]), view) for entry in entries}
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise SweepError(f"{path}: cannot read the corners ({error!r})") from error
 
 
 def chosen_code(measured):
@@ -50,7 +34,7 @@ def chosen_code(measured):
 
 def codes_command(args):
     folder = Path(args.folder)
-    at_corner = corners()
+    at_corner = corners(VIEW)
     at_trim = {process: trim_condition(process, VIEW) for process in TRIM_PROCESSES}
 
     # tt is its own trim condition, so its runs serve both tables
@@ -93,7 +77,7 @@ def codes_command(args):
 
 def pulse_command(args):
     folder = Path(args.folder)
-    conditions = corners()
+    conditions = corners(VIEW)
     jobs = [lambda name=name, condition=condition: (name, run("short_pulse", condition, folder / name))
             for name, condition in conditions.items()]
     traces = {name: waveform.load(path) for name, path in run_many(jobs, WORKERS)}
@@ -118,7 +102,7 @@ def main(argv):
     args = parser.parse_args(argv)
     try:
         return {"codes": codes_command, "pulse": pulse_command}[args.command](args)
-    except (SimulationError, waveform.MeasureError, RecordError, SweepError, ValueError) as error:
+    except (SimulationError, waveform.MeasureError, RecordError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

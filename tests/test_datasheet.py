@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from gatedriver import datasheet, records, sweeps
+from gatedriver import datasheet, records
 from gatedriver.records import RecordError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -344,18 +344,3 @@ def test_number_in_a_record_must_be_finite(tmp_path):
     for line, fields in record.rows:
         with pytest.raises(RecordError):
             record.number(line, fields, "value")
-
-
-# SWEEP SETTINGS
-
-def test_sweeps_take_the_four_corners_of_the_specification():
-    corners = sweeps.corners()
-    assert list(corners) == ["tt", "ss_hot", "ss_cold", "ff_cold"]
-    assert (corners["ss_hot"].process, corners["ss_hot"].vdd, corners["ss_hot"].vddh, corners["ss_hot"].temp) == ("ss", 1.62, 4.5, 85.0)
-    assert corners["ff_cold"].view == "extracted"
-
-
-def test_sweeps_fail_on_an_unreadable_corner_list(tmp_path):
-    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "tt"\n')
-    with pytest.raises(sweeps.SweepError):
-        sweeps.corners(tmp_path / "limits.toml")

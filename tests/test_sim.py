@@ -86,3 +86,16 @@ def test_block_benches_take_the_view_of_each_cell(monkeypatch, tmp_path):
     assert sim.block("driver", "extracted") == f".include {sim.CELLS / 'driver.spice'}"
     monkeypatch.setenv("SIGNOFF_NETLIST", "/somewhere/cells.spice")
     assert sim.block("core", "extracted") == ""
+
+
+def test_corners_are_the_four_of_the_specification():
+    corners = sim.corners("extracted")
+    assert list(corners) == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    assert (corners["ss_hot"].process, corners["ss_hot"].vdd, corners["ss_hot"].vddh, corners["ss_hot"].temp) == ("ss", 1.62, 4.5, 85.0)
+    assert corners["ff_cold"].view == "extracted"
+
+
+def test_unreadable_corner_list_fails(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "tt"\n')
+    with pytest.raises(sim.SimulationError):
+        sim.corners("extracted", tmp_path / "limits.toml")
