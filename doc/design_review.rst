@@ -56,7 +56,7 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - A model whose falling delay is a + K/(3 + code), fitted from one core run at code 0, leaves K free. With K = 0 it matches at code 0 and passes a code-0 delay row, while at code 7 the transistors are about 0.25 ns faster, a 12 % error, and the duty sweep shows one curve for all eight codes.
      - serious
      - a and K come from core runs at codes 0 and 7, and the model bench compares the model with the transistors at both codes and reports the largest error.
-     - Not built yet. The rule stands in the model_delay row of signoff/pending.
+     - The model bench in ``signoff run signoff/bondpadgatedriver.toml``, which fits a and K from the extracted core at codes 0 and 7 and compares at codes 0, 3 and 7: model_delay 2.53 % at worst (ss_cold), with k_fall 1.07 to 1.64 ns across the corners. tests/test_model.py (a known law recovered, a doubled delay caught, codes in the wrong order failing).
    * - R10
      - With nothing driving ibias the starved stage had no path to vssl, so the function deck at tt missed all seven falling edges and left the gate at 5.0 V. A boost switch held on shorts the converter's input through its inductor.
      - serious

@@ -240,7 +240,7 @@ Each fault is a patch in tests/cases/ that signoff applies to a copy of the proj
 
 ## Limits of use
 
-- Input pulses must be at least 1.4 ns long, low or high, at every corner (`make pulses`). The specification's shortest pulse is 10 ns.
-- A high glitch of 0.22 to 0.27 ns on in at the slow corners can leave the gate at VDDH with the input back low, until the next input edge. The falling edge reaches the reset NOR before its inverter chain has recovered, so the reset pulse is a runt that cannot flip the latch (note Gate held at VDDH after a high input glitch, doc/failures.md). Low pulses of 0.78 to 1.31 ns can leave the gate low with the input high, which is safe. The cells are unchanged, and a deglitch stage ahead of the edge detector is the proposed fix.
-- Switching is specified with vssh at vssl. The gate still follows the input with vssh 0.445 V above vssl at ss_cold and 0.984 V below it at ss_hot, the worst of each direction (`make offset`).
+- Input pulses must be at least 1.4 ns long, low or high, at every corner (`make pulses`, extracted core). The specification's shortest pulse is 10 ns.
+- A high glitch of 0.22 to 0.27 ns on in at the slow corners (`make pulses`, extracted core) can leave the gate at VDDH with the input back low, until the next input edge. The falling edge reaches the reset NOR before its inverter chain has recovered, so the reset pulse is a runt that cannot flip the latch (note Gate held at VDDH after a high input glitch, doc/failures.md). Low pulses of 0.78 to 1.31 ns can leave the gate low with the input high, which is safe. The cells are unchanged, and a deglitch stage ahead of the edge detector is the proposed fix.
+- Switching is specified with vssh at vssl. The gate still follows the input with vssh 0.445 V above vssl at ss_cold and 0.984 V below it at ss_hot, the worst of each direction (`make offset`, extracted core).
 - The Verilog-A model holds the delays, the trim law and the output stage, and none of the supply, power-up, bias-loss or short-pulse behaviour.
