@@ -22,7 +22,7 @@ CROSSINGS := sf_weak_cold,sf_weak_hot,sf_strong_cold,sf_strong_hot,fs_weak_cold,
 VIEW_FLAG = $(if $(filter schematic,$(VIEW)),--schematic)
 
 corners: build/layout/core.gds
-	signoff sim runs/crossings.toml delay short_pulse supply_step powerup function bias_open \
+	signoff sim runs/crossings.toml delay short_pulse supply_step powerup function bias_open glitch brownout \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/corners-$(VIEW) $(VIEW_FLAG)
 
 mismatch: build/layout/core.gds

@@ -1,20 +1,23 @@
 .subckt driver in out vddh vssh
 
+* The stages are skewed towards the gate's rising edge, which takes the skew of the
+* equal-depth edge detector back into the trim window, so the null sits at codes 1 to 3.
+
 * STAGE 1
-XN1 n1 in vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; 5.5 um pair, light load on the latch
-XP1 n1 in vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN1 n1 in vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 5.2 um pair, light load on the latch
+XP1 n1 in vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * STAGE 2
-XN2 n2 n1 vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; taper of 4
-XP2 n2 n1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XN2 n2 n1 vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58  ; taper of about 4.5
+XP2 n2 n1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=19 l=0.5 nf=2 ad=2.755 as=5.51 pd=19.58 ps=39.16
 
 * STAGE 3
-XN3 n3 n2 vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=4 ad=3.625 as=5.438 pd=26.16 ps=39.24  ; taper of 4
-XP3 n3 n2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XN3 n3 n2 vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16  ; taper of about 3.5
+XP3 n3 n2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=52 l=0.5 nf=5 ad=9.048 as=9.048 pd=64.14 ps=64.14
 
 * OUTPUT STAGE
-XN4 out n3 vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  ; 11 pF in about 1 ns
-XP4 out n3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=280 l=0.5 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7  ; puts the null of the drawn core at code 2 to 3, where the steps are finer
+XN4 out n3 vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06  ; 11 pF in under 1 ns
+XP4 out n3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86  ; keeps the slow-corner falling delay at code 0 under 2.5 ns
 
 * ESTIMATED WIRE LOAD
 CW1 n1 vssh 5f

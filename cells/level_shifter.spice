@@ -1,4 +1,4 @@
-.subckt level_shifter set reset level levelb q qb vddl vssl vddh vssh
+.subckt level_shifter set reset level levelb q qb hi lo vddl vssl vddh vssh
 
 * PMOS LATCH
 XP1 q qb vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; charges the driver input in about 0.2 ns
@@ -15,6 +15,15 @@ XN2 q reset vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=3 ad=2.32 as=2.
 XN3 q levelb vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN4 qb level vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* DOWN-SHIFTER
+* It reads the latch back into VDDL for the set and reset logic. Its NMOS take q and qb on
+* 5 V gates, which is why it sits in this cell, and their sources are on vssl like the
+* monitor's sense device. Both states are static, with no current.
+XH1 lo q vssl vssl sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matched pair, equal load on q and qb
+XH2 hi qb vssl vssl sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XH3 hi lo vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long, so the flip comes with q well below VDDH/2
+XH4 lo hi vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * HOLD PULL-DOWN
 XN5 q hold vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; beats a fully-on latch PMOS
 
@@ -24,11 +33,11 @@ XM1 absent vddl vssl vssl sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29
 XM2 absent present vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; keeper, a few uA
 
 * LEAKER
-* Three diodes in series carry 28 to 111 nA into the sense NMOS while VDDL is up. When VDDL fails they lift absent until the keeper takes over.
+* Three diodes in series carry 0.26 to 1.06 uA into the sense NMOS while VDDL is up. When VDDL fails they lift absent until the keeper takes over.
 * The long gate of XM5 also couples absent to vddh, so absent follows a fast VDDH ramp.
-XM3 leak1 leak1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM4 leak2 leak2 leak1 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM5 absent absent leak2 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3 leak1 leak1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; short, so hold asserts within 0.7 us of a VDDL collapse
+XM4 leak2 leak2 leak1 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5 absent absent leak2 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HOLD DRIVE
 XM6 present absent vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak, puts the trip near 1 V

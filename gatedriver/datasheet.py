@@ -248,13 +248,14 @@ RECORDED = {  # file stem: key columns, number columns, the view its '#' lines n
     "trim_sweep": (("process", "code"), ("distortion_ps",), "extracted"),
     "vssh_offset": (("corner", "direction"), ("largest_offset_v", "searched_to_v"), "extracted"),
     "step_survival": (("corner", "supply", "edge_ns"), ("largest_step_v", "searched_to_v"), "extracted"),
-    "pulse_width": (("corner", "polarity"), ("shortest_ns", "resolution_ns"), "extracted"),
+    "pulse_width": (("corner", "polarity"), ("shortest_ns", "resolution_ns", "held_runs"), "extracted"),
     "bias_open_delay": (("corner",), ("tplh_ns", "tphl_ns"), "extracted"),
     "duty_tt": (("code", "input_duty_pct"), ("output_duty_pct",), "model"),
 }
 RANGES = {
     "shortest_ns": (0, math.inf),
     "resolution_ns": (0, math.inf),
+    "held_runs": (0, math.inf),
     "input_duty_pct": (0, 100),
     "output_duty_pct": (0, 100),
 }
@@ -569,8 +570,9 @@ def pulse_section(sweeps, corners):
     def cell(corner, polarity):
         if (corner, polarity) not in data:
             return "not recorded"
-        shortest, resolution = data[(corner, polarity)]
-        return f"{number(shortest)} ns (step {plain(resolution)} ns)"
+        shortest, resolution, held = data[(corner, polarity)]
+        shorter = "shorter ones dropped" if held == 0 else f"{plain(held)} shorter ones stuck"
+        return f"{number(shortest)} ns (step {plain(resolution)} ns), {shorter}"
 
     return f"""## Narrow pulses
 
@@ -578,7 +580,7 @@ The specification's shortest pulse is 10 ns low. The plot shows that pulse at th
 
 {figure_link("pulse_10ns", "gate and input during a 10 ns low pulse at each corner", "pulse_plot")} Extracted core, trim code 0.
 
-The shortest input pulse, low and high, that the gate still follows to its rail, to within the search step:
+The shortest input pulse, low and high, that the gate still follows to its rail, to within the search step, and what the shorter pulses of the search did. A dropped pulse leaves the gate at the input's level, and a stuck one leaves it at the pulse's rail after the input has returned:
 
 {table(["Corner", "Low pulse", "High pulse"], by_corner(corners, ("low", "high"), cell))}
 

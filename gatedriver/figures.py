@@ -123,15 +123,57 @@ def powerup_figures(trace, ramp_end=4.5):
     start = t[reached[0]]
 
     # The gate tracks the ramp itself, so it is held against the final VDDH.
-    gate = signal(trace, "v(caph)")
     level = HIGH_RAIL_SHARE * float(vddh[-1])
+    vddl_late = signal(trace, "v(vddld)")
+    returned = t[np.nonzero(vddl_late >= vddl_late[-1] - 1e-3)[0][0]]
+    return {"gate_peak_v": peak, "settle_ns": held_above(t, signal(trace, "v(caph)"), level, start, "high") * 1e9,
+            "late_high_ns": held_above(t, signal(trace, "v(capdh)"), level, returned, "late high") * 1e9}
+
+
+def held_above(t, gate, level, start, name):
+    """Time from start until the gate stays above level to the end of the trace."""
     if gate[-1] <= level:
         # A gate that never settles is reported with the rest of the trace, a bound that fails.
-        print(f"note: the high instance's gate ends at {gate[-1]:.4g} V, below {level:.4g} V")
-        settle = t[-1] - start
+        print(f"note: the {name} instance's gate ends at {gate[-1]:.4g} V, below {level:.4g} V")
+        return t[-1] - start
+    return waveform.settle_time(t, gate, level, start)
+
+
+# BROWN-OUT
+
+def brownout_figures(trace):
+    # VDDL leaves its level, stays at 0 V and comes back; the gate must fall within the
+    # outage and follow the high input again once VDDL is back.
+    t, vddl, gate = signal(trace, "time"), signal(trace, "v(vddl)"), signal(trace, "v(cap)")
+    level = float(vddl[0])
+    low = np.flatnonzero(vddl < 1e-3)
+    if low.size == 0 or vddl[-1] < level - 1e-3:
+        raise MeasureError("VDDL never collapses, or never returns to its level")
+    collapse = t[np.flatnonzero((vddl < level - 1e-3) & (t < t[low[0]]))[0]]
+    outage_end = t[low[-1]]
+    returned = t[np.flatnonzero((vddl >= level - 1e-3) & (t > outage_end))[0]]
+
+    outage = (t >= collapse) & (t <= outage_end)
+    if gate[outage][-1] >= LOW_RAIL_V:
+        print(f"note: the gate is still at {gate[outage][-1]:.4g} V when VDDL starts to return")
+        fall = outage_end - collapse
     else:
-        settle = waveform.settle_time(t, gate, level, start)
-    return {"gate_peak_v": peak, "settle_ns": settle * 1e9}
+        fall = waveform.settle_time(t[outage], -gate[outage], -LOW_RAIL_V, collapse)
+
+    vddh = float(np.median(signal(trace, "v(vddh)")))
+    rise = held_above(t, gate, HIGH_RAIL_SHARE * vddh, returned, "brown-out")
+    high = waveform.crossing(t, gate, HIGH_RAIL_SHARE * vddh, "rise", after=outage_end)
+
+    # While VDDL returns, set fights the monitor's hold until q starts to rise, before the driver
+    # draws any crossover current. The current is averaged over 10 ns, which also removes the
+    # integrator's ringing on the source.
+    flip = waveform.crossing(t, signal(trace, "v(xdut.q)"), 0.1 * vddh, "rise", after=outage_end)
+    grid = np.arange(outage_end, flip, 0.1e-9)
+    drawn = np.convolve(-np.interp(grid, t, signal(trace, "i(vh)")), np.ones(100) / 100, mode="valid")
+    if drawn.size == 0:
+        raise MeasureError("q rises within 10 ns of VDDL's return")
+    return {"fall_ns": fall * 1e9, "return_ns": rise * 1e9, "high_at_vddl_v": float(np.interp(high, t, vddl)),
+            "hold_fight_ua": float(drawn.max()) * 1e6}
 
 
 # POWER
@@ -184,6 +226,61 @@ def function_figures(trace):
     return {"errors": sum(margin < 0 for _, _, margin in margins), "margin_v": worst}
 
 
+# GLITCHES
+
+GLITCH_MAX_S = 5e-9  # source edges closer than this form one pulse
+GLITCH_PROBE_S = 10e-9
+
+
+def source_pulses(t, src, level):
+    """Pairs of source edges closer than GLITCH_MAX_S, as start, end and the pulse's level."""
+    edges = input_edges(t, src, level)
+    pulses = []
+    index = 0
+    while index + 1 < len(edges):
+        (start, first), (end, _) = edges[index], edges[index + 1]
+        if end - start < GLITCH_MAX_S:
+            pulses.append((start, end, "high" if first == "rise" else "low"))
+            index += 2
+        else:
+            index += 1
+    return pulses
+
+
+def glitch_figures(trace):
+    # Each pulse must end with the gate at the input's level, whether the pulse got through or not.
+    t, src, vin, vout = (signal(trace, name) for name in ("time", "v(src)", "v(in)", "v(cap)"))
+    vdd, vddh = supply_levels(trace)
+    pulses = source_pulses(t, src, vdd / 2)
+    if not pulses:
+        raise MeasureError("the source holds no pulse")
+    stuck = 0
+    dropped = {"high": 0.0, "low": 0.0}
+    runt = {"high": 0.0, "low": 0.0}  # furthest the gate went on a pulse that it did not pass
+    for start, end, level in pulses:
+        answers = waveform.crossings(t, vin, vdd / 2, "either")
+        probe = max([end, *answers[(answers >= start) & (answers <= end + GLITCH_MAX_S)]]) + GLITCH_PROBE_S
+        if probe > t[-1]:
+            raise MeasureError(f"the trace ends before the probe of the pulse at {start:.4g} s")
+        gate = np.interp(probe, t, vout)
+        if np.interp(probe, t, vin) > vdd / 2:
+            stuck += gate <= HIGH_RAIL_SHARE * vddh
+        else:
+            stuck += gate >= LOW_RAIL_V
+        if level == "high":
+            swing = waveform.extreme(t, vout, "max", start=start, stop=probe)
+            passed = swing > HIGH_RAIL_SHARE * vddh
+        else:
+            swing = vddh - waveform.extreme(t, vout, "min", start=start, stop=probe)
+            passed = swing > vddh - LOW_RAIL_V
+        if not passed:
+            dropped[level] = max(dropped[level], end - start)
+            runt[level] = max(runt[level], swing)
+    return {"pulses": len(pulses), "stuck": int(stuck),
+            "widest_dropped_high_ns": dropped["high"] * 1e9, "widest_dropped_low_ns": dropped["low"] * 1e9,
+            "runt_high_v": runt["high"], "runt_low_v": runt["low"]}
+
+
 # DUTY TRANSFER
 
 def duty_figures(trace, lead, period, count):
@@ -215,6 +312,8 @@ BENCHES = {
     "power": power_figures,
     "function": function_figures,
     "bias_open": function_figures,
+    "glitch": glitch_figures,
+    "brownout": brownout_figures,
 }
 
 

@@ -24,9 +24,9 @@ STEP_EDGES_NS = (2.0, 0.2)
 MIN_SPAN_V = 1.0  # smallest VDDH - VSSH that a step may leave
 LATCH_START_S = 15e-9
 
-PULSE_SHORTEST_NS = 0.2
+PULSE_SHORTEST_NS = 0.05  # below what the input buffer still passes
 PULSE_LONGEST_NS = 10.0
-PULSE_STEPS = 8  # 0.038 ns
+PULSE_STEPS = 8  # 0.039 ns
 
 
 # BISECTION
@@ -264,7 +264,7 @@ class StepSweep(Sweep):
 class PulseSweep(Sweep):
     name = "pulses"
     result = "pulse_width"
-    columns = ("corner", "polarity", "shortest_ns", "resolution_ns")
+    columns = ("corner", "polarity", "shortest_ns", "resolution_ns", "held_runs")
     notes = (
         "Shortest low and high input pulse at trim code 0 after which the gate reaches its rail (below 0.5 V,",
         "or above 90 % of VDDH) and returns to the other one (benches/pulse_width.sp). Bisection over the",
@@ -272,6 +272,8 @@ class PulseSweep(Sweep):
         "shortest_ns is the width at in (50 % to 50 %) of the shortest run that passed, and resolution_ns the",
         "gap in source width to the longest run that failed. resolution_ns is 0 where the search passed at",
         f"{PULSE_SHORTEST_NS:g} ns (at most that width), and shortest_ns is none where 10 ns fails.",
+        "held_runs counts the runs of the search that left the gate at the pulse's rail with the input back",
+        "at idle. Where it is 0, every shorter pulse that the search tried was dropped.",
     )
 
     def cases(self):
@@ -297,7 +299,7 @@ class PulseSweep(Sweep):
             rail = "VDDH" if polarity == "high" else "VSSH"
             remarks = (f"Gate held at {rail} after the input returned, {corner}, {polarity} pulse of "
                        f"{', '.join(f'{width:.3f}' for width in held)} ns at in.",)
-        return Outcome([corner, polarity, formatted(shortest), f"{resolution:.3f}"],
+        return Outcome([corner, polarity, formatted(shortest), f"{resolution:.3f}", str(len(held))],
                        describe(f"{corner}, {polarity} pulse,", search, "ns"), remarks)
 
 

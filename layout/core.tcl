@@ -349,8 +349,8 @@ proc isolated_well {rowname margin above} {
 
 # FLOORPLAN
 # x = 0 is the latch's mirror axis. Bands from the top: the monitor's leaker, 5 V
-# PMOS, 5 V NMOS in the isolated p-well, the edge detector, the trim stage and its
-# mirror row.
+# PMOS, 5 V NMOS in the isolated p-well, the edge detector with the down-shifter,
+# the trim stage and its mirror row.
 
 load core -silent
 set column 3.5
@@ -383,9 +383,9 @@ place hv_n XM7 nfet_g5v0d10v5 1 0.5 1 16.8 {present absent vssh}
 place hv_p XM6 pfet_g5v0d10v5 0.42 4 1 16.8 {present absent vddh}
 place hv_n XM9 nfet_g5v0d10v5 0.42 0.5 1 22.5 {hold present vssh}
 place hv_p XM8 pfet_g5v0d10v5 1 0.5 1 22.5 {hold present vddh}
-place leak_a XM3 pfet_g5v0d10v5 0.42 20 1 -11.5 {leak1 leak1 vddh}
-place leak_a XM4 pfet_g5v0d10v5 0.42 20 1 11.5 {leak2 leak2 leak1}
-place leak_b XM5 pfet_g5v0d10v5 0.42 20 1 -11.5 {absent absent leak2}
+place leak_a XM3 pfet_g5v0d10v5 0.42 1 1 -11.5 {leak1 leak1 vddh}
+place leak_a XM4 pfet_g5v0d10v5 0.42 1 1 11.5 {leak2 leak2 leak1}
+place leak_b XM5 pfet_g5v0d10v5 0.42 10 1 -11.5 {absent absent leak2}
 place leak_b XM2 pfet_g5v0d10v5 0.42 20 1 11.5 {absent present vddh}
 
 spine qb -5.3 {hv_top hv_mid hv_bot}
@@ -401,36 +401,42 @@ spine vssh $left {hv_bot}
 # EDGE DETECTOR BAND
 row edge_p p vddl edge_mid edge_top
 row edge_n n vssl edge_bot edge_mid
-channel edge_top {vddl inb/inbb level/levelb sd1/rd1 sd2/rd2 sd3/rd3 sp/rp set/reset}
-channel edge_mid {delayed/vddl inb inbb sd1/rd1 sd2/rd2 sd3/rd3}
-channel edge_bot {inb/inbb/absent level/levelb sd1/rd1 sd2/rd2 sd3/rd3 set/reset vssl}
+channel edge_top {vddl inb/inp level/delayed/levelb sd1/rd1/hi/lo sd2/rd2 sd3/rd3 sp/rp set/reset}
+channel edge_bot {inb/inp/absent level/delayed/levelb sd1/rd1/hi/lo sd2/rd2 sd3/rd3/sn/rn set/reset vssl}
+# A down-shifter's NMOS and PMOS gate drops meet at one x, so hi and lo must stay
+# above q and qb here.
+channel edge_mid {delayed/vddl inb/vssl/inp sd1/rd1/qb/q sd2/rd2 sd3/rd3 hi lo}
 
-# input pair and levels beside the axis
+# input inverter and pass gate beside the axis
 place edge_n XI1 nfet_01v8 2 0.15 1 [col -1 1] {inb delayed vssl}
 place edge_p XI2 pfet_01v8 4 0.15 1 [col -1 1] {inb delayed vddl}
-place edge_n XI3 nfet_01v8 2 0.15 1 [col 1 1] {inbb inb vssl}
-place edge_p XI4 pfet_01v8 4 0.15 1 [col 1 1] {inbb inb vddl}
+place edge_n XI3 nfet_01v8 2 0.15 1 [col 1 1] {inp vddl delayed}
+place edge_p XI4 pfet_01v8 4 0.15 1 [col 1 1] {inp vssl delayed}
 place edge_n XV3 nfet_01v8 0.42 0.15 1 [col -1 2] {level inb vssl}
 place edge_p XV4 pfet_01v8 0.84 0.15 1 [col -1 2] {level inb vddl}
-place edge_n XV1 nfet_01v8 0.42 0.15 1 [col 1 2] {levelb inbb vssl}
-place edge_p XV2 pfet_01v8 0.84 0.15 1 [col 1 2] {levelb inbb vddl}
+place edge_n XV1 nfet_01v8 0.42 0.15 1 [col 1 2] {levelb inp vssl}
+place edge_p XV2 pfet_01v8 0.84 0.15 1 [col 1 2] {levelb inp vddl}
+# XI4's gate tie, between the delayed spine and XI3
+spine vssl 0.75 {edge_bot edge_mid}
 
-# set chain and NOR left of the axis, reset chain and NOR mirrored on the right
-foreach side {-1 1} prefix {S R} in {inb inbb} d {sd rd} p {sp rp} out {set reset} static {level levelb} {
+# set chain and AOI left of the axis, reset chain and AOI mirrored on the right
+foreach side {-1 1} prefix {S R} in {inb inp} d {sd rd} n {sn rn} p {sp rp} out {set reset} static {level levelb} \
+        readback {hi lo} {
     place edge_n X${prefix}D1 nfet_01v8 0.42 0.5 1 [col $side 3] [list ${d}1 $in vssl]
     place edge_p X${prefix}D2 pfet_01v8 0.84 0.5 1 [col $side 3] [list ${d}1 $in vddl]
     place edge_n X${prefix}D3 nfet_01v8 0.42 0.5 1 [col $side 4] [list ${d}2 ${d}1 vssl]
     place edge_p X${prefix}D4 pfet_01v8 0.84 0.5 1 [col $side 4] [list ${d}2 ${d}1 vddl]
     place edge_n X${prefix}D5 nfet_01v8 0.42 0.5 1 [col $side 5] [list ${d}3 ${d}2 vssl]
     place edge_p X${prefix}D6 pfet_01v8 0.84 0.5 1 [col $side 5] [list ${d}3 ${d}2 vddl]
-    # The NOR PMOS are drawn finger by finger on one shared ring, because the
+    # The AOI PMOS are drawn finger by finger on one shared ring, because the
     # generator alternates the gate contacts of short multi-finger devices.
     set finger [ring_pitch p pfet_01v8 4 0.15 1]
     set centre [expr {$side * 6 * $column}]
     place edge_n X${prefix}N1 nfet_01v8 1 0.15 1 [expr {$centre - $side * $finger}] [list $out $in vssl]
-    place edge_n X${prefix}N2 nfet_01v8 1 0.15 1 [expr {$centre + $side * $finger}] [list $out ${d}3 vssl]
-    foreach name {P1a P1b P2a P2b} offset {-1.5 -0.5 0.5 1.5} nets [list [list $p $in vddl] [list $p $in vddl] \
-            [list $out ${d}3 $p] [list $out ${d}3 $p]] {
+    place edge_n X${prefix}N2 nfet_01v8 2 0.15 1 [expr {$centre + $side * $finger}] [list $out ${d}3 $n]
+    place edge_n X${prefix}N3 nfet_01v8 2 0.15 1 [expr {$centre + $side * 2.5 * $finger}] [list $n $readback vssl]
+    foreach name {P1a P1b P2a P2b P3} offset {-1.5 -0.5 0.5 1.5 2.5} nets [list [list $p $in vddl] [list $p $in vddl] \
+            [list $out ${d}3 $p] [list $out ${d}3 $p] [list $out $readback $p]] {
         place edge_p X${prefix}$name pfet_01v8 4 0.15 1 [expr {$centre + $side * $offset * $finger}] $nets
     }
 
@@ -439,11 +445,27 @@ foreach side {-1 1} prefix {S R} in {inb inbb} d {sd rd} p {sp rp} out {set rese
     spine ${d}1 [expr {$side * 3 * $column}] {edge_top edge_mid edge_bot}
     spine ${d}2 [expr {$side * 4 * $column}] {edge_top edge_mid edge_bot}
     spine ${d}3 [expr {$side * 5 * $column}] {edge_top edge_mid edge_bot}
-    spine $out [expr {$side * 7 * $column}] {edge_top edge_bot hv_mid}
+    # the output spine runs between the P1 and P2 fingers
+    spine $out $centre {edge_top edge_bot hv_mid}
 }
 
-# the monitor's sense NMOS is a 5 V device on the substrate, beside the detector
-place edge_n XM1 nfet_g5v0d10v5 1 0.5 1 [col 1 9] {absent vddl vssl}
+# DOWN-SHIFTER
+# Its 5 V NMOS sit on the substrate like the monitor's sense NMOS. Source and drain
+# of XH2 and XH3 are exchanged in the net lists, so that both pairs are mirror
+# images with their outputs on the outer strips.
+set shifter 27.6
+place edge_n XH2 nfet_g5v0d10v5 1 0.5 1 [expr {-$shifter}] {vssl qb hi}
+place edge_p XH3 pfet_01v8 0.42 0.5 1 [expr {-$shifter}] {vddl lo hi}
+place edge_n XH1 nfet_g5v0d10v5 1 0.5 1 $shifter {lo q vssl}
+place edge_p XH4 pfet_01v8 0.42 0.5 1 $shifter {lo hi vddl}
+foreach side {-1 1} readback {hi lo} latch {qb q} {
+    spine $readback [expr {$side * ($shifter + 1)}] {edge_bot edge_mid edge_top}
+    spine $latch [expr {$side * ($shifter - 1.4)}] {edge_mid hv_bot}
+}
+
+# The monitor's sense NMOS keeps its own guard ring clear of XH1's, because on one
+# shared ring the two HV n-implants would be closer than their 0.7 um spacing.
+place edge_n XM1 nfet_g5v0d10v5 1 0.5 1 [expr {$shifter + 2.7}] {absent vddl vssl}
 spine vddl [expr {$right + 3}] {edge_mid edge_top}
 
 # TRIM BAND
@@ -491,7 +513,7 @@ proc gap {index} { global mirror_centre unit_pitch; return [expr {$mirror_centre
 spine a [expr {-4 * $column}] {trim_top trim_mid trim_bot}
 spine b [expr {-3 * $column}] {trim_top trim_mid trim_bot}
 spine c [expr {-1 * $column}] {trim_top trim_mid trim_bot}
-spine delayed 0 {trim_top trim_bot edge_mid}
+spine delayed 0 {trim_top trim_bot edge_bot edge_mid edge_top}
 spine biased [expr {1 * $column}] {trim_top trim_mid trim_bot}
 spine bypass [expr {2 * $column}] {trim_top trim_mid trim_bot}
 spine unbiased [gap 10] {trim_top trim_mid mirror_bot}
@@ -508,8 +530,8 @@ stack 0 0.35 {mirror_bot mirror_n trim_bot trim_n trim_mid trim_p trim_top edge_
 draw_devices
 
 # SUPPLIES AND PORTS
-spine vddl [expr {$left - 0.6}] {edge_top trim_top}
-spine vssl [expr {$left - 1.2}] {edge_bot trim_mid trim_bot mirror_bot}
+spine vddl [expr {$left - 1.2}] {edge_top trim_top}
+spine vssl [expr {$left - 1.8}] {edge_bot trim_mid trim_bot mirror_bot}
 spine in $left {trim_mid}
 foreach net {trim0 trim1 trim2} { spine $net $right {trim_mid} }
 
@@ -518,8 +540,8 @@ isolated_well hv_n 1.5 [dict get $channels hv_top y]
 wire_all
 
 foreach {net channel x} [list q hv_top 5.3 qb hv_top -5.3 \
-        vddh hv_top $left vssh hv_bot $left vddl trim_top [expr {$left - 0.6}] \
-        vssl trim_bot [expr {$left - 1.2}] in trim_mid $left trim0 trim_mid $right \
+        vddh hv_top $left vssh hv_bot $left vddl trim_top [expr {$left - 1.2}] \
+        vssl trim_bot [expr {$left - 1.8}] in trim_mid $left trim0 trim_mid $right \
         trim1 trim_mid $right trim2 trim_mid $right ibias mirror_bot [gap 5]] {
     label_port $net metal1 $x [track_y $channel $net]
 }

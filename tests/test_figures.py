@@ -125,14 +125,16 @@ def test_supply_step_sag_above_half_swing_is_no_loss():
 
 # POWER-UP
 
-def powerup_trace(settle_at, late_peak=0.0):
+def powerup_trace(settle_at, late_peak=0.0, late_high_at=2.25e-6):
     time = np.linspace(0, 2.5e-6, 25001)
     vddh = ramp_wave(time, [(0, 0), (10e-9, 0), (1010e-9, VDDH)])
+    vddld = ramp_wave(time, [(0, 0), (1200e-9, 0), (2200e-9, VDD)])
     caph = np.where(time > settle_at, vddh, 0.5 * vddh)
     capl = ramp_wave(time, [(0, 0), (300e-9, 0.3), (600e-9, 0)])
     capd = ramp_wave(time, [(0, 0), (1500e-9, 0), (1600e-9, late_peak), (1700e-9, 0)])
-    return {"time": time, "v(vddh)": vddh, "v(caph)": caph, "v(gateh)": caph, "v(capl)": capl, "v(gatel)": capl,
-            "v(capd)": capd, "v(gated)": capd}
+    capdh = np.where(time > late_high_at, vddh, 0.0)
+    return {"time": time, "v(vddh)": vddh, "v(vddld)": vddld, "v(caph)": caph, "v(gateh)": caph, "v(capl)": capl,
+            "v(gatel)": capl, "v(capd)": capd, "v(gated)": capd, "v(capdh)": capdh}
 
 
 def test_powerup_settle_and_peak():
@@ -163,6 +165,13 @@ def test_powerup_gate_that_never_settles_reads_the_rest_of_the_trace():
     data["v(caph)"] = data["v(gateh)"] = np.zeros_like(data["time"])
     passing = 10e-9 + 0.9e-6
     assert figures.powerup_figures(data)["settle_ns"] == pytest.approx((2.5e-6 - passing) * 1e9, abs=0.5)
+
+
+@pytest.mark.parametrize("high_at,expected", [(2.25e-6, 50), (1.9e-6, 0), (3e-6, 300)])
+def test_powerup_late_high_counts_from_the_return_of_vddl(high_at, expected):
+    # A gate that is already high when VDDL arrives reads 0, one that never rises the rest of the trace.
+    # VDDL counts as back within 1 mV of its level, 0.6 ns before the end of its ramp.
+    assert figures.powerup_figures(powerup_trace(0, late_high_at=high_at))["late_high_ns"] == pytest.approx(expected, abs=1)
 
 
 def test_powerup_without_the_late_vddl_instance_fails():
@@ -219,3 +228,102 @@ def test_function_without_input_edges_fails():
     time = np.linspace(0, 100e-9, 1001)
     with pytest.raises(MeasureError):
         figures.function_figures(trace(time, **{"in": np.zeros_like(time), "cap": np.zeros_like(time)}))
+
+
+# GLITCHES
+
+def glitch_trace(responses, probe_gap=10e-9):
+    # responses: (polarity, width, gate level 10 ns after the pulse, whether the gate passed it)
+    time = np.linspace(0, 40e-9 * len(responses) + 20e-9, 40001 * len(responses))
+    first = 0.0 if responses[0][0] == "high" else VDD
+    src, cap = [(0, first)], [(0, VDDH - VDDH * first / VDD)]
+    start = 10e-9
+    for polarity, width, after, passed in responses:
+        idle, far = (0.0, VDD) if polarity == "high" else (VDD, 0.0)
+        rail = VDDH if polarity == "high" else 0.0
+        idle_gate = VDDH - rail
+        src += [(start - 1e-9, idle), (start, idle), (start + 0.01e-9, far), (start + width, far), (start + width + 0.01e-9, idle)]
+        gate_peak = rail if passed else 0.5 * VDDH
+        cap += [(start, idle_gate), (start + 0.5e-9, gate_peak), (start + width + 1e-9, after), (start + 38e-9, after),
+                (start + 39e-9, idle_gate)]
+        start += 40e-9
+    vin = ramp_wave(time, src)
+    return trace(time, **{"src": vin, "in": vin, "cap": ramp_wave(time, cap)})
+
+
+def test_glitch_counts_a_stuck_gate_and_the_widest_dropped_pulse():
+    result = figures.glitch_figures(glitch_trace([("high", 0.1e-9, 0.0, False), ("high", 0.3e-9, VDDH, True),
+                                                  ("high", 1e-9, 0.0, True), ("low", 0.5e-9, VDDH, False)]))
+    assert result["pulses"] == 4
+    assert result["stuck"] == 1
+    assert result["widest_dropped_high_ns"] == pytest.approx(0.1, abs=2e-3)
+    assert result["widest_dropped_low_ns"] == pytest.approx(0.5, abs=2e-3)
+    assert result["runt_high_v"] == pytest.approx(0.5 * VDDH, abs=0.01)
+    assert result["runt_low_v"] == pytest.approx(0.5 * VDDH, abs=0.01)
+
+
+@pytest.mark.parametrize("widths", [(0.2e-9, 0.6e-9), (0.6e-9, 0.2e-9)])
+def test_glitch_widest_dropped_in_both_orders(widths):
+    result = figures.glitch_figures(glitch_trace([("low", width, VDDH, False) for width in widths]))
+    assert result["stuck"] == 0
+    assert result["widest_dropped_low_ns"] == pytest.approx(0.6, abs=2e-3)
+    assert result["widest_dropped_high_ns"] == 0
+
+
+def test_glitch_gate_low_with_the_input_back_high_is_stuck():
+    assert figures.glitch_figures(glitch_trace([("low", 1e-9, 0.2, True)]))["stuck"] == 1
+
+
+def test_glitch_without_pulses_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    step = ramp_wave(time, [(0, 0), (50e-9, 0), (50.1e-9, VDD)])
+    with pytest.raises(MeasureError):
+        figures.glitch_figures(trace(time, **{"src": step, "in": step, "cap": np.zeros_like(time)}))
+
+
+def test_glitch_trace_that_ends_before_the_probe_fails():
+    data = glitch_trace([("high", 0.5e-9, 0.0, True)])
+    cut = data["time"] < 15e-9
+    with pytest.raises(MeasureError):
+        figures.glitch_figures({name: value[cut] for name, value in data.items()})
+
+
+# BROWN-OUT
+
+def brownout_trace(low_at=600e-9, high_at=4.3e-6, fight=150e-6):
+    time = np.linspace(0, 4.7e-6, 47001)
+    vddl = ramp_wave(time, [(0, VDD), (300e-9, VDD), (400e-9, 0), (3400e-9, 0), (4400e-9, VDD)])
+    cap = np.where((time > low_at) & (time < high_at), 0.0, VDDH)
+    current = -ramp_wave(time, [(0, 0), (3800e-9, 0), (3900e-9, fight), (4000e-9, fight), (4001e-9, 0)])
+    data = trace(time, cap=cap)
+    data["v(vddl)"], data["i(vh)"] = vddl, current
+    data["v(xdut.q)"] = np.where(time > 4.05e-6, VDDH, 0.0)
+    return data
+
+
+def test_brownout_known_times():
+    result = figures.brownout_figures(brownout_trace())
+    assert result["fall_ns"] == pytest.approx(300, abs=0.5)
+    assert result["return_ns"] == 0
+    assert result["high_at_vddl_v"] == pytest.approx(VDD * 0.9, abs=2e-3)
+    assert result["hold_fight_ua"] == pytest.approx(150, abs=1)
+
+
+def test_brownout_late_return_and_a_gate_that_never_falls():
+    result = figures.brownout_figures(brownout_trace(low_at=3500e-9, high_at=4.5e-6))
+    assert result["fall_ns"] == pytest.approx(3100, abs=0.5)
+    assert result["return_ns"] == pytest.approx(100, abs=0.5)
+
+
+def test_brownout_without_vddh_current_fails():
+    data = brownout_trace()
+    del data["i(vh)"]
+    with pytest.raises(MeasureError):
+        figures.brownout_figures(data)
+
+
+def test_brownout_without_a_collapse_fails():
+    data = brownout_trace()
+    data["v(vddl)"] = np.full_like(data["time"], VDD)
+    with pytest.raises(MeasureError):
+        figures.brownout_figures(data)

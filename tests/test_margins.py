@@ -311,7 +311,8 @@ def test_pulse_command_reports_the_width_at_the_input(monkeypatch, tmp_path):
     _, _, rows = read_rows(out)
     for row in rows:
         assert 1.53 <= float(row[2]) < 1.53 + 0.04
-        assert float(row[3]) == pytest.approx(9.8 / 2 ** 8, abs=1e-3)
+        assert float(row[3]) == pytest.approx(9.95 / 2 ** 8, abs=1e-3)
+        assert row[4] == "0"
 
 
 def test_pulse_command_lists_a_gate_held_after_the_pulse(monkeypatch, tmp_path):
@@ -328,7 +329,9 @@ def test_pulse_command_lists_a_gate_held_after_the_pulse(monkeypatch, tmp_path):
     comments, _, rows = read_rows(out)
     held = [line for line in comments if line.startswith("# Gate held")]
     assert len(held) == 1 and "ss_cold, high pulse" in held[0] and "VDDH" in held[0]
-    assert dict((row[1], row[2]) for row in rows)["low"] == "0.200"
+    assert dict((row[1], row[2]) for row in rows)["low"] == "0.050"
+    counts = dict((row[1], int(row[4])) for row in rows)
+    assert counts["low"] == 0 and counts["high"] >= 1
 
 
 def test_bias_delay_command_keeps_the_edges_apart(monkeypatch, tmp_path):
