@@ -189,6 +189,31 @@ def power_figures(trace, start=1.05e-6, stop=2.05e-6):
     return {"total_mw": energy / (stop - start) * 1e3}
 
 
+# IDLE CURRENT
+
+IDLE_WINDOWS_S = {"high": (200e-9, 300e-9), "low": (500e-9, 600e-9)}
+
+
+def idle_figures(trace):
+    # Averages over 100 ns on the simulator's own time points, where the integrator's ringing
+    # on the sources cancels.
+    t, vin = signal(trace, "time"), signal(trace, "v(in)")
+    vdd, _ = supply_levels(trace)
+    figures = {}
+    for state, (start, stop) in IDLE_WINDOWS_S.items():
+        if t[0] > start or t[-1] < stop - 1e-12:
+            raise MeasureError(f"the trace does not cover the {state} window")
+        inside = waveform.extreme(t, vin, "min" if state == "high" else "max", start=start, stop=stop)
+        if (inside > vdd / 2) != (state == "high"):
+            raise MeasureError(f"the input is not {state} from {start * 1e9:g} to {stop * 1e9:g} ns")
+        inside = (t >= start) & (t <= stop)
+        for supply, source in (("vddh", "i(vh)"), ("vddl", "i(vl)")):
+            drawn = -np.trapezoid(signal(trace, source)[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+            figures[f"{supply}_{state}_ua"] = drawn * 1e6
+    figures["vddh_ua"] = max(figures["vddh_high_ua"], figures["vddh_low_ua"])
+    return figures
+
+
 # WHOLE-CIRCUIT FUNCTION
 
 def input_edges(t, vin, level):
@@ -314,6 +339,7 @@ BENCHES = {
     "bias_open": function_figures,
     "glitch": glitch_figures,
     "brownout": brownout_figures,
+    "idle": idle_figures,
 }
 
 

@@ -193,6 +193,42 @@ def test_power_average_with_a_burst():
     assert figures.power_figures(data)["total_mw"] == pytest.approx(1.8 + 0.5 + 0.5, rel=2e-3)
 
 
+# IDLE CURRENT
+
+def idle_trace(high_ua, low_ua, ringing_ua=400.0):
+    # The integrator's ringing alternates sign from one time point to the next.
+    time = np.linspace(0, 600e-9, 6001)
+    vin = ramp_wave(time, [(0, 0), (2e-9, 0), (2.1e-9, VDD), (300e-9, VDD), (300.1e-9, 0)])
+    drawn = np.where(time < 400e-9, high_ua, low_ua) * 1e-6
+    ringing = ringing_ua * 1e-6 * (-1.0) ** np.arange(time.size)
+    data = trace(time, **{"in": vin})
+    data["i(vh)"], data["i(vl)"] = -(drawn + ringing), np.full_like(time, -11e-6)
+    return data
+
+
+@pytest.mark.parametrize("high,low", [(0.5, 12.0), (12.0, 0.5)])
+def test_idle_takes_the_larger_state(high, low):
+    result = figures.idle_figures(idle_trace(high, low))
+    assert result["vddh_high_ua"] == pytest.approx(high, abs=0.05)
+    assert result["vddh_low_ua"] == pytest.approx(low, abs=0.05)
+    assert result["vddh_ua"] == pytest.approx(12.0, abs=0.05)
+    assert result["vddl_high_ua"] == pytest.approx(11.0, abs=0.01)
+
+
+def test_idle_with_the_input_in_the_wrong_state_fails():
+    data = idle_trace(0.5, 0.5)
+    data["v(in)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError):
+        figures.idle_figures(data)
+
+
+def test_idle_without_vddh_current_fails():
+    data = idle_trace(0.5, 0.5)
+    del data["i(vh)"]
+    with pytest.raises(MeasureError):
+        figures.idle_figures(data)
+
+
 # WHOLE-CIRCUIT FUNCTION
 
 def function_trace(miss_second_pulse, high=VDDH, low=0.1):
