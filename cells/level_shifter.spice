@@ -33,11 +33,11 @@ XM1 absent vddl vssl vssl sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29
 XM2 absent present vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; keeper, a few uA
 
 * LEAKER
-* Three diodes in series carry 0.26 to 1.06 uA into the sense NMOS while VDDL is up. When VDDL fails they lift absent until the keeper takes over.
+* Two diodes in series carry 0.3 to 0.8 uA into the sense NMOS while VDDL is up. When VDDL fails they lift absent until the keeper takes over.
+* A third diode would leave absent below the hold drive's trip at VDDH 4.5 V and 0 C.
 * The long gate of XM5 also couples absent to vddh, so absent follows a fast VDDH ramp.
-XM3 leak1 leak1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; short, so hold asserts within 0.7 us of a VDDL collapse
-XM4 leak2 leak2 leak1 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM5 absent absent leak2 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4 leak leak vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5 absent absent leak vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HOLD DRIVE
 XM6 present absent vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak, puts the trip near 1 V

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit existed, and R1 to R9 were fixed in the plan before design started. The first circuit was then reviewed by reading its netlists and running its decks with one change each (R10 to R13), and the plan for the drawn core and the model by hand calculation (R14 to R16). The last column names the test or run in this repository that covers each finding. No limit was eased.
+The plan was reviewed against the requirements before any circuit existed, and R1 to R9 were fixed in the plan before design started. The first circuit was then reviewed by reading its netlists and running its decks with one change each (R10 to R13), and the plan for the drawn core and the model by hand calculation (R14 to R16). The drawn core was reviewed by running cases held out from the project's benches on its extraction (R20 to R22), and the plan for state refresh, the drawn macro and the undervoltage lockout by hand calculation (R17 to R19). The last column names the test or run in this repository that covers each finding. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,33 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - serious
      - The model's falling delay is a + K/(3 + code), and the model bench also compares the distortion D of the model and of the transistors at codes 0, 3 and 7, code 3 held out of the fit. The project's own row d_error_ps holds the largest difference within 60 ps.
      - The model bench in ``signoff run signoff/bondpadgatedriver.toml`` at every corner on the extracted core: d_error_ps 38.0 ps and model_delay 2.53 % at worst, both at ss_cold. tests/test_model.py (a known law recovered, a doubled delay and swapped edges caught). The msb_switch_grounded fault, which moves the fitted k_fall and fails d_error_ps with 99.9 ps at ss_cold.
+   * - R17
+     - A lockout whose assert threshold is bounded only through its release and hysteresis may assert at 4.15 V. At ss_hot the specification's 0.5 V step takes VDDH − VSSH from 4.5 to 4.0 V, the gate falls 4 V from its rail and the latch fights the set pulse.
+     - serious
+     - The assert lies below 3.9 V at every corner and in mismatch, the release below 4.4 V, and a slow VDDH sweep down and up gives both thresholds as rows.
+     - Not built yet. It belongs to the undervoltage lockout, a later piece of work.
+   * - R18
+     - With 2 nH of bond wire on each supply, a gate edge dips VDDH − VSSH by 0.47 V at ss_hot to 0.86 V at ff_cold. An unfiltered lockout asserts in the dip, releases once the ringing decays, and refresh turns the gate on again, so the gate is chopped with the input static.
+     - serious
+     - Assertion is filtered (dips shorter than about 100 ns are ignored), release is not.
+     - Not built yet, with the lockout. Its test is the bond-wire case at ss_hot with the input high, VDDH steady at 4.5 V (no gate edge) and ramped slowly through the release (one rising edge).
+   * - R19
+     - A lockout that holds q low with the input high leaves set on, both latch PMOS conduct 0.2 to 0.3 mA, and the down-shifter, with both of its NMOS off, keeps hi only on charge for 0.1 to 1 ms at 85 C.
+     - minor
+     - The lockout acts in the driver, so the latch keeps following the input. The VDDL monitor still holds q, because the set and reset logic is unpowered while it acts, and its current during a VDDL ramp with the input high is stated.
+     - The lockout is not built yet. For the monitor, the brownout bench prints hold_fight_ua, the VDDH current while set fights the hold as VDDL returns: 0.18 mA at ss_hot to 1.06 mA at ff_cold, for 130 to 180 ns of a 1 us ramp (VDDL from about 0.7 to 1.0 V), extracted core.
+   * - R20
+     - One input pulse at the buffer's source, then 40 ns quiet, on the extracted core: high pulses of 0.10 to 0.30 ns left the gate at VDDH with the input back low, and low pulses of 0.6 to 1.3 ns left it at VSSH with the input back high, at every corner. The second pulse of a short input pulse was a runt, because its chain had not recovered from the first edge.
+     - serious
+     - State refresh. A down-shifter in level_shifter reads q and qb into hi and lo on VDDL, and the set and reset NOR became AOI21 gates, set = in · NOT(sd3 · hi) and its mirror with inp, rd3 and lo, so each pulse lasts the chain's time and then until the latch reads the input's state.
+     - The glitch bench (15 widths of each polarity from 0.05 to 3 ns at the buffer's source) and the project's rows glitch_stuck at every corner and glitch_stuck_mismatch on 20 samples at each slow corner, 0 stuck cases on the extracted core. The refresh fault, which ties the set AOI's read-back to vddl and fails glitch_stuck at every corner.
+   * - R21
+     - With VDDH up and VDDL ramped in after it, the input high, the gate stayed low until a later input edge. After a VDDL collapse at ss_hot the monitor asserted only 2.2 us later, with the gate at VDDH all the while.
+     - medium
+     - Refresh gives the latch the input's state once VDDL is back. The monitor's first two leaker diodes were cut to 0.42/1 um and the last to 0.42/10 um, so its leaker draws 0.26 to 1.06 uA and hold asserts within 0.61 us of a collapse at every corner.
+     - The brownout bench and the project's rows brownout_fall (611 ns at worst, ss_hot) and brownout_return (0 ns at every corner, the gate is back above 90 % of VDDH before VDDL reaches its level). The fourth powerup instance (VDDL late, input high) and the row powerup_late_high (0 ns). The idle row holds the monitor's current within 2 uA.
+   * - R22
+     - With 2 nH of bond wire on each supply and 100 pF across VDDH behind 0.2 ohm, the gate's own edges move VSSH by up to +0.81/−0.91 V and take VDDH − VSSH from 4.64 to 6.33 V at ff_cold, while the latch survives VSSH steps of about 1.05 V.
+     - medium
+     - The drawn macro keeps the latch's supply taps and the output stage's straps apart up to the pins, and the datasheet states the largest bond-wire inductance at which the function holds.
+     - Not built yet. It belongs to the drawn driver and top cell, a later piece of work.

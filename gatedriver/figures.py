@@ -162,18 +162,23 @@ def brownout_figures(trace):
 
     vddh = float(np.median(signal(trace, "v(vddh)")))
     rise = held_above(t, gate, HIGH_RAIL_SHARE * vddh, returned, "brown-out")
-    high = waveform.crossing(t, gate, HIGH_RAIL_SHARE * vddh, "rise", after=outage_end)
+    after = t >= outage_end
+    high = t[after][np.flatnonzero(gate[after] > HIGH_RAIL_SHARE * vddh)[0]]
 
     # While VDDL returns, set fights the monitor's hold until q starts to rise, before the driver
     # draws any crossover current. The current is averaged over 10 ns, which also removes the
-    # integrator's ringing on the source.
-    flip = waveform.crossing(t, signal(trace, "v(xdut.q)"), 0.1 * vddh, "rise", after=outage_end)
-    grid = np.arange(outage_end, flip, 0.1e-9)
-    drawn = np.convolve(-np.interp(grid, t, signal(trace, "i(vh)")), np.ones(100) / 100, mode="valid")
-    if drawn.size == 0:
-        raise MeasureError("q rises within 10 ns of VDDL's return")
+    # integrator's ringing on the source. A latch that never let go of VDDH has no such fight.
+    q = signal(trace, "v(xdut.q)")
+    fight = 0.0
+    if np.interp(outage_end, t, q) < 0.1 * vddh:
+        flip = waveform.crossing(t, q, 0.1 * vddh, "rise", after=outage_end)
+        grid = np.arange(outage_end, flip, 0.1e-9)
+        drawn = np.convolve(-np.interp(grid, t, signal(trace, "i(vh)")), np.ones(100) / 100, mode="valid")
+        if drawn.size == 0:
+            raise MeasureError("q rises within 10 ns of VDDL's return")
+        fight = float(drawn.max())
     return {"fall_ns": fall * 1e9, "return_ns": rise * 1e9, "high_at_vddl_v": float(np.interp(high, t, vddl)),
-            "hold_fight_ua": float(drawn.max()) * 1e6}
+            "hold_fight_ua": fight * 1e6}
 
 
 # POWER

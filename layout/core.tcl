@@ -363,9 +363,9 @@ row leak_b p vddh leak_mid leak_top
 row leak_a p vddh hv_top leak_mid
 row hv_p p vddh hv_mid hv_top
 row hv_n n vssh hv_bot hv_mid
-channel leak_top {leak2 absent vddh}
-channel leak_mid {vddh leak1 leak2 absent present}
-channel hv_top {q qb present hold vddh leak1 leak2}
+channel leak_top {leak absent vddh}
+channel leak_mid {vddh leak absent present}
+channel hv_top {q qb present hold vddh leak}
 channel hv_mid {set/reset level/levelb hold absent present q qb}
 channel hv_bot {vssh q qb present hold}
 
@@ -383,17 +383,15 @@ place hv_n XM7 nfet_g5v0d10v5 1 0.5 1 16.8 {present absent vssh}
 place hv_p XM6 pfet_g5v0d10v5 0.42 4 1 16.8 {present absent vddh}
 place hv_n XM9 nfet_g5v0d10v5 0.42 0.5 1 22.5 {hold present vssh}
 place hv_p XM8 pfet_g5v0d10v5 1 0.5 1 22.5 {hold present vddh}
-place leak_a XM3 pfet_g5v0d10v5 0.42 1 1 -11.5 {leak1 leak1 vddh}
-place leak_a XM4 pfet_g5v0d10v5 0.42 1 1 11.5 {leak2 leak2 leak1}
-place leak_b XM5 pfet_g5v0d10v5 0.42 10 1 -11.5 {absent absent leak2}
+place leak_a XM4 pfet_g5v0d10v5 0.42 20 1 11.5 {leak leak vddh}
+place leak_b XM5 pfet_g5v0d10v5 0.42 20 1 -11.5 {absent absent leak}
 place leak_b XM2 pfet_g5v0d10v5 0.42 20 1 11.5 {absent present vddh}
 
 spine qb -5.3 {hv_top hv_mid hv_bot}
 spine q 5.3 {hv_top hv_mid hv_bot}
 spine present 18.0 {hv_top hv_mid hv_bot leak_mid}
 spine hold 25.3 {hv_top hv_mid hv_bot}
-spine leak1 0 {hv_top leak_mid}
-spine leak2 26.2 {hv_top leak_mid leak_top}
+spine leak 26.2 {hv_top leak_mid leak_top}
 spine absent [expr {$right + 4}] {edge_bot hv_mid leak_mid leak_top}
 spine vddh $left {hv_top leak_mid leak_top}
 spine vssh $left {hv_bot}

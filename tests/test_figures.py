@@ -351,6 +351,14 @@ def test_brownout_late_return_and_a_gate_that_never_falls():
     assert result["return_ns"] == pytest.approx(100, abs=0.5)
 
 
+def test_brownout_gate_held_through_the_outage_reads_the_whole_outage():
+    data = brownout_trace(low_at=5e-6)
+    data["v(xdut.q)"] = np.full_like(data["time"], VDDH)
+    result = figures.brownout_figures(data)
+    assert result["fall_ns"] == pytest.approx(3100, abs=0.5)
+    assert result["hold_fight_ua"] == 0
+
+
 def test_brownout_without_vddh_current_fails():
     data = brownout_trace()
     del data["i(vh)"]

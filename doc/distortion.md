@@ -2,7 +2,16 @@
 
 The distortion D is the gate's low-pulse width minus the input's, so D = tpLH − tpHL. The trim code is chosen once, at the process's 27 C, 1.8 V and 5.0 V, and then held. Whatever D does between that trim condition and a corner is drift, and the trim cannot see it. The binding row holds the trimmed D within ±200 ps at every corner, and a stretch row asks for ±80 ps.
 
-On the drawn core (extracted, output PMOS at 250 um) the binding row is met with room, and the stretch is missed at ss_cold:
+With state refresh, the equal-depth edge detector and the skewed driver (attempt 4 below), the stretch is met at every corner on the drawn core (`signoff run`, core extracted, driver as a schematic):
+
+| Corner | Code | Residual at the trim condition (ps) | Trimmed D (ps) |
+|---|---|---|---|
+| tt | 2 | −4.4 | −4.4 |
+| ss_hot | 3 | 1.6 | 3.7 |
+| ss_cold | 3 | 1.6 | −35.8 |
+| ff_cold | 1 | −8.6 | −16.8 |
+
+The sections below trace the drift on the core before refresh, where the stretch was missed at ss_cold, and the attempts that followed. On that core (extracted, output PMOS at 250 um) the binding row was met with room:
 
 | Corner | Code | Residual at the trim condition (ps) | Trimmed D (ps) |
 |---|---|---|---|
@@ -61,6 +70,7 @@ Each attempt was simulated with `gatedriver/sim.py` (the decks of `make sim`) at
 | 1 | output PMOS 280 um | 3, 3, 2 | 9.6, 4.9, −8.6 | 9.6 | 33.5 | −87.8 | −11.7 | missed |
 | 2 | output PMOS 320 um | 4, 4, 4 | −3.7, −6.8, 1.4 | −3.7 | 11.7 | −87.6 | 1.1 | missed |
 | 3 | matched starved stage on the rising path, output PMOS 400 um | 0, 0, 0 | 125.9, 106.2, 130.7 | 125.9 | 79.6 | −64.2 | 141.8 | missed |
+| 4 | refresh, set and reset one VDDL stage after the input, skewed driver with output pair 120/320 um | 2, 3, 1 | −4.4, 1.6, −8.6 | −4.4 | 3.7 | −35.8 | −16.8 | met |
 
 **Attempt 1.** The output PMOS went from 250 to 280 um (nf 28). A stronger pull-up leaves less skew for the trim to cancel, so the null moves to code 3, where the steps on either side are 35 and 32 ps instead of 77 and 35 ps, and the starved stage runs at more current. Every figure moved the right way, but ss_cold still missed by 7.8 ps. We ran every other row with `signoff sim` at the four corners (delay, short_pulse with its 40 mismatch samples, supply_step, powerup, function, power, distortion, bias_open), and all were met. Compared with 250 um, delay_fall at ss_hot grew from 2.366 to 2.380 ns, power at tt from 0.340 to 0.343 mW and the powerup gate peak from 16.8 to 16.9 mV. delay_rise fell from 2.236 to 2.201 ns, rise_time from 1.038 to 0.941 ns and the supply-step error from 90 to 82 mV.
 
@@ -68,7 +78,18 @@ Each attempt was simulated with `gatedriver/sim.py` (the decks of `make sim`) at
 
 **Attempt 3.** The input inverter's NMOS (XA1) got its own starved source, fed by five mirror units of 1/1 um, and node a got a 1.5/1 um gate load like b. At code 2 both edges then see a starved stage with the same current and load, which should cancel the starved stage's dependence on VDDL. Its delay adds to the rising path, so the output PMOS went to 400 um to take that out of the skew. The layout is not redrawn here, so the extracted figures come from the extracted netlist with the six devices added by hand, without wiring of their own, and are an estimate. The rising starved edge on the routed node a turned out far slower than the starved edge on b. D at code 0 stayed above +106 ps at the trim condition, every process trimmed to code 0 with a residual above 100 ps, and the corners spread from −64 to +142 ps. On the core schematic the same change gave −80.9 ps at ss_cold. A first sizing with six units and the driver unchanged did no better (extracted D at code 0 at least +150 ps). The stage also adds six devices to the drawn core.
 
-We kept attempt 1. It meets every other row at every corner, moves only the driver, which is not drawn, and improves the worst trimmed distortion from −97.8 to −87.8 ps. Attempt 2 gains 0.2 ps over it at the cost of the top of the code range. The stretch stays missed at ss_cold on the drawn core.
+We kept attempt 1 until state refresh was built. It met every other row at every corner, moved only the driver, which is not drawn, and improved the worst trimmed distortion from −97.8 to −87.8 ps. Attempt 2 gained 0.2 ps over it at the cost of the top of the code range.
+
+**Attempt 4.** State refresh rewrote the edge detector, and the set and reset paths were given equal depth at the same time. Before, set started one inverter after the input (inb) and reset two (inbb), so the reset path carried one more VDDL stage. Now inb comes from an inverter and inp from an always-on pass gate, and each pulse starts one VDDL stage after the input. On the redrawn core at ss_hot the pass gate took about 125 ps off the reset path inside the edge detector, but its load slowed delayed by 65 to 80 ps on both edges, and the read-back wiring added 4.4 fF to q and qb, which slowed the rising q by about 70 ps. The rising delay grew by 216 ps while the falling delay stayed where it was (a copy of the delay deck with the inner nodes saved, old and new extraction). The skew outgrew the trim window: every process trimmed to code 0 (D(0) = −27 ps at tt) and ss_cold read −163 ps. The driver's stages were then skewed towards the gate's rising edge (stage 1 NMOS 2 um and PMOS 3.2 um, stage 2 4.5/19 um, stage 3 30/52 um) and the output pair widened to 120/320 um, which keeps the falling delay at code 0 at ss_hot under 2.5 ns (2.445 ns). The null moved to codes 2 (tt), 3 (ss) and 1 (ff), and every corner met ±80 ps. Every row of both configurations was met in the same `signoff run` (the README's status table).
+
+We keep attempt 4. The drift from the trim condition at ss, code 3, extracted core (`gatedriver/commands.py` Distortion at each condition, one condition at a time, ps):
+
+| Condition | ss_hot | ss_cold | 85 C | 0 C | VDDL 1.62 V | VDDL 1.98 V | VDDH 4.5 V | VDDH 5.5 V |
+|---|---|---|---|---|---|---|---|---|
+| D drift, attempt 1 | +28.6 | −92.7 | +36.9 | −20.0 | −48.9 | +35.8 | +34.0 | −23.5 |
+| D drift, attempt 4 | +2.1 | −37.4 | +5.7 | −5.1 | −21.7 | +18.8 | +19.8 | −13.2 |
+
+Every single-condition drift fell to about half or less. Note that the driver is still a schematic, so the drawn driver can move the null again.
 
 ## After attempt 1
 

@@ -114,4 +114,40 @@ Fix: the model has no state node. While in is high the output switch follows the
 
 A rerun of the 0.27 ns case at ss_cold with the edge detector's nodes saved, outside the make targets, showed the cause. The rising edge gave a full set pulse, but the falling edge reached the reset NOR while its inverter chain was still settling from the rising edge, and the reset pulse peaked at 1.30 V instead of 1.62 V. That runt cannot pull q down against the latch PMOS at 5.5 V. qb was left at about 1.4 V with nothing driving it, because the static pull-down on qb is off while the input is low. The ss_hot case and the low pulses were not traced.
 
-Fix: none yet, the cells are unchanged. A deglitch stage ahead of the edge detector, which drops pulses shorter than the detector's chain delay on both polarities, would give either both pulses or neither. If it delays both edges equally the trim window stays where it is, but its delay must fit the 3.5 ns budget.
+Fix: at first none, and a deglitch stage ahead of the edge detector was proposed. State refresh replaced that idea (next note).
+
+## Stuck states after short pulses at every corner
+
+A sweep of single pulses at the buffer's source (50 ps edges, 40 ns quiet) on the extracted core found more than the note above: high pulses of 0.10 to 0.30 ns left the gate at VDDH and low pulses of 0.6 to 1.3 ns left it at VSSH at every corner, with the input back at its idle level. Both latch states are DC solutions, and a pulse timed only by its chain ends whether or not the latch has flipped.
+
+Fix: state refresh. A down-shifter reads the latch into hi and lo on VDDL, and the set and reset gates became AOI21, so a pulse lasts the chain's time and then until the latch reads the input's state. A latch left in the wrong state by a cut pulse fires its pulse again at once. The glitch bench (30 pulses from 0.05 to 3 ns) now ends every pulse with the gate at the input's level, at every corner and on 20 mismatch samples at each slow corner.
+
+## Equal-depth edge detector pushed the null past code 0
+
+The refresh rewrite also gave set and reset equal depth (inb from an inverter, inp from a pass gate). On the redrawn core every process then trimmed to code 0, with D(0) = −27 ps at tt and −163 ps at ss_cold. The reset path had lost its extra inverter, the pass gate's load slowed delayed on both edges, and the read-back spines added 4.4 fF to q and qb, which slowed the rising q through its 1 um PMOS. At ss_hot the rising delay grew by 216 ps and the falling delay not at all.
+
+Fix: the driver's stages were skewed towards the gate's rising edge and its output pair widened to 120/320 um. The null is now at code 2 (tt), 3 (ss) and 1 (ff), the trimmed distortion lies within −35.8 to 3.7 ps, and the falling delay at ss_hot is 2.445 ns.
+
+## Brown-out response slowed by the monitor's wiring
+
+With the first two leaker diodes cut to 0.42/2 um, hold asserted within 0.60 us of a VDDL collapse at ss_hot on the schematic but only after 1.37 us on the extracted core, past the 1 us of the brownout row. The node absent carries about 28 fF of routed wiring (it runs from the sense NMOS in the edge-detector band to the leaker rows at the top), which the leaker's 0.11 uA at ss_hot must charge by about 1 V.
+
+Fix: XM3 and XM4 at 0.42/1 um and XM5 at 0.42/10 um. The leaker now draws 0.26 to 1.06 uA, hold asserts within 0.61 us at ss_hot on the extracted core, and the late-VDDL powerup instance still peaks at 18 mV.
+
+## Two 5 V NMOS on one guard ring
+
+The first placement of the down-shifter put its NMOS XH1 on a shared guard ring with the monitor's sense NMOS XM1, 2.13 um apart. DRC (hvntm.2, once in KLayout and twice in Magic) failed, because each 5 V NMOS carries its HV n-implant 0.73 um around its centre, which left the two implants 0.67 um apart against the rule's 0.7 um.
+
+Fix: XM1 keeps its own guard ring, 2.7 um from XH1, which leaves the two tap rings 0.28 um apart (the tap rule is 0.27 um).
+
+## Glitch train gave signoff nothing to see of mismatch
+
+The first mismatch run of the glitch row was refused by signoff: all 20 samples at ss_hot printed the same stuck count and the same widest dropped pulses, because the widths come from a fixed list, so nothing showed that the mismatch took effect.
+
+Fix: the glitch bench also prints runt_high_v and runt_low_v, the furthest the gate went on a pulse that it did not pass, which varies continuously from sample to sample.
+
+## Supply current read through the integrator's ringing
+
+The first idle figures read −0.63 to 3.5 uA from VDDH with the input static, where the leaker alone draws 0.26 to 1.06 uA. Under trapezoidal integration the current of an ideal source that feeds the 10 pF load alternates by about ±480 uA from one time point to the next. Interpolating it onto an even grid before averaging kept part of that ringing.
+
+Fix: the idle bench averages each supply current with the trapezoidal rule on the simulator's own time points, where the ringing cancels, and its test feeds a trace that alternates by ±400 uA.
