@@ -31,7 +31,7 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - With vssh 0.5 V above vssl at ss_cold, a 1.62 V pulse leaves about 0.2 V of overdrive on the pulsed pull-down, so switching under that offset could not be promised.
      - serious
      - Switching is specified with the grounds together, and the largest offset at which the gate still follows is to be measured for the datasheet.
-     - supply_step (input static). ``make offset`` measures the largest offset at which the gate follows (0.445 V above VSSL at ss_cold, extracted core).
+     - supply_step (input static). ``make offset`` measures the largest offset at which the gate follows (0.527 V above VSSL at ss_cold, extracted core).
    * - R5
      - An odd driver turns the fast falling latch node into the gate's rising edge, so the skew is negative and no falling-path code can cancel it.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - Steps of 100 ps and ±40 ps of drift cannot meet the ±80 ps stretch.
      - minor
      - The stretch needs steps of at most 60 ps near the chosen code and drift within ±30 ps.
-     - distortion_trimmed_stretch. Missed on the extracted core at ss_cold with −87.8 ps at code 3 (steps of 30 and 28 ps beside it, and a drift of about −93 ps from the trim condition, most of it from VDDL at 1.62 V). Three attempts are recorded in the note Trimmed distortion across the corners.
+     - distortion_trimmed_stretch. Missed on the first drawn core at ss_cold with −87.8 ps after three recorded attempts, and met by the fourth (state refresh with set and reset at equal depth, and a skewed driver): −35.8 ps at worst at code 3, drift of about −37 ps from the trim condition, and −55.5 ps at worst on 20 mismatch samples at ss_cold (note Trimmed distortion across the corners, ``make mismatch``).
    * - R7
      - Interpolation of the 1/(n + code) law read as interpolation in delay lands up to one code away.
      - minor
@@ -65,8 +65,8 @@ The plan was reviewed against the requirements before any circuit existed, and R
    * - R11
      - With VDDL at 0 V (so the input low too) and VDDH ramping, neither weak pull-down was on and both powerup instances came up with the gate at 5.0 V.
      - serious
-     - A VDDL monitor in level_shifter that holds q low through a 2 um NMOS while VDDL is below about 1 V, with a leaker of 28 to 111 nA from VDDH that the power bench counts.
-     - The third powerup instance, whose VDDL stays at 0 V through the VDDH ramp and then ramps up, in gate_peak_v. 0.017 V at worst on the extracted core.
+     - A VDDL monitor in level_shifter that holds q low through a 2 um NMOS while VDDL is below about 1 V, with a leaker from VDDH that the power bench counts (28 to 111 nA at first, 0.30 to 0.84 uA after R21).
+     - The third powerup instance, whose VDDL stays at 0 V through the VDDH ramp and then ramps up, in gate_peak_v. 0.018 V at worst on the extracted core.
    * - R12
      - settle_ns compared the gate with 90 % of the momentary VDDH, which the gate tracks during the ramp, so it read 0 at every corner.
      - minor
@@ -106,7 +106,7 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - A lockout that holds q low with the input high leaves set on, both latch PMOS conduct 0.2 to 0.3 mA, and the down-shifter, with both of its NMOS off, keeps hi only on charge for 0.1 to 1 ms at 85 C.
      - minor
      - The lockout acts in the driver, so the latch keeps following the input. The VDDL monitor still holds q, because the set and reset logic is unpowered while it acts, and its current during a VDDL ramp with the input high is stated.
-     - The lockout is not built yet. For the monitor, the brownout bench prints hold_fight_ua, the VDDH current while set fights the hold as VDDL returns: 0.18 mA at ss_hot to 1.06 mA at ff_cold, for 130 to 180 ns of a 1 us ramp (VDDL from about 0.7 to 1.0 V), extracted core.
+     - The lockout is not built yet. For the monitor, the brownout bench prints hold_fight_ua, the VDDH current while set fights the hold as VDDL returns: 0.20 mA at ss_hot to 1.18 mA at ff_cold, for 130 to 180 ns of a 1 us ramp (VDDL from about 0.7 to 1.1 V), extracted core.
    * - R20
      - One input pulse at the buffer's source, then 40 ns quiet, on the extracted core: high pulses of 0.10 to 0.30 ns left the gate at VDDH with the input back low, and low pulses of 0.6 to 1.3 ns left it at VSSH with the input back high, at every corner. The second pulse of a short input pulse was a runt, because its chain had not recovered from the first edge.
      - serious
@@ -115,8 +115,8 @@ The plan was reviewed against the requirements before any circuit existed, and R
    * - R21
      - With VDDH up and VDDL ramped in after it, the input high, the gate stayed low until a later input edge. After a VDDL collapse at ss_hot the monitor asserted only 2.2 us later, with the gate at VDDH all the while.
      - medium
-     - Refresh gives the latch the input's state once VDDL is back. The monitor's first two leaker diodes were cut to 0.42/1 um and the last to 0.42/10 um, so its leaker draws 0.26 to 1.06 uA and hold asserts within 0.61 us of a collapse at every corner.
-     - The brownout bench and the project's rows brownout_fall (611 ns at worst, ss_hot) and brownout_return (0 ns at every corner, the gate is back above 90 % of VDDH before VDDL reaches its level). The fourth powerup instance (VDDL late, input high) and the row powerup_late_high (0 ns). The idle row holds the monitor's current within 2 uA.
+     - Refresh gives the latch the input's state once VDDL is back. The monitor's leaker became two diodes of 0.42/20 um in place of three, so it draws 0.30 to 0.84 uA and can lift absent past the hold drive's trip at VDDH 4.5 V and 0 C, where three diodes could not.
+     - The brownout bench and the project's rows brownout_fall (369 ns at worst, ss_hot) and brownout_return (0 ns at every corner, the gate is back above 90 % of VDDH before VDDL reaches its level), on the extracted core. The same bench at the eleven crossings of ``make corners``. The fourth powerup instance (VDDL late, input high) and the row powerup_late_high (0 ns). The idle row holds the VDDH current with the input static within 2 uA.
    * - R22
      - With 2 nH of bond wire on each supply and 100 pF across VDDH behind 0.2 ohm, the gate's own edges move VSSH by up to +0.81/−0.91 V and take VDDH − VSSH from 4.64 to 6.33 V at ff_cold, while the latch survives VSSH steps of about 1.05 V.
      - medium

@@ -152,6 +152,13 @@ def test_duty_change_in_picoseconds(inputs, tmp_path):
     assert "over 50, 70, 90, 95, 97, 99 % at 1 MHz" in text
 
 
+def test_pulse_table_says_whether_shorter_pulses_stuck(inputs, tmp_path):
+    assert "| tt | 2.40 ns (step 0.1 ns), shorter ones dropped | 2.10 ns (step 0.1 ns), shorter ones dropped |" \
+        in built_text(inputs, tmp_path)
+    replace_line(inputs / "results" / "pulse_width.csv", "tt,high,2.1,0.1,0", "tt,high,2.1,0.1,2")
+    assert "| 2.10 ns (step 0.1 ns), 2 shorter ones stuck |" in built_text(inputs, tmp_path)
+
+
 @pytest.mark.parametrize("old,new", [("0,50,50.032", "0,50,50.050"), ("0,99,99.032", "0,99,99.050")])
 def test_duty_range_in_either_order(inputs, tmp_path, old, new):
     replace_line(inputs / "results" / "duty_tt.csv", old, new)
@@ -269,6 +276,8 @@ def test_missing_recorded_csv_fails(inputs, tmp_path, capsys, name):
     ("step_survival", "tt,vddh,2,3.0,3.0", "tt,vddh,20,3.0,3.0"),
     ("step_survival", "tt,vddh,2,3.0,3.0", "tt,vddh,two,3.0,3.0"),
     ("pulse_width", "tt,low,2.4,0.1", "tt,low,-2.4,0.1"),
+    ("pulse_width", "tt,low,2.4,0.1,0", "tt,low,2.4,0.1,-1"),
+    ("pulse_width", "tt,low,2.4,0.1,0", "tt,low,2.4,0.1"),
     ("bias_open_delay", "tt,1.7,1.52", "tt,1.7,inf"),
     ("duty_tt", "code,input_duty_pct,output_duty_pct", "code,duty_in,duty_out"),
     ("duty_tt", "Verilog-A model", "transistors"),

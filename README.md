@@ -4,51 +4,63 @@ bondpadgatedriver is a SKY130 hard macro that drives the gate of the off-chip sw
 
 ## Status
 
-`make check`, which CI runs, ends both `signoff run signoff/bondpadgatedriver.toml` and `signoff run signoff/core.toml` with **SIGNOFF PASS**, and signoff/pending is empty. The figures below come from that run by `.ci/run` in a fresh clone on 2026-12-21. Every row of the macro is simulated with the core as drawn and extracted and the driver as a schematic, at the four corners tt, ss_hot, ss_cold and ff_cold, and the mismatch rows on 20 samples at each slow corner. Each figure is the worst over its corners or samples.
+`make check`, which CI runs, ends both `signoff run signoff/bondpadgatedriver.toml` and `signoff run signoff/core.toml` with **SIGNOFF PASS**, and signoff/pending is empty. The figures below come from that run by `.ci/run` in a fresh clone on 2026-12-22. Every row of the macro is simulated with the core as drawn and extracted and the driver as a schematic, at the four corners tt, ss_hot, ss_cold and ff_cold, and the mismatch rows on 20 samples at each slow corner. Each figure is the worst over its corners or samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| delay_rise | at most 3.5 ns | 2.20 ns | ss_hot | met |
-| delay_fall | at most 3.5 ns | 2.38 ns | ss_hot | met |
-| rise_time | at most 2.5 ns | 0.94 ns | ss_hot | met |
-| fall_time | at most 2.5 ns | 1.10 ns | ss_hot | met |
-| delay_rise_slow_stretch, delay_fall_slow_stretch | at most 2.5 ns at ss_hot (stretch) | 2.20 and 2.38 ns | ss_hot | met |
-| distortion_trimmed | within ±200 ps | −87.8 ps (code 3) | ss_cold | met |
-| distortion_trimmed_stretch | within ±80 ps (stretch) | −87.8 ps | ss_cold | missed, gates nothing |
-| distortion_untrimmed | reported, code 4 | −48.3 to 63.2 ps | | reported |
-| pulse_10ns_low, pulse_10ns_low_mismatch | at most 0.5 V | −0.010 V | ff_cold, ss_cold | met |
+| delay_rise | at most 3.5 ns | 2.24 ns | ss_hot | met |
+| delay_fall | at most 3.5 ns | 2.45 ns | ss_hot | met |
+| rise_time | at most 2.5 ns | 0.84 ns | ss_hot | met |
+| fall_time | at most 2.5 ns | 0.94 ns | ss_hot | met |
+| delay_rise_slow_stretch, delay_fall_slow_stretch | at most 2.5 ns at ss_hot (stretch) | 2.24 and 2.45 ns | ss_hot | met |
+| distortion_trimmed | within ±200 ps | −35.8 ps (code 3) | ss_cold | met |
+| distortion_trimmed_stretch | within ±80 ps (stretch) | −35.8 ps | ss_cold | met |
+| distortion_untrimmed | reported, code 4 | 4.2 to 105.1 ps | | reported |
+| pulse_10ns_low, pulse_10ns_low_mismatch | at most 0.5 V | −0.012 V | ff_cold, ss_cold | met |
 | pulse_10ns_high, pulse_10ns_high_mismatch | at least 90 % | 100 % | every corner | met |
-| supply_step_gate | at most 0.5 V | 0.082 V | ss_hot | met |
+| supply_step_gate | at most 0.5 V | 0.074 V | ss_hot | met |
 | supply_step_latch | no flip or collapse | 0 | | met |
-| powerup_low | at most 0.5 V | 0.017 V | ss_hot | met |
-| powerup_high | at most 200 ns | 81.3 ns | ss_cold | met |
-| power | at most 1 mW at tt | 0.343 mW | tt | met |
+| powerup_low | at most 0.5 V | 0.018 V | ss_cold | met |
+| powerup_high | at most 200 ns | 81.8 ns | ff_cold | met |
+| power | at most 1 mW at tt | 0.353 mW | tt | met |
 | function_typical, function | no missed edge | 0 | | met |
-| model_delay (model against the transistors) | at most 10 % | 2.53 % | ss_cold | met |
-| d_error_ps (the project's own row) | at most 60 ps | 38.0 ps | ss_cold | met |
+| model_delay (model against the transistors) | at most 10 % | 2.75 % | ff_cold | met |
+| d_error_ps (the project's own row) | at most 60 ps | 36.2 ps | ss_cold | met |
 | bias_open (the project's own row) | no missed edge with ibias open | 0 | | met |
-| core_delay_rise, core_delay_fall (core alone, signoff/core.toml) | at most 1.5 ns | 1.12 and 1.39 ns | ss_hot, ss_cold | met |
+| glitch_stuck, glitch_stuck_mismatch (the project's own rows) | no stuck gate after 30 pulses of 0.05 to 3 ns | 0 | every corner and sample | met |
+| brownout_fall (the project's own row) | at most 1 us | 369 ns | ss_hot | met |
+| brownout_return, powerup_late_high (the project's own rows) | at most 200 ns | 0 ns | every corner | met |
+| idle_vddh (the project's own row) | at most 2 uA | 0.84 uA | ff_cold | met |
+| core_delay_rise, core_delay_fall (core alone, signoff/core.toml) | at most 1.5 ns | 1.31 and 1.36 ns | ss_hot, ss_cold | met |
 
-The core passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 6054 um2. The three planted faults are caught. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list.
+The core passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 6150 um2. The four planted faults are caught. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list.
 
-The ±80 ps stretch on the trimmed distortion is missed at ss_cold. The drift from the trim condition (27 C, 1.8 V, 5.0 V) to ss_cold is about −93 ps, and most of it comes from VDDL, which both slow corners hold at 1.62 V. Three attempts are recorded in the note Trimmed distortion across the corners (doc/distortion.md), and the best of them is kept. signoff takes no pending row for a stretch row, so the miss is written down here and in the design review's R6.
-
-The signoff report labels the rows of the macro "on the schematic" because the driver stays a schematic. In those runs the core netlist is the extraction, with its 82 devices and 225 wiring capacitors. The datasheet (doc/datasheet.md, built by `make datasheet` from the same run) gives every row at every corner, the model's parameters, and the figures measured for it: the shortest pulses, the largest supply steps and ground offset that the latch survives, the delays with ibias open and the duty transfer. High input glitches of 0.22 to 0.27 ns at the slow corners leave the gate at VDDH until the next edge (see Limits of use).
+The signoff report labels the rows of the macro "on the schematic" because the driver stays a schematic. In those runs the core netlist is the extraction, with its 89 devices and 284 wiring capacitors. The datasheet (doc/datasheet.md, built by `make datasheet` from the same run) gives every row at every corner, the model's parameters, and the figures measured for it: the shortest pulses, the largest supply steps and ground offset that the latch survives, the delays with ibias open and the duty transfer.
 
 ## Design
 
-The level shift is pulse-triggered. Each input edge becomes a short set or reset pulse that flips a cross-coupled 5 V PMOS latch through wide 5 V NMOS pull-downs. Weak pull-downs driven by the input's static level give the latch its state at power-up and hold the low node during supply steps. A VDDL monitor in the VDDH domain holds q low while VDDL is absent, so the gate stays low when VDDH comes up first, and a bias-loss detector lets the falling edge through when nothing drives ibias. Once the latch has settled, only the monitor's leaker (tens of nanoamperes from VDDH) and the detector's pull-up (about 1.4 uA from VDDL) draw static current.
+The level shift is pulse-triggered. Each input edge becomes a set or reset pulse that flips a cross-coupled 5 V PMOS latch through wide 5 V NMOS pull-downs. Weak pull-downs driven by the input's static level give the latch its state at power-up and hold the low node during supply steps.
+
+Both latch states are DC solutions, so a pulse that ends early would leave the wrong state until the next input edge. A down-shifter therefore reads the latch back into the VDDL domain (hi high while q is high, lo its complement), and each pulse lasts its delay chain's time and then until the latch reads the input's state. A latch that loses its state to a short input pulse, a late VDDL or a brown-out takes the input's state again without an input edge. With the input static and the latch in agreement nothing fires, so the latch still draws no static current.
+
+A VDDL monitor in the VDDH domain holds q low while VDDL is absent, so the gate stays low when VDDH comes up first or VDDL collapses, and a bias-loss detector lets the falling edge through when nothing drives ibias. Once the latch has settled, only the monitor's leaker (0.3 to 0.8 uA from VDDH) and the detector's pull-up (about 1.4 uA from VDDL) draw static current.
 
 ```
              VDDL / VSSL (1.62-1.98 V)                        VDDH / VSSH (4.5-5.5 V)
   in ─► trim_delay ─► edge_detector ──set────────────► level_shifter ─q─► driver ─► gate ─ pad ─ 5 ohm ─ 10 pF
-        falling edge   inverter delay + NOR ─reset───► PMOS latch     qb (dummy load)
+        falling edge   chain + AOI21 ──reset─────────► PMOS latch     qb (dummy load)
         delayed only   level, levelb (static) ───────► weak pull-downs
+                       ◄── hi, lo ───────────────────  down-shifter
   trim[2:0], ibias ─┘                                  VDDL monitor
         └──────────────────────── core (drawn) ─────────────────────┘   └ driver ┘
 ```
 
-The macro holds no feedback amplifier and no self-biased block. The trim stage's mirror is fed from the ibias pin, so there is no start-up state to show beyond the power-up and bias-loss cases below, and no stability row applies.
+The refresh current is not zero in two cases, both outside normal switching:
+
+- While VDDL returns after VDDH (a late VDDL or the end of a brown-out) with the input high, set stays on against the monitor's hold between about 0.7 and 1.1 V of VDDL. Both latch PMOS then conduct, and the brownout bench reads 0.20 mA (ss_hot) to 1.18 mA (ff_cold) from VDDH for 130 to 180 ns of a 1 us ramp (hold_fight_ua, extracted core).
+- With VSSH held above VSSL beyond the offset at which the latch still flips (0.527 V at ss_cold), a pulse that cannot flip the latch stays on and draws current through the opposite latch PMOS until the input returns, 0.28 mA from VDDH at ss_cold with VSSH 0.55 V up (copies of the vssh_offset deck with the supply currents saved, extracted core).
+
+The macro holds no feedback amplifier and no self-biased block. The trim stage's mirror is fed from the ibias pin, so there is no start-up state to show beyond the power-up, brown-out and bias-loss cases below, and no stability row applies.
 
 ## Use
 
@@ -70,13 +82,13 @@ make offset steps pulses bias_delay                            # datasheet sweep
 
 `make sim` with no arguments runs tt at 1.8 V, 5.0 V and 27 C. VIEW is schematic or extracted (the default is schematic), and the extracted view builds the layout and its extraction first. `make trim` measures the distortion of a 20 ns low pulse at codes 0 and 7, fits D = a + b/I in the trim stage's current I = (3 + code) units, rounds the nulling current to a code, measures that code and its neighbours, and prints the best code with its residual. It fails when the best code is 0 or 7 and its residual is outside ±200 ps.
 
-`make duty` fits the model to block runs of the extracted core and the driver at the corner, exactly as the model bench does, and then runs the model at every code with one 1 MHz period at each input duty of 50, 60, 70, 80, 90, 95, 97, 98 and 99 %. It writes doc/results/duty_CORNER.csv and plots the transfer to doc/plots/duty.png (doc/plots/duty_CORNER.png at other corners). At tt the output high time exceeds the input's by 195 ps at code 0 and falls short by 71 ps at code 7, and at code 3, the code that the trim chooses at tt, by 6 ps. It varies by less than 1 ps across the duties, because the model has no memory of the edge before. `make duty CORNER=tt` ran on 2026-12-21 in the clone that CI had just built, in 40 s of wall time.
+`make duty` fits the model to block runs of the extracted core and the driver at the corner, exactly as the model bench does, and then runs the model at every code with one 1 MHz period at each input duty of 50, 60, 70, 80, 90, 95, 97, 98 and 99 %. It writes doc/results/duty_CORNER.csv and plots the transfer to doc/plots/duty.png (doc/plots/duty_CORNER.png at other corners). At tt the output high time exceeds the input's by 187 ps at code 0 and falls short by 89 ps at code 7, and at code 2, the code that the trim chooses at tt, it exceeds it by 30 ps. It varies by less than 1 ps across the duties, because the model has no memory of the edge before. `make duty CORNER=tt` ran on 2026-12-22 in the working tree, on the extracted core of the status table, in 65 s of wall time.
 
 `make codes` and `make pulse_plot` run the extracted core through ngspice directly, three simulations at a time, and write doc/results/distortion_codes.csv, doc/results/trim_sweep.csv and their plots in doc/plots. `make datasheet` simulates nothing and judges nothing. Each row's limit, worst value and status come from the table that the last `signoff run` of each configuration leaves in build/signoff/NAME/spec/table.md, and the last line of each run from build/signoff/NAME/report.json. The model's parameters come from what its bench printed in that run, the delay plot from build/signoff/bondpadgatedriver/spec/values.csv, and the rest from signoff/pending and the recorded CSV files in doc/results. It fails without writing anything when one of these is missing or cannot be read, or when a table.md and its configuration do not hold the same rows.
 
-`make corners` and `make mismatch` are recorded runs outside CI, which signoff simulates and judges on runs/crossings.toml, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners (doc/mismatch.md). Every crossing met every row in both views, and every one of the 20 samples at each slow corner met ±200 ps with no missed edge.
+`make corners` and `make mismatch` are recorded runs outside CI, which signoff simulates and judges on runs/crossings.toml, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners (doc/mismatch.md). Every crossing met every row in both views, once the brownout bench had found a monitor that never asserted at VDDH 4.5 V and 0 C and the monitor was mended. Every one of the 20 samples at each slow corner met ±80 ps (−55.5 ps at worst, ss_cold) with no missed edge.
 
-The four datasheet sweeps (`make offset`, `make steps`, `make pulses` and `make bias_delay`) also run outside CI, on the extracted core at the four corners, three simulations at a time (`JOBS=3`). They are described with their results in the note Datasheet measurements. The VDDH step in 0.2 ns is undecided there, because ngspice stops on fast VDDH falls with the gate high, and high input pulses of 0.22 to 0.27 ns at the slow corners leave the gate at VDDH (see Limits of use).
+The four datasheet sweeps (`make offset`, `make steps`, `make pulses` and `make bias_delay`) also run outside CI, on the extracted core at the four corners, three simulations at a time (`JOBS=3`). They are described with their results in the note Datasheet measurements. The VDDH step in 0.2 ns is undecided there above 1.16 to 1.38 V, because ngspice stops on fast VDDH falls with the gate high.
 
 ## Ports
 
@@ -96,25 +108,25 @@ Code 0 (the always-on base leg of 3 units alone) gives the longest falling delay
 | Block | File | Job |
 |---|---|---|
 | trim_delay | cells/trim_delay.spice | delays the falling edge of in by a current-starved inverter, 3 + code units of mirror current, and bypasses the starved legs while ibias carries no current |
-| edge_detector | cells/edge_detector.spice | set pulse on a rising edge and reset pulse on a falling edge (three long-channel inverters and a NOR each), and the static levels |
-| level_shifter | cells/level_shifter.spice | PMOS latch, pulsed pull-downs (12 um), static pull-downs (0.42/2 um), and a VDDL monitor that holds q low through a 2 um NMOS (hold) while VDDL is below about 1 V |
+| edge_detector | cells/edge_detector.spice | set pulse on a rising edge and reset pulse on a falling edge (three long-channel inverters and an AOI21 each, ended by the chain and the read-back), and the static levels. inb comes from an inverter and inp from an always-on pass gate, so both pulses start one VDDL stage after the input |
+| level_shifter | cells/level_shifter.spice | PMOS latch, pulsed pull-downs (12 um), static pull-downs (0.42/2 um), the down-shifter that reads q and qb into hi and lo (5 V NMOS of 1/0.5 um on vssl, cross-coupled 1.8 V PMOS of 0.42/0.5 um), and a VDDL monitor that holds q low through a 2 um NMOS (hold) while VDDL is below about 1 V |
 | core | cells/core.spice | the three blocks above, drawn as one layout by layout/core.tcl |
-| driver | cells/driver.spice | four inverters tapered by about 4, output pair 100 um NMOS and 280 um PMOS at L = 0.5 um, with its estimated wire load |
+| driver | cells/driver.spice | four inverters tapered by about 4 and skewed towards the gate's rising edge, output pair 120 um NMOS and 320 um PMOS at L = 0.5 um, with its estimated wire load |
 | bondpadgatedriver | cells/bondpadgatedriver.spice | core, driver and the dummy load on qb |
 
-With VDDL up the monitor's leaker draws 28 nA (ss_hot), 54 nA (tt), 72 nA (ss_cold) and 111 nA (ff_cold) from VDDH, and the latch under 0.4 nA (a 2 us transient of level_shifter alone with static inputs, ngspice, schematic).
+The down-shifter sits in level_shifter because its input devices are 5 V NMOS on the latch nodes. Like the monitor's sense NMOS they have their sources on vssl and are drawn on the substrate in the edge-detector band. With the input static the macro draws 0.30 uA (ss_hot), 0.51 uA (tt), 0.64 uA (ss_cold) and 0.84 uA (ff_cold) from VDDH, which is the monitor's leaker, and 10.8 to 12.3 uA from VDDL, of which 10 uA is the bias reference (the idle bench, extracted core).
 
 ### Trim
 
-The trim window was set from the distortion of a 20 ns low pulse at 27 C and nominal supplies. The table below comes from `make sim VIEW=extracted` at tt, ss and ff, with the core extracted and the driver's output PMOS at 280 um. The fitted skew without the starved delay (a in D = a + b/I) is 180 ps at tt, 200 ps at ss and 167 ps at ff. The starved delay b/I at tt is 281 ps at code 1 and 125 ps at code 6, so the skew sits inside the window that the trim can null. The nulling code is 3 at tt and ss and 2 at ff.
+The trim window was set from the distortion of a 20 ns low pulse at 27 C and nominal supplies. The table below comes from `make sim VIEW=extracted` at tt, ss and ff, with the core extracted and the driver's output pair at 120/320 um. The fitted skew without the starved delay (a in D = a + b/I) is 203 ps at tt, 201 ps at ss and 240 ps at ff. The starved delay b/I at tt is 291 ps at code 1 and 129 ps at code 6, so the skew sits inside the window that the trim can null. The nulling code is 2 at tt, 3 at ss and 1 at ff.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| D at tt (ps) | −194.2 | −88.5 | −20.1 | 9.6 | 37.6 | 50.9 | 60.4 | 67.7 |
-| D at ss (ps) | −225.4 | −107.9 | −30.5 | 4.9 | 37.1 | 52.4 | 63.9 | 72.2 |
-| D at ff (ps) | −167.9 | −70.2 | −8.6 | 16.6 | 40.4 | 51.8 | 59.7 | 66.2 |
+| D at tt (ps) | −184.9 | −75.1 | −4.4 | 26.5 | 55.2 | 69.1 | 79.2 | 86.7 |
+| D at ss (ps) | −235.0 | −114.0 | −34.6 | 1.6 | 34.3 | 50.3 | 61.9 | 70.5 |
+| D at ff (ps) | −111.6 | −8.6 | 56.0 | 82.5 | 107.5 | 119.3 | 127.7 | 134.4 |
 
-The steps are 106, 68, 30, 28, 13, 9 and 7 ps at tt. They shrink faster than the 1/I law predicts, so the neighbour search after the fit matters.
+The steps are 110, 71, 31, 29, 14, 10 and 8 ps at tt. They shrink faster than the 1/I law predicts, so the neighbour search after the fit matters.
 
 ### Bias loss
 
@@ -134,11 +146,17 @@ The pin's own capacitance sets how fast the detector reacts. With only the devic
 
 ### VDDL monitor
 
-The VDDL monitor senses vddl against vssl, so a step of VSSH cannot trip it. Its sense NMOS (1/0.5 um) is the only 5 V NMOS with its bulk on vssl, and it is drawn on the substrate beside the edge detector, outside the isolated p-well. While VDDL is up it holds the node absent at vssl against the leaker, three diode-connected PMOS of 0.42/20 um in series. Without VDDL the leaker and a keeper lift absent to VDDH, and two inverters turn it into hold. The long gate of the last leaker diode couples absent to VDDH, so hold follows a fast VDDH ramp as well as a slow one. The leaker's current comes from the VDDH source, so the power bench counts it. We measured on the schematic before the core was drawn:
+The VDDL monitor senses vddl against vssl, so a step of VSSH cannot trip it. Its sense NMOS (1/0.5 um) is a 5 V NMOS with its bulk on vssl, and it is drawn on the substrate beside the edge detector, outside the isolated p-well. While VDDL is up it holds the node absent at vssl against the leaker, two diode-connected PMOS of 0.42/20 um in series. Without VDDL the leaker and a keeper lift absent to VDDH, and two inverters turn it into hold. A third diode would leave absent below the hold drive's trip at VDDH 4.5 V and 0 C (note Monitor never asserted at VDDH 4.5 V and 0 C, doc/failures.md). The long gate of the last leaker diode couples absent to VDDH, so hold follows a fast VDDH ramp as well as a slow one. The leaker's current comes from the VDDH source, so the power bench counts it.
 
-- In the powerup deck the late-VDDL instance's hold reaches 90 % of VDDH at a VDDH of 0.98 to 1.14 V, while both latch nodes are still below 0.37 V, and releases at a VDDL of 0.95 to 1.07 V. With VDDL present, hold peaks at 0.13 to 0.22 V during the ramp.
-- In the supply_step deck hold stays within 2.1 mV of VSSH at every corner.
-- With VDDH up and VDDL falling at 0.09 V/us, the gate falls at a VDDL of 0.25 V (ss_hot) to 0.61 V (ss_cold). After a collapse of VDDL in 100 ns it falls 0.33 us (ff_cold) to 2.2 us (ss_hot) later. Once VDDL returns, the gate stays low until the next rising edge of in. These two cases are ngspice decks outside the bench set.
+The brownout bench (VDDL collapses in 100 ns with the input high, stays at 0 V for 3 us and returns in 1 us, extracted core) gives:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| collapse to gate below 0.5 V (fall_ns) | 237 ns | 369 ns | 205 ns | 166 ns |
+| VDDL at which the gate is back above 90 % of VDDH (high_at_vddl_v) | 1.01 V | 1.00 V | 1.11 V | 0.99 V |
+| VDDH current while set fights hold (hold_fight_ua) | 0.43 mA | 0.20 mA | 0.46 mA | 1.18 mA |
+
+The gate is back before VDDL reaches its level, so brownout_return reads 0 ns, and `make corners` puts the slowest collapse at 413 ns (ss_low_cold). The earlier figures of hold during a VDDH ramp (hold at 90 % of VDDH at a VDDH of 0.98 to 1.14 V, peaks of 0.13 to 0.22 V with VDDL present) were measured on the schematic with the three-diode leaker and were not rerun. The powerup bench still holds every low instance below 24 mV at the signoff corners and the crossings.
 
 ## Model
 
@@ -162,10 +180,10 @@ It then runs the model and the whole transistor circuit with the delay stimulus 
 
 | Corner | delay_error_pct | d_error_ps | D(3) model | D(3) circuit | k_fall |
 |---|---|---|---|---|---|
-| tt | 1.30 % | 9.1 ps | 0.5 ps | 9.6 ps | 1.123 ns |
-| ss_hot | 1.70 % | 15.9 ps | 17.6 ps | 33.5 ps | 1.183 ns |
-| ss_cold | 2.53 % | 38.0 ps | −125.8 ps | −87.8 ps | 1.635 ns |
-| ff_cold | 2.47 % | 21.1 ps | −8.1 ps | 13.0 ps | 1.066 ns |
+| tt | 1.39 % | 11.0 ps | 15.5 ps | 26.5 ps | 1.164 ns |
+| ss_hot | 1.76 % | 13.2 ps | −9.5 ps | 3.7 ps | 1.206 ns |
+| ss_cold | 2.57 % | 36.2 ps | −72.0 ps | −35.8 ps | 1.660 ns |
+| ff_cold | 2.75 % | 26.1 ps | 54.6 ps | 80.7 ps | 1.133 ns |
 
 These figures come from the `signoff run` of the status table. The largest difference of D is at code 3 at ss_cold, where the starved delay departs most from the 1/I law.
 
@@ -177,17 +195,18 @@ Floorplan, from the top, with x = 0 as the latch's mirror axis:
 
 | Band | Well | Devices |
 |---|---|---|
-| leaker rows | n-well on vddh | the monitor's four 0.42/20 um PMOS |
+| leaker rows | n-well on vddh | the monitor's leaker diodes and keeper, three 0.42/20 um PMOS |
 | 5 V PMOS | n-well on vddh | latch pair, the monitor's inverter PMOS |
 | 5 V NMOS | isolated p-well on vssh, inside deep n-well ringed by n-well on vddh | pulsed and static pull-downs, the hold pull-down, the monitor's inverter NMOS |
-| edge detector | vddl n-well, vssl substrate | set chain and NOR left of the axis, reset chain and NOR mirrored on the right, input pair and levels beside the axis, the monitor's sense NMOS at the right end |
+| edge detector | vddl n-well, vssl substrate | set chain and AOI left of the axis, reset chain and AOI mirrored on the right, the input inverter, the pass gate and the levels beside the axis, the down-shifter's two halves mirrored at the ends, the monitor's sense NMOS beyond the right half |
 | trim stage | vddl n-well, vssl substrate | the inverter chain left of the axis, the bias-loss detector and the trim switches right of it |
 | mirror row | vssl substrate | the reference in the middle of the ten leg units, one orientation, and the detector's unit at the end |
 
-- The set and reset paths are mirror images about the axis, devices, spines and tracks alike, so the two pulsed pull-downs, the two latch PMOS and the two static pull-downs match in shape and wiring.
-- The NOR PMOS are drawn finger by finger on one shared guard ring, because the generator alternates the gate contacts of short multi-finger devices. LVS merges the fingers.
+- The set and reset paths are mirror images about the axis, devices, spines and tracks alike, so the two pulsed pull-downs, the two latch PMOS, the two static pull-downs and the two AOI match in shape and wiring. The down-shifter's NMOS (XH1, XH2) and PMOS (XH3, XH4) are mirror pairs too, each with its output on the outer strip, and q and qb reach them on spines of equal length.
+- The AOI PMOS are drawn finger by finger on one shared guard ring, because the generator alternates the gate contacts of short multi-finger devices. LVS merges the fingers.
 - Every device has its own guard ring. The rings of a row merge through its well, and the source of every device on the row's supply ties its ring to that supply.
-- The core is 6054 um2 (`signoff run signoff/core.toml`). Its extraction (`make extract`, build/extracted/core.spice) carries 4 to 14 fF of wiring on each signal node of the signal path (set and reset are the largest) and up to 28 fF on the monitor's slow nodes.
+- The sense NMOS keeps its own guard ring 2.7 um from the down-shifter's XH1, because on one shared ring their HV implants would break the 0.7 um spacing rule.
+- The core is 6150 um2 (`signoff run signoff/core.toml`). Its extraction (`make extract`, build/extracted/core.spice) carries 5 to 18 fF of wiring on each signal node of the signal path (set and reset are the largest, q and qb 13 to 14 fF with the read-back spines) and up to 28 fF on the monitor's slow nodes.
 
 ![layout of the core](doc/plots/layout.png)
 
@@ -199,18 +218,25 @@ Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, lo
 
 | Bench | Stimulus | Figures | CPU at tt (s) |
 |---|---|---|---|
-| delay | one rising and one falling edge, code 0, 60 ns | tplh_ns, tphl_ns, rise_ns, fall_ns | 1.8 |
-| distortion | trim procedure at the corner's process, 27 C and nominal supplies, then a 20 ns low pulse at the corner with the chosen code and with code 4 | trim_code, d0_ps, d7_ps, residual_ps, trimmed_ps, untrimmed_ps | 9.8 (5 runs, the trim runs serve the tt corner too) |
-| short_pulse | a 10 ns low pulse, code 0, 40 ns | gate_low_v, gate_high_pct | 1.4 |
-| supply_step | two instances (in high, in low), 0.5 V steps in 2 ns up and down on VDDH, then on VSSH, 180 ns, with each monitor's hold saved | gate_error_v, flips | 2.2 |
-| powerup | three instances, VDDH ramps from 0 in 1 us: VDDL present with in high, VDDL present with in low, and VDDL on its own source at 0 V until 1.2 us, then ramped up in 1 us with in low, 2.5 us | gate_peak_v (both low instances), settle_ns | 4.1 |
-| power | 1 MHz, 50 % duty, code 4, second of two periods | total_mw | 2.6 |
-| function | a 10 ns low pulse, three 200 ns periods with 30 ns low, then 20 ns and 10 ns low pulses and a 50 % period, 0.8 us | errors, margin_v | 2.7 |
-| bias_open | the function pattern with nothing driving ibias | errors, margin_v | 2.7 |
-| core_delay | in to q, one rising and one falling edge at code 0, each latch node loaded by a first driver stage, 30 ns | tplh_ns, tphl_ns | 1.1 |
-| model | block runs of core_delay at codes 0 and 7 and of driver_delay (the driver alone, fed with the recorded q), then delay and distortion at codes 0, 3 and 7 on the model and on the whole circuit | delay_error_pct, d_error_ps, the fitted parameters, D of both at each code | 15.8 (15 runs) |
+| delay | one rising and one falling edge, code 0, 60 ns | tplh_ns, tphl_ns, rise_ns, fall_ns | 2.4 |
+| distortion | trim procedure at the corner's process, 27 C and nominal supplies, then a 20 ns low pulse at the corner with the chosen code and with code 4 | trim_code, d0_ps, d7_ps, residual_ps, trimmed_ps, untrimmed_ps | 11.8 (5 runs, the trim runs serve the tt corner too) |
+| short_pulse | a 10 ns low pulse, code 0, 40 ns | gate_low_v, gate_high_pct | 1.6 |
+| supply_step | two instances (in high, in low), 0.5 V steps in 2 ns up and down on VDDH, then on VSSH, 180 ns, with each monitor's hold saved | gate_error_v, flips | 2.8 |
+| powerup | four instances, VDDH ramps from 0 in 1 us: VDDL present with in high, VDDL present with in low, and two on their own VDDL, held at 0 V until 1.2 us and then ramped up in 1 us, one with in low and one with in high, 2.5 us | gate_peak_v (the low instances), settle_ns, late_high_ns | 7.4 |
+| power | 1 MHz, 50 % duty, code 4, second of two periods | total_mw | 2.9 |
+| function | a 10 ns low pulse, three 200 ns periods with 30 ns low, then 20 ns and 10 ns low pulses and a 50 % period, 0.8 us | errors, margin_v | 3.1 |
+| bias_open | the function pattern with nothing driving ibias | errors, margin_v | 3.1 |
+| glitch | single pulses at the buffer's source with 50 ps edges, 15 widths from 0.05 to 3 ns, high on a low input and then low on a high input, 25 ns apart, 785 ns | stuck, pulses, widest_dropped_high_ns, widest_dropped_low_ns, runt_high_v, runt_low_v | 4.5 |
+| brownout | in high, VDDL (with the buffer and ibias on it) collapses in 100 ns, stays at 0 V for 3 us and returns in 1 us, 4.7 us | fall_ns, return_ns, high_at_vddl_v, hold_fight_ua | 1.6 |
+| idle | in high, then low, each held for 300 ns | vddh_ua, vddh_high_ua, vddh_low_ua, vddl_high_ua, vddl_low_ua | 0.6 |
+| core_delay | in to q, one rising and one falling edge at code 0, each latch node loaded by a first driver stage, 30 ns | tplh_ns, tphl_ns | 1.2 |
+| model | block runs of core_delay at codes 0 and 7 and of driver_delay (the driver alone, fed with the recorded q), then delay and distortion at codes 0, 3 and 7 on the model and on the whole circuit | delay_error_pct, d_error_ps, the fitted parameters, D of both at each code | 19.1 (15 runs) |
 
-The CPU times are ngspice's user time for one run at tt with the core extracted, on one thread with signoff's start-up file, model loading included, measured by rerunning the decks that the `signoff run` of the status table wrote (the distortion and model figures add up their runs). flips counts every change of sign of q − qb and every interval in which |q − qb| is below half of VDDH − VSSH. settle_ns holds the gate against 90 % of the final VDDH. margin_v is the smallest distance by which the gate passed its rail level (90 % of VDDH, or 0.5 V) after an input edge. `.ci/run` in a fresh clone with an empty HOME took 69 s of wall time on 8 cores, both configurations and the three planted faults included.
+The CPU times are ngspice's user time for one run at tt with the core extracted, on one thread with signoff's start-up file, model loading included, measured by rerunning the decks that the `signoff run` of the status table wrote (the distortion and model figures add up their runs). flips counts every change of sign of q − qb and every interval in which |q − qb| is below half of VDDH − VSSH. settle_ns holds the gate against 90 % of the final VDDH. margin_v is the smallest distance by which the gate passed its rail level (90 % of VDDH, or 0.5 V) after an input edge.
+
+The glitch bench checks the gate 10 ns after the input's last edge of each pulse, at the input's level (below 0.5 V, or above 90 % of VDDH), and stuck counts the pulses after which it is not. A pulse that the gate does not carry to its far rail is dropped, and the bench prints the widest dropped pulse of each polarity and the furthest such a pulse took the gate (runt_high_v, and runt_low_v as a distance from VDDH), which vary with mismatch. fall_ns counts from the start of the collapse until the gate stays below 0.5 V through the outage, return_ns from VDDL back at its level until the gate stays above 90 % of VDDH, and late_high_ns the same for the late-VDDL instance with in high. hold_fight_ua is the largest 10 ns average of VDDH current while VDDL returns, until q passes 10 % of VDDH. The idle currents are averaged over 100 ns on the simulator's own time points.
+
+`.ci/run` in a fresh clone with an empty HOME took CITIME of wall time on 8 cores, both configurations and the four planted faults included.
 
 ## Planted faults
 
@@ -218,9 +244,12 @@ Each fault is a patch in tests/cases/ that signoff applies to a copy of the proj
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| static_pulldowns_swapped | level and levelb swapped on the static pull-downs, in the schematic and the layout script alike, so LVS still passes | powerup_low (the instance with in low comes up with the gate at 5 V) |
+| static_pulldowns_swapped | level and levelb swapped on the static pull-downs, in the schematic and the layout script alike, so LVS still passes | idle_vddh (each wrong pull-down fights a latch PMOS, 5.6 to 19 uA from VDDH) |
 | no_deep_nwell | the deep n-well under the 5 V NMOS row left out | LVS of the core (vssh joins the vssl substrate) |
-| msb_switch_grounded | the gate of the four-unit trim leg's switch on vssl instead of trim2, in the schematic and the layout script alike | d_error_ps (the leg never conducts, so the fitted k_fall drops from 1.07 to 0.86 ns at ff_cold, and the model misses D(3) by 99.9 ps at ss_cold) |
+| msb_switch_grounded | the gate of the four-unit trim leg's switch on vssl instead of trim2, in the schematic and the layout script alike | d_error_ps (the leg never conducts, so the fitted trim law moves, and the model misses D(3) by 54.6 to 99.0 ps, past 60 ps at three corners) |
+| refresh | the set AOI reads vddl in place of hi, in the schematic and the layout script alike, so the set pulse ends on its chain alone | glitch_stuck (one or two pulses leave the gate low with the input high, at every corner) |
+
+Before state refresh, powerup_low caught the swapped static pull-downs, because the instance with in low came up with the gate at 5 V. Refresh now corrects that state as soon as VDDL is up, and the gate stays low, so the slip shows only as the static current of the fight, which the idle row holds.
 
 ## Tools
 
@@ -240,7 +269,7 @@ Each fault is a patch in tests/cases/ that signoff applies to a copy of the proj
 
 ## Limits of use
 
-- Input pulses must be at least 1.4 ns long, low or high, at every corner (`make pulses`, extracted core). The specification's shortest pulse is 10 ns.
-- A high glitch of 0.22 to 0.27 ns on in at the slow corners (`make pulses`, extracted core) can leave the gate at VDDH with the input back low, until the next input edge. The falling edge reaches the reset NOR before its inverter chain has recovered, so the reset pulse is a runt that cannot flip the latch (note Gate held at VDDH after a high input glitch, doc/failures.md). Low pulses of 0.78 to 1.31 ns can leave the gate low with the input high, which is safe. The cells are unchanged, and a deglitch stage ahead of the edge detector is the proposed fix.
-- Switching is specified with vssh at vssl. The gate still follows the input with vssh 0.445 V above vssl at ss_cold and 0.984 V below it at ss_hot, the worst of each direction (`make offset`, extracted core).
-- The Verilog-A model holds the delays, the trim law and the output stage, and none of the supply, power-up, bias-loss or short-pulse behaviour.
+- Input pulses of at least 1.0 ns, low or high, reach the gate's far rail at every corner (`make pulses`, extracted core). Shorter pulses are dropped, and the gate ends at the input's level. No pulse of the searches or of the glitch bench (0.05 to 3 ns, every corner and 20 mismatch samples at each slow corner) left the gate stuck. The specification's shortest pulse is 10 ns.
+- Switching is specified with vssh at vssl. The gate still follows the input with vssh 0.527 V above vssl at ss_cold and 0.984 V below it at ss_hot, the worst of each direction (`make offset`, extracted core). Past the upper limit a pulse that cannot flip the latch stays on for as long as the input holds, and draws up to 0.28 mA from VDDH (ss_cold, vssh 0.55 V above vssl), and the gate keeps its old level.
+- While VDDL returns after VDDH with the input high, set fights the monitor's hold for 130 to 180 ns of a 1 us VDDL ramp and draws up to 1.18 mA from VDDH (ff_cold). A faster VDDL ramp shortens the fight.
+- The Verilog-A model holds the delays, the trim law and the output stage, and none of the supply, power-up, bias-loss, refresh or short-pulse behaviour.

@@ -2,7 +2,7 @@
 
 # bondpadgatedriver
 
-bondpadgatedriver is a SKY130 hard macro that level-shifts the 1.8 V PWM of a boost converter and drives the gate of its off-chip switch to VDDH (5 V). The level shift is pulse-triggered. Each input edge becomes a short set or reset pulse that flips a cross-coupled 5 V PMOS latch, and weak pull-downs driven by the input's static level set the latch at power-up and hold its low node. A tapered inverter driver follows the latch. The falling edge of the input passes through a current-starved stage whose 3-bit trim, chosen once in production, cancels the skew between the rising and the falling delay.
+bondpadgatedriver is a SKY130 hard macro that level-shifts the 1.8 V PWM of a boost converter and drives the gate of its off-chip switch to VDDH (5 V). The level shift is pulse-triggered. Each input edge becomes a set or reset pulse that flips a cross-coupled 5 V PMOS latch, and weak pull-downs driven by the input's static level set the latch at power-up and hold its low node. A down-shifter reads the latch back, and each pulse lasts until the latch reads the input's state, so a pulse cut short, a late VDDL or a brown-out does not leave the latch in the wrong state. A tapered inverter driver follows the latch. The falling edge of the input passes through a current-starved stage whose 3-bit trim, chosen once in production, cancels the skew between the rising and the falling delay.
 
 The core (trim_delay, edge_detector and level_shifter) is drawn in Magic and extracted. The driver stays a schematic with its estimated wire load. Every figure below names its source: "extracted core" is an ngspice simulation of the extracted core with the schematic driver, and "model" is the Verilog-A model.
 
@@ -59,29 +59,35 @@ Limit, worst, place and status are as signoff reports them. Least to greatest sp
 
 | Row | Parameter | Limit | Worst | Least to greatest | Status | Source |
 |---|---|---|---|---|---|---|
-| `delay_rise` | Propagation delay, input rising 50% to gate rising 50%, trim code 0 | at most 3.5 ns | 2.20 ns at ss_hot | 1.38 to 2.20 | met on the schematic | extracted core |
-| `delay_fall` | Propagation delay, input falling 50% to gate falling 50%, trim code 0 | at most 3.5 ns | 2.38 ns at ss_hot | 1.57 to 2.38 | met on the schematic | extracted core |
-| `rise_time` | Gate rise time at the capacitor, 10% to 90% | at most 2.5 ns | 0.941 ns at ss_hot | 0.662 to 0.941 | met on the schematic | extracted core |
-| `fall_time` | Gate fall time at the capacitor, 90% to 10% | at most 2.5 ns | 1.10 ns at ss_hot | 0.817 to 1.10 | met on the schematic | extracted core |
-| `delay_rise_slow_stretch` | Stretch: rising delay at the slow corner | at most 2.5 ns | 2.20 ns at ss_hot | 2.20 | met on the schematic (stretch) | extracted core |
-| `delay_fall_slow_stretch` | Stretch: falling delay at the slow corner | at most 2.5 ns | 2.38 ns at ss_hot | 2.38 | met on the schematic (stretch) | extracted core |
-| `distortion_trimmed` | Gate low-pulse width minus input low-pulse width, at the code that the trim procedure chose for this process at 27 C and nominal supplies | at least −200, at most 200 ps | −87.8 ps at ss_cold | −87.8 to 33.5 | met on the schematic | extracted core |
-| `distortion_trimmed_stretch` | Stretch: trimmed distortion | at least −80, at most 80 ps | −87.8 ps at ss_cold | −87.8 to 33.5 | missed on the schematic (stretch) | extracted core |
-| `distortion_untrimmed` | Distortion at mid-scale code 4, before trim (reported) | no limit | 37.6 ps at tt | −48.3 to 63.2 | measured on the schematic (stretch) | extracted core |
-| `pulse_10ns_low` | Lowest gate voltage during a 10 ns low input pulse, trim code 0 | at most 0.5 V | −0.0104 V at ff_cold | −0.0114 to −0.0104 | met on the schematic | extracted core |
+| `delay_rise` | Propagation delay, input rising 50% to gate rising 50%, trim code 0 | at most 3.5 ns | 2.24 ns at ss_hot | 1.41 to 2.24 | met on the schematic | extracted core |
+| `delay_fall` | Propagation delay, input falling 50% to gate falling 50%, trim code 0 | at most 3.5 ns | 2.44 ns at ss_hot | 1.55 to 2.44 | met on the schematic | extracted core |
+| `rise_time` | Gate rise time at the capacitor, 10% to 90% | at most 2.5 ns | 0.837 ns at ss_hot | 0.591 to 0.837 | met on the schematic | extracted core |
+| `fall_time` | Gate fall time at the capacitor, 90% to 10% | at most 2.5 ns | 0.941 ns at ss_hot | 0.701 to 0.941 | met on the schematic | extracted core |
+| `delay_rise_slow_stretch` | Stretch: rising delay at the slow corner | at most 2.5 ns | 2.24 ns at ss_hot | 2.24 | met on the schematic (stretch) | extracted core |
+| `delay_fall_slow_stretch` | Stretch: falling delay at the slow corner | at most 2.5 ns | 2.44 ns at ss_hot | 2.44 | met on the schematic (stretch) | extracted core |
+| `distortion_trimmed` | Gate low-pulse width minus input low-pulse width, at the code that the trim procedure chose for this process at 27 C and nominal supplies | at least −200, at most 200 ps | −35.8 ps at ss_cold | −35.8 to 3.73 | met on the schematic | extracted core |
+| `distortion_trimmed_stretch` | Stretch: trimmed distortion | at least −80, at most 80 ps | −35.8 ps at ss_cold | −35.8 to 3.73 | met on the schematic (stretch) | extracted core |
+| `distortion_untrimmed` | Distortion at mid-scale code 4, before trim (reported) | no limit | 55.3 ps at tt | 4.27 to 105 | measured on the schematic (stretch) | extracted core |
+| `pulse_10ns_low` | Lowest gate voltage during a 10 ns low input pulse, trim code 0 | at most 0.5 V | −0.0117 V at ff_cold | −0.0125 to −0.0117 | met on the schematic | extracted core |
 | `pulse_10ns_high` | Gate as a share of VDDH 10 ns after the input returns high | at least 90 % | 100 % at tt | 100 | met on the schematic | extracted core |
-| `pulse_10ns_low_mismatch` | 10 ns pulse, lowest gate voltage, 20 mismatch samples at each slow corner | at most 0.5 V | −0.0107 V at ss_cold sample 5 | −0.0114 to −0.0107 | met on the schematic | extracted core |
+| `pulse_10ns_low_mismatch` | 10 ns pulse, lowest gate voltage, 20 mismatch samples at each slow corner | at most 0.5 V | −0.0117 V at ss_cold sample 4 | −0.0129 to −0.0117 | met on the schematic | extracted core |
 | `pulse_10ns_high_mismatch` | 10 ns pulse, recovered gate level, 20 mismatch samples at each slow corner | at least 90 % | 100 % at ss_hot sample 1 | 100 | met on the schematic | extracted core |
-| `supply_step_gate` | Largest distance of the gate from its holding rail during 0.5 V steps in 2 ns, up and down, on VDDH and on VSSH alone, input high and low | at most 0.5 V | 0.0822 V at ss_hot | 0.0582 to 0.0822 | met on the schematic | extracted core |
+| `supply_step_gate` | Largest distance of the gate from its holding rail during 0.5 V steps in 2 ns, up and down, on VDDH and on VSSH alone, input high and low | at most 0.5 V | 0.0739 V at ss_hot | 0.0527 to 0.0739 | met on the schematic | extracted core |
 | `supply_step_latch` | Latch state changes during the same steps | at most 0 | 0 at tt | 0 | met on the schematic | extracted core |
-| `powerup_low` | Highest gate voltage during and after the ramp, input low | at most 0.5 V | 0.0169 V at ss_hot | 0.0155 to 0.0169 | met on the schematic | extracted core |
-| `powerup_high` | Input high: time from VDDH passing 4.5 V (the end of the ramp where VDDH is 4.5 V) until the gate stays above 90% of VDDH | at most 200 ns | 81.3 ns at ss_cold | 0 to 81.3 | met on the schematic | extracted core |
-| `power` | Power from VDDL, VDDH and the bias reference at 1 MHz, 50% duty, into the gate load | at most 1 mW | 0.343 mW at tt | 0.343 | met on the schematic | extracted core |
+| `powerup_low` | Highest gate voltage during and after the ramp, input low | at most 0.5 V | 0.0183 V at ss_cold | 0.0163 to 0.0183 | met on the schematic | extracted core |
+| `powerup_high` | Input high: time from VDDH passing 4.5 V (the end of the ramp where VDDH is 4.5 V) until the gate stays above 90% of VDDH | at most 200 ns | 81.8 ns at ff_cold | 0 to 81.8 | met on the schematic | extracted core |
+| `power` | Power from VDDL, VDDH and the bias reference at 1 MHz, 50% duty, into the gate load | at most 1 mW | 0.353 mW at tt | 0.353 | met on the schematic | extracted core |
 | `function_typical` | Input edges of the PWM test pattern that the gate fails to follow, typical corner | at most 0 | 0 at tt | 0 | met on the schematic | extracted core |
 | `function` | Input edges of the PWM test pattern that the gate fails to follow | at most 0 | 0 at tt | 0 | met on the schematic | extracted core |
-| `model_delay` | Largest difference of the Verilog-A model's propagation delays from the transistors', with parameters from block runs at the same corner | at most 10 % | 2.53 % at ss_cold | 1.30 to 2.53 | met on the schematic | model against the extracted core |
-| `d_error_ps` | The project's own row: largest difference between the Verilog-A model's distortion of a 20 ns low pulse and the transistors' at codes 0, 3 and 7, code 3 held out of the fit, because a delay error in per cent cannot see a wrong trim law | at most 60 ps | 38.0 ps at ss_cold | 9.09 to 38.0 | met on the schematic | model against the extracted core |
+| `model_delay` | Largest difference of the Verilog-A model's propagation delays from the transistors', with parameters from block runs at the same corner | at most 10 % | 2.75 % at ff_cold | 1.39 to 2.75 | met on the schematic | model against the extracted core |
+| `d_error_ps` | The project's own row: largest difference between the Verilog-A model's distortion of a 20 ns low pulse and the transistors' at codes 0, 3 and 7, code 3 held out of the fit, because a delay error in per cent cannot see a wrong trim law | at most 60 ps | 36.2 ps at ss_cold | 11.0 to 36.2 | met on the schematic | model against the extracted core |
 | `bias_open` | The project's own row, since the specification has no open-bias row: every edge of the PWM test pattern, the 10 ns low pulses included, reaches its rail with nothing driving ibias | at most 0 | 0 at tt | 0 | met on the schematic | extracted core |
+| `glitch_stuck` | The project's own row: single input pulses of 0.05 to 3 ns, high and low, after which the gate is not at the input's level (below 0.5 V, or above 90% of VDDH) 10 ns after the input's last edge | at most 0 | 0 at tt | 0 | met on the schematic | extracted core |
+| `glitch_stuck_mismatch` | The project's own row: the same glitch train on 20 mismatch samples at each slow corner | at most 0 | 0 at ss_hot sample 1 | 0 | met on the schematic | extracted core |
+| `brownout_fall` | The project's own row: input high, time from the start of a 100 ns collapse of VDDL until the gate stays below 0.5 V | at most 1000 ns | 370 ns at ss_hot | 166 to 370 | met on the schematic | extracted core |
+| `brownout_return` | The project's own row: input high, time from VDDL back at its level after a 3 us outage until the gate stays above 90% of VDDH, with no input edge | at most 200 ns | 0 ns at tt | 0 | met on the schematic | extracted core |
+| `powerup_late_high` | The project's own row: VDDL ramped up after VDDH with the input high, time from VDDL at its level until the gate stays above 90% of VDDH, with no input edge | at most 200 ns | 0 ns at tt | 0 | met on the schematic | extracted core |
+| `idle_vddh` | The project's own row: VDDH current with the input static, high and low, the latch settled, which is the VDDL monitor's leaker alone when no set or reset pulse stays on | at most 2 uA | 0.839 uA at ff_cold | 0.296 to 0.839 | met on the schematic | extracted core |
 
 The signoff report labels these rows "on the schematic" because the driver stays a schematic. In these runs the core is the extraction of the drawn layout.
 
@@ -89,8 +95,8 @@ The signoff report labels these rows "on the schematic" because the driver stays
 
 | Row | Parameter | Limit | Worst | Least to greatest | Status | Source |
 |---|---|---|---|---|---|---|
-| `core_delay_rise` | Core alone, in rising 50% to q rising 50% of VDDH, trim code 0, q and qb each loaded with a copy of the first driver stage | at most 1.5 ns | 1.12 ns at ss_hot | 0.621 to 1.12 | met | extracted core |
-| `core_delay_fall` | Core alone, in falling 50% to q falling 50% of VDDH, trim code 0, same loads | at most 1.5 ns | 1.39 ns at ss_cold | 0.747 to 1.39 | met | extracted core |
+| `core_delay_rise` | Core alone, in rising 50% to q rising 50% of VDDH, trim code 0, q and qb each loaded with a copy of the first driver stage | at most 1.5 ns | 1.31 ns at ss_hot | 0.738 to 1.31 | met | extracted core |
+| `core_delay_fall` | Core alone, in falling 50% to q falling 50% of VDDH, trim code 0, same loads | at most 1.5 ns | 1.36 ns at ss_cold | 0.746 to 1.36 | met | extracted core |
 
 ![delay and edge times at each corner](plots/delay_corners.png)
 
@@ -102,19 +108,19 @@ The model (model/bondpadgatedriver.va) delays the rising edge by t_core_rise + t
 
 | Corner | t_core_rise (ns) | a_fall (ns) | k_fall (ns) | t_driver_rise (ns) | t_driver_fall (ns) | r_up (ohm) | r_down (ohm) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.8017 | 0.5535 | 1.123 | 0.6369 | 0.6525 | 27.31 | 33.49 |
-| ss_hot | 1.119 | 0.8273 | 1.183 | 0.7915 | 0.8104 | 34.76 | 41.22 |
-| ss_cold | 1.089 | 0.8361 | 1.635 | 0.6075 | 0.6485 | 25.30 | 31.66 |
-| ff_cold | 0.6202 | 0.3922 | 1.066 | 0.5540 | 0.5606 | 23.16 | 29.63 |
+| tt | 0.9437 | 0.5309 | 1.164 | 0.5391 | 0.7124 | 23.88 | 28.12 |
+| ss_hot | 1.309 | 0.8112 | 1.206 | 0.6687 | 0.9329 | 30.42 | 34.75 |
+| ss_cold | 1.271 | 0.8009 | 1.660 | 0.5104 | 0.7257 | 22.10 | 26.52 |
+| ff_cold | 0.7377 | 0.3692 | 1.133 | 0.4895 | 0.5781 | 20.24 | 24.81 |
 
 D is the distortion of a 20 ns low pulse. The last two columns are the rows model_delay (largest delay error over both edges and the three codes) and d_error_ps (largest difference of D).
 
 | Corner | D(0) model (ps) | D(0) circuit (ps) | D(3) model (ps) | D(3) circuit (ps) | D(7) model (ps) | D(7) circuit (ps) | model_delay (%) | d_error_ps (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | −189.1 | −194.2 | 0.5 | 9.6 | 76.3 | 67.7 | 1.30 | 9.09 |
-| ss_hot | −182.0 | −178.0 | 17.6 | 33.5 | 97.4 | 97.8 | 1.70 | 15.9 |
-| ss_cold | −402.4 | −383.8 | −125.8 | −87.8 | −15.1 | −2.4 | 2.53 | 38.0 |
-| ff_cold | −187.9 | −188.1 | −8.1 | 13.0 | 63.9 | 60.3 | 2.47 | 21.1 |
+| tt | −181.2 | −184.8 | 15.5 | 26.5 | 94.1 | 86.7 | 1.39 | 11.0 |
+| ss_hot | −213.2 | −212.2 | −9.5 | 3.7 | 72.0 | 69.1 | 1.76 | 13.2 |
+| ss_cold | −352.9 | −336.4 | −72.0 | −35.8 | 40.2 | 50.8 | 2.57 | 36.2 |
+| ff_cold | −136.8 | −134.3 | 54.6 | 80.7 | 131.0 | 129.7 | 2.75 | 26.1 |
 
 ## Trim
 
@@ -129,22 +135,22 @@ The codes below come from the procedure applied to the recorded sweep at the tri
 
 | Process | D at code 0 (ps) | D at code 7 (ps) | Fitted a (ps) | Chosen code | Residual (ps) |
 |---|---|---|---|---|---|
-| tt | −194.2 | 67.7 | 179.9 | 3 | 9.6 |
-| ss | −225.4 | 72.2 | 199.7 | 3 | 4.9 |
-| ff | −167.9 | 66.2 | 166.5 | 2 | −8.6 |
+| tt | −184.8 | 86.7 | 203.1 | 2 | −4.3 |
+| ss | −235.0 | 70.6 | 201.5 | 3 | 1.6 |
+| ff | −111.6 | 134.4 | 239.8 | 1 | −8.6 |
 
-Source: extracted core, make codes, run on 2026-12-21.
+Source: extracted core, make codes, run on 2026-12-22.
 
 Each corner holds the code of its process, so the distortion drifts from the residual with the corner's own conditions. The last column is the distortion at the held code.
 
 | Corner | D(0) ps | D(1) ps | D(2) ps | D(3) ps | D(4) ps | D(5) ps | D(6) ps | D(7) ps | Trimmed (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | −194.2 | −88.5 | −20.1 | 9.6 | 37.6 | 50.9 | 60.4 | 67.7 | 9.6 (code 3) |
-| ss_hot | −178.0 | −70.1 | 0.6 | 33.5 | 63.2 | 78.0 | 89.2 | 97.8 | 33.5 (code 3) |
-| ss_cold | −383.8 | −232.8 | −135.1 | −87.8 | −48.3 | −28.0 | −13.6 | −2.4 | −87.8 (code 3) |
-| ff_cold | −188.1 | −78.2 | −11.7 | 13.0 | 36.5 | 46.7 | 54.1 | 60.3 | −11.7 (code 2) |
+| tt | −184.8 | −75.1 | −4.3 | 26.6 | 55.2 | 69.1 | 79.2 | 86.7 | −4.3 (code 2) |
+| ss_hot | −212.2 | −101.9 | −30.1 | 3.7 | 33.6 | 48.9 | 60.4 | 69.0 | 3.7 (code 3) |
+| ss_cold | −336.4 | −182.6 | −83.6 | −35.8 | 4.3 | 24.9 | 39.7 | 50.8 | −35.8 (code 3) |
+| ff_cold | −134.3 | −16.8 | 54.1 | 80.7 | 105.1 | 116.1 | 123.8 | 129.7 | −16.8 (code 1) |
 
-Source: extracted core, make codes, run on 2026-12-21.
+Source: extracted core, make codes, run on 2026-12-22.
 
 ![distortion of a 20 ns low pulse by trim code at each corner](plots/distortion_codes.png)
 
@@ -158,24 +164,16 @@ The specification's shortest pulse is 10 ns low. The plot shows that pulse at th
 
 doc/plots/pulse_10ns.png, made by `make pulse_plot`. Extracted core, trim code 0.
 
-The shortest input pulse, low and high, that the gate still follows to its rail, to within the search step:
+The shortest input pulse, low and high, that the gate still follows to its rail, to within the search step, and what the shorter pulses of the search did. A dropped pulse leaves the gate at the input's level, and a stuck one leaves it at the pulse's rail after the input has returned:
 
 | Corner | Low pulse | High pulse |
 |---|---|---|
-| tt | 0.904 ns (step 0.038 ns) | 0.874 ns (step 0.038 ns) |
-| ss_hot | 1.24 ns (step 0.038 ns) | 1.11 ns (step 0.038 ns) |
-| ss_cold | 1.34 ns (step 0.038 ns) | 0.315 ns (step 0.038 ns) |
-| ff_cold | 1.06 ns (step 0.038 ns) | 0.751 ns (step 0.038 ns) |
+| tt | 0.998 ns (step 0.039 ns), shorter ones dropped | 0.812 ns (step 0.039 ns), shorter ones dropped |
+| ss_hot | 0.877 ns (step 0.039 ns), shorter ones dropped | 0.895 ns (step 0.039 ns), shorter ones dropped |
+| ss_cold | 0.980 ns (step 0.039 ns), shorter ones dropped | 0.520 ns (step 0.039 ns), shorter ones dropped |
+| ff_cold | 0.890 ns (step 0.039 ns), shorter ones dropped | 0.726 ns (step 0.039 ns), shorter ones dropped |
 
-Source: extracted core, make pulses, run on 2026-12-21.
-
-Pulses that the search met on its way and that left the gate at a rail with the input back at the other:
-
-- Gate held at VSSH after the input returned, tt, low pulse of 0.789, 0.866 ns at in.
-- Gate held at VSSH after the input returned, ss_hot, low pulse of 0.784, 1.090, 1.167, 1.205 ns at in.
-- Gate held at VDDH after the input returned, ss_hot, high pulse of 0.218 ns at in.
-- Gate held at VSSH after the input returned, ss_cold, low pulse of 1.077, 1.230, 1.306 ns at in.
-- Gate held at VDDH after the input returned, ss_cold, high pulse of 0.229, 0.274 ns at in.
+Source: extracted core, make pulses, run on 2026-12-22.
 
 ## Supply steps and ground offset
 
@@ -183,30 +181,30 @@ The latch holds its state through a step on VDDH or on VSSH alone with the input
 
 | Corner | VDDH, 2 ns edge | VDDH, 0.2 ns edge | VSSH, 2 ns edge | VSSH, 0.2 ns edge |
 |---|---|---|---|---|
-| tt | ≥ 4 V, no failure found | 1.27 V | 1.05 V | 1.05 V |
-| ss_hot | ≥ 4 V, no failure found | 1.10 V | 1.05 V | 1.05 V |
-| ss_cold | ≥ 4 V, no failure found | 1.21 V | 1.16 V | 1.16 V |
-| ff_cold | ≥ 4 V, no failure found | 1.27 V | 1.05 V | 1.05 V |
+| tt | ≥ 4 V, no failure found | 1.21 V | 1.05 V | 1.05 V |
+| ss_hot | ≥ 4 V, no failure found | 1.16 V | 1.05 V | 1.05 V |
+| ss_cold | ≥ 4 V, no failure found | 1.32 V | 1.16 V | 1.16 V |
+| ff_cold | ≥ 4 V, no failure found | 1.38 V | 1.05 V | 1.05 V |
 
-Source: extracted core, make steps, run on 2026-12-21.
+Source: extracted core, make steps, run on 2026-12-22.
 
 Searches that ended undecided, where the figure is the largest step that passed:
 
-- Failed: tt, vddh step in 0.2 ns, is undecided, 1.266 V passed, 1.32 V could not be judged (build/sweeps/steps/tt/vddh_0.2ns_1.3203: ngspice stopped at 60.21 ns, timestep too small)
-- Failed: ss_hot, vddh step in 0.2 ns, is undecided, 1.102 V passed, 1.156 V could not be judged (build/sweeps/steps/ss_hot/vddh_0.2ns_1.1562: ngspice stopped at 60.21 ns, timestep too small)
-- Failed: ss_cold, vddh step in 0.2 ns, is undecided, 1.211 V passed, 1.266 V could not be judged (build/sweeps/steps/ss_cold/vddh_0.2ns_1.2656: ngspice stopped at 60.20 ns, timestep too small)
-- Failed: ff_cold, vddh step in 0.2 ns, is undecided, 1.266 V passed, 1.32 V could not be judged (build/sweeps/steps/ff_cold/vddh_0.2ns_1.3203: ngspice stopped at 60.21 ns, timestep too small)
+- Failed: tt, vddh step in 0.2 ns, is undecided, 1.211 V passed, 1.266 V could not be judged (build/sweeps/steps/tt/vddh_0.2ns_1.2656: ngspice stopped at 60.21 ns, timestep too small)
+- Failed: ss_hot, vddh step in 0.2 ns, is undecided, 1.156 V passed, 1.211 V could not be judged (build/sweeps/steps/ss_hot/vddh_0.2ns_1.2109: ngspice stopped at 60.21 ns, timestep too small)
+- Failed: ss_cold, vddh step in 0.2 ns, is undecided, 1.32 V passed, 1.375 V could not be judged (build/sweeps/steps/ss_cold/vddh_0.2ns_1.3750: ngspice stopped at 60.21 ns, timestep too small)
+- Failed: ff_cold, vddh step in 0.2 ns, is undecided, 1.375 V passed, 1.43 V could not be judged (build/sweeps/steps/ff_cold/vddh_0.2ns_1.4297: ngspice stopped at 60.21 ns, timestep too small)
 
 The pulsed pull-downs see their gate drive moved by any static offset of vssh. The largest offset, above and below vssl, at which the gate still follows the input:
 
 | Corner | vssh above vssl | vssh below vssl |
 |---|---|---|
-| tt | 0.668 V | 1.02 V |
-| ss_hot | 0.527 V | 0.984 V |
-| ss_cold | 0.445 V | 1.12 V |
-| ff_cold | 0.832 V | 1.02 V |
+| tt | 0.797 V | 1.02 V |
+| ss_hot | 0.609 V | 0.984 V |
+| ss_cold | 0.527 V | 1.12 V |
+| ff_cold | 1.02 V | 1.02 V |
 
-Source: extracted core, make offset, run on 2026-12-21. A "≥" figure is the end of the search, where no failure was found.
+Source: extracted core, make offset, run on 2026-12-22. A "≥" figure is the end of the search, where no failure was found.
 
 ## Open bias pin
 
@@ -214,12 +212,12 @@ With nothing driving ibias the starved legs carry no current, and the bias-loss 
 
 | Corner | tplh | tphl |
 |---|---|---|
-| tt | 1.67 ns | 1.67 ns |
-| ss_hot | 2.20 ns | 2.24 ns |
-| ss_cold | 1.92 ns | 2.06 ns |
-| ff_cold | 1.38 ns | 1.35 ns |
+| tt | 1.70 ns | 1.67 ns |
+| ss_hot | 2.24 ns | 2.30 ns |
+| ss_cold | 1.98 ns | 2.07 ns |
+| ff_cold | 1.41 ns | 1.32 ns |
 
-Source: extracted core, make bias_delay, run on 2026-12-21.
+Source: extracted core, make bias_delay, run on 2026-12-22.
 
 ## Duty transfer
 
@@ -227,16 +225,16 @@ Source: extracted core, make bias_delay, run on 2026-12-21.
 
 | Code | Output minus input high time (ps) |
 |---|---|
-| 0 | 195 |
-| 1 | 100 |
-| 2 | 43 |
-| 3 | 6 |
-| 4 | −22 |
-| 5 | −42 |
-| 6 | −58 |
-| 7 | −71 |
+| 0 | 187 |
+| 1 | 88 |
+| 2 | 29 |
+| 3 | −10 |
+| 4 | −39 |
+| 5 | −59 |
+| 6 | −76 |
+| 7 | −89 |
 
-Source: model, make duty, run on 2026-12-21.
+Source: model, make duty, run on 2026-12-22.
 
 ![output duty against input duty for every trim code](plots/duty.png)
 

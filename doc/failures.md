@@ -132,7 +132,13 @@ Fix: the driver's stages were skewed towards the gate's rising edge and its outp
 
 With the first two leaker diodes cut to 0.42/2 um, hold asserted within 0.60 us of a VDDL collapse at ss_hot on the schematic but only after 1.37 us on the extracted core, past the 1 us of the brownout row. The node absent carries about 28 fF of routed wiring (it runs from the sense NMOS in the edge-detector band to the leaker rows at the top), which the leaker's 0.11 uA at ss_hot must charge by about 1 V.
 
-Fix: XM3 and XM4 at 0.42/1 um and XM5 at 0.42/10 um. The leaker now draws 0.26 to 1.06 uA, hold asserts within 0.61 us at ss_hot on the extracted core, and the late-VDDL powerup instance still peaks at 18 mV.
+Fix: at first XM3 and XM4 at 0.42/1 um and XM5 at 0.42/10 um, which gave 0.61 us at ss_hot with 0.26 to 1.06 uA of leaker current. The next note replaced it.
+
+## Monitor never asserted at VDDH 4.5 V and 0 C
+
+`make corners` ran the new brownout bench at the crossings, and at sf_strong_cold and ss_low_cold (VDDH 4.5 V, 0 C) the gate stayed at VDDH through the whole 3 us outage. Three diodes in series can lift absent only to about VDDH minus three PMOS thresholds, near 1.1 V there, which is not above the trip of the hold drive. The signoff corners never combine 4.5 V with 0 C, so they did not show it.
+
+Fix: the leaker is two diodes of 0.42/20 um. Hold now asserts within 0.37 us of a collapse at the signoff corners and within 0.41 us at every crossing, the leaker draws 0.30 to 0.84 uA (less than the short three-diode leaker at ff_cold), and the late-VDDL powerup instance still peaks at 18 mV.
 
 ## Two 5 V NMOS on one guard ring
 

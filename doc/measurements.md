@@ -13,12 +13,12 @@ Each target builds the extraction first if needed and runs `python3 -m gatedrive
 
 | Target | Decks | Runs | Wall time |
 |---|---|---|---|
-| offset | benches/vssh_offset.sp | 72 | 2 min 48 s |
-| steps | benches/step_survival.sp | 104 | 5 min 19 s |
-| pulses | benches/pulse_width.sp | 80 | 2 min 41 s |
-| bias_delay | benches/bias_open_delay.sp, benches/delay.sp | 8 | 24 s |
+| offset | benches/vssh_offset.sp | 72 | 2 min 54 s |
+| steps | benches/step_survival.sp | 104 | 6 min 55 s |
+| pulses | benches/pulse_width.sp | 80 | 3 min 9 s |
+| bias_delay | benches/bias_open_delay.sp, benches/delay.sp | 8 | 27 s |
 
-The wall times are for three simulations at a time on the shared 8-core machine. The corners load only the process section of the kit library, with typical passives, which is enough because the macro has no kit resistor or capacitor.
+The wall times are for three simulations at a time on the shared 8-core machine, with a second target running beside each. The figures below come from these runs on 2026-12-22, on the core with state refresh and the driver with its output pair at 120/320 um. The corners load only the process section of the kit library, with typical passives, which is enough because the macro has no kit resistor or capacitor.
 
 | Corner | Process | VDDL (V) | VDDH (V) | Temperature (C) |
 |---|---|---|---|---|
@@ -39,13 +39,14 @@ VSSH is held at a static offset from VSSL, and VDDH is stacked on VSSH, so the 5
 
 | Corner | VSSH above VSSL (V) | VSSH below VSSL (V) |
 |---|---|---|
-| tt | 0.668 | 1.020 |
-| ss_hot | 0.527 | 0.984 |
-| ss_cold | 0.445 | 1.125 |
-| ff_cold | 0.832 | 1.020 |
+| tt | 0.797 | 1.020 |
+| ss_hot | 0.609 | 0.984 |
+| ss_cold | 0.527 | 1.125 |
+| ff_cold | 1.020 | 1.020 |
 
 - Every corner switches at 0 V.
-- Above VSSL the limit is the overdrive of the pulsed pull-downs, whose gate pulse is referred to VSSL. ss_cold is the worst case at 0.445 V, below the 0.5 V of the supply-step row, which bears out R4 of the design review. Switching is therefore specified with the grounds together. Past the limit the latch no longer flips on any edge, so the gate stays where it was.
+- Above VSSL the limit is the overdrive of the pulsed pull-downs, whose gate pulse is referred to VSSL. ss_cold is the worst case at 0.527 V. Before state refresh it was 0.445 V, below the 0.5 V of the supply-step row, as R4 of the design review foresaw. A pulse now lasts until the latch reads the input's state, so a weak pull-down has as long as it needs, and the limit rose by 80 to 190 mV. Switching is still specified with the grounds together.
+- Past the limit the latch no longer flips, and the pulse that cannot flip it stays on for as long as the input holds its level. It draws 0.28 mA from VDDH at ss_cold with VSSH 0.55 V above VSSL, 0.14 mA at tt with 0.85 V, and less as the offset grows (12 uA at 0.8 V at ss_cold), from copies of the vssh_offset deck with the supply currents saved, outside the target.
 - Below VSSL the pulsed and static pull-downs, whose gates idle at VSSL, start to conduct near 1 V and hold the low latch node down. The gate then stays at VSSH, which is the safe state.
 
 ## Supply steps
@@ -54,29 +55,29 @@ Two instances share the supplies, one with the input high and one with the input
 
 | Corner | VDDH, 2 ns (V) | VDDH, 0.2 ns (V) | VSSH, 2 ns (V) | VSSH, 0.2 ns (V) |
 |---|---|---|---|---|
-| tt | at least 4 | 1.266, undecided | 1.047 | 1.047 |
-| ss_hot | at least 4 (3.5 down) | 1.102, undecided | 1.047 | 1.047 |
-| ss_cold | at least 4 | 1.211, undecided | 1.156 | 1.156 |
-| ff_cold | at least 4 | 1.266, undecided | 1.047 | 1.047 |
+| tt | at least 4 | 1.211, undecided | 1.047 | 1.047 |
+| ss_hot | at least 4 (3.5 down) | 1.156, undecided | 1.047 | 1.047 |
+| ss_cold | at least 4 | 1.320, undecided | 1.156 | 1.156 |
+| ff_cold | at least 4 | 1.375, undecided | 1.047 | 1.047 |
 
 - In 2 ns both latches ride out VDDH steps of 4 V at every corner.
 - The VSSH limit is set by the downward step and does not depend on the edge. As in R13 of the design review, the pull-downs whose gates idle at VSSL conduct once VSSH falls about 1 V below VSSL. The instance with the input high loses its state first, and in all but one run it ends with q low (gate off). At the limit the loss builds up over 11 to 19 ns of the 20 ns step, so a longer step would fail at a smaller amplitude. The static case is the offset sweep above.
-- The VDDH search with 0.2 ns edges is undecided at every corner. ngspice stops with "timestep too small" on the falling VDDH edge once VDDH falls at 5.8 V/ns (ss_hot) to 6.6 V/ns (tt, ff_cold), so the figure is the largest step that ran. The latches held in every run that finished. The stall comes from the instance whose gate is high, where the 10 pF load must discharge into the falling VDDH through the driver's output PMOS. In diagnostic runs outside the targets the same step ran through with the 10 pF load replaced by the 1 pF pad alone, stalled on the schematic core as well, and stopped the same way or ran past 60 s with changes of abstol, reltol, gmin, rshunt and the integration method.
+- The VDDH search with 0.2 ns edges is undecided at every corner. ngspice stops with "timestep too small" on the falling VDDH edge once VDDH falls at 6.1 V/ns (ss_hot) to 7.1 V/ns (ff_cold), so the figure is the largest step that ran. The latches held in every run that finished. The stall comes from the instance whose gate is high, where the 10 pF load must discharge into the falling VDDH through the driver's output PMOS. In diagnostic runs outside the targets, on the core before state refresh, the same step ran through with the 10 pF load replaced by the 1 pF pad alone, stalled on the schematic core as well, and stopped the same way or ran past 60 s with changes of abstol, reltol, gmin, rshunt and the integration method.
 
 ## Shortest pulses
 
-Each run holds one low or one high input pulse, 13 ns after the setting edge, at trim code 0. The width is set at the source and measured at in (50 % to 50 %). A run passes when the gate reaches the pulse's rail (below 0.5 V for a low pulse, above 90 % of VDDH for a high one) and ends on the other rail, 25 ns or more after the pulse. The source width is searched from 10 ns down to 0.2 ns in 8 steps (0.038 ns), and the CSV gives the width at in of the shortest run that passed.
+Each run holds one low or one high input pulse, 13 ns after the setting edge, at trim code 0. The width is set at the source and measured at in (50 % to 50 %). A run passes when the gate reaches the pulse's rail (below 0.5 V for a low pulse, above 90 % of VDDH for a high one) and ends on the other rail, 25 ns or more after the pulse. The source width is searched from 10 ns down to 0.05 ns in 8 steps (0.039 ns), below the shortest pulse that the input buffer still passes, and the CSV gives the width at in of the shortest run that passed and the number of runs that left the gate held at the pulse's rail.
 
-| Corner | Low pulse (ns) | High pulse (ns) |
-|---|---|---|
-| tt | 0.904 | 0.874 |
-| ss_hot | 1.243 | 1.109 |
-| ss_cold | 1.345 | 0.315 |
-| ff_cold | 1.065 | 0.751 |
+| Corner | Low pulse (ns) | High pulse (ns) | Runs that held the gate |
+|---|---|---|---|
+| tt | 0.998 | 0.812 | 0 |
+| ss_hot | 0.877 | 0.895 | 0 |
+| ss_cold | 0.980 | 0.520 | 0 |
+| ff_cold | 0.890 | 0.726 | 0 |
 
-- The 10 ns pulse of the specification passes at every corner, with a margin of more than 7 times.
-- Low pulses need more width than high ones, because the starved stage delays only the falling edge. A low pulse reaches the edge detector shortened by the starved delay, a high pulse lengthened by it.
-- Below these widths the gate does not always come back. Low pulses of 0.78 to 1.31 ns at tt, ss_hot and ss_cold left the gate at VSSH with the input high, which misses a cycle but is safe. High pulses of 0.22 ns at ss_hot and of 0.23 and 0.27 ns at ss_cold left the gate at VDDH with the input low until the end of the run, which holds the switch on. This is written down in the note Design failures, under "Gate held at VDDH after a high input glitch".
+- The 10 ns pulse of the specification passes at every corner, with a margin of 10 times.
+- No run of the search left the gate held. A shorter pulse is dropped, and the gate ends at the input's level, because each set or reset pulse lasts until the latch reads the input's state. The glitch bench of `signoff run` makes the same check on 30 fixed widths from 0.05 to 3 ns at every corner and on 20 mismatch samples at each slow corner, with no stuck case.
+- Before state refresh the same search found gates held after low pulses of 0.78 to 1.31 ns and after high pulses of 0.22 to 0.27 ns at the slow corners (note Stuck states after short pulses at every corner, in Design failures). The low pulses now pass from 0.88 to 1.00 ns and the high ones from 0.52 to 0.90 ns.
 
 ## Delay with ibias open
 
@@ -84,12 +85,12 @@ Nothing drives ibias, and the deck is otherwise the delay bench: one rising and 
 
 | Corner | tplh, ibias open (ns) | tphl, ibias open (ns) | tplh, 10 uA (ns) | tphl, 10 uA (ns) |
 |---|---|---|---|---|
-| tt | 1.674 | 1.672 | 1.674 | 1.870 |
-| ss_hot | 2.201 | 2.241 | 2.201 | 2.380 |
-| ss_cold | 1.917 | 2.059 | 1.917 | 2.303 |
-| ff_cold | 1.380 | 1.354 | 1.380 | 1.569 |
+| tt | 1.695 | 1.674 | 1.695 | 1.881 |
+| ss_hot | 2.236 | 2.302 | 2.236 | 2.445 |
+| ss_cold | 1.979 | 2.066 | 1.979 | 2.316 |
+| ff_cold | 1.414 | 1.318 | 1.414 | 1.549 |
 
-With ibias open the bias-loss detector shorts the starved node to VSSL, so the falling edge skips the starved delay and arrives 0.14 to 0.24 ns earlier than at code 0 with 10 uA. The rising edge does not pass the starved stage and is unchanged. The trim has no effect while ibias is open, and the skew tplh − tphl is then between −142 ps (ss_cold) and +26 ps (ff_cold). Both delays stay within the specification's 3.5 ns.
+With ibias open the bias-loss detector shorts the starved node to VSSL, so the falling edge skips the starved delay and arrives 0.14 to 0.25 ns earlier than at code 0 with 10 uA. The rising edge does not pass the starved stage and is unchanged. The trim has no effect while ibias is open, and the skew tplh − tphl is then between −87 ps (ss_cold) and +96 ps (ff_cold). Both delays stay within the specification's 3.5 ns.
 
 ## What was not run
 
@@ -98,4 +99,4 @@ With ibias open the bias-loss detector shorts the starved node to VSSL, so the f
 - A ground offset with VDDH held against VSSL. The offset sweep moves VDDH with VSSH.
 - The steps up and down are judged together in one run, so the CSV does not say which direction set a limit. The bullets above come from the run folders of `make steps`.
 - VDDH steps in 0.2 ns above the amplitudes in the table, which ngspice did not finish.
-- Pulses shorter than 0.2 ns at the source, and the full range of widths for which a high pulse leaves the gate at VDDH. Only the bisection's points were run, and the held gate was followed only to the end of each run.
+- Widths between the bisection's points. Only those points were run here, and the glitch bench covers its own fixed widths.

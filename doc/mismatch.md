@@ -10,14 +10,19 @@ The target runs the distortion and function benches with `signoff sim runs/cross
 
 ## Results
 
-The run with the extracted core took 2.0 min of wall time on 8 cores for 40 samples of each bench.
+The run with the extracted core took 2.9 min of wall time on 8 cores, beside another run of four simulations, for 40 samples of each bench.
 
 | Figure | ss_hot | ss_cold |
 |---|---|---|
-| trim code chosen at the trim condition | 3, and 2 on two samples | the same |
-| residual at the trim condition | −15.9 to +16.8 ps | the same |
-| trimmed distortion | 13.4 to 48.6 ps | −115.1 to −72.2 ps (sample 18 worst) |
-| samples outside ±80 ps | 0 | 15 of 20 |
+| trim code chosen at the trim condition | 3 on 17 samples, 4 on two and 2 on one | the same |
+| residual at the trim condition | −15.0 to +13.3 ps | the same |
+| trimmed distortion | −19.6 to +23.5 ps | −55.5 to −22.9 ps (sample 3 worst) |
+| one sigma of the trimmed distortion | 11.4 ps | 11.6 ps |
+| samples outside ±80 ps | 0 | 0 |
 | missed edges in the function pattern | 0 | 0 |
 
-Every sample meets ±200 ps and misses no edge. The ±80 ps stretch is missed at ss_cold by 15 of the 20 dies, because the drift of the trimmed distortion from the trim condition to ss_cold (Trimmed distortion across the corners) is about −93 ps even without mismatch, and mismatch spreads it by 13.8 ps (one sigma). Per-sample values are in build/mismatch-extracted/spec/values.csv after a run.
+Every sample meets ±200 ps and the ±80 ps stretch, and misses no edge. The drift from the trim condition to ss_cold is about −37 ps without mismatch (Trimmed distortion across the corners), and mismatch spreads it by 11.6 ps (one sigma), so the worst die keeps 24.5 ps to the stretch. Per-sample values are in build/mismatch-extracted/spec/values.csv after a run.
+
+Before state refresh and the skewed driver, the same run gave 13.4 to 48.6 ps at ss_hot and −115.1 to −72.2 ps at ss_cold, with 15 of the 20 dies at ss_cold outside ±80 ps.
+
+The glitch train runs on 20 samples at each slow corner inside `signoff run` itself (the row glitch_stuck_mismatch), not in this target.
