@@ -16,12 +16,12 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - At ss_hot the first budget gave a starved delay of 0.55 ns against a skew of 0.20 ns. No base leg gave both steps under 100 ps and D(7) > 0, so every process trimmed to code 7 and ff_cold missed ±200 ps.
      - serious
      - Base leg of 3 units, the skew placed between the starved delay at codes 6 and 1 at tt, ss and ff, and a search that stays within codes 0 to 7 and fails at an end code with its residual outside the limit.
-     - The distortion bench, which prints d0_ps < 0 < d7_ps at the trim condition. The fitted skew of 262 to 289 ps against a window of 160 to 360 ps, from ``make sim`` at tt, ss and ff (README). The trim tests with a known a + b/I law and an out-of-range law that must fail.
+     - The distortion bench, which prints d0_ps < 0 < d7_ps at the trim condition. The fitted skew of 201 to 240 ps against the window between t(6) and t(1) of each process (129 to 291 ps at tt, 117 to 264 ps at ff), from ``make sim VIEW=extracted`` at tt, ss and ff (README). The trim tests with a known a + b/I law and an out-of-range law that must fail.
    * - R2
      - About 30 us of simulated time per run, most of it in 4 us decks, would cost about an hour for one extracted function run and break CI's limit once faults rerun it.
      - serious
      - function cut to 0.8 us and power to two 1 MHz periods, a maximum step in every deck, faults aimed at short rows only, and each bench's CPU time recorded.
-     - The CPU column of the README's bench table, and the wall time of each CI run (48 s for ``make check`` with the core extracted and both planted faults).
+     - The CPU column of the README's bench table, and the wall time of each CI run (129 s for ``.ci/run`` in a fresh clone with the core extracted and the four planted faults).
    * - R3
      - A drawn core with every NMOS in the common p-substrate would short vssh to vssl, fail LVS, and make the ground-step row impossible to simulate.
      - serious
@@ -51,12 +51,12 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - 35 mA into 11 pF gives at least 1.13 ns of edge, not 1.2 ns.
      - minor
      - Budget corrected to 1.0 to 1.4 ns.
-     - rise_time and fall_time, 0.81 to 1.27 ns over the corners on the schematic.
+     - rise_time and fall_time, 0.59 to 0.94 ns over the corners with the core extracted and the output pair at 120/320 um.
    * - R9
      - A model whose falling delay is a + K/(3 + code), fitted from one core run at code 0, leaves K free. With K = 0 it matches at code 0 and passes a code-0 delay row, while at code 7 the transistors are about 0.25 ns faster, a 12 % error, and the duty sweep shows one curve for all eight codes.
      - serious
      - a and K come from core runs at codes 0 and 7, and the model bench compares the model with the transistors at both codes and reports the largest error.
-     - The model bench in ``signoff run signoff/bondpadgatedriver.toml``, which fits a and K from the extracted core at codes 0 and 7 and compares at codes 0, 3 and 7: model_delay 2.53 % at worst (ss_cold), with k_fall 1.07 to 1.64 ns across the corners. tests/test_model.py (a known law recovered, a doubled delay caught, codes in the wrong order failing).
+     - The model bench in ``signoff run signoff/bondpadgatedriver.toml``, which fits a and K from the extracted core at codes 0 and 7 and compares at codes 0, 3 and 7: model_delay 2.75 % at worst (ff_cold), with k_fall 1.13 to 1.66 ns across the corners. tests/test_model.py (a known law recovered, a doubled delay caught, codes in the wrong order failing).
    * - R10
      - With nothing driving ibias the starved stage had no path to vssl, so the function deck at tt missed all seven falling edges and left the gate at 5.0 V. A boost switch held on shorts the converter's input through its inductor.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - Fitted through codes 0 and 7, a model whose falling delay is linear in the code misses t(3) by about 134 ps at tt, and one that ignores the code by up to 168 ps. That is 6 to 10 % of the delay, inside model_delay's 10 %, so the per-cent row alone cannot see a wrong trim law.
      - serious
      - The model's falling delay is a + K/(3 + code), and the model bench also compares the distortion D of the model and of the transistors at codes 0, 3 and 7, code 3 held out of the fit. The project's own row d_error_ps holds the largest difference within 60 ps.
-     - The model bench in ``signoff run signoff/bondpadgatedriver.toml`` at every corner on the extracted core: d_error_ps 38.0 ps and model_delay 2.53 % at worst, both at ss_cold. tests/test_model.py (a known law recovered, a doubled delay and swapped edges caught). The msb_switch_grounded fault, which moves the fitted k_fall and fails d_error_ps with 99.9 ps at ss_cold.
+     - The model bench in ``signoff run signoff/bondpadgatedriver.toml`` at every corner on the extracted core: d_error_ps 36.2 ps at worst (ss_cold) and model_delay 2.75 % (ff_cold). tests/test_model.py (a known law recovered, a doubled delay and swapped edges caught). The msb_switch_grounded fault, which moves the fitted k_fall (1.66 to 1.29 ns at ss_cold) and fails d_error_ps with 99.0 ps at ss_cold.
    * - R17
      - A lockout whose assert threshold is bounded only through its release and hysteresis may assert at 4.15 V. At ss_hot the specification's 0.5 V step takes VDDH − VSSH from 4.5 to 4.0 V, the gate falls 4 V from its rail and the latch fights the set pulse.
      - serious

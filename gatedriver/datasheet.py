@@ -440,7 +440,7 @@ PORTS = [
     ["ibias", "input", "VDDL", "drain and gate of a diode-connected nfet_01v8", f"{IBIAS_UA} uA into the pin, open turns on the bias-loss bypass"],
     ["gate", "output", "VDDH", "drains of nfet_g5v0d10v5 and pfet_g5v0d10v5", "to the bond pad and the switch gate, follows in"],
     ["vddl", "supply", "VDDL", "pfet_01v8 sources and n-wells, gate of the monitor's nfet_g5v0d10v5", "input-side supply"],
-    ["vssl", "supply", "VDDL", "nfet_01v8 sources, the substrate, the monitor's nfet_g5v0d10v5", "input-side ground"],
+    ["vssl", "supply", "VDDL", "nfet_01v8 sources, the substrate, the sources of the monitor's and the down-shifter's nfet_g5v0d10v5", "input-side ground"],
     ["vddh", "supply", "VDDH", "pfet_g5v0d10v5 sources and n-wells, the deep n-well ring", "gate-drive supply"],
     ["vssh", "supply", "VDDH", "nfet_g5v0d10v5 sources and the isolated p-well", "gate-drive ground"],
 ]
@@ -451,7 +451,7 @@ def ports_section():
 
 {table(["Port", "Direction", "Domain", "Devices on the pin", "Description"], PORTS)}
 
-The 1.8 V side uses nfet_01v8 and pfet_01v8, and the 5 V side uses the g5v0d10v5 devices. No document of the project gives absolute maximum ratings, so none are stated here, and every pin must stay within the operating range of its device class. The VDDL monitor senses vddl against vssl through a 5 V NMOS, which is the only g5v0d10v5 device on the VDDL pins."""
+The 1.8 V side uses nfet_01v8 and pfet_01v8, and the 5 V side uses the g5v0d10v5 devices. No document of the project gives absolute maximum ratings, so none are stated here, and every pin must stay within the operating range of its device class. The VDDL monitor senses vddl against vssl through a 5 V NMOS, and the down-shifter reads the latch through two 5 V NMOS with their sources on vssl. These three are the only g5v0d10v5 devices on the VDDL pins."""
 
 
 def result_rows(lines):

@@ -33,7 +33,7 @@ bondpadgatedriver is a SKY130 hard macro that drives the gate of the off-chip sw
 | idle_vddh (the project's own row) | at most 2 uA | 0.84 uA | ff_cold | met |
 | core_delay_rise, core_delay_fall (core alone, signoff/core.toml) | at most 1.5 ns | 1.31 and 1.36 ns | ss_hot, ss_cold | met |
 
-The core passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 6150 um2. The four planted faults are caught. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list.
+The core passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 6075 um2. The four planted faults are caught. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list.
 
 The signoff report labels the rows of the macro "on the schematic" because the driver stays a schematic. In those runs the core netlist is the extraction, with its 89 devices and 284 wiring capacitors. The datasheet (doc/datasheet.md, built by `make datasheet` from the same run) gives every row at every corner, the model's parameters, and the figures measured for it: the shortest pulses, the largest supply steps and ground offset that the latch survives, the delays with ibias open and the duty transfer.
 
@@ -101,7 +101,7 @@ The four datasheet sweeps (`make offset`, `make steps`, `make pulses` and `make 
 | vddl, vssl | supply | | input-side supply and ground, vssl is the substrate |
 | vddh, vssh | supply | | gate-drive supply and its own ground |
 
-Code 0 (the always-on base leg of 3 units alone) gives the longest falling delay and code 7 the shortest. The 5 V NMOS bulks are on vssh, because they sit in an isolated p-well in the drawn core, except the VDDL monitor's sense NMOS, which sits on the vssl substrate.
+Code 0 (the always-on base leg of 3 units alone) gives the longest falling delay and code 7 the shortest. The 5 V NMOS bulks are on vssh, because they sit in an isolated p-well in the drawn core, except the VDDL monitor's sense NMOS and the down-shifter's two NMOS, which sit on the vssl substrate.
 
 ## Blocks
 
@@ -206,7 +206,7 @@ Floorplan, from the top, with x = 0 as the latch's mirror axis:
 - The AOI PMOS are drawn finger by finger on one shared guard ring, because the generator alternates the gate contacts of short multi-finger devices. LVS merges the fingers.
 - Every device has its own guard ring. The rings of a row merge through its well, and the source of every device on the row's supply ties its ring to that supply.
 - The sense NMOS keeps its own guard ring 2.7 um from the down-shifter's XH1, because on one shared ring their HV implants would break the 0.7 um spacing rule.
-- The core is 6150 um2 (`signoff run signoff/core.toml`). Its extraction (`make extract`, build/extracted/core.spice) carries 5 to 18 fF of wiring on each signal node of the signal path (set and reset are the largest, q and qb 13 to 14 fF with the read-back spines) and up to 28 fF on the monitor's slow nodes.
+- The core is 6075 um2 (`signoff run signoff/core.toml`). Its extraction (`make extract`, build/extracted/core.spice) carries 5 to 18 fF of wiring on each signal node of the signal path (set and reset are the largest, q and qb 13 to 14 fF with the read-back spines) and up to 28 fF on the monitor's slow nodes.
 
 ![layout of the core](doc/plots/layout.png)
 
@@ -236,7 +236,7 @@ The CPU times are ngspice's user time for one run at tt with the core extracted,
 
 The glitch bench checks the gate 10 ns after the input's last edge of each pulse, at the input's level (below 0.5 V, or above 90 % of VDDH), and stuck counts the pulses after which it is not. A pulse that the gate does not carry to its far rail is dropped, and the bench prints the widest dropped pulse of each polarity and the furthest such a pulse took the gate (runt_high_v, and runt_low_v as a distance from VDDH), which vary with mismatch. fall_ns counts from the start of the collapse until the gate stays below 0.5 V through the outage, return_ns from VDDL back at its level until the gate stays above 90 % of VDDH, and late_high_ns the same for the late-VDDL instance with in high. hold_fight_ua is the largest 10 ns average of VDDH current while VDDL returns, until q passes 10 % of VDDH. The idle currents are averaged over 100 ns on the simulator's own time points.
 
-`.ci/run` in a fresh clone with an empty HOME took CITIME of wall time on 8 cores, both configurations and the four planted faults included.
+`.ci/run` in a fresh clone with an empty HOME took 129 s of wall time on 8 cores, both configurations and the four planted faults included.
 
 ## Planted faults
 

@@ -62,7 +62,7 @@ A trim at 27 C and nominal supplies cannot remove any of this. The stretch needs
 
 ## Attempts
 
-Each attempt was simulated with `gatedriver/sim.py` (the decks of `make sim`) at the trim condition of tt, ss and ff and at the four corners, with the core extracted. The production procedure chose the code at each process.
+Each attempt was simulated with `gatedriver/sim.py` (the decks of `make sim`) at the trim condition of tt, ss and ff and at the four corners, with the core extracted. The production procedure chose the code at each process. Attempt 4's row comes from the `signoff run` of the README's status table, which runs the same decks.
 
 | Attempt | Change | Codes tt, ss, ff | Residuals (ps) | tt | ss_hot | ss_cold | ff_cold | Stretch |
 |---|---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ We kept attempt 1 until state refresh was built. It met every other row at every
 
 **Attempt 4.** State refresh rewrote the edge detector, and the set and reset paths were given equal depth at the same time. Before, set started one inverter after the input (inb) and reset two (inbb), so the reset path carried one more VDDL stage. Now inb comes from an inverter and inp from an always-on pass gate, and each pulse starts one VDDL stage after the input. On the redrawn core at ss_hot the pass gate took about 125 ps off the reset path inside the edge detector, but its load slowed delayed by 65 to 80 ps on both edges, and the read-back wiring added 4.4 fF to q and qb, which slowed the rising q by about 70 ps. The rising delay grew by 216 ps while the falling delay stayed where it was (a copy of the delay deck with the inner nodes saved, old and new extraction). The skew outgrew the trim window: every process trimmed to code 0 (D(0) = −27 ps at tt) and ss_cold read −163 ps. The driver's stages were then skewed towards the gate's rising edge (stage 1 NMOS 2 um and PMOS 3.2 um, stage 2 4.5/19 um, stage 3 30/52 um) and the output pair widened to 120/320 um, which keeps the falling delay at code 0 at ss_hot under 2.5 ns (2.445 ns). The null moved to codes 2 (tt), 3 (ss) and 1 (ff), and every corner met ±80 ps. Every row of both configurations was met in the same `signoff run` (the README's status table).
 
-We keep attempt 4. The drift from the trim condition at ss, code 3, extracted core (`gatedriver/commands.py` Distortion at each condition, one condition at a time, ps):
+We keep attempt 4. The drift from the trim condition at ss, code 3, extracted core of the final design (the distortion deck through `gatedriver/commands.py` at each condition, one condition at a time, ps):
 
 | Condition | ss_hot | ss_cold | 85 C | 0 C | VDDL 1.62 V | VDDL 1.98 V | VDDH 4.5 V | VDDH 5.5 V |
 |---|---|---|---|---|---|---|---|---|
