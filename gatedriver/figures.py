@@ -142,7 +142,7 @@ def held_above(t, gate, level, start, name):
 # BROWN-OUT
 
 def brownout_figures(trace):
-    # VDDL leaves its level, stays at 0 V and comes back; the gate must fall within the
+    # VDDL leaves its level, stays at 0 V and comes back. The gate must fall within the
     # outage and follow the high input again once VDDL is back.
     t, vddl, gate = signal(trace, "time"), signal(trace, "v(vddl)"), signal(trace, "v(cap)")
     level = float(vddl[0])
@@ -208,8 +208,8 @@ def idle_figures(trace):
     for state, (start, stop) in IDLE_WINDOWS_S.items():
         if t[0] > start or t[-1] < stop - 1e-12:
             raise MeasureError(f"the trace does not cover the {state} window")
-        inside = waveform.extreme(t, vin, "min" if state == "high" else "max", start=start, stop=stop)
-        if (inside > vdd / 2) != (state == "high"):
+        least_level = waveform.extreme(t, vin, "min" if state == "high" else "max", start=start, stop=stop)
+        if (least_level > vdd / 2) != (state == "high"):
             raise MeasureError(f"the input is not {state} from {start * 1e9:g} to {stop * 1e9:g} ns")
         inside = (t >= start) & (t <= stop)
         for supply, source in (("vddh", "i(vh)"), ("vddl", "i(vl)")):
@@ -287,8 +287,8 @@ def glitch_figures(trace):
     stuck = 0
     dropped = {"high": 0.0, "low": 0.0}
     runt = {"high": 0.0, "low": 0.0}  # furthest the gate went on a pulse that it did not pass
+    answers = waveform.crossings(t, vin, vdd / 2, "either")
     for start, end, level in pulses:
-        answers = waveform.crossings(t, vin, vdd / 2, "either")
         probe = max([end, *answers[(answers >= start) & (answers <= end + GLITCH_MAX_S)]]) + GLITCH_PROBE_S
         if probe > t[-1]:
             raise MeasureError(f"the trace ends before the probe of the pulse at {start:.4g} s")
