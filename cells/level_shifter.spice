@@ -21,7 +21,7 @@ XN4 qb level vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.12
 * monitor's sense device. Both states are static, with no current.
 XH1 lo q vssl vssl sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matched pair, equal load on q and qb
 XH2 hi qb vssl vssl sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XH3 hi lo vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long, so the flip comes with q well below VDDH/2
+XH3 hi lo vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak, so the NMOS take over with the latch node near 2.8 V
 XH4 lo hi vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HOLD PULL-DOWN

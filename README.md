@@ -114,7 +114,7 @@ Code 0 (the always-on base leg of 3 units alone) gives the longest falling delay
 | driver | cells/driver.spice | four inverters tapered by about 4 and skewed towards the gate's rising edge, output pair 120 um NMOS and 320 um PMOS at L = 0.5 um, with its estimated wire load |
 | bondpadgatedriver | cells/bondpadgatedriver.spice | core, driver and the dummy load on qb |
 
-The down-shifter sits in level_shifter because its input devices are 5 V NMOS on the latch nodes. Like the monitor's sense NMOS they have their sources on vssl and are drawn on the substrate in the edge-detector band. With the input static the macro draws 0.30 uA (ss_hot), 0.51 uA (tt), 0.64 uA (ss_cold) and 0.84 uA (ff_cold) from VDDH, which is the monitor's leaker, and 10.8 to 12.3 uA from VDDL, of which 10 uA is the bias reference (the idle bench, extracted core).
+The down-shifter sits in level_shifter because its input devices are 5 V NMOS on the latch nodes. Like the monitor's sense NMOS they have their sources on vssl and are drawn on the substrate in the edge-detector band. Its PMOS are weak, so the NMOS take it over while the rising latch node is near 2.8 V. hi or lo then falls within 0.04 ns of the latch node passing VDDH/2 but rises 1.2 to 2.6 ns later, so a set or reset pulse ends 2 to 4 ns after the input edge instead of with the chain (a copy of the delay deck with the inner nodes saved, extracted core, tt, ss_cold and ff_cold). The longer pulse costs no delay and no static current, because the latch PMOS that it fought is already off. With the input static the macro draws 0.30 uA (ss_hot), 0.51 uA (tt), 0.64 uA (ss_cold) and 0.84 uA (ff_cold) from VDDH, which is the monitor's leaker, and 10.8 to 12.3 uA from VDDL, of which 10 uA is the bias reference (the idle bench, extracted core).
 
 ### Trim
 
