@@ -21,7 +21,7 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - About 30 us of simulated time per run, most of it in 4 us decks, would cost about an hour for one extracted function run and break CI's limit once faults rerun it.
      - serious
      - function cut to 0.8 us and power to two 1 MHz periods, a maximum step in every deck, faults aimed at short rows only, and each bench's CPU time recorded.
-     - The CPU column of the README's bench table, and the wall time of each CI run (129 s for ``.ci/run`` in a fresh clone with the core extracted and the four planted faults).
+     - The CPU column of the README's bench table, and the wall time of each CI run (127 s for ``.ci/run`` in a fresh clone with the core extracted and the four planted faults).
    * - R3
      - A drawn core with every NMOS in the common p-substrate would short vssh to vssl, fail LVS, and make the ground-step row impossible to simulate.
      - serious
