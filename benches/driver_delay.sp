@@ -5,7 +5,7 @@
 VH vddh 0 {vddh}
 VSH vssh 0 0
 .include latch_node.spice
-XDRV q gate vddh vssh driver
+XDRV q vssh gate vddh vssh driver
 XLOAD gate cap gate_load
 
 .control

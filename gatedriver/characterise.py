@@ -32,8 +32,10 @@ def latch_node_source(trace):
 
 def fit_blocks(condition, folder):
     """Core at codes 0 and 7, then the driver fed with the core's own q at code 0."""
+    # The core runs into the drawn driver itself, whose extracted input slowed q's rise by
+    # 35 to 45 ps against the copied first stage that core_delay loads it with.
     folder = Path(folder)
-    jobs = [lambda code=code: run("core_delay", condition, folder / f"core_code{code}", bits(code))
+    jobs = [lambda code=code: run("core_loaded", condition, folder / f"core_code{code}", bits(code))
             for code in model.FIT_CODES]
     traces = dict(zip(model.FIT_CODES, (waveform.load(path) for path in run_many(jobs, WORKERS))))
     core = {code: figures.core_delay_figures(trace) for code, trace in traces.items()}

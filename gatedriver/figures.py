@@ -256,6 +256,20 @@ def function_figures(trace):
     return {"errors": sum(margin < 0 for _, _, margin in margins), "margin_v": worst}
 
 
+def bond_wire_figures(trace):
+    # The supplies are read on the die, inside their bond wires.
+    t = signal(trace, "time")
+    vssh = signal(trace, "v(vssh)")
+    span = signal(trace, "v(vddh)") - vssh
+    return {
+        **function_figures(trace),
+        "span_max_v": waveform.extreme(t, span, "max"),
+        "span_min_v": waveform.extreme(t, span, "min"),
+        "vssh_max_v": waveform.extreme(t, vssh, "max"),
+        "vssh_min_v": waveform.extreme(t, vssh, "min"),
+    }
+
+
 # GLITCHES
 
 GLITCH_MAX_S = 5e-9  # source edges closer than this form one pulse
@@ -336,12 +350,14 @@ BENCHES = {
     "delay": delay_figures,
     "core_delay": core_delay_figures,
     "driver_delay": driver_delay_figures,
+    "driver_alone": driver_delay_figures,
     "short_pulse": short_pulse_figures,
     "supply_step": supply_step_figures,
     "powerup": powerup_figures,
     "power": power_figures,
     "function": function_figures,
     "bias_open": function_figures,
+    "bond_wire": bond_wire_figures,
     "glitch": glitch_figures,
     "brownout": brownout_figures,
     "idle": idle_figures,

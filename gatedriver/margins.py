@@ -28,6 +28,12 @@ PULSE_SHORTEST_NS = 0.05  # below what the input buffer still passes
 PULSE_LONGEST_NS = 10.0
 PULSE_STEPS = 8  # 0.039 ns
 
+WIRE_START_NH = 0.5
+WIRE_END_NH = 10.0
+WIRE_STEPS = 5  # 0.3 nH
+WIRE_REFERENCE_NH = 2.0
+RATED_SPAN_V = 5.5  # the 5 V devices' largest VDDH - VSSH
+
 
 # BISECTION
 
@@ -332,7 +338,47 @@ class BiasDelaySweep(Sweep):
         return Outcome([corner, formatted(open_["tplh_ns"]), formatted(open_["tphl_ns"])], remarks=(remark,))
 
 
-SWEEPS = {sweep.name: sweep for sweep in (OffsetSweep, StepSweep, PulseSweep, BiasDelaySweep)}
+class BondWireSweep(Sweep):
+    name = "bond_wire"
+    result = "bond_wire"
+    columns = ("corner", "largest_nh", "searched_to_nh", "span_max_v", "span_min_v", "vssh_max_v", "vssh_min_v")
+    notes = (
+        "Largest bond-wire inductance, the same on vddl, vssl, vddh, vssh and gate, at which the gate follows every",
+        "edge of the function pattern and VDDH - VSSH on the die stays within the 5 V devices' rated",
+        f"{RATED_SPAN_V:g} V (benches/bond_wire.sp). Each supply pair has 100 pF behind 0.2 ohm at the package,",
+        f"outside its wires. Bisection from {WIRE_START_NH:g} to {WIRE_END_NH:g} nH in {WIRE_STEPS} steps"
+        f" ({(WIRE_END_NH - WIRE_START_NH) / 2 ** WIRE_STEPS:.2f} nH).",
+        "largest_nh equal to searched_to_nh means at least that much, and none means that the start fails.",
+        f"The span and VSSH columns are the extremes on the die with {WIRE_REFERENCE_NH:g} nH on every pin.",
+    )
+
+    def cases(self):
+        return [(corner,) for corner in self.corners]
+
+    def measure(self, corner):
+        def run_at(inductance):
+            trace = self.simulate("bond_wire", corner, f"{inductance:.3f}nH", {"lbond": f"{inductance:.4f}n"})
+            result = figures.bond_wire_figures(trace)
+            self.log(f"{corner} {inductance:.3f} nH: {result['errors']} missed edges,"
+                     f" VDDH - VSSH {result['span_min_v']:.3f} to {result['span_max_v']:.3f} V")
+            return result
+
+        def passes(inductance):
+            result = run_at(inductance)
+            return result["errors"] == 0 and result["span_max_v"] <= RATED_SPAN_V
+
+        try:
+            reference = run_at(WIRE_REFERENCE_NH)
+        except (SimulationError, MeasureError) as error:
+            return Outcome([corner, "none", f"{WIRE_END_NH:g}", "none", "none", "none", "none"],
+                           f"{corner} at {WIRE_REFERENCE_NH:g} nH: {error}")
+        search = bisect(passes, WIRE_START_NH, WIRE_END_NH, WIRE_STEPS)
+        extremes = [formatted(reference[name]) for name in ("span_max_v", "span_min_v", "vssh_max_v", "vssh_min_v")]
+        return Outcome([corner, formatted(search.found, 2), f"{WIRE_END_NH:g}", *extremes],
+                       describe(f"{corner}, bond wires,", search, "nH"))
+
+
+SWEEPS = {sweep.name: sweep for sweep in (OffsetSweep, StepSweep, PulseSweep, BiasDelaySweep, BondWireSweep)}
 
 
 # RESULTS
@@ -341,7 +387,7 @@ def write_results(path, sweep, rows, failures, remarks=()):
     for row in rows:
         if len(row) != len(sweep.columns) or any("," in str(item) or not str(item) for item in row):
             raise ValueError(f"row {row!r} does not fit the columns {', '.join(sweep.columns)}")
-    about = ["Core as drawn and extracted (build/extracted/core.spice), driver as a schematic.", *sweep.notes,
+    about = ["Core and driver as drawn and extracted (build/extracted/core.spice and driver.spice).", *sweep.notes,
              *remarks, *(f"Failed: {failure}" for failure in failures)]
     records.write(path, sweep.columns, rows, sweep.name, f"python3 -m gatedriver.margins {sweep.name}", about)
 

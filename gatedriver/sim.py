@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CELLS = ROOT / "cells"
 TOP = CELLS / "bondpadgatedriver.spice"
-EXTRACTED_CORE = ROOT / "build" / "extracted" / "core.spice"
+EXTRACTED = ROOT / "build" / "extracted"
+LEAVES = ("core", "driver")
 LIMITS = ROOT / "signoff" / "bondpadgatedriver.limits.toml"
 MODEL_WRAPPER = ROOT / "model" / "bondpadgatedriver.spice"
 MODEL_OSDI = ROOT / "build" / "model" / "bondpadgatedriver.osdi"
@@ -66,14 +67,15 @@ def cell_netlist():
     return f".include {netlist}\n" if netlist else ""
 
 
-def core_file(view):
+def leaf_file(name, view):
     if view not in VIEWS:
         raise SimulationError(f"unknown view {view!r}, expected one of {', '.join(VIEWS)}")
     if view != "extracted":
-        return CELLS / "core.spice"
-    if not EXTRACTED_CORE.exists():
-        raise SimulationError(f"no extracted core at {EXTRACTED_CORE}, run make extract first")
-    return EXTRACTED_CORE
+        return CELLS / f"{name}.spice"
+    extracted = EXTRACTED / f"{name}.spice"
+    if not extracted.exists():
+        raise SimulationError(f"no extracted {name} at {extracted}, run make extract first")
+    return extracted
 
 
 def model_level(model):
@@ -86,23 +88,25 @@ def top_level(view, model=None):
     if view == "model":
         return model_level(model)
 
-    text = TOP.read_text().replace(".include core.spice", block("core", view))
-    return text.replace(".include driver.spice", block("driver", view))
+    text = TOP.read_text()
+    for name in LEAVES:
+        text = text.replace(f".include {name}.spice", block(name, view))
+    return text
 
 
 def block(name, view):
     # Under signoff the netlist already holds core and driver in the view that it judges.
     if os.environ.get("SIGNOFF_NETLIST"):
         return ""
-    return f".include {core_file(view) if name == 'core' else CELLS / f'{name}.spice'}"
+    return f".include {leaf_file(name, view)}"
 
 
 def deck(bench, condition, params=None, model=None):
     body = (BENCHES / f"{bench}.sp").read_text()
     title, _, body = body.partition("\n")
     body = body.replace(".include ../cells/bondpadgatedriver.spice", top_level(condition.view, model))
-    body = body.replace(".include ../cells/core.spice", block("core", condition.view))
-    body = body.replace(".include ../cells/driver.spice", block("driver", condition.view))
+    for name in LEAVES:
+        body = body.replace(f".include ../cells/{name}.spice", block(name, condition.view))
     body = body.replace(".include fixture.spice", f".include {BENCHES / 'fixture.spice'}")
     body = body.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     overrides = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())

@@ -1,4 +1,4 @@
-# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl
+# Run from build/layout/core: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/core.tcl
 
 set unit 0.005       ;# magic internal unit in um
 set pitch 0.6        ;# routing track pitch

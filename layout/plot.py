@@ -1,5 +1,6 @@
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 LAYERS = [  # GDS layer, datatype, colour, dither pattern
@@ -10,7 +11,20 @@ LAYERS = [  # GDS layer, datatype, colour, dither pattern
     (67, 20, 0x6080ff, 9),   # li
     (68, 20, 0x1090b0, 5),   # metal 1
     (69, 20, 0xd08010, 3),   # metal 2
+    (70, 20, 0x9040c0, 13),  # metal 3
 ]
+OUTLINE = (235, 0, 0x000000)  # leaf outlines and names, drawn into a copy only
+
+
+def mark_leaves(layout):
+    # Each leaf placed in the top cell gets its outline and its name.
+    top = layout.top_cell()
+    layer = layout.layer(OUTLINE[0], OUTLINE[1])
+    for instance in top.each_inst():
+        box = instance.dbbox()
+        top.shapes(layer).insert(db.DPath([box.p1, db.DPoint(box.left, box.top), box.p2,
+                                           db.DPoint(box.right, box.bottom), box.p1], 0.3))
+        top.shapes(layer).insert(db.DText(instance.cell.name, box.left + 1.0, box.top - 3.0))
 
 
 def render(gds, png, width=1200):
@@ -19,7 +33,8 @@ def render(gds, png, width=1200):
     view.max_hier()
     view.clear_layers()
     layout = view.cellview(0).layout()
-    for layer, datatype, colour, pattern in LAYERS:
+    mark_leaves(layout)
+    for layer, datatype, colour, pattern in LAYERS + [(*OUTLINE[:2], OUTLINE[2], 1)]:
         if layout.find_layer(layer, datatype) is None:
             continue
         props = lay.LayerPropertiesNode()
@@ -29,6 +44,9 @@ def render(gds, png, width=1200):
         props.dither_pattern = pattern
         view.insert_layer(view.end_layers(), props)
     view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "true")
+    view.set_config("default-text-size", "3")
+    view.set_config("text-color", "#000000")
     view.zoom_fit()
     box = view.box()
     height = int(width * box.height() / box.width())

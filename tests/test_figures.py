@@ -266,6 +266,30 @@ def test_function_without_input_edges_fails():
         figures.function_figures(trace(time, **{"in": np.zeros_like(time), "cap": np.zeros_like(time)}))
 
 
+def bond_wire_trace(vddh_peak, vssh_dip):
+    data = function_trace(False)
+    time = data["time"]
+    data["v(vddh)"] = ramp_wave(time, [(0, VDDH), (13e-9, VDDH), (14e-9, vddh_peak), (16e-9, VDDH), (200e-9, VDDH)])
+    data["v(vssh)"] = ramp_wave(time, [(0, 0), (63e-9, 0), (64e-9, 0.7), (65e-9, vssh_dip), (67e-9, 0), (200e-9, 0)])
+    return data
+
+
+@pytest.mark.parametrize("vddh_peak,vssh_dip,expected", [(5.6, -0.2, 5.6), (5.2, -0.6, 5.6), (5.3, -0.1, 5.3)])
+def test_bond_wire_span_takes_the_larger_of_both_rails(vddh_peak, vssh_dip, expected):
+    result = figures.bond_wire_figures(bond_wire_trace(vddh_peak, vssh_dip))
+    assert result["span_max_v"] == pytest.approx(expected, abs=2e-3)
+    assert result["span_min_v"] == pytest.approx(VDDH - 0.7, abs=2e-3)
+    assert (result["vssh_max_v"], result["vssh_min_v"]) == pytest.approx((0.7, vssh_dip), abs=2e-3)
+    assert result["errors"] == 0
+
+
+def test_bond_wire_without_vssh_fails():
+    data = bond_wire_trace(5.6, -0.2)
+    del data["v(vssh)"]
+    with pytest.raises(MeasureError):
+        figures.bond_wire_figures(data)
+
+
 # GLITCHES
 
 def glitch_trace(responses, probe_gap=10e-9):

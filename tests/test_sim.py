@@ -10,20 +10,25 @@ def test_schematic_view_includes_the_cells_by_path(monkeypatch):
     assert f".include {sim.CELLS / 'driver.spice'}" in text
 
 
-def test_extracted_view_takes_the_extracted_core(monkeypatch, tmp_path):
+def test_extracted_view_takes_both_extracted_leaves(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    extracted = tmp_path / "core.spice"
-    extracted.write_text(".subckt core\n.ends\n")
-    monkeypatch.setattr(sim, "EXTRACTED_CORE", extracted)
+    for name in ("core", "driver"):
+        (tmp_path / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
+    monkeypatch.setattr(sim, "EXTRACTED", tmp_path)
     text = sim.top_level("extracted")
-    assert f".include {extracted}" in text
-    assert "cells/core.spice" not in text
+    assert f".include {tmp_path / 'core.spice'}" in text
+    assert f".include {tmp_path / 'driver.spice'}" in text
+    assert "cells/core.spice" not in text and "cells/driver.spice" not in text
 
 
-def test_extracted_view_without_an_extraction_fails(monkeypatch, tmp_path):
+@pytest.mark.parametrize("missing", ["core", "driver"])
+def test_extracted_view_without_an_extraction_fails(monkeypatch, tmp_path, missing):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    monkeypatch.setattr(sim, "EXTRACTED_CORE", tmp_path / "missing.spice")
-    with pytest.raises(sim.SimulationError):
+    for name in ("core", "driver"):
+        if name != missing:
+            (tmp_path / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
+    monkeypatch.setattr(sim, "EXTRACTED", tmp_path)
+    with pytest.raises(sim.SimulationError, match=missing):
         sim.top_level("extracted")
 
 
@@ -79,11 +84,12 @@ def test_signoff_start_up_file_is_left_in_charge(monkeypatch):
 
 def test_block_benches_take_the_view_of_each_cell(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    extracted = tmp_path / "core.spice"
-    extracted.write_text(".subckt core\n.ends\n")
-    monkeypatch.setattr(sim, "EXTRACTED_CORE", extracted)
-    assert sim.block("core", "extracted") == f".include {extracted}"
-    assert sim.block("driver", "extracted") == f".include {sim.CELLS / 'driver.spice'}"
+    for name in ("core", "driver"):
+        (tmp_path / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
+    monkeypatch.setattr(sim, "EXTRACTED", tmp_path)
+    assert sim.block("core", "extracted") == f".include {tmp_path / 'core.spice'}"
+    assert sim.block("driver", "extracted") == f".include {tmp_path / 'driver.spice'}"
+    assert sim.block("driver", "schematic") == f".include {sim.CELLS / 'driver.spice'}"
     monkeypatch.setenv("SIGNOFF_NETLIST", "/somewhere/cells.spice")
     assert sim.block("core", "extracted") == ""
 

@@ -1,0 +1,501 @@
+# Run from build/layout/driver: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/driver.tcl
+
+set unit 0.005       ;# magic internal unit in um
+set split 0.8        ;# between the source and drain halves of a strip
+set gap 0.6          ;# between guard rings that cannot be shared
+set margin 1.5       ;# NMOS row to the edge of its deep n-well
+set overlap 0.925    ;# PMOS well over the deep n-well
+set keepout 3.0      ;# deep n-well to the cell's left and right edges
+set strap 4.0        ;# least met3 strap width: 60 mA peak at 67 um/A (14.9 mA/um)
+
+# DRAWING
+
+proc on_grid {value} {
+    global unit
+    return [expr {round($value / $unit) * $unit}]
+}
+
+proc draw_rect {layer x1 y1 x2 y2} {
+    box [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
+        [on_grid [expr {max($x1, $x2)}]]um [on_grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc draw_via {layer x y width height} {
+    draw_rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+proc label_port {name layer x y} {
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make
+}
+
+# DEVICES
+# The generator's tall li-to-m1 vias are the source and drain strips, short ones
+# the gate pads, and the row at the ring's m1 side is the guard ring.
+
+proc read_terminals {celldef} {
+    global unit
+    set file [open $celldef.mag]
+    set section ""
+    set vias {}
+    set lo {1e9 1e9}
+    set hi {-1e9 -1e9}
+    while {[gets $file line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> section]} continue
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            set fixed [list $a $b $c $d]
+        }
+        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} continue
+        if {$section ne "checkpaint"} {
+            set lo [list [expr {min([lindex $lo 0], $a)}] [expr {min([lindex $lo 1], $b)}]]
+            set hi [list [expr {max([lindex $hi 0], $c)}] [expr {max([lindex $hi 1], $d)}]]
+        }
+        if {$section eq "viali"} {
+            lappend vias [lmap v [list $a $b $c $d] {expr {$v * $unit}}]
+        }
+    }
+    close $file
+
+    set tallest 0
+    foreach v $vias { set tallest [expr {max($tallest, [lindex $v 3] - [lindex $v 1])}] }
+    set strips {}
+    set pads {}
+    foreach v $vias {
+        lassign $v a b c d
+        if {abs($d - $b - $tallest) < 1e-6} {
+            lappend strips [list [expr {($a + $c) / 2.0}] $b $d]
+        } else {
+            lappend pads [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
+        }
+    }
+    # ring vias sit on the outermost row, gate pads between it and the strips
+    set stripmid [expr {([lindex $strips 0 1] + [lindex $strips 0 2]) / 2.0}]
+    set far 0
+    foreach p $pads { set far [expr {max($far, abs([lindex $p 1] - $stripmid))}] }
+    set gates {}
+    set ring {}
+    foreach p $pads {
+        if {abs(abs([lindex $p 1] - $stripmid) - $far) < 1e-6} {
+            lappend ring $p
+        } else {
+            lappend gates $p
+        }
+    }
+    set extent [list [expr {[lindex $lo 0] * $unit}] [expr {[lindex $lo 1] * $unit}] \
+        [expr {[lindex $hi 0] * $unit}] [expr {[lindex $hi 1] * $unit}]]
+    return [dict create strips [lsort -real -index 0 $strips] gates [lsort -real -index 0 $gates] \
+        ring [lindex $ring 0 1] extent $extent fixed [lmap v $fixed {expr {$v * $unit}}]]
+}
+
+set generated {}
+set devices {}
+
+# NMOS have their gate pads on top and the ring's m1 below, PMOS the reverse. w is
+# the total width, as in the schematic.
+proc generate {kind type w nf} {
+    global generated
+    if {$kind eq "n"} {
+        set options {topc 1 botc 0 viagb 100 viagt 0}
+    } else {
+        set options {topc 0 botc 1 viagb 0 viagt 100}
+    }
+    set key "$type $w $nf"
+    if {![dict exists $generated $key]} {
+        set celldef [magic::gencell_makecell sky130::sky130_fd_pr__$type \
+            w [expr {$w / double($nf)}] l 0.5 nf $nf {*}$options]
+        writeall force $celldef
+        dict set generated $key [list $celldef [read_terminals $celldef]]
+    }
+    return [dict get $generated $key]
+}
+
+# Width and height of a device between its guard-ring lines.
+proc ring_size {kind type w nf} {
+    lassign [dict get [lindex [generate $kind $type $w $nf] 1] fixed] x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# Places a device centred on x with its guard-ring line at y = ring, and keeps its
+# terminals in cell coordinates.
+proc place {inst kind type w nf x ring} {
+    global devices
+    lassign [generate $kind $type $w $nf] celldef t
+    set dx [on_grid $x]
+    set dy [on_grid [expr {$ring - [dict get $t ring]}]]
+    box 0um 0um 0um 0um
+    getcell $celldef child 0 0 parent ${dx}um ${dy}um
+    identify $inst
+    select clear
+    lassign [dict get $t fixed] fx1 fy1 fx2 fy2
+    lassign [dict get $t extent] ex1 ey1 ex2 ey2
+    dict set devices $inst [dict create kind $kind ring $ring \
+        strips [lmap s [dict get $t strips] {list [expr {[lindex $s 0] + $dx}] \
+            [expr {[lindex $s 1] + $dy}] [expr {[lindex $s 2] + $dy}]}] \
+        gates [lmap g [dict get $t gates] {list [expr {[lindex $g 0] + $dx}] [expr {[lindex $g 1] + $dy}]}] \
+        left [expr {$dx + $fx1}] right [expr {$dx + $fx2}] \
+        box [list [expr {$dx + $ex1}] [expr {$dy + $ey1}] [expr {$dx + $ex2}] [expr {$dy + $ey2}]]]
+    # abutted rings join through their m1
+    draw_rect metal1 [expr {$dx + $fx1}] [expr {$ring - 0.115}] [expr {$dx + $fx2}] [expr {$ring + 0.115}]
+}
+
+proc get {inst key} {
+    global devices
+    return [dict get $devices $inst $key]
+}
+
+# Bounding box of the placed devices of one kind.
+proc row_box {kind} {
+    global devices
+    set boxes {}
+    dict for {inst d} $devices {
+        if {[dict get $d kind] eq $kind} { lappend boxes [dict get $d box] }
+    }
+    return [list [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]] [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] \
+        [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]] [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]]
+}
+
+# STRIPES
+# Each strip gets an m1 cover and a via1 column under an m2 stripe, at the ring end
+# for sources and at the gate end for drains. The columns run half the strip in
+# the output stage but only length elsewhere, because longer ones load n1 and n2.
+# m2 stays off the poly between the strips, for the same reason. Source stripes
+# run on to the row's ring line, and source strips reach the ring in m1. clear
+# keeps the drain stripes off the n3 bus.
+proc stripes {inst clear drains {length ""}} {
+    global devices split lines
+    set strips [get $inst strips]
+    lassign [lindex $strips 0] x low high
+    set mid [expr {($low + $high) / 2.0}]
+    set ring [get $inst ring]
+    set line [dict get $lines [get $inst kind]]
+    if {$length eq ""} { set length [expr {($high - $low - $split) / 2}] }
+    if {[get $inst kind] eq "p"} {
+        set source [list [expr {$high - $length}] $high $line]
+        set drain [list [expr {$low + $clear}] [expr {min($low + $clear + $length, $mid - $split / 2)}]]
+        set tie $high
+    } else {
+        set source [list $low [expr {$low + $length}] $line]
+        set drain [list [expr {max($high - $clear - $length, $mid + $split / 2)}] [expr {$high - $clear}]]
+        set tie $low
+    }
+    set index 0
+    foreach strip $strips {
+        set x [lindex $strip 0]
+        if {$index % 2} {
+            set role drains
+            lassign $drain y1 y2
+            set m1 $y1
+            set m2 $y2
+        } else {
+            set role sources
+            lassign $source y1 y2 far
+            set m1 [expr {min($y1, $far)}]
+            set m2 [expr {max($y2, $far)}]
+            draw_rect metal1 [expr {$x - 0.115}] $tie [expr {$x + 0.115}] $ring
+        }
+        incr index
+        if {$role eq "drains" && !$drains} continue
+        draw_rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+        draw_rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.04}] [expr {$x + 0.13}] [expr {$y2 - 0.04}]
+        draw_rect metal2 [expr {$x - 0.15}] $m1 [expr {$x + 0.15}] $m2
+        set rects [expr {[dict exists $devices $inst $role] ? [dict get $devices $inst $role] : {}}]
+        dict set devices $inst $role [lappend rects [list [expr {$x - 0.15}] $m1 [expr {$x + 0.15}] $m2]]
+    }
+}
+
+# Bounding box of a device's stripes of one role.
+proc span {inst role} {
+    set rects [get $inst $role]
+    return [list [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 0}]] [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 1}]] \
+        [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 2}]] [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 3}]]]
+}
+
+# m1 bar across the gate pads, grown away from the strips to hold a via1 row.
+proc gate_bar {inst} {
+    global devices
+    set gates [get $inst gates]
+    set x1 [expr {[lindex $gates 0 0] - 0.23}]
+    set x2 [expr {[lindex $gates end 0] + 0.23}]
+    set y [lindex $gates 0 1]
+    if {[get $inst kind] eq "p"} {
+        set y1 [expr {$y - 0.145}]
+        set y2 [expr {$y + 0.115}]
+    } else {
+        set y1 [expr {$y - 0.115}]
+        set y2 [expr {$y + 0.145}]
+    }
+    draw_rect metal1 $x1 $y1 $x2 $y2
+    dict set devices $inst gate [list $x1 $y1 $x2 $y2]
+}
+
+proc tie_gate {inst} {
+    lassign [get $inst gate] x1 y1 x2 y2
+    draw_rect via1 [expr {$x1 + 0.03}] $y1 [expr {$x2 - 0.03}] $y2
+}
+
+# via2 along the part of each stripe that lies under a strap
+proc fill_via2 {rects low high} {
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set y1 [expr {max($y1, $low)}]
+        set y2 [expr {min($y2, $high)}]
+        draw_rect via2 $x1 [expr {$y1 + 0.06}] $x2 [expr {$y2 - 0.06}]
+    }
+}
+
+# m1 to m3 at one point, for the inputs
+proc stack {x y} {
+    draw_via via1 $x $y 0.26 0.32
+    draw_via metal2 $x $y 0.3 0.46
+    draw_via via2 $x $y 0.3 0.3
+}
+
+# REACHES INTO THE GAPS
+# Each returns the y range it ends on, for the vertical drawn in the gap.
+proc reach_gate {inst x} {
+    lassign [get $inst gate] x1 y1 x2 y2
+    draw_rect metal1 $x $y1 $x2 $y2
+    return [list $y1 $y2]
+}
+
+# m1 from the channel end of a single drain strip
+proc reach_strip {inst x} {
+    lassign [lindex [get $inst strips] 1] sx low high
+    if {[get $inst kind] eq "p"} { set y1 $low } else { set y1 [expr {$high - 0.26}] }
+    set y2 [expr {$y1 + 0.26}]
+    draw_rect metal1 [expr {$sx - 0.115}] $y1 [expr {$x + 0.13}] $y2
+    return [list $y1 $y2]
+}
+
+# m2 across the channel end of the drain stripes
+proc reach_stripes {inst x} {
+    lassign [span $inst drains] x1 y1 x2 y2
+    if {[get $inst kind] eq "n"} { set y1 [expr {$y2 - 0.32}] }
+    set y2 [expr {$y1 + 0.32}]
+    draw_rect metal2 $x1 $y1 [expr {$x + 0.13}] $y2
+    return [list $y1 $y2]
+}
+
+# the same in m2, for a drain strip between two source strips
+proc reach_over {inst x} {
+    lassign [lindex [get $inst strips] 1] sx low high
+    if {[get $inst kind] eq "p"} { set y1 $low } else { set y1 [expr {$high - 0.32}] }
+    set y2 [expr {$y1 + 0.32}]
+    draw_rect via1 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
+    draw_rect metal2 [expr {$sx - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    draw_rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    return [list $y1 $y2]
+}
+
+proc vertical {layer x ranges} {
+    set ys [concat {*}$ranges]
+    draw_rect $layer [expr {$x - 0.13}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.13}] [tcl::mathfunc::max {*}$ys]
+}
+
+# ISOLATED P-WELL
+# Deep n-well under the NMOS row, ringed by n-well that runs up into the PMOS
+# row's well on vddh.
+proc isolated_well {margin above} {
+    lassign [row_box n] x1 y1 x2 y2
+    set x1 [expr {$x1 - $margin}]
+    set y1 [expr {$y1 - $margin}]
+    set x2 [expr {$x2 + $margin}]
+    set y2 [expr {$y2 + $margin}]
+    draw_rect dnwell $x1 $y1 $x2 $y2
+    set outside 0.4
+    set inside 1.03
+    draw_rect nwell [expr {$x1 - $outside}] [expr {$y1 - $outside}] [expr {$x2 + $outside}] [expr {$y1 + $inside}]
+    draw_rect nwell [expr {$x1 - $outside}] [expr {$y1 - $outside}] [expr {$x1 + $inside}] [expr {$y2 + $outside}]
+    draw_rect nwell [expr {$x2 - $inside}] [expr {$y1 - $outside}] [expr {$x2 + $outside}] [expr {$y2 + $outside}]
+    draw_rect nwell [expr {$x1 - $outside}] [expr {$y2 - $inside}] [expr {$x2 + $outside}] $above
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# FLOORPLAN
+# PMOS row on top, NMOS row in the isolated p-well below, the small stages on the
+# left in columns and the output stage on the right. Only the PMOS groups of the
+# output stage abut, because shared rings of unequal devices put their tap
+# contacts off each other's grid (licon.2), and two 5 V NMOS on one ring are
+# closer than the 0.7 um HV implant spacing (hvntm.2). Devices shorter than the
+# output groups line up on the channel side, which keeps n1 and n2 short.
+
+load driver -silent
+
+set stages {
+    XDP XDN 3.2 1 3 1
+    XP1 XN1 3.2 1 3 1
+    XP2 XN2 19 2 7 1
+    XP3 XN3 52 5 44 4
+}
+set groups {a b c d}
+lassign {320 8 4} pw pf count   ;# XP4: width, fingers and groups
+set pw [expr {$pw / $count}]
+lassign {120 3 4} nw nf count   ;# XN4
+set nw [expr {$nw / $count}]
+
+# NMOS ROW
+# The NMOS extent reaches past the ring lines, by as much on each side.
+set t [lindex [generate n nfet_g5v0d10v5 $nw $nf] 1]
+set reach [expr {[lindex [dict get $t fixed] 0] - [lindex [dict get $t extent] 0]}]
+set x0 [expr {$keepout + $margin + $reach}]
+set nring [expr {0.4 + $margin + $reach}]
+set ntop [expr {$nring + [lindex [ring_size n nfet_g5v0d10v5 $nw $nf] 1]}]
+set x $x0
+foreach {p n w1 f1 w2 f2} $stages {
+    lassign [ring_size n nfet_g5v0d10v5 $w2 $f2] width height
+    place $n n nfet_g5v0d10v5 $w2 $f2 [expr {$x + $width / 2}] [expr {max($nring, $ntop - $height)}]
+    set x [expr {$x + max($width, [lindex [ring_size p pfet_g5v0d10v5 $w1 $f1] 0]) + $gap}]
+}
+
+# PMOS ROW
+# The deep n-well ends between the bottom ring and the p+ of the deepest PMOS,
+# because p+ must not straddle it.
+set depth 0
+foreach {w f} [concat {*}[lmap {p n w1 f1 w2 f2} $stages {list $w1 $f1}] $pw $pf] {
+    set t [lindex [generate p pfet_g5v0d10v5 $w $f] 1]
+    set depth [expr {max($depth, [dict get $t ring] - [lindex [dict get $t extent] 1])}]
+}
+set pring [on_grid [expr {[lindex [row_box n] 3] + $margin + $depth - $overlap}]]
+set pbottom [expr {$pring - [lindex [ring_size p pfet_g5v0d10v5 $pw $pf] 1]}]
+set lines [dict create p $pring n $nring]
+set x $x0
+foreach {p n w1 f1 w2 f2} $stages {
+    lassign [ring_size p pfet_g5v0d10v5 $w1 $f1] width height
+    place $p p pfet_g5v0d10v5 $w1 $f1 [expr {$x + $width / 2}] [expr {min($pring, $pbottom + $height)}]
+    set x [expr {$x + max($width, [lindex [ring_size n nfet_g5v0d10v5 $w2 $f2] 0]) + $gap}]
+}
+
+# OUTPUT STAGE
+# XN4 and XP4 in finger groups, each NMOS group centred under a PMOS group.
+set pitch [lindex [ring_size p pfet_g5v0d10v5 $pw $pf] 0]
+foreach group $groups {
+    set centre [expr {$x + $pitch / 2}]
+    place XP4$group p pfet_g5v0d10v5 $pw $pf $centre $pring
+    place XN4$group n nfet_g5v0d10v5 $nw $nf $centre $nring
+    set x [expr {$x + $pitch}]
+}
+
+dict for {inst d} $devices {
+    if {[string match X?4? $inst]} {
+        stripes $inst 0.5 1
+    } else {
+        stripes $inst 0.1 [expr {$inst in {XP3 XN3 XDP XDN}}] 1.0   ;# the others are reached at their drain strip
+    }
+    gate_bar $inst
+}
+
+# WELLS
+lassign [row_box p] px1 py1 px2 py2
+set top $py2
+set deep [isolated_well $margin [expr {$py1 + 1.0}]]
+draw_rect nwell [expr {min($px1, [lindex $deep 0] - 0.4)}] $py1 [expr {max($px2, [lindex $deep 2] + 0.4)}] $py2
+set right [expr {[lindex $deep 2] + $keepout}]
+
+# INVERTER CHAIN
+# Each input comes down the gap left of its stage in m1, and the gate bars of the
+# stage reach over to it. The drains of XP1, XN1 and XN2 reach the next gap in m1
+# from the channel end of their strip, XP2 in m2.
+proc gap_before {inst} { global gap; return [expr {[get $inst left] - $gap / 2}] }
+
+set x [gap_before XDP]
+vertical metal1 $x [list [reach_gate XDP $x] [reach_gate XDN $x]]
+set qb_x $x
+
+set x [gap_before XP1]
+vertical metal1 $x [list [reach_gate XP1 $x] [reach_gate XN1 $x]]
+set q_x $x
+
+set x [gap_before XP2]
+vertical metal1 $x [list [reach_strip XP1 $x] [reach_strip XN1 $x] [reach_gate XP2 $x] [reach_gate XN2 $x]]
+
+set x [gap_before XP3]
+vertical metal1 $x [list [reach_over XP2 $x] [reach_strip XN2 $x] [reach_gate XP3 $x] [reach_gate XN3 $x]]
+
+# the dummy's output qbd joins its drains only
+set x [lindex [get XDP strips] 1 0]
+draw_rect metal2 [expr {$x - 0.13}] [lindex [span XDN drains] 1] [expr {$x + 0.13}] [lindex [span XDP drains] 3]
+
+# GATE BUS
+# n3 runs in m2 under the gate pads of both rows and is closed by a vertical at
+# each end, so every group is fed from both sides. The stage 3 drains reach the
+# left vertical.
+set first [gap_before XP4a]
+set last [expr {[get XP4d right] + 0.7}]
+foreach inst {XP4a XN4a} {
+    lassign [get $inst gate] x1 y1 x2 y2
+    draw_rect metal2 [expr {$first - 0.13}] $y1 [expr {$last + 0.2}] $y2
+}
+vertical metal2 $first [list [reach_stripes XP3 $first] [reach_stripes XN3 $first] \
+    [lrange [get XP4a gate] 1 3] [lrange [get XN4a gate] 1 3]]
+draw_rect metal2 [expr {$last - 0.2}] [lindex [get XN4a gate] 1] [expr {$last + 0.2}] [lindex [get XP4a gate] 3]
+
+# One line per finger group: a group left out here keeps a floating gate.
+tie_gate XP4a
+tie_gate XP4b
+tie_gate XP4c
+tie_gate XP4d
+tie_gate XN4a
+tie_gate XN4b
+tie_gate XN4c
+tie_gate XN4d
+
+# STRAPS
+# met3 over the stripes, with via2 wherever a stripe lies under its strap. The
+# output strap is one strap per row, joined at the right edge, so that it stays
+# off the n3 bus.
+set vddh_low [lindex [span XP4a sources] 1]
+set vssh_high [lindex [span XN4a sources] 3]
+set left [expr {$px1 - 0.2}]
+set pgate [lreplace [span XP4a drains] 2 2 $right]
+set ngate [lreplace [span XN4a drains] 2 2 $right]
+lset pgate 0 [expr {[lindex $pgate 0] - 0.1}]   ;# m3 over the first via2 column
+lset ngate 0 [expr {[lindex $ngate 0] - 0.1}]
+set join [list [expr {$right - $strap - 0.5}] [lindex $ngate 1] $right [lindex $pgate 3]]
+foreach rect [list [list $left $vddh_low $right $top] [list $left 0 $right $vssh_high] $pgate $ngate $join] {
+    lassign $rect x1 y1 x2 y2
+    if {min($x2 - $x1, $y2 - $y1) < $strap} { error "met3 strap $rect is narrower than $strap um" }
+    draw_rect metal3 {*}$rect
+}
+dict for {inst d} $devices {
+    if {[dict get $d kind] eq "p"} {
+        fill_via2 [dict get $d sources] $vddh_low $top
+    } else {
+        fill_via2 [dict get $d sources] 0 $vssh_high
+    }
+    if {[string match XP4? $inst]} { fill_via2 [dict get $d drains] [lindex $pgate 1] [lindex $pgate 3] }
+    if {[string match XN4? $inst]} { fill_via2 [dict get $d drains] [lindex $ngate 1] [lindex $ngate 3] }
+}
+
+# INPUTS
+# q and qb come in on met3 pads at the left edge, 3 um apart, and run along the
+# channel to their gaps.
+set q_y [expr {$pbottom - 0.5}]
+set qb_y [expr {$q_y + 0.7}]
+set q_pad [list 0 [expr {$q_y - 0.2}] 1.2 [expr {$q_y + 1.0}]]
+set qb_pad [list 0 [expr {$q_y + 4.0}] 1.2 [expr {$q_y + 5.2}]]
+if {[lindex $q_pad 1] < $top / 2} { error "q pad below the middle of the cell" }
+draw_rect metal3 {*}$q_pad
+draw_rect metal3 {*}$qb_pad
+draw_rect metal3 0 [expr {$q_y + 4.0}] 2.2 [expr {$q_y + 4.4}]
+draw_rect metal3 1.8 [expr {$qb_y - 0.2}] 2.2 [expr {$q_y + 4.4}]
+foreach x [list $q_x $qb_x] y [list $q_y $qb_y] start {0 1.8} {
+    stack $x $y
+    draw_rect metal3 $start [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# PORTS
+label_port q metal3 0.6 [expr {$q_y + 0.4}]
+label_port qb metal3 0.6 [expr {$q_y + 4.6}]
+label_port gate metal3 [expr {$right - 1.0}] [expr {([lindex $ngate 1] + [lindex $pgate 3]) / 2}]
+label_port vddh metal3 [expr {$right - 1.0}] [expr {$top - 1.0}]
+label_port vssh metal3 [expr {$right - 1.0}] 1.0
+
+puts "driver size [on_grid $right] x [on_grid $top] um"
+
+select top cell
+writeall force driver
+gds write driver.gds
+quit -noprompt
