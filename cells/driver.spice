@@ -12,7 +12,7 @@ XN2 n2 n1 vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14
 XP2 n2 n1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=19 l=0.5 nf=2 ad=2.755 as=5.51 pd=19.58 ps=39.16
 
 * STAGE 3
-XN3 n3 n2 vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74  ; taper of about 4, wide NMOS to centre the trim window
+XN3 n3 n2 vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74  ; taper of about 4, wide NMOS to centre the trim window
 XP3 n3 n2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=52 l=0.5 nf=5 ad=9.048 as=9.048 pd=64.14 ps=64.14
 
 * OUTPUT STAGE

@@ -32,17 +32,23 @@ def latch_node_source(trace):
 
 def fit_blocks(condition, folder):
     """Core at codes 0 and 7, then the driver fed with the core's own q at code 0."""
-    # The core runs into the drawn driver itself, whose extracted input slowed q's rise by
-    # 35 to 45 ps against the copied first stage that core_delay loads it with.
+    # The core's delay is read on q inside the whole macro, because the top cell's q route
+    # and the drawn driver's input slow q's rise by 70 to 100 ps against the copied first
+    # stage that core_delay loads it with.
     folder = Path(folder)
     jobs = [lambda code=code: run("core_loaded", condition, folder / f"core_code{code}", bits(code))
             for code in model.FIT_CODES]
-    traces = dict(zip(model.FIT_CODES, (waveform.load(path) for path in run_many(jobs, WORKERS))))
+    traces = {code: latch_node(waveform.load(path))
+              for code, path in zip(model.FIT_CODES, run_many(jobs, WORKERS))}
     core = {code: figures.core_delay_figures(trace) for code, trace in traces.items()}
     source = latch_node_source(traces[0])
     driver_trace = run("driver_delay", condition, folder / "driver", files={"latch_node.spice": source})
     driver = figures.driver_delay_figures(waveform.load(driver_trace))
     return model.fit(core[0], core[7], driver), core, driver
+
+
+def latch_node(trace):
+    return {**trace, "v(q)": figures.signal(trace, "v(xdut.q)")}
 
 
 # WHOLE-CIRCUIT RUNS

@@ -12,7 +12,12 @@ from gatedriver import model, plots, records, trim
 from gatedriver.records import RecordError
 
 ROOT = Path(__file__).resolve().parent.parent
-MACRO, CORE = "bondpadgatedriver", "core"
+MACRO = "bondpadgatedriver"
+DRAWN = {  # configuration of kind analog: heading, source of its rows, command-line option
+    "core": ("Core alone", "extracted core", "core"),
+    "driver": ("Driver alone", "extracted driver", "driver"),
+    "macro": ("Whole macro", "extracted macro", "top"),
+}
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -138,9 +143,9 @@ def table_number(path, number, column, text):
 
 
 def source(configuration, row):
-    if configuration == MACRO and row.figure.startswith("model."):
-        return "model against the extracted core"
-    return "extracted core"
+    if configuration == MACRO:
+        return "model against the extracted macro" if row.figure.startswith("model.") else "extracted macro"
+    return DRAWN[configuration][1]
 
 
 def signoff_table(path, configuration, rows):
@@ -177,13 +182,31 @@ def signoff_table(path, configuration, rows):
     return [found[row.name] for row in rows]
 
 
-def verdict(path, configuration):
+def report_of(path, configuration):
     try:
         report = json.loads(read_text(path, ": run make check first"))
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path}: not valid JSON ({error})") from error
     if not isinstance(report, dict) or report.get("name") != configuration:
         raise DatasheetError(f"{path}: not the report of the {configuration} configuration")
+    return report
+
+
+def outline(path, configuration, cell=MACRO):
+    """Area, width and height of the drawn macro, as its run reported them."""
+    figures = report_of(path, configuration).get("figures")
+    names = [f"{cell}.{name}" for name in ("area_um2", "width_um", "height_um")]
+    try:
+        values = [float(figures[name]) for name in names]
+    except (KeyError, TypeError, ValueError):
+        raise DatasheetError(f"{path}: the figures {', '.join(names)} are not all numbers") from None
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise DatasheetError(f"{path}: the macro's outline is not positive")
+    return values
+
+
+def verdict(path, configuration):
+    report = report_of(path, configuration)
     if "verdict" not in report:
         raise DatasheetError(f"{path}: no verdict")
     if report["verdict"] not in VERDICTS:
@@ -250,9 +273,13 @@ RECORDED = {  # file stem: key columns, number columns, the view its '#' lines n
     "step_survival": (("corner", "supply", "edge_ns"), ("largest_step_v", "searched_to_v"), "extracted"),
     "pulse_width": (("corner", "polarity"), ("shortest_ns", "resolution_ns", "held_runs"), "extracted"),
     "bias_open_delay": (("corner",), ("tplh_ns", "tphl_ns"), "extracted"),
+    "bond_wire": (("corner",), ("largest_nh", "searched_to_nh", "span_max_v", "span_min_v", "vssh_max_v",
+                                "vssh_min_v"), "extracted"),
     "duty_tt": (("code", "input_duty_pct"), ("output_duty_pct",), "model"),
 }
+UNBOUNDED = {"largest_nh"}  # none where even the start of the search failed
 RANGES = {
+    "largest_nh": (0, math.inf),
     "shortest_ns": (0, math.inf),
     "resolution_ns": (0, math.inf),
     "held_runs": (0, math.inf),
@@ -268,7 +295,7 @@ class Sweep:
     data: dict
 
     def caption(self):
-        view = "model" if RECORDED[self.record.path.stem][2] == "model" else "extracted core"
+        view = "model" if RECORDED[self.record.path.stem][2] == "model" else "extracted macro"
         return f"Source: {view}, make {self.record.target}, run on {self.record.date}."
 
     def remarks(self, prefix, heading):
@@ -325,10 +352,11 @@ def read_sweep(path, corners):
                 key.append(readers[column](fields[column]))
             except ValueError as error:
                 raise RecordError(f"{path}:{line}: {column} {fields[column]!r} {error}") from None
-        values = [record.number(line, fields, column) for column in numbers]
+        values = [None if column in UNBOUNDED and fields[column] == "none" else record.number(line, fields, column)
+                  for column in numbers]
         for column, value in zip(keys + numbers, key + values):
             low, high = RANGES.get(column, (-math.inf, math.inf))
-            if column in RANGES and not low <= value <= high:
+            if column in RANGES and value is not None and not low <= value <= high:
                 raise RecordError(f"{path}:{line}: {column} {value:g} is outside {low:g} to {high:g}")
         if tuple(key) in data:
             raise RecordError(f"{path}:{line}: {', '.join(map(str, key))} appears twice")
@@ -406,7 +434,7 @@ def description():
 
 bondpadgatedriver is a SKY130 hard macro that level-shifts the 1.8 V PWM of a boost converter and drives the gate of its off-chip switch to VDDH (5 V). The level shift is pulse-triggered. Each input edge becomes a set or reset pulse that flips a cross-coupled 5 V PMOS latch, and weak pull-downs driven by the input's static level set the latch at power-up and hold its low node. A down-shifter reads the latch back, and each pulse lasts until the latch reads the input's state, so a pulse cut short, a late VDDL or a brown-out does not leave the latch in the wrong state. A tapered inverter driver follows the latch. The falling edge of the input passes through a current-starved stage whose 3-bit trim, chosen once in production, cancels the skew between the rising and the falling delay.
 
-The core (trim_delay, edge_detector and level_shifter) is drawn in Magic and extracted. The driver stays a schematic with its estimated wire load. Every figure below names its source: "extracted core" is an ngspice simulation of the extracted core with the schematic driver, and "model" is the Verilog-A model."""
+The core (trim_delay, edge_detector and level_shifter), the driver and the top cell that joins them are drawn in Magic and extracted. Every figure below names its source: "extracted macro" is an ngspice simulation of the top cell extracted flat, with the wiring between core and driver, "extracted core" and "extracted driver" are simulations of one block's extraction, and "model" is the Verilog-A model."""
 
 
 def conditions_section(corners):
@@ -477,7 +505,8 @@ def results_section(runs, pending):
     else:
         open_items = "signoff/pending lists no open items."
     header = ["Row", "Parameter", "Limit", "Worst", "Least to greatest", "Status", "Source"]
-    macro, core = runs
+    macro, *drawn = runs
+    blocks = "\n\n".join(f"### {DRAWN[run.name][0]}\n\n{table(header, result_rows(run.lines))}" for run in drawn)
     return f"""## Results
 
 The tables below are taken from the last `signoff run` of each configuration, which `make check` runs. Only SIGNOFF PASS is a sign-off, and SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -492,13 +521,11 @@ Limit, worst, place and status are as signoff reports them. Least to greatest sp
 
 {table(header, result_rows(macro.lines))}
 
-The signoff report labels these rows "on the schematic" because the driver stays a schematic. In these runs the core is the extraction of the drawn layout.
+Every bench of the whole circuit runs on the top cell extracted flat. The model bench's block runs take the extracted core and driver alone.
 
-### Core alone
+{blocks}
 
-{table(header, result_rows(core.lines))}
-
-{figure_link("delay_corners", "delay and edge times at each corner", "datasheet")} It shows the values of the rows delay_rise, delay_fall, rise_time and fall_time at each corner in the last `signoff run`, extracted core."""
+{figure_link("delay_corners", "delay and edge times at each corner", "datasheet")} It shows the values of the rows delay_rise, delay_fall, rise_time and fall_time at each corner in the last `signoff run`, extracted macro."""
 
 
 def model_section(corners, fitted, agreement):
@@ -512,7 +539,7 @@ def model_section(corners, fitted, agreement):
     headings = [f"D({code}) {side} (ps)" for code in model.CHECK_CODES for side in ("model", "circuit")]
     return f"""## Verilog-A model
 
-The model (model/bondpadgatedriver.va) delays the rising edge by t_core_rise + t_driver_rise and the falling edge by a_fall + k_fall/({trim.BASE_UNITS} + code) + t_driver_fall, and drives the gate load through r_up or r_down. Its model bench fits these parameters at each corner from runs of the extracted core alone at codes 0 and 7 and of the schematic driver alone, then simulates the model and the whole circuit at codes 0, 3 and 7. Code 3 is held out of the fit. The parameters below are those that the bench printed in the last `signoff run`.
+The model (model/bondpadgatedriver.va) delays the rising edge by t_core_rise + t_driver_rise and the falling edge by a_fall + k_fall/({trim.BASE_UNITS} + code) + t_driver_fall, and drives the gate load through r_up or r_down. Its model bench fits these parameters at each corner from block runs at codes 0 and 7, in to q inside the extracted macro and the extracted driver alone fed with that q, then simulates the model and the whole circuit at codes 0, 3 and 7. Code 3 is held out of the fit. The parameters below are those that the bench printed in the last `signoff run`.
 
 {table(["Corner", *MODEL_PARAMETERS.values()], parameters)}
 
@@ -646,12 +673,36 @@ def duty_section(sweeps):
 {figure_link("duty", "output duty against input duty for every trim code", "duty")}"""
 
 
-def layout_section():
+def bond_wire_section(sweeps, corners):
+    data = sweeps["bond_wire"].data
+
+    def cell(corner, column):
+        if (corner,) not in data:
+            return "not recorded"
+        values = data[(corner,)]
+        if column == 0:
+            largest, searched = values[0], values[1]
+            if largest is None:
+                return "none"
+            return bounded(largest, searched, "nH")
+        return f"{number(values[column])} V"
+
+    columns = (0, 2, 3, 4, 5)
+    return f"""## Supply bond wires
+
+The driver's output current returns through the supply pins, so the bond wires move the die's supplies at every gate edge. The macro keeps the latch's vddh and vssh wiring apart from the driver's straps up to the pins. The table gives the largest inductance, the same on vddl, vssl, vddh, vssh and gate, at which the gate follows every edge of the function pattern and VDDH − VSSH on the die stays within the 5 V devices' 5.5 V, with 100 pF behind 0.2 ohm across each supply pair at the package. The other columns are the extremes on the die with 2 nH on every pin.
+
+{table(["Corner", "Largest inductance", "VDDH − VSSH max", "VDDH − VSSH min", "VSSH max", "VSSH min"], by_corner(corners, columns, cell))}
+
+{sweeps["bond_wire"].caption()} "none" marks a corner that failed at 0.5 nH, the start of the search, and a "≥" figure is the end of the search, where no failure was found."""
+
+
+def layout_section(area, width, height):
     return f"""## Layout
 
-The core is drawn by one Magic Tcl script from the kit's device generators, with the set and reset paths mirrored about the latch's axis. The 5 V NMOS sit in an isolated p-well on vssh inside deep n-well, so vssh and vssl stay separate nets.
+The core, the driver and the top cell are each drawn by one Magic Tcl script from the kit's device generators. The set and reset paths are mirrored about the latch's axis, and the output pair is drawn in finger groups with its gate bus fed from both ends. The 5 V NMOS of both blocks sit in isolated p-wells on vssh inside deep n-well, so vssh and vssl stay separate nets. The macro is {fixed(width)} by {fixed(height)} um, {plain(round(area))} um2, with an aspect ratio of {width / height:.2f}.
 
-{figure_link("layout", "layout of the core", "doc/plots/layout.png")}"""
+{figure_link("layout", "layout of the whole macro, core and driver marked", "doc/plots/layout.png")}"""
 
 
 # BUILD
@@ -676,12 +727,16 @@ def delay_plot(rows, delays):
     return {f"{label} ({name})": delays[name] for name, label in DELAY_ROWS.items()}, limits
 
 
-def build(macro_config, core_config, signoff_folder, pending, results, plots_folder, root=ROOT):
+def build(macro_config, drawn_configs, signoff_folder, pending, results, plots_folder, root=ROOT):
+    """drawn_configs maps each configuration of DRAWN to its file."""
     corners, macro_rows = load_configuration(macro_config, root)
-    _, core_rows = load_configuration(core_config, root)
+    configurations = {MACRO: macro_rows}
+    for name in DRAWN:
+        configurations[name] = load_configuration(drawn_configs[name], root)[1]
     runs = [Run(name, verdict(Path(signoff_folder) / name / "report.json", name),
                 signoff_table(Path(signoff_folder) / name / "spec" / "table.md", name, rows))
-            for name, rows in ((MACRO, macro_rows), (CORE, core_rows))]
+            for name, rows in configurations.items()]
+    area, width, height = outline(Path(signoff_folder) / "macro" / "report.json", "macro")
 
     spec = Path(signoff_folder) / MACRO / "spec"
     values = signoff_values(spec / "values.csv")
@@ -707,7 +762,8 @@ def build(macro_config, core_config, signoff_folder, pending, results, plots_fol
         supply_section(sweeps, corners),
         bias_section(sweeps, corners),
         duty_section(sweeps),
-        layout_section(),
+        bond_wire_section(sweeps, corners),
+        layout_section(area, width, height),
     ]) + "\n"
     return text, ([corner.name for corner in corners], *delay_plot(macro_rows, delays))
 
@@ -715,7 +771,8 @@ def build(macro_config, core_config, signoff_folder, pending, results, plots_fol
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m gatedriver.datasheet")
     parser.add_argument("--macro-config", type=Path, default=ROOT / "signoff" / "bondpadgatedriver.toml")
-    parser.add_argument("--core-config", type=Path, default=ROOT / "signoff" / "core.toml")
+    for name, (_, _, option) in DRAWN.items():
+        parser.add_argument(f"--{option}-config", dest=name, type=Path, default=ROOT / "signoff" / f"{name}.toml")
     parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff", help="what signoff run left")
     parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
     parser.add_argument("--results", type=Path, default=ROOT / "doc" / "results")
@@ -723,10 +780,11 @@ def main(argv):
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
     args = parser.parse_args(argv)
     try:
-        text, (corners, series, limits) = build(args.macro_config, args.core_config, args.signoff, args.pending,
+        drawn = {name: getattr(args, name) for name in DRAWN}
+        text, (corners, series, limits) = build(args.macro_config, drawn, args.signoff, args.pending,
                                                 args.results, args.plots)
         plots.delay_corners(corners, series, limits, args.plots / "delay_corners.png",
-                            "Delay and edge times at trim code 0, extracted core (last signoff run)")
+                            "Delay and edge times at trim code 0, extracted macro (last signoff run)")
         args.output.parent.mkdir(parents=True, exist_ok=True)
         args.output.write_text(text)
     except DatasheetError as error:

@@ -168,4 +168,6 @@ def agreement(model, transistors, codes=CHECK_CODES):
         if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in (d_model, d_transistors)):
             raise FitError(f"distortion at code {code} is missing or not finite")
         d_error = max(d_error, abs(d_model - d_transistors))
+    if all(model[code] == transistors[code] for code in codes):
+        raise FitError("the model's runs gave exactly the transistors' figures, so they did not simulate the model")
     return delay_error, d_error

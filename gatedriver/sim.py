@@ -12,6 +12,7 @@ CELLS = ROOT / "cells"
 TOP = CELLS / "bondpadgatedriver.spice"
 EXTRACTED = ROOT / "build" / "extracted"
 LEAVES = ("core", "driver")
+MACRO = "bondpadgatedriver"
 LIMITS = ROOT / "signoff" / "bondpadgatedriver.limits.toml"
 MODEL_WRAPPER = ROOT / "model" / "bondpadgatedriver.spice"
 MODEL_OSDI = ROOT / "build" / "model" / "bondpadgatedriver.osdi"
@@ -67,7 +68,8 @@ def cell_netlist():
     return f".include {netlist}\n" if netlist else ""
 
 
-def leaf_file(name, view):
+def cell_file(name, view):
+    """A leaf or the whole macro in one view, the macro extracted flat from the top cell."""
     if view not in VIEWS:
         raise SimulationError(f"unknown view {view!r}, expected one of {', '.join(VIEWS)}")
     if view != "extracted":
@@ -84,10 +86,24 @@ def model_level(model):
     return MODEL_WRAPPER.read_text() + model.card() + "\n"
 
 
+def defines(netlist, name):
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise SimulationError(f"cannot read the netlist {netlist} ({error.strerror})") from error
+    return re.search(rf"^\.subckt\s+{name}\b", text, re.M | re.I) is not None
+
+
 def top_level(view, model=None):
     if view == "model":
         return model_level(model)
 
+    # The macro's own extraction carries the top cell's wiring, which the leaves lack.
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist and defines(netlist, MACRO):
+        return ""
+    if view == "extracted" and not netlist:
+        return f".include {cell_file(MACRO, view)}"
     text = TOP.read_text()
     for name in LEAVES:
         text = text.replace(f".include {name}.spice", block(name, view))
@@ -98,20 +114,25 @@ def block(name, view):
     # Under signoff the netlist already holds core and driver in the view that it judges.
     if os.environ.get("SIGNOFF_NETLIST"):
         return ""
-    return f".include {leaf_file(name, view)}"
+    return f".include {cell_file(name, view)}"
 
 
 def deck(bench, condition, params=None, model=None):
     body = (BENCHES / f"{bench}.sp").read_text()
     title, _, body = body.partition("\n")
-    body = body.replace(".include ../cells/bondpadgatedriver.spice", top_level(condition.view, model))
+    if f".include ../cells/{MACRO}.spice" in body:
+        body = body.replace(f".include ../cells/{MACRO}.spice", top_level(condition.view, model))
     for name in LEAVES:
-        body = body.replace(f".include ../cells/{name}.spice", block(name, condition.view))
+        if f".include ../cells/{name}.spice" in body:
+            body = body.replace(f".include ../cells/{name}.spice", block(name, condition.view))
     body = body.replace(".include fixture.spice", f".include {BENCHES / 'fixture.spice'}")
     body = body.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     overrides = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
     body = re.sub(r"^\.end\s*$", overrides + ".end", body, flags=re.M)
-    return f"{title}\n{header(condition)}{cell_netlist()}{body}"
+    # The model stands for the whole macro. Signoff's netlist holds the macro's extraction
+    # under the same name, and ngspice would take that first.
+    cells = "" if condition.view == "model" else cell_netlist()
+    return f"{title}\n{header(condition)}{cells}{body}"
 
 
 def spiceinit(view):

@@ -4,6 +4,7 @@ set unit 0.005       ;# magic internal unit in um
 set gap 2.5          ;# between the core's and the driver's outlines
 set margin 1.0       ;# from a leaf's outline to the macro's edge
 set signal 0.5       ;# m3 signal and pin width
+set latch_node 0.3   ;# m4 for q and qb, thin because the latch PMOS lifts q with a few uA
 set supply 4.0       ;# m3 supply width, 60 mA peak at 14.9 mA/um (67 um/A)
 set latch_supply 1.0 ;# the latch's vddh and vssh carry its switching current alone
 
@@ -31,6 +32,13 @@ proc via_up {x y} {
     draw_via metal2 $x $y 0.3 0.46
     draw_via via2 $x $y 0.28 0.28
     draw_via metal3 $x $y 0.42 0.42
+}
+
+# m3 up to m4
+proc via_m4 {x y} {
+    draw_via metal3 $x $y 0.5 0.5
+    draw_via via3 $x $y 0.32 0.32
+    draw_via metal4 $x $y 0.44 0.44
 }
 
 proc wire {layer width points} {
@@ -112,16 +120,22 @@ set top [expr {max($cy2, $dy2 + $shift_y) + $margin + $latch_supply}]
 set return_x [expr {$right - $latch_supply / 2}]
 
 # LATCH NODES
-# q runs straight across to the driver, qb first rises clear of it.
+# q and qb cross the core on m4, well above its m1 and m2, because every fF on q slows
+# the gate's rising edge by about 20 ps. q runs straight across to the driver, qb first
+# rises clear of it.
 lassign [at core q] x y
 lassign [at driver q] px py
 via_up $x $y
-wire metal3 $signal [list $x $y $px $py]
+via_m4 $x $y
+via_m4 $px $py
+wire metal4 $latch_node [list $x $y $px $py]
 
 lassign [at core qb] x y
 lassign [at driver qb] px py
 via_up $x $y
-wire metal3 $signal [list $x $y $x $py $px $py]
+via_m4 $x $y
+via_m4 $px $py
+wire metal4 $latch_node [list $x $y $x $py $px $py]
 
 # VDDL-SIDE PINS
 foreach name {in vddl vssl} {
@@ -160,10 +174,14 @@ via_up $x $y
 set above [expr {$top - $latch_supply / 2}]
 wire metal3 $latch_supply [list $x $y $x $above $return_x $above $return_x $py]
 
+# The latch's vssh crosses the core on m4, clear of the q and qb tracks below it.
 lassign [at core vssh] x y
 lassign [at driver vssh] px py
 via_up $x $y
-wire metal3 $latch_supply [list $x $y $return_x $y $return_x $py]
+via_m4 $x $y
+wire metal4 $latch_supply [list $x $y $return_x $y]
+via_m4 $return_x $y
+wire metal3 $latch_supply [list $return_x $y $return_x $py]
 
 select top cell
 writeall force bondpadgatedriver

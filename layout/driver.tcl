@@ -328,7 +328,7 @@ set stages {
     XDP XDN 3.2 1 3 1
     XP1 XN1 3.2 1 3 1
     XP2 XN2 19 2 7 1
-    XP3 XN3 52 5 44 4
+    XP3 XN3 52 5 50 5
 }
 set groups {a b c d}
 lassign {320 8 4} pw pf count   ;# XP4: width, fingers and groups

@@ -14,6 +14,9 @@ CORE_TABLE = Path("signoff/core/spec/table.md")
 MACRO_REPORT = Path("signoff/bondpadgatedriver/report.json")
 VALUES = Path("signoff/bondpadgatedriver/spec/values.csv")
 TT_LOG = Path("signoff/bondpadgatedriver/spec/model/tt/command.log")
+DRAWN_CONFIGS = {name: ROOT / "signoff" / f"{name}.toml" for name in ("core", "driver", "macro")}
+MACRO_OUTLINE = Path("signoff/macro/report.json")
+BOND_WIRE = Path("results/bond_wire.csv")
 DELAY_FALL = "| Propagation delay, input falling 50% to gate falling 50%, trim code 0 | at most 3.5 | 2.3796 | ns | ss_hot | 1.5688 | 2.3796 | met on the schematic |"
 
 
@@ -74,13 +77,15 @@ def test_builds_from_stand_ins(inputs, tmp_path):
     assert "| signoff/core.toml | SIGNOFF PASS |" in text
     assert "| `duty` | not built: make duty, the 50 to 99 % duty sweep at 1 MHz over every trim code on the model |" in text
     assert ("| `delay_rise` | Propagation delay, input rising 50% to gate rising 50%, trim code 0 | at most 3.5 ns "
-            "| 2.20 ns at ss_hot | 1.38 to 2.20 | met on the schematic | extracted core |") in text
-    assert "| at least −200, at most 200 ps | −87.8 ps at ss_cold | −87.8 to 33.5 | met on the schematic | extracted core |" in text
-    assert "| 5.20 % at ss_cold | 2.90 to 5.20 | met on the schematic | model against the extracted core |" in text
-    assert "| 33.7 ps at ss_cold | 15.2 to 33.7 | met on the schematic | model against the extracted core |" in text
+            "| 2.20 ns at ss_hot | 1.38 to 2.20 | met on the schematic | extracted macro |") in text
+    assert "| at least −200, at most 200 ps | −87.8 ps at ss_cold | −87.8 to 33.5 | met on the schematic | extracted macro |" in text
+    assert "| 5.20 % at ss_cold | 2.90 to 5.20 | met on the schematic | model against the extracted macro |" in text
+    assert "| 33.7 ps at ss_cold | 15.2 to 33.7 | met on the schematic | model against the extracted macro |" in text
     assert "| at most 1.5 ns | 1.39 ns at ss_cold | 0.747 to 1.39 | met | extracted core |" in text
-    assert text.count('labels these rows "on the schematic"') == 1
-    assert "Source: extracted core, make vssh_offset, run on 2026-12-21." in text
+    assert "| at most 1.2 ns | 1.17 ns at ss_hot | 0.800 to 1.17 | met | extracted driver |" in text
+    assert "| at most 0 | 0 at tt | 0 | met | extracted macro |" in text
+    assert "| signoff/driver.toml | SIGNOFF PASS |" in text and "| signoff/macro.toml | SIGNOFF PASS |" in text
+    assert "Source: extracted macro, make vssh_offset, run on 2026-12-21." in text
     assert "Source: model, make duty, run on 2026-12-21." in text
     for name in ("delay_corners", "distortion_codes", "pulse_10ns", "duty", "layout"):
         assert f"doc/plots/{name}.png" in text
@@ -93,15 +98,15 @@ def test_status_is_taken_from_signoff(inputs, tmp_path):
     replace_line(path, "| Gate fall time at the capacitor, 90% to 10% | at most 2.5 | 1.0972 | ns | ss_hot | 0.81741 | 1.0972 | met on the schematic |",
                  "| Gate fall time at the capacitor, 90% to 10% | at most 2.5 | 1.0972 | ns | ss_hot | 0.81741 | 1.0972 | missed on the schematic |")
     text = built_text(inputs, tmp_path)
-    assert "| at most 3.5 ns | 3.61 ns at ss_cold | 1.57 to 3.61 | met on the schematic | extracted core |" in text
-    assert "| at most 2.5 ns | 1.10 ns at ss_hot | 0.817 to 1.10 | missed on the schematic | extracted core |" in text
+    assert "| at most 3.5 ns | 3.61 ns at ss_cold | 1.57 to 3.61 | met on the schematic | extracted macro |" in text
+    assert "| at most 2.5 ns | 1.10 ns at ss_hot | 0.817 to 1.10 | missed on the schematic | extracted macro |" in text
 
 
 def test_row_not_measured_shows_none(inputs, tmp_path):
     replace_line(inputs / MACRO_TABLE, "| at most 10 | 5.2 | % | ss_cold | 2.9 | 5.2 | met on the schematic |",
                  "| at most 10 |  | % |  |  |  | not measured |")
     text = built_text(inputs, tmp_path)
-    assert "| at most 10 % | none | none | not measured | model against the extracted core |" in text
+    assert "| at most 10 % | none | none | not measured | model against the extracted macro |" in text
 
 
 def test_verdict_and_pending_as_given(inputs, tmp_path):
@@ -121,9 +126,35 @@ def test_model_tables(inputs, tmp_path):
     assert "| ss_cold | −300.0 | −310.0 | −100.0 | −133.7 | −20.0 | −28.0 | 5.20 | 33.7 |" in text
 
 
+def test_bond_wire_table(inputs, tmp_path):
+    text = built_text(inputs, tmp_path)
+    assert "| tt | 2.68 nH | 5.41 V | 3.90 V | 0.680 V | −0.470 V |" in text
+    assert "| ss_hot | ≥ 10 nH, no failure found | 4.72 V |" in text
+    assert "| ss_cold | none | 5.95 V |" in text
+    assert "Source: extracted macro, make bond_wire, run on 2026-12-22." in text
+
+
+@pytest.mark.parametrize("value", ["garbled", "-1"])
+def test_bond_wire_garbled_inductance_fails(inputs, tmp_path, capsys, value):
+    replace_line(inputs / BOND_WIRE, "tt,2.68,", f"tt,{value},")
+    assert_fails(inputs, tmp_path, capsys, "largest_nh")
+
+
+def test_layout_outline_from_the_macro_run(inputs, tmp_path):
+    text = built_text(inputs, tmp_path)
+    assert "The macro is 120.0 by 100.0 um, 12000 um2, with an aspect ratio of 1.20." in text
+
+
+def test_layout_outline_missing_fails(inputs, tmp_path, capsys):
+    report = json.loads((inputs / MACRO_OUTLINE).read_text())
+    del report["figures"]["bondpadgatedriver.height_um"]
+    (inputs / MACRO_OUTLINE).write_text(json.dumps(report))
+    assert_fails(inputs, tmp_path, capsys, "bondpadgatedriver.height_um")
+
+
 def test_delay_plot_takes_each_row_at_each_corner(inputs):
     _, (corners, series, limits) = datasheet.build(
-        inputs / "bondpadgatedriver.toml", ROOT / "signoff" / "core.toml", inputs / "signoff", inputs / "pending",
+        inputs / "bondpadgatedriver.toml", DRAWN_CONFIGS, inputs / "signoff", inputs / "pending",
         inputs / "results", inputs / "plots")
     assert corners == ["tt", "ss_hot", "ss_cold", "ff_cold"]
     assert series["tplh (delay_rise)"]["ss_hot"] == pytest.approx(2.2006)

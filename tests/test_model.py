@@ -160,6 +160,13 @@ def test_agreement_sees_a_swapped_edge():
     assert d_error == pytest.approx(1000)
 
 
+def test_agreement_of_identical_runs_fails():
+    # Figures equal to the last digit mean that the model's runs simulated the transistors.
+    circuit = {0: figures_at(2.0, 2.2, -200), 3: figures_at(2.0, 2.0, 0), 7: figures_at(2.0, 1.9, 100)}
+    with pytest.raises(model.FitError, match="did not simulate the model"):
+        model.agreement({code: dict(values) for code, values in circuit.items()}, circuit)
+
+
 def test_agreement_missing_code_fails():
     circuit = {code: figures_at(2.0, 2.0, 0) for code in model.CHECK_CODES}
     with pytest.raises(model.FitError):

@@ -10,25 +10,33 @@ def test_schematic_view_includes_the_cells_by_path(monkeypatch):
     assert f".include {sim.CELLS / 'driver.spice'}" in text
 
 
-def test_extracted_view_takes_both_extracted_leaves(monkeypatch, tmp_path):
+def extractions(folder, names=("core", "driver", "bondpadgatedriver")):
+    for name in names:
+        (folder / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
+
+
+def test_extracted_view_takes_the_macro_extracted_flat(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    for name in ("core", "driver"):
-        (tmp_path / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
+    extractions(tmp_path)
     monkeypatch.setattr(sim, "EXTRACTED", tmp_path)
     text = sim.top_level("extracted")
-    assert f".include {tmp_path / 'core.spice'}" in text
-    assert f".include {tmp_path / 'driver.spice'}" in text
-    assert "cells/core.spice" not in text and "cells/driver.spice" not in text
+    assert text == f".include {tmp_path / 'bondpadgatedriver.spice'}"
 
 
 @pytest.mark.parametrize("missing", ["core", "driver"])
-def test_extracted_view_without_an_extraction_fails(monkeypatch, tmp_path, missing):
+def test_block_bench_without_a_leaf_extraction_fails(monkeypatch, tmp_path, missing):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    for name in ("core", "driver"):
-        if name != missing:
-            (tmp_path / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
+    extractions(tmp_path, [name for name in ("core", "driver") if name != missing])
     monkeypatch.setattr(sim, "EXTRACTED", tmp_path)
     with pytest.raises(sim.SimulationError, match=missing):
+        sim.block(missing, "extracted")
+
+
+def test_extracted_view_without_the_macro_extraction_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    extractions(tmp_path, ("core", "driver"))
+    monkeypatch.setattr(sim, "EXTRACTED", tmp_path)
+    with pytest.raises(sim.SimulationError, match="bondpadgatedriver"):
         sim.top_level("extracted")
 
 
@@ -38,11 +46,39 @@ def test_unknown_view_fails(monkeypatch):
         sim.top_level("layout")
 
 
-def test_signoff_netlist_replaces_the_included_cells(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/somewhere/cells.spice")
+def test_signoff_netlist_replaces_the_included_cells(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core in q\n.ends\n.subckt driver q gate\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     text = sim.top_level("schematic")
     assert ".include" not in text
     assert ".subckt bondpadgatedriver" in text
+
+
+def test_signoff_netlist_with_the_macro_takes_its_own(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core in q\n.ends\n.SUBCKT bondpadgatedriver in gate\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert sim.top_level("extracted") == ""
+
+
+def test_model_deck_leaves_the_signoff_netlist_out(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bondpadgatedriver in gate\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    parameters = model.Parameters(1e-9, 0.5e-9, 1.1e-9, 0.6e-9, 0.7e-9, 27, 33)
+    condition = sim.Condition("tt", 1.8, 5.0, 27, "model")
+    text = sim.deck("delay", condition, model=parameters)
+    assert str(netlist) not in text
+    assert ".model gatemodel" in text
+    assert str(netlist) in sim.deck("delay", sim.Condition("tt", 1.8, 5.0, 27, "extracted"))
+
+
+def test_unreadable_signoff_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(sim.SimulationError):
+        sim.top_level("schematic")
 
 
 def test_model_view_puts_the_wrapper_and_its_card_in_place(monkeypatch):
@@ -84,8 +120,7 @@ def test_signoff_start_up_file_is_left_in_charge(monkeypatch):
 
 def test_block_benches_take_the_view_of_each_cell(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    for name in ("core", "driver"):
-        (tmp_path / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
+    extractions(tmp_path)
     monkeypatch.setattr(sim, "EXTRACTED", tmp_path)
     assert sim.block("core", "extracted") == f".include {tmp_path / 'core.spice'}"
     assert sim.block("driver", "extracted") == f".include {tmp_path / 'driver.spice'}"
