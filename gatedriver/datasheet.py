@@ -192,17 +192,17 @@ def report_of(path, configuration):
     return report
 
 
-def outline(path, configuration, cell=MACRO):
-    """Area, width and height of the drawn macro, as its run reported them."""
+def macro_area(path, configuration, cell=MACRO):
+    """Area of the drawn macro, as its run reported it."""
     figures = report_of(path, configuration).get("figures")
-    names = [f"{cell}.{name}" for name in ("area_um2", "width_um", "height_um")]
+    name = f"{cell}.area_um2"
     try:
-        values = [float(figures[name]) for name in names]
+        area = float(figures[name])
     except (KeyError, TypeError, ValueError):
-        raise DatasheetError(f"{path}: the figures {', '.join(names)} are not all numbers") from None
-    if not all(math.isfinite(value) and value > 0 for value in values):
-        raise DatasheetError(f"{path}: the macro's outline is not positive")
-    return values
+        raise DatasheetError(f"{path}: the figure {name} is missing or not a number") from None
+    if not math.isfinite(area) or area <= 0:
+        raise DatasheetError(f"{path}: the figure {name} is not positive")
+    return area
 
 
 def verdict(path, configuration):
@@ -697,10 +697,10 @@ The driver's output current returns through the supply pins, so the bond wires m
 {sweeps["bond_wire"].caption()} "none" marks a corner that failed at 0.5 nH, the start of the search, and a "≥" figure is the end of the search, where no failure was found."""
 
 
-def layout_section(area, width, height):
+def layout_section(area):
     return f"""## Layout
 
-The core, the driver and the top cell are each drawn by one Magic Tcl script from the kit's device generators. The set and reset paths are mirrored about the latch's axis, and the output pair is drawn in finger groups with its gate bus fed from both ends. The 5 V NMOS of both blocks sit in isolated p-wells on vssh inside deep n-well, so vssh and vssl stay separate nets. The macro is {fixed(width)} by {fixed(height)} um, {plain(round(area))} um2, with an aspect ratio of {width / height:.2f}.
+The core, the driver and the top cell are each drawn by one Magic Tcl script from the kit's device generators. The set and reset paths are mirrored about the latch's axis, and the output pair is drawn in finger groups with its gate bus fed from both ends. The 5 V NMOS of both blocks sit in isolated p-wells on vssh inside deep n-well, so vssh and vssl stay separate nets. The macro covers {plain(round(area))} um2 (`signoff run signoff/macro.toml`).
 
 {figure_link("layout", "layout of the whole macro, core and driver marked", "doc/plots/layout.png")}"""
 
@@ -736,7 +736,7 @@ def build(macro_config, drawn_configs, signoff_folder, pending, results, plots_f
     runs = [Run(name, verdict(Path(signoff_folder) / name / "report.json", name),
                 signoff_table(Path(signoff_folder) / name / "spec" / "table.md", name, rows))
             for name, rows in configurations.items()]
-    area, width, height = outline(Path(signoff_folder) / "macro" / "report.json", "macro")
+    area = macro_area(Path(signoff_folder) / "macro" / "report.json", "macro")
 
     spec = Path(signoff_folder) / MACRO / "spec"
     values = signoff_values(spec / "values.csv")
@@ -763,7 +763,7 @@ def build(macro_config, drawn_configs, signoff_folder, pending, results, plots_f
         bias_section(sweeps, corners),
         duty_section(sweeps),
         bond_wire_section(sweeps, corners),
-        layout_section(area, width, height),
+        layout_section(area),
     ]) + "\n"
     return text, ([corner.name for corner in corners], *delay_plot(macro_rows, delays))
 

@@ -140,16 +140,16 @@ def test_bond_wire_garbled_inductance_fails(inputs, tmp_path, capsys, value):
     assert_fails(inputs, tmp_path, capsys, "largest_nh")
 
 
-def test_layout_outline_from_the_macro_run(inputs, tmp_path):
+def test_layout_area_from_the_macro_run(inputs, tmp_path):
     text = built_text(inputs, tmp_path)
-    assert "The macro is 120.0 by 100.0 um, 12000 um2, with an aspect ratio of 1.20." in text
+    assert "The macro covers 12000 um2 (`signoff run signoff/macro.toml`)." in text
 
 
-def test_layout_outline_missing_fails(inputs, tmp_path, capsys):
+def test_layout_area_garbled_fails(inputs, tmp_path, capsys):
     report = json.loads((inputs / MACRO_OUTLINE).read_text())
-    del report["figures"]["bondpadgatedriver.height_um"]
+    report["figures"]["bondpadgatedriver.area_um2"] = "large"
     (inputs / MACRO_OUTLINE).write_text(json.dumps(report))
-    assert_fails(inputs, tmp_path, capsys, "bondpadgatedriver.height_um")
+    assert_fails(inputs, tmp_path, capsys, "bondpadgatedriver.area_um2")
 
 
 def test_delay_plot_takes_each_row_at_each_corner(inputs):
