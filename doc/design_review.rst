@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit existed, and R1 to R9 were fixed in the plan before design started. The first circuit was then reviewed by reading its netlists and running its decks with one change each (R10 to R13), and the plan for the drawn core and the model by hand calculation (R14 to R16). The drawn core was reviewed by running cases held out from the project's benches on its extraction (R20 to R22), and the plan for state refresh, the drawn macro and the undervoltage lockout by hand calculation (R17 to R19). The last column names the test or run in this repository that covers each finding. No limit was eased.
+The plan was reviewed against the requirements before any circuit existed, and R1 to R9 were fixed in the plan before design started. The first circuit was then reviewed by reading its netlists and running its decks with one change each (R10 to R13), and the plan for the drawn core and the model by hand calculation (R14 to R16). The drawn core was reviewed by running cases held out from the project's benches on its extraction (R20 to R22, R22 covered once the whole macro was drawn), and the plan for state refresh, the drawn macro and the undervoltage lockout by hand calculation (R17 to R19). The last column names the test or run in this repository that covers each finding. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -120,5 +120,5 @@ The plan was reviewed against the requirements before any circuit existed, and R
    * - R22
      - With 2 nH of bond wire on each supply and 100 pF across VDDH behind 0.2 ohm, the gate's own edges move VSSH by up to +0.81/−0.91 V and take VDDH − VSSH from 4.64 to 6.33 V at ff_cold, while the latch survives VSSH steps of about 1.05 V.
      - medium
-     - The drawn macro keeps the latch's supply taps and the output stage's straps apart up to the pins, and the datasheet states the largest bond-wire inductance at which the function holds.
-     - Not built yet. It belongs to the drawn driver and top cell, a later piece of work.
+     - The drawn macro keeps the latch's vddh and vssh wiring apart from the driver's straps up to the pins on the right edge, and ``make bond_wire`` states the largest bond-wire inductance at which the function holds and VDDH − VSSH stays within 5.5 V. An on-die decoupling that would move the figure is larger than the macro (see Covered by), so none was added.
+     - ``make bond_wire`` on the extracted macro (the same inductance on every supply pin and on the gate, 100 pF behind 0.2 ohm per supply pair at the package), recorded in doc/results/bond_wire.csv and the datasheet: 1.98 nH at tt, at least 10 nH at ss_hot, and none at ss_cold and ff_cold, where VDDH is already 5.5 V and VDDH − VSSH reaches 5.63 and 5.66 V with 0.5 nH. The function pattern passed at every inductance tried. With 2 nH, VSSH moves by +0.75/−0.72 V and VDDH − VSSH spans 3.99 to 6.15 V at ff_cold. Copies of the bond_wire deck with an ideal capacitor across the die's vddh and vssh (2 nH, extracted macro) gave 6.07 V at ff_cold with 22 pF behind 10 ohm and 5.70 V with 100 pF behind 5 ohm, against 6.15 V without, so about 100 pF of damped decoupling is needed to gain much, which at the kit's MOS and stacked MIM densities (about 2 fF/um2 per MIM layer) covers more than the whole macro. The separate wiring is not seen by the capacitance-only extraction.

@@ -111,7 +111,7 @@ def duty_command(args):
         sweep = characterise.duty_sweep(condition, parameters, folder, DUTIES, list(trim.CODES))
     write_duty(args, parameters, sweep)
     plots.duty(sweep, args.plot, f"Duty transfer at 1 MHz, Verilog-A model, {args.corner}")
-    print(f"duty transfer at {args.corner} on the model, parameters from the {args.view} core: {args.table}, {args.plot}")
+    print(f"duty transfer at {args.corner} on the model, parameters from the {args.view} macro: {args.table}, {args.plot}")
     for code in trim.CODES:
         errors = [output - duty for duty, output in sweep[code]]
         print(f"  code {code}: output minus input duty {min(errors):+.4f} to {max(errors):+.4f} %")
@@ -119,7 +119,7 @@ def duty_command(args):
 
 
 def write_duty(args, parameters, sweep):
-    about = [f"Verilog-A model at {args.corner}, parameters fitted to block runs of the {args.view} core and the driver:",
+    about = [f"Verilog-A model at {args.corner}, parameters fitted to block runs inside the {args.view} macro and of its driver:",
              ", ".join(f"{name} {value:.4g}" for name, value in parameters.figures().items())]
     rows = [[code, f"{duty:.4f}", f"{output:.4f}"] for code in trim.CODES for duty, output in sweep[code]]
     records.write(args.table, ("code", "input_duty_pct", "output_duty_pct"), rows, f"duty CORNER={args.corner}",

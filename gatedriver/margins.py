@@ -356,9 +356,11 @@ class BondWireSweep(Sweep):
         return [(corner,) for corner in self.corners]
 
     def measure(self, corner):
+        results = {}
+
         def run_at(inductance):
             trace = self.simulate("bond_wire", corner, f"{inductance:.3f}nH", {"lbond": f"{inductance:.4f}n"})
-            result = figures.bond_wire_figures(trace)
+            result = results[inductance] = figures.bond_wire_figures(trace)
             self.log(f"{corner} {inductance:.3f} nH: {result['errors']} missed edges,"
                      f" VDDH - VSSH {result['span_min_v']:.3f} to {result['span_max_v']:.3f} V")
             return result
@@ -374,8 +376,13 @@ class BondWireSweep(Sweep):
                            f"{corner} at {WIRE_REFERENCE_NH:g} nH: {error}")
         search = bisect(passes, WIRE_START_NH, WIRE_END_NH, WIRE_STEPS)
         extremes = [formatted(reference[name]) for name in ("span_max_v", "span_min_v", "vssh_max_v", "vssh_min_v")]
-        return Outcome([corner, formatted(search.found, 2), f"{WIRE_END_NH:g}", *extremes],
-                       describe(f"{corner}, bond wires,", search, "nH"))
+        # A start that fails is a finding here, not a failed search: the supply is already at the rating.
+        failure, remarks = describe(f"{corner}, bond wires,", search, "nH"), ()
+        if search.status == "start_fails":
+            start = results[WIRE_START_NH]
+            failure, remarks = None, (f"No inductance from {WIRE_START_NH:g} nH passed at {corner}: {start['errors']} missed"
+                                      f" edges and VDDH - VSSH up to {start['span_max_v']:.3f} V at {WIRE_START_NH:g} nH.",)
+        return Outcome([corner, formatted(search.found, 2), f"{WIRE_END_NH:g}", *extremes], failure, remarks)
 
 
 SWEEPS = {sweep.name: sweep for sweep in (OffsetSweep, StepSweep, PulseSweep, BiasDelaySweep, BondWireSweep)}
@@ -387,7 +394,7 @@ def write_results(path, sweep, rows, failures, remarks=()):
     for row in rows:
         if len(row) != len(sweep.columns) or any("," in str(item) or not str(item) for item in row):
             raise ValueError(f"row {row!r} does not fit the columns {', '.join(sweep.columns)}")
-    about = ["Core and driver as drawn and extracted (build/extracted/core.spice and driver.spice).", *sweep.notes,
+    about = ["Whole macro as drawn and extracted flat (build/extracted/bondpadgatedriver.spice).", *sweep.notes,
              *remarks, *(f"Failed: {failure}" for failure in failures)]
     records.write(path, sweep.columns, rows, sweep.name, f"python3 -m gatedriver.margins {sweep.name}", about)
 

@@ -41,7 +41,7 @@ def codes_command(args):
     measures = {condition: Distortion(condition, folder) for condition in [*at_corner.values(), *at_trim.values()]}
     jobs = [lambda measure=measure, code=code: (measure.condition, code, measure.simulate(code))
             for measure in measures.values() for code in trim.CODES]
-    print(f"{len(jobs)} distortion runs on the {VIEW} core, {WORKERS} at a time")
+    print(f"{len(jobs)} distortion runs on the {VIEW} macro, {WORKERS} at a time")
     for condition, code, value in run_many(jobs, WORKERS):
         measures[condition].values[code] = value
 
@@ -54,16 +54,16 @@ def codes_command(args):
                   [(name, code, f"{values[code]:.2f}") for name, values in by_corner.items() for code in trim.CODES],
                   "codes", module,
                   ["Distortion of a 20 ns low pulse (gate low width minus input low width) at every trim code,",
-                   "at each corner's own process, VDDL, VDDH and temperature, on the extracted core with the schematic driver."])
+                   "at each corner's own process, VDDL, VDDH and temperature, on the extracted macro."])
     records.write(args.results / "trim_sweep.csv", TRIM_COLUMNS,
                   [(process, code, f"{values[code]:.2f}") for process, values in by_process.items() for code in trim.CODES],
                   "codes", module,
                   ["Distortion of a 20 ns low pulse at every trim code at the trim condition (27 C, VDDL 1.8 V, VDDH 5.0 V),",
-                   "one process at a time, on the extracted core with the schematic driver."])
+                   "one process at a time, on the extracted macro."])
 
     chosen = {name: trims[condition.process].code for name, condition in at_corner.items()}
     plots.distortion_codes(by_corner, chosen, LIMIT_PS, STRETCH_PS, args.plots / "distortion_codes.png",
-                           "Distortion of a 20 ns low pulse by trim code, extracted core (circled: the code its process trims to)")
+                           "Distortion of a 20 ns low pulse by trim code, extracted macro (circled: the code its process trims to)")
 
     for process, result in trims.items():
         print(f"trim at {process}, 27 C, 1.8 V, 5.0 V: {trim.format_result(result)}")
@@ -84,7 +84,7 @@ def pulse_command(args):
     results = {name: figures.short_pulse_figures(trace) for name, trace in traces.items()}
     plots.pulse(traces, results, PULSE_WINDOW_NS, figures.LOW_RAIL_V, figures.HIGH_RAIL_SHARE,
                 args.plots / "pulse_10ns.png",
-                f"10 ns low input pulse, trim code 0, extracted core (make pulse_plot, {datetime.date.today()})")
+                f"10 ns low input pulse, trim code 0, extracted macro (make pulse_plot, {datetime.date.today()})")
     for name, result in results.items():
         print(f"{name:8s} lowest gate {result['gate_low_v']:.4f} V, gate {result['gate_high_pct']:.2f} % of VDDH 10 ns after in returns")
     return 0

@@ -4,38 +4,51 @@ bondpadgatedriver is a SKY130 hard macro that drives the gate of the off-chip sw
 
 ## Status
 
-`make check`, which CI runs, ends both `signoff run signoff/bondpadgatedriver.toml` and `signoff run signoff/core.toml` with **SIGNOFF PASS**, and signoff/pending is empty. The figures below come from that run by `.ci/run` in a fresh clone on 2026-12-22. Every row of the macro is simulated with the core as drawn and extracted and the driver as a schematic, at the four corners tt, ss_hot, ss_cold and ff_cold, and the mismatch rows on 20 samples at each slow corner. Each figure is the worst over its corners or samples.
+`make check`, which CI runs, ends `signoff run` on all four configurations with **SIGNOFF PASS**, and signoff/pending is empty:
 
-| Row | Limit | Worst | Where | Status |
+| Configuration | Kind | Judges | Last line |
+|---|---|---|---|
+| signoff/bondpadgatedriver.toml | models | every row of the specification and the project's own rows, at four corners and on 20 mismatch samples at each slow corner | SIGNOFF PASS |
+| signoff/core.toml | analog | the core's DRC, LVS, extraction and its delay alone | SIGNOFF PASS |
+| signoff/driver.toml | analog | the driver's DRC, LVS, extraction and its delay alone | SIGNOFF PASS |
+| signoff/macro.toml | analog | the whole macro's DRC, LVS, extraction and the function pattern on it | SIGNOFF PASS |
+
+The whole macro is drawn. Every bench of the whole circuit runs on the top cell extracted flat (its core, driver and the wiring between them), and the model bench's block runs use the extracted core and driver. The extracted column below comes from `signoff run signoff/bondpadgatedriver.toml` as `make check` runs it, on 2026-12-22. The schematic column comes from `signoff sim` of the same benches with `--schematic` on the same day (build/schematic), which simulates the hand-written cells with no wiring at all. Each figure is the worst over the four corners tt, ss_hot, ss_cold and ff_cold, or over the 20 samples at each slow corner for the mismatch rows.
+
+| Row | Limit | Schematic | Extracted macro | Status (extracted) |
 |---|---|---|---|---|
-| delay_rise | at most 3.5 ns | 2.24 ns | ss_hot | met |
-| delay_fall | at most 3.5 ns | 2.45 ns | ss_hot | met |
-| rise_time | at most 2.5 ns | 0.84 ns | ss_hot | met |
-| fall_time | at most 2.5 ns | 0.94 ns | ss_hot | met |
-| delay_rise_slow_stretch, delay_fall_slow_stretch | at most 2.5 ns at ss_hot (stretch) | 2.24 and 2.45 ns | ss_hot | met |
-| distortion_trimmed | within ±200 ps | −35.8 ps (code 3) | ss_cold | met |
-| distortion_trimmed_stretch | within ±80 ps (stretch) | −35.8 ps | ss_cold | met |
-| distortion_untrimmed | reported, code 4 | 4.2 to 105.1 ps | | reported |
-| pulse_10ns_low, pulse_10ns_low_mismatch | at most 0.5 V | −0.012 V | ff_cold, ss_cold | met |
-| pulse_10ns_high, pulse_10ns_high_mismatch | at least 90 % | 100 % | every corner | met |
-| supply_step_gate | at most 0.5 V | 0.074 V | ss_hot | met |
-| supply_step_latch | no flip or collapse | 0 | | met |
-| powerup_low | at most 0.5 V | 0.018 V | ss_cold | met |
-| powerup_high | at most 200 ns | 81.8 ns | ff_cold | met |
-| power | at most 1 mW at tt | 0.353 mW | tt | met |
-| function_typical, function | no missed edge | 0 | | met |
-| model_delay (model against the transistors) | at most 10 % | 2.75 % | ff_cold | met |
-| d_error_ps (the project's own row) | at most 60 ps | 36.2 ps | ss_cold | met |
-| bias_open (the project's own row) | no missed edge with ibias open | 0 | | met |
-| glitch_stuck, glitch_stuck_mismatch (the project's own rows) | no stuck gate after 30 pulses of 0.05 to 3 ns | 0 | every corner and sample | met |
-| brownout_fall (the project's own row) | at most 1 us | 369 ns | ss_hot | met |
-| brownout_return, powerup_late_high (the project's own rows) | at most 200 ns | 0 ns | every corner | met |
-| idle_vddh (the project's own row) | at most 2 uA | 0.84 uA | ff_cold | met |
-| core_delay_rise, core_delay_fall (core alone, signoff/core.toml) | at most 1.5 ns | 1.31 and 1.36 ns | ss_hot, ss_cold | met |
+| delay_rise | at most 3.5 ns | 1.59 ns (ss_hot) | 2.30 ns (ss_hot) | met |
+| delay_fall | at most 3.5 ns | 2.01 ns (ss_hot) | 2.49 ns (ss_hot) | met |
+| rise_time | at most 2.5 ns | 0.82 ns (ss_hot) | 0.83 ns (ss_hot) | met |
+| fall_time | at most 2.5 ns | 0.93 ns (ss_hot) | 0.95 ns (ss_hot) | met |
+| delay_rise_slow_stretch, delay_fall_slow_stretch | at most 2.5 ns at ss_hot (stretch) | 1.59 and 2.01 ns | 2.30 and 2.49 ns | met |
+| distortion_trimmed | within ±200 ps | −133.2 ps (ss_hot) | −32.4 ps (ss_cold, code 3) | met |
+| distortion_trimmed_stretch | within ±80 ps (stretch) | −133.2 ps, missed | −32.4 ps | met |
+| distortion_untrimmed | reported, code 4 | −163.2 to −70.5 ps | 7.6 to 149.1 ps | reported |
+| pulse_10ns_low, pulse_10ns_low_mismatch | at most 0.5 V | −0.012 V | −0.013 V (ff_cold) | met |
+| pulse_10ns_high, pulse_10ns_high_mismatch | at least 90 % | 100 % | 100 % | met |
+| supply_step_gate | at most 0.5 V | 0.073 V (ss_hot) | 0.074 V (ss_hot) | met |
+| supply_step_latch | no flip or collapse | 0 | 0 | met |
+| powerup_low | at most 0.5 V | 0.017 V (ss_cold) | 0.025 V (ss_cold) | met |
+| powerup_high | at most 200 ns | 81.5 ns (ff_cold) | 82.1 ns (ff_cold) | met |
+| power | at most 1 mW at tt | 0.346 mW | 0.359 mW | met |
+| function_typical, function | no missed edge | 0 | 0 | met |
+| model_delay (model against the transistors) | at most 10 % | 4.84 % (ff_cold) | 2.64 % (ff_cold) | met |
+| d_error_ps (the project's own row) | at most 60 ps | 51.4 ps (ff_cold) | 38.3 ps (ss_cold) | met |
+| bias_open (the project's own row) | no missed edge with ibias open | 0 | 0 | met |
+| glitch_stuck, glitch_stuck_mismatch (the project's own rows) | no stuck gate after 30 pulses of 0.05 to 3 ns | 0 | 0 | met |
+| brownout_fall (the project's own row) | at most 1 us | 193 ns (ss_hot) | 373 ns (ss_hot) | met |
+| brownout_return, powerup_late_high (the project's own rows) | at most 200 ns | 0 ns | 0 ns | met |
+| idle_vddh (the project's own row) | at most 2 uA | 0.84 uA (ff_cold) | 0.84 uA (ff_cold) | met |
+| core_delay_rise, core_delay_fall (core alone, signoff/core.toml) | at most 1.5 ns | | 1.34 and 1.36 ns (ss_hot, ss_cold) | met |
+| driver_delay_rise, driver_delay_fall (driver alone, signoff/driver.toml) | at most 1.2 ns | 0.76 and 1.11 ns (ss_hot) | 0.82 and 1.19 ns (ss_hot) | met |
+| macro_function (whole macro, signoff/macro.toml) | no missed edge | | 0 | met |
 
-The core passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 6075 um2. The four planted faults are caught. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list.
+The schematic misses the distortion stretch because the trim window was centred on the extraction. Without wiring the rising delay is 0.45 to 0.71 ns shorter and the falling delay only 0.12 to 0.52 ns shorter, so D is negative at every code and the trim stops at code 7 at every process (D(7) of −43 to −108 ps at the trim condition). The driver's schematic figures are from `signoff sim signoff/driver.toml driver_alone --schematic` (build/schematic_driver).
 
-The signoff report labels the rows of the macro "on the schematic" because the driver stays a schematic. In those runs the core netlist is the extraction, with its 89 devices and 284 wiring capacitors. The datasheet (doc/datasheet.md, built by `make datasheet` from the same run) gives every row at every corner, the model's parameters, and the figures measured for it: the shortest pulses, the largest supply steps and ground offset that the latch survives, the delays with ibias open and the duty transfer.
+The core, the driver and the whole macro pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS. The macro is 120.8 by 100.8 um, 12177 um2 with an aspect ratio of 1.20 (width to height), of which the core covers 6075 um2 and the driver 1477 um2. The five planted faults are caught. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list.
+
+The datasheet (doc/datasheet.md, built by `make datasheet` from the same runs) gives every row at every corner, the model's parameters, and the figures measured for it: the shortest pulses, the largest supply steps and ground offset that the latch survives, the delays with ibias open, the duty transfer and the supply bond wires.
 
 ## Design
 
@@ -52,13 +65,15 @@ A VDDL monitor in the VDDH domain holds q low while VDDL is absent, so the gate 
         delayed only   level, levelb (static) ───────► weak pull-downs
                        ◄── hi, lo ───────────────────  down-shifter
   trim[2:0], ibias ─┘                                  VDDL monitor
-        └──────────────────────── core (drawn) ─────────────────────┘   └ driver ┘
+        └──────────────────────── core (drawn) ─────────────────────┘   └ driver (drawn) ┘
 ```
 
 The refresh current is not zero in two cases, both outside normal switching:
 
-- While VDDL returns after VDDH (a late VDDL or the end of a brown-out) with the input high, set stays on against the monitor's hold between about 0.7 and 1.1 V of VDDL. Both latch PMOS then conduct, and the brownout bench reads 0.20 mA (ss_hot) to 1.18 mA (ff_cold) from VDDH for 130 to 180 ns of a 1 us ramp (hold_fight_ua, extracted core).
-- With VSSH held above VSSL beyond the offset at which the latch still flips (0.527 V at ss_cold), a pulse that cannot flip the latch stays on and draws current through the opposite latch PMOS until the input returns, 0.28 mA from VDDH at ss_cold with VSSH 0.55 V up (copies of the vssh_offset deck with the supply currents saved, extracted core).
+- While VDDL returns after VDDH (a late VDDL or the end of a brown-out) with the input high, set stays on against the monitor's hold between about 0.7 and 1.1 V of VDDL. Both latch PMOS then conduct, and the brownout bench reads 0.21 mA (ss_hot) to 1.40 mA (ff_cold) from VDDH as its largest 10 ns average (hold_fight_ua, extracted macro, the run of the status table). On the extracted core with the schematic driver the fight lasted 130 to 180 ns of a 1 us ramp.
+- With VSSH held above VSSL beyond the offset at which the latch still flips (0.527 V at ss_cold), a pulse that cannot flip the latch stays on and draws current through the opposite latch PMOS until the input returns, 0.28 mA from VDDH at ss_cold with VSSH 0.55 V up (copies of the vssh_offset deck with the supply currents saved, extracted core with the schematic driver).
+
+The driver is four tapered inverters from q to the gate pin, with a copy of its first stage on qb so that both latch nodes carry the same load. It is skewed towards the gate's rising edge, which centres the trim window: the latch raises q through a 1 um PMOS, so the rising path is the slow one, and every fF on q costs about 20 ps. The output stage carries about 60 mA at its peak into the 11 pF load. Its straps and the latch's own vddh and vssh wiring meet only in the pins, so the output current never flows in the latch's supply wiring.
 
 The macro holds no feedback amplifier and no self-biased block. The trim stage's mirror is fed from the ibias pin, so there is no start-up state to show beyond the power-up, brown-out and bias-loss cases below, and no stability row applies.
 
@@ -67,8 +82,8 @@ The macro holds no feedback amplifier and no self-biased block. The trim stage's
 ```
 make sim CORNER=ss VDDL=1.62 VDDH=4.5 TEMP=85 VIEW=extracted   # delay, edges and distortion at every trim code
 make trim CORNER=tt VIEW=extracted                             # the production trim procedure
-make layout                                                    # draws the core into build/layout
-make extract                                                   # LVS and extraction of the core, build/extracted/core.spice
+make layout                                                    # draws the core, the driver and the top cell into build/layout
+make extract                                                   # LVS and extraction of the leaves and the whole macro into build/extracted
 make model                                                     # compiles the Verilog-A model with OpenVAF into build/model
 make check                                                     # what CI runs: pytest, layout, model, signoff run, the pending list
 make duty CORNER=tt                                            # duty transfer at 1 MHz over every code, on the model
@@ -77,18 +92,18 @@ make mismatch VIEW=extracted                                   # trim, distortio
 make codes                                                     # distortion at every trim code at the four corners and at the trim condition
 make pulse_plot                                                # plot of the 10 ns low pulse at the four corners
 make datasheet                                                 # doc/datasheet.md from the last signoff runs and the recorded sweeps
-make offset steps pulses bias_delay                            # datasheet sweeps on the extracted core, written to doc/results/
+make offset steps pulses bias_delay bond_wire                  # datasheet sweeps on the extracted macro, written to doc/results/
 ```
 
-`make sim` with no arguments runs tt at 1.8 V, 5.0 V and 27 C. VIEW is schematic or extracted (the default is schematic), and the extracted view builds the layout and its extraction first. `make trim` measures the distortion of a 20 ns low pulse at codes 0 and 7, fits D = a + b/I in the trim stage's current I = (3 + code) units, rounds the nulling current to a code, measures that code and its neighbours, and prints the best code with its residual. It fails when the best code is 0 or 7 and its residual is outside ±200 ps.
+`make sim` with no arguments runs tt at 1.8 V, 5.0 V and 27 C. VIEW is schematic or extracted (the default is schematic). The extracted view runs the top cell extracted flat (build/extracted/bondpadgatedriver.spice), and builds the layouts and their extractions first. `make trim` measures the distortion of a 20 ns low pulse at codes 0 and 7, fits D = a + b/I in the trim stage's current I = (3 + code) units, rounds the nulling current to a code, measures that code and its neighbours, and prints the best code with its residual. It fails when the best code is 0 or 7 and its residual is outside ±200 ps.
 
-`make duty` fits the model to block runs of the extracted core and the driver at the corner, exactly as the model bench does, and then runs the model at every code with one 1 MHz period at each input duty of 50, 60, 70, 80, 90, 95, 97, 98 and 99 %. It writes doc/results/duty_CORNER.csv and plots the transfer to doc/plots/duty.png (doc/plots/duty_CORNER.png at other corners). At tt the output high time exceeds the input's by 187 ps at code 0 and falls short by 89 ps at code 7, and at code 2, the code that the trim chooses at tt, it exceeds it by 30 ps. It varies by less than 1 ps across the duties, because the model has no memory of the edge before. `make duty CORNER=tt` ran on 2026-12-22 in the working tree, on the extracted core of the status table, in 65 s of wall time.
+`make duty` fits the model to block runs inside the extracted macro and of the extracted driver at the corner, exactly as the model bench does, and then runs the model at every code with one 1 MHz period at each input duty of 50, 60, 70, 80, 90, 95, 97, 98 and 99 %. It writes doc/results/duty_CORNER.csv and plots the transfer to doc/plots/duty.png (doc/plots/duty_CORNER.png at other corners). At tt the output high time exceeds the input's by 187 ps at code 0 and falls short by 89 ps at code 7, and at code 2, the code that the trim chooses at tt, it exceeds it by 30 ps. It varies by less than 1 ps across the duties, because the model has no memory of the edge before. `make duty CORNER=tt` ran on 2026-12-22 in the working tree, on the extracted core of the status table, in 65 s of wall time.
 
-`make codes` and `make pulse_plot` run the extracted core through ngspice directly, three simulations at a time, and write doc/results/distortion_codes.csv, doc/results/trim_sweep.csv and their plots in doc/plots. `make datasheet` simulates nothing and judges nothing. Each row's limit, worst value and status come from the table that the last `signoff run` of each configuration leaves in build/signoff/NAME/spec/table.md, and the last line of each run from build/signoff/NAME/report.json. The model's parameters come from what its bench printed in that run, the delay plot from build/signoff/bondpadgatedriver/spec/values.csv, and the rest from signoff/pending and the recorded CSV files in doc/results. It fails without writing anything when one of these is missing or cannot be read, or when a table.md and its configuration do not hold the same rows.
+`make codes` and `make pulse_plot` run the extracted macro through ngspice directly, three simulations at a time, and write doc/results/distortion_codes.csv, doc/results/trim_sweep.csv and their plots in doc/plots. `make datasheet` simulates nothing and judges nothing. Each row's limit, worst value and status come from the table that the last `signoff run` of each configuration leaves in build/signoff/NAME/spec/table.md, and the last line of each run from build/signoff/NAME/report.json. The model's parameters come from what its bench printed in that run, the delay plot from build/signoff/bondpadgatedriver/spec/values.csv, and the rest from signoff/pending and the recorded CSV files in doc/results. It fails without writing anything when one of these is missing or cannot be read, or when a table.md and its configuration do not hold the same rows.
 
 `make corners` and `make mismatch` are recorded runs outside CI, which signoff simulates and judges on runs/crossings.toml, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners (doc/mismatch.md). Every crossing met every row in both views, once the brownout bench had found a monitor that never asserted at VDDH 4.5 V and 0 C and the monitor was mended. Every one of the 20 samples at each slow corner met ±80 ps (−55.5 ps at worst, ss_cold) with no missed edge.
 
-The four datasheet sweeps (`make offset`, `make steps`, `make pulses` and `make bias_delay`) also run outside CI, on the extracted core at the four corners, three simulations at a time (`JOBS=3`). They are described with their results in the note Datasheet measurements. The VDDH step in 0.2 ns is undecided there above 1.16 to 1.38 V, because ngspice stops on fast VDDH falls with the gate high.
+The five datasheet sweeps (`make offset`, `make steps`, `make pulses`, `make bias_delay` and `make bond_wire`) also run outside CI, on the extracted macro at the four corners, three simulations at a time (`JOBS=3`). They are described with their results in the note Datasheet measurements. The VDDH step in 0.2 ns is undecided there above 1.16 to 1.38 V, because ngspice stops on fast VDDH falls with the gate high.
 
 ## Ports
 
@@ -111,10 +126,10 @@ Code 0 (the always-on base leg of 3 units alone) gives the longest falling delay
 | edge_detector | cells/edge_detector.spice | set pulse on a rising edge and reset pulse on a falling edge (three long-channel inverters and an AOI21 each, ended by the chain and the read-back), and the static levels. inb comes from an inverter and inp from an always-on pass gate, so both pulses start one VDDL stage after the input |
 | level_shifter | cells/level_shifter.spice | PMOS latch, pulsed pull-downs (12 um), static pull-downs (0.42/2 um), the down-shifter that reads q and qb into hi and lo (5 V NMOS of 1/0.5 um on vssl, cross-coupled 1.8 V PMOS of 0.42/0.5 um), and a VDDL monitor that holds q low through a 2 um NMOS (hold) while VDDL is below about 1 V |
 | core | cells/core.spice | the three blocks above, drawn as one layout by layout/core.tcl |
-| driver | cells/driver.spice | four inverters tapered by about 4 and skewed towards the gate's rising edge, output pair 120 um NMOS and 320 um PMOS at L = 0.5 um, with its estimated wire load |
-| bondpadgatedriver | cells/bondpadgatedriver.spice | core, driver and the dummy load on qb |
+| driver | cells/driver.spice | four inverters tapered by about 4 and skewed towards the gate's rising edge (NMOS 3, 7 and 50 um, PMOS 3.2, 19 and 52 um), output pair 120 um NMOS and 320 um PMOS at L = 0.5 um, and the copy of the first stage on qb, drawn by layout/driver.tcl |
+| bondpadgatedriver | cells/bondpadgatedriver.spice | core and driver, drawn as the top cell by layout/bondpadgatedriver.tcl |
 
-The down-shifter sits in level_shifter because its input devices are 5 V NMOS on the latch nodes. Like the monitor's sense NMOS they have their sources on vssl and are drawn on the substrate in the edge-detector band. Its PMOS are weak, so the NMOS take it over while the rising latch node is near 2.8 V. hi or lo then falls within 0.04 ns of the latch node passing VDDH/2 but rises 1.2 to 2.6 ns later, so a set or reset pulse ends 2 to 4 ns after the input edge instead of with the chain (a copy of the delay deck with the inner nodes saved, extracted core, tt, ss_cold and ff_cold). The longer pulse costs no delay and no static current, because the latch PMOS that it fought is already off. With the input static the macro draws 0.30 uA (ss_hot), 0.51 uA (tt), 0.64 uA (ss_cold) and 0.84 uA (ff_cold) from VDDH, which is the monitor's leaker, and 10.8 to 12.3 uA from VDDL, of which 10 uA is the bias reference (the idle bench, extracted core).
+The down-shifter sits in level_shifter because its input devices are 5 V NMOS on the latch nodes. Like the monitor's sense NMOS they have their sources on vssl and are drawn on the substrate in the edge-detector band. Its PMOS are weak, so the NMOS take it over while the rising latch node is near 2.8 V. hi or lo then falls within 0.04 ns of the latch node passing VDDH/2 but rises 1.2 to 2.6 ns later, so a set or reset pulse ends 2 to 4 ns after the input edge instead of with the chain (a copy of the delay deck with the inner nodes saved, extracted core, tt, ss_cold and ff_cold). The longer pulse costs no delay and no static current, because the latch PMOS that it fought is already off. With the input static the macro draws 0.30 uA (ss_hot), 0.51 uA (tt), 0.64 uA (ss_cold) and 0.84 uA (ff_cold) from VDDH, which is the monitor's leaker, and 10.8 to 12.3 uA from VDDL, of which 10 uA is the bias reference (the idle bench, extracted macro, the run of the status table).
 
 ### Trim
 
@@ -167,29 +182,35 @@ model/bondpadgatedriver.va is a Verilog-A model of the macro with the same ports
 - While in is high the output switch follows the rising node, while it is low the falling node. The switch drives the gate pin from vddh through r_up or to vssh through r_down, into the real load.
 - ibias is a 65 kohm resistor to vssl. The model holds no bias-loss detector, VDDL monitor or supply behaviour, and pulses shorter than its delays are outside it.
 
-The model bench (`python3 -m gatedriver.commands model`, one command bench of signoff) fits the parameters at each corner from block runs through signoff's own header and netlist, so the core is the extraction:
+The model bench (`python3 -m gatedriver.commands model`, one command bench of signoff) fits the parameters at each corner from block runs through signoff's own header and netlist, so every block is its extraction:
 
 | Parameter | Block run |
 |---|---|
-| t_core_rise | core_delay, in to q rising, mean of codes 0 and 7 |
-| a_fall, k_fall | core_delay, in to q falling at codes 0 and 7, through a + K/(3 + code) |
-| r_up, r_down | driver_delay, the driver alone into the gate load, driven by the q waveform recorded at code 0. The 10 to 90 % edges at the capacitor give the resistance through the load's step response |
+| t_core_rise | core_loaded, in to q rising inside the extracted macro, mean of codes 0 and 7 |
+| a_fall, k_fall | core_loaded, in to q falling at codes 0 and 7, through a + K/(3 + code) |
+| r_up, r_down | driver_delay, the extracted driver alone into the gate load, driven by the q waveform recorded at code 0. The 10 to 90 % edges at the capacitor give the resistance through the load's step response |
 | t_driver_rise, t_driver_fall | driver_delay, q at half of VDDH to the capacitor at half of VDDH, less the output stage's own 50 % delay |
 
 It then runs the model and the whole transistor circuit with the delay stimulus and the 20 ns low pulse at codes 0, 3 and 7, code 3 held out of the fit. It prints delay_error_pct (the largest error over the three codes and both edges, the locked row model_delay) and d_error_ps (the largest difference of the distortion D, the project's own row, at most 60 ps), with the fitted parameters and D of both at each code. A delay error in per cent cannot see a wrong trim law (design review R16), which is why D is compared as well.
 
 | Corner | delay_error_pct | d_error_ps | D(3) model | D(3) circuit | k_fall |
 |---|---|---|---|---|---|
-| tt | 1.39 % | 11.0 ps | 15.5 ps | 26.5 ps | 1.164 ns |
-| ss_hot | 1.76 % | 13.2 ps | −9.5 ps | 3.7 ps | 1.206 ns |
-| ss_cold | 2.57 % | 36.2 ps | −72.0 ps | −35.8 ps | 1.660 ns |
-| ff_cold | 2.75 % | 26.1 ps | 54.6 ps | 80.7 ps | 1.133 ns |
+| tt | 1.27 % | 14.8 ps | 28.0 ps | 42.8 ps | 1.162 ns |
+| ss_hot | 1.59 % | 17.8 ps | −1.1 ps | 16.7 ps | 1.204 ns |
+| ss_cold | 2.35 % | 38.3 ps | −70.6 ps | −32.4 ps | 1.658 ns |
+| ff_cold | 2.64 % | 28.2 ps | 96.3 ps | 124.5 ps | 1.131 ns |
 
 These figures come from the `signoff run` of the status table. The largest difference of D is at code 3 at ss_cold, where the starved delay departs most from the 1/I law.
 
+The core's block run reads q inside the whole macro rather than on the core alone. The drawn driver's input slowed q's rise by 36 to 43 ps against the copied first stage of core_delay (tt and ss_cold), and the top cell's q route slowed the gate's rising edge by another 48 to 64 ps (the delay bench on the flat macro against the two leaves alone, before the final driver sizes). The model's runs leave signoff's netlist out, since it defines the macro's extraction under the model's own name, and the bench fails when the model's figures equal the circuit's exactly.
+
 ## Layout
 
-`layout/core.tcl` draws the core in one Magic Tcl script. Every device is placed by the kit's generator (`magic::gencell_makecell`), and the wiring is explicit: each device row has a routing channel of metal 1 tracks above and below it, every terminal drops to its net's track on metal 2, and nets that cross channels join on metal 2 spines between the device columns. The script checks that no two metal 2 verticals come closer than their vias allow and that no channel runs into a row before it draws anything. `make layout` runs it in batch and writes build/layout/core.mag and core.gds. Nothing that it builds is committed.
+The macro is drawn by three Magic Tcl scripts, one for each cell: layout/core.tcl, layout/driver.tcl and layout/bondpadgatedriver.tcl for the top cell. `make layout` runs each in batch in a folder of its own under build/layout and copies its GDS to build/layout/CELL.gds. Nothing that they build is committed.
+
+### Core
+
+`layout/core.tcl` draws the core. Every device is placed by the kit's generator (`magic::gencell_makecell`), and the wiring is explicit: each device row has a routing channel of metal 1 tracks above and below it, every terminal drops to its net's track on metal 2, and nets that cross channels join on metal 2 spines between the device columns. The script checks that no two metal 2 verticals come closer than their vias allow and that no channel runs into a row before it draws anything.
 
 Floorplan, from the top, with x = 0 as the latch's mirror axis:
 
@@ -208,9 +229,37 @@ Floorplan, from the top, with x = 0 as the latch's mirror axis:
 - The sense NMOS keeps its own guard ring 2.7 um from the down-shifter's XH1, because on one shared ring their HV implants would break the 0.7 um spacing rule.
 - The core is 6075 um2 (`signoff run signoff/core.toml`). Its extraction (`make extract`, build/extracted/core.spice) carries 5 to 18 fF of wiring on each signal node of the signal path (set and reset are the largest, q and qb 13 to 14 fF with the read-back spines) and up to 28 fF on the monitor's slow nodes.
 
-![layout of the core](doc/plots/layout.png)
+### Driver
 
-doc/plots/layout.png is generated by `make doc/plots/layout.png`, which renders the built GDS with layout/plot.py.
+`layout/driver.tcl` places the driver's devices from the same generators in two rows: the PMOS in n-well on vddh at the top, and the NMOS below them in an isolated p-well on vssh, inside deep n-well ringed by n-well on vddh. The cell is 53.2 by 27.8 um (1477 um2, `signoff run signoff/driver.toml`).
+
+- The first three stages and the dummy on qb sit at the left end, each stage's output running down the gap to the next stage in metal 1, with metal 2 only as stripes over the strips and never over a gate. The extracted n1 carries 5.3 fF and n2 16.7 fF, most of it the generated devices' own strip-to-gate coupling.
+- The output PMOS is four groups of eight 10 um fingers, and the output NMOS four groups of three, each centred under a PMOS group. n3 runs in metal 2 under the gate pads of both rows and is closed by a vertical at each end, so every group is fed from both sides. Each group's gate contact is one `tie_gate` line.
+- The straps are metal 3, at least 4 um wide, because the output stage carries about 60 mA at its peak. Taking the kit's RMS limit of 14.9 mA/um on metal 3 as a bound on the peak gives 67 um/A. The vddh strap is 5.7 um and the vssh strap 7.5 um wide, and the gate strap is one strap per row of 4.0 um, joined at the right edge. The script stops when a strap comes out narrower.
+- No p-tap lies outside the isolated well, so vssh never touches the substrate.
+
+### Top cell
+
+`layout/bondpadgatedriver.tcl` reads both leaves from their GDS, keeps the core in its own frame and places the driver 2.5 um to its right, with its q input level with the core's q. The leaves' generated devices share names, so the second read keeps the definitions already in memory.
+
+- q and qb cross the core on metal 4, 0.3 um wide, because every fF on q slows the gate's rising edge by about 20 ps. The flat extraction still holds 2.7 fF more on q and 3.8 fF more on qb than the two leaves (19.9 and 19.8 fF in all).
+- The latch's own vddh and vssh leave the core on 1 um lines, vddh along the top edge and vssh across the core on metal 4, and join the driver's straps only in the pins on the right edge (R22).
+- The deep n-wells of core and driver are 12 um apart, and each leaf keeps its wells inside its own outline.
+
+| Pin | Edge | Metal | Place from the lower left corner (um) |
+|---|---|---|---|
+| in, vddl, vssl | left | 3 | y = 24.9, 34.3, 15.5 |
+| ibias | bottom | 3 | x = 38.0 |
+| trim0, trim1, trim2 | bottom | 3 | x = 60.1, 61.0, 61.9 |
+| gate | right | 3 | y = 81.2 to 85.2 |
+| vddh | right | 3 | y = 93.2 to 97.2 |
+| vssh | right | 3 | y = 67.4 to 71.4 |
+
+The macro is 120.8 by 100.8 um, 12177 um2 (`signoff run signoff/macro.toml`), with an aspect ratio of 1.20. The area below the driver is empty and is kept for the undervoltage lockout's detector. Its flat extraction carries 968 fF of wiring.
+
+![layout of the whole macro, core and driver marked](doc/plots/layout.png)
+
+doc/plots/layout.png is generated by `make doc/plots/layout.png`, which renders the built GDS of the top cell with layout/plot.py and marks each leaf's outline and name.
 
 ## Testbenches
 
@@ -218,21 +267,24 @@ Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, lo
 
 | Bench | Stimulus | Figures | CPU at tt (s) |
 |---|---|---|---|
-| delay | one rising and one falling edge, code 0, 60 ns | tplh_ns, tphl_ns, rise_ns, fall_ns | 2.4 |
-| distortion | trim procedure at the corner's process, 27 C and nominal supplies, then a 20 ns low pulse at the corner with the chosen code and with code 4 | trim_code, d0_ps, d7_ps, residual_ps, trimmed_ps, untrimmed_ps | 11.8 (5 runs, the trim runs serve the tt corner too) |
-| short_pulse | a 10 ns low pulse, code 0, 40 ns | gate_low_v, gate_high_pct | 1.6 |
-| supply_step | two instances (in high, in low), 0.5 V steps in 2 ns up and down on VDDH, then on VSSH, 180 ns, with each monitor's hold saved | gate_error_v, flips | 2.8 |
-| powerup | four instances, VDDH ramps from 0 in 1 us: VDDL present with in high, VDDL present with in low, and two on their own VDDL, held at 0 V until 1.2 us and then ramped up in 1 us, one with in low and one with in high, 2.5 us | gate_peak_v (the low instances), settle_ns, late_high_ns | 7.4 |
-| power | 1 MHz, 50 % duty, code 4, second of two periods | total_mw | 2.9 |
-| function | a 10 ns low pulse, three 200 ns periods with 30 ns low, then 20 ns and 10 ns low pulses and a 50 % period, 0.8 us | errors, margin_v | 3.1 |
-| bias_open | the function pattern with nothing driving ibias | errors, margin_v | 3.1 |
-| glitch | single pulses at the buffer's source with 50 ps edges, 15 widths from 0.05 to 3 ns, high on a low input and then low on a high input, 25 ns apart, 785 ns | stuck, pulses, widest_dropped_high_ns, widest_dropped_low_ns, runt_high_v, runt_low_v | 4.5 |
-| brownout | in high, VDDL (with the buffer and ibias on it) collapses in 100 ns, stays at 0 V for 3 us and returns in 1 us, 4.7 us | fall_ns, return_ns, high_at_vddl_v, hold_fight_ua | 1.6 |
-| idle | in high, then low, each held for 300 ns | vddh_ua, vddh_high_ua, vddh_low_ua, vddl_high_ua, vddl_low_ua | 0.6 |
-| core_delay | in to q, one rising and one falling edge at code 0, each latch node loaded by a first driver stage, 30 ns | tplh_ns, tphl_ns | 1.2 |
-| model | block runs of core_delay at codes 0 and 7 and of driver_delay (the driver alone, fed with the recorded q), then delay and distortion at codes 0, 3 and 7 on the model and on the whole circuit | delay_error_pct, d_error_ps, the fitted parameters, D of both at each code | 19.1 (15 runs) |
+| delay | one rising and one falling edge, code 0, 60 ns | tplh_ns, tphl_ns, rise_ns, fall_ns | 3.2 |
+| distortion | trim procedure at the corner's process, 27 C and nominal supplies, then a 20 ns low pulse at the corner with the chosen code and with code 4 | trim_code, d0_ps, d7_ps, residual_ps, trimmed_ps, untrimmed_ps | 25.0 (6 runs, the trim runs serve the tt corner too) |
+| short_pulse | a 10 ns low pulse, code 0, 40 ns | gate_low_v, gate_high_pct | 2.4 |
+| supply_step | two instances (in high, in low), 0.5 V steps in 2 ns up and down on VDDH, then on VSSH, 180 ns, with each monitor's hold saved | gate_error_v, flips | 6.3 |
+| powerup | four instances, VDDH ramps from 0 in 1 us: VDDL present with in high, VDDL present with in low, and two on their own VDDL, held at 0 V until 1.2 us and then ramped up in 1 us, one with in low and one with in high, 2.5 us | gate_peak_v (the low instances), settle_ns, late_high_ns | 16.1 |
+| power | 1 MHz, 50 % duty, code 4, second of two periods | total_mw | 4.5 |
+| function | a 10 ns low pulse, three 200 ns periods with 30 ns low, then 20 ns and 10 ns low pulses and a 50 % period, 0.8 us | errors, margin_v | 6.4 |
+| bias_open | the function pattern with nothing driving ibias | errors, margin_v | 5.0 |
+| glitch | single pulses at the buffer's source with 50 ps edges, 15 widths from 0.05 to 3 ns, high on a low input and then low on a high input, 25 ns apart, 785 ns | stuck, pulses, widest_dropped_high_ns, widest_dropped_low_ns, runt_high_v, runt_low_v | 9.4 |
+| brownout | in high, VDDL (with the buffer and ibias on it) collapses in 100 ns, stays at 0 V for 3 us and returns in 1 us, 4.7 us | fall_ns, return_ns, high_at_vddl_v, hold_fight_ua | 2.9 |
+| idle | in high, then low, each held for 300 ns | vddh_ua, vddh_high_ua, vddh_low_ua, vddl_high_ua, vddl_low_ua | 0.9 |
+| model | block runs of core_loaded (in to q inside the macro) at codes 0 and 7 and of driver_delay (the driver alone, fed with the recorded q), then delay and distortion at codes 0, 3 and 7 on the model and on the whole circuit | delay_error_pct, d_error_ps, the fitted parameters, D of both at each code | 36.4 (15 runs) |
+| core_delay (signoff/core.toml) | in to q, one rising and one falling edge at code 0, each latch node loaded by a copy of the first driver stage, 30 ns | tplh_ns, tphl_ns | 1.7 |
+| driver_alone (signoff/driver.toml) | the driver alone into the gate load, q driven by a copy of the latch's 1 um PMOS and 12 um pull-down with 0.2 ns gate edges, qb held high, 35 ns | tplh_ns, tphl_ns, rise_ns, fall_ns (q at half of VDDH to the capacitor at half of VDDH) | 0.7 |
+| function (signoff/macro.toml) | the function pattern on the whole macro | errors, margin_v | 4.8 |
+| bond_wire (make bond_wire, outside CI) | the function pattern with one inductance on vddl, vssl, vddh, vssh and gate, 100 pF behind 0.2 ohm across each supply pair at the package | errors, margin_v, span_max_v, span_min_v, vssh_max_v, vssh_min_v (on the die) | 19.5 (2 nH) |
 
-The CPU times are ngspice's user time for one run at tt with the core extracted, on one thread with signoff's start-up file, model loading included, measured by rerunning the decks that the `signoff run` of the status table wrote (the distortion and model figures add up their runs). flips counts every change of sign of q − qb and every interval in which |q − qb| is below half of VDDH − VSSH. settle_ns holds the gate against 90 % of the final VDDH. margin_v is the smallest distance by which the gate passed its rail level (90 % of VDDH, or 0.5 V) after an input edge.
+The CPU times are ngspice's user time for one run at tt on the extracted views that signoff simulates, on one thread with signoff's start-up file, model loading included, measured by rerunning the decks that the `signoff run` of each configuration wrote (the distortion and model figures add up their runs, and bond_wire's is one run of `make bond_wire`). On the flat macro every bench of the whole circuit takes 1.3 to 2.3 times the CPU time that it took with the driver as a schematic. flips counts every change of sign of q − qb and every interval in which |q − qb| is below half of VDDH − VSSH. settle_ns holds the gate against 90 % of the final VDDH. margin_v is the smallest distance by which the gate passed its rail level (90 % of VDDH, or 0.5 V) after an input edge.
 
 The glitch bench checks the gate 10 ns after the input's last edge of each pulse, at the input's level (below 0.5 V, or above 90 % of VDDH), and stuck counts the pulses after which it is not. A pulse that the gate does not carry to its far rail is dropped, and the bench prints the widest dropped pulse of each polarity and the furthest such a pulse took the gate (runt_high_v, and runt_low_v as a distance from VDDH), which vary with mismatch. fall_ns counts from the start of the collapse until the gate stays below 0.5 V through the outage, return_ns from VDDL back at its level until the gate stays above 90 % of VDDH, and late_high_ns the same for the late-VDDL instance with in high. hold_fight_ua is the largest 10 ns average of VDDH current while VDDL returns, until q passes 10 % of VDDH. The idle currents are averaged over 100 ns on the simulator's own time points.
 
@@ -244,10 +296,11 @@ Each fault is a patch in tests/cases/ that signoff applies to a copy of the proj
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| static_pulldowns_swapped | level and levelb swapped on the static pull-downs, in the schematic and the layout script alike, so LVS still passes | idle_vddh (each wrong pull-down fights a latch PMOS, 5.6 to 19 uA from VDDH) |
+| static_pulldowns_swapped | level and levelb swapped on the static pull-downs, in the schematic and the layout script alike, so LVS still passes | idle_vddh (each wrong pull-down fights a latch PMOS, 5.6 to 19.1 uA from VDDH) |
 | no_deep_nwell | the deep n-well under the 5 V NMOS row left out | LVS of the core (vssh joins the vssl substrate) |
-| msb_switch_grounded | the gate of the four-unit trim leg's switch on vssl instead of trim2, in the schematic and the layout script alike | d_error_ps (the leg never conducts, so the fitted trim law moves, and the model misses D(3) by 54.6 to 99.0 ps, past 60 ps at three corners) |
+| msb_switch_grounded | the gate of the four-unit trim leg's switch on vssl instead of trim2, in the schematic and the layout script alike | d_error_ps (the leg never conducts, so the fitted trim law moves, and the model misses D by 58.3 to 100.9 ps, past 60 ps at three corners) |
 | refresh | the set AOI reads vddl in place of hi, in the schematic and the layout script alike, so the set pulse ends on its chain alone | glitch_stuck (one or two pulses leave the gate low with the input high, at every corner) |
+| driver_layout | the third finger group of the output NMOS left without its gate contact in layout/driver.tcl | LVS of the driver (signoff/driver.toml), where that group's gates float apart from n3 |
 
 Before state refresh, powerup_low caught the swapped static pull-downs, because the instance with in low came up with the gate at 5 V. Refresh now corrects that state as soon as VDDL is up, and the gate stays low, so the slip shows only as the static current of the fight, which the idle row holds.
 
@@ -255,9 +308,9 @@ Before state refresh, powerup_low caught the swapped static pull-downs, because 
 
 | Tool | Used for |
 |---|---|
-| signoff | the project's sign-off (`signoff run signoff/bondpadgatedriver.toml` and `signoff/core.toml`), which runs the benches at every corner, checks the drawn core and holds each figure to its limit |
+| signoff | the project's sign-off (`signoff run` on signoff/bondpadgatedriver.toml, core.toml, driver.toml and macro.toml), which runs the benches at every corner, checks the drawn cells and holds each figure to its limit |
 | ngspice 45 | every simulation |
-| Magic 8.3 | drawing the core from the kit's device generators, and the extraction and DRC that signoff runs |
+| Magic 8.3 | drawing the core, the driver and the top cell from the kit's device generators, and the extraction and DRC that signoff runs |
 | Netgen and KLayout | LVS and the kit's DRC deck, run by signoff |
 | SKY130 PDK (sky130A) under PDK_ROOT | sky130_fd_pr device models and generators, and the sky130_fd_sc_hd input buffer |
 | OpenVAF | compiling the Verilog-A model for ngspice |
@@ -271,5 +324,6 @@ Before state refresh, powerup_low caught the swapped static pull-downs, because 
 
 - Input pulses of at least 1.0 ns, low or high, reach the gate's far rail at every corner (`make pulses`, extracted core). Shorter pulses are dropped, and the gate ends at the input's level. No pulse of the searches or of the glitch bench (0.05 to 3 ns, every corner and 20 mismatch samples at each slow corner) left the gate stuck. The specification's shortest pulse is 10 ns.
 - Switching is specified with vssh at vssl. The gate still follows the input with vssh 0.527 V above vssl at ss_cold and 0.984 V below it at ss_hot, the worst of each direction (`make offset`, extracted core). Past the upper limit a pulse that cannot flip the latch stays on for as long as the input holds, and draws up to 0.28 mA from VDDH (ss_cold, vssh 0.55 V above vssl), and the gate keeps its old level.
-- While VDDL returns after VDDH with the input high, set fights the monitor's hold for 130 to 180 ns of a 1 us VDDL ramp and draws up to 1.18 mA from VDDH (ff_cold). A faster VDDL ramp shortens the fight.
+- While VDDL returns after VDDH with the input high, set fights the monitor's hold for part of a 1 us VDDL ramp and draws up to 1.40 mA from VDDH (ff_cold, extracted macro). A faster VDDL ramp shortens the fight.
+- Bond wires on the supply pins ring with the die at every gate edge. With the same inductance on every supply pin and on the gate, and 100 pF behind 0.2 ohm per supply pair at the package, VDDH − VSSH on the die stays within 5.5 V up to 1.98 nH at tt and at least 10 nH at ss_hot. With VDDH at 5.5 V (ss_cold, ff_cold) it passes 5.5 V even with 0.5 nH, by 0.13 to 0.16 V, and with 2 nH it reaches 6.15 V at ff_cold (`make bond_wire`, extracted macro). The function pattern was followed at every inductance tried. Short bond wires, decoupling at the package and VDDH below 5.5 V keep the 5 V devices within their rating.
 - The Verilog-A model holds the delays, the trim law and the output stage, and none of the supply, power-up, bias-loss, refresh or short-pulse behaviour.

@@ -2,14 +2,16 @@
 
 The distortion D is the gate's low-pulse width minus the input's, so D = tpLH − tpHL. The trim code is chosen once, at the process's 27 C, 1.8 V and 5.0 V, and then held. Whatever D does between that trim condition and a corner is drift, and the trim cannot see it. The binding row holds the trimmed D within ±200 ps at every corner, and a stretch row asks for ±80 ps.
 
-With state refresh, the equal-depth edge detector and the skewed driver (attempt 4 below), the stretch is met at every corner on the drawn core (`signoff run`, core extracted, driver as a schematic):
+With the whole macro drawn and the driver re-skewed for it (after attempt 4 below), the stretch is met at every corner on the top cell extracted flat (`signoff run` of the README's status table):
 
 | Corner | Code | Residual at the trim condition (ps) | Trimmed D (ps) |
 |---|---|---|---|
-| tt | 2 | −4.4 | −4.4 |
-| ss_hot | 3 | 1.6 | 3.7 |
-| ss_cold | 3 | 1.6 | −35.8 |
-| ff_cold | 1 | −8.6 | −16.8 |
+| tt | 2 | 11.9 | 11.9 |
+| ss_hot | 3 | 10.7 | 16.7 |
+| ss_cold | 3 | 10.7 | −32.4 |
+| ff_cold | 1 | 32.6 | 27.4 |
+
+With the driver still a schematic (attempt 4) the same codes gave −4.4, 3.7, −35.8 and −16.8 ps.
 
 The sections below trace the drift on the core before refresh, where the stretch was missed at ss_cold, and the attempts that followed. On that core (extracted, output PMOS at 250 um) the binding row was met with room:
 
@@ -89,7 +91,19 @@ We keep attempt 4. The drift from the trim condition at ss, code 3, extracted co
 | D drift, attempt 1 | +28.6 | −92.7 | +36.9 | −20.0 | −48.9 | +35.8 | +34.0 | −23.5 |
 | D drift, attempt 4 | +2.1 | −37.4 | +5.7 | −5.1 | −21.7 | +18.8 | +19.8 | −13.2 |
 
-Every single-condition drift fell to about half or less. Note that the driver is still a schematic, so the drawn driver can move the null again.
+Every single-condition drift fell to about half or less.
+
+## The drawn driver
+
+Drawing the driver and the top cell moved the null towards code 0. The driver's extraction slowed its falling path by about 80 ps, and the top cell's q route slowed the rising path by 48 to 64 ps, so D = tpLH − tpHL rose by up to 80 ps and the trim chose codes 1, 1 and 0 on the leaves, with −110.6 ps at ss_cold. The rising path was sped up inside the driver, at the cost of some of the falling path that the driver_delay_fall row (1.2 ns) and the delay stretch (2.5 ns at ss_hot) both need (Design failures, Trim null moved towards code 0 by the drawn driver). The final stages are NMOS 3, 7 and 50 um and PMOS 3.2, 19 and 52 um, against 2, 4.5 and 30 um of NMOS before. The codes are back at 2 (tt), 3 (ss) and 1 (ff), `make trim VIEW=extracted` at each process gives:
+
+| Process | D(0) (ps) | D(7) (ps) | Code | Residual (ps) |
+|---|---|---|---|---|
+| tt | −168.3 | 102.8 | 2 | 11.9 |
+| ss | −225.4 | 79.6 | 3 | 10.7 |
+| ff | −70.1 | 175.2 | 1 | 32.6 |
+
+The window holds the null at every process with D(0) below zero and D(7) above it. The price is 12 ps of margin on the delay stretch (tpHL 2.488 ns at ss_hot) and 11 ps on the driver's own falling row (1.189 ns at ss_hot).
 
 ## After attempt 1
 

@@ -157,3 +157,51 @@ Fix: the glitch bench also prints runt_high_v and runt_low_v, the furthest the g
 The first idle figures read −0.63 to 3.5 uA from VDDH with the input static, where the leaker alone draws 0.26 to 1.06 uA. Under trapezoidal integration the current of an ideal source that feeds the 10 pF load alternates by about ±480 uA from one time point to the next. Interpolating it onto an even grid before averaging kept part of that ringing.
 
 Fix: the idle bench averages each supply current with the trapezoidal rule on the simulator's own time points, where the ringing cancels, and its test feeds a trace that alternates by ±400 uA.
+
+## Driver's falling edge over its row once drawn
+
+The first drawn driver took 1.247 ns from q falling to the capacitor falling at ss_hot (`signoff sim signoff/driver.toml driver_alone`), against 1.12 ns for the schematic and the 1.2 ns of the driver_delay_fall row. About 60 ps came from the generated devices themselves, whose metal-covered strips couple to their gates (3 fF on n1, 11 fF on n2, 51 fF on n3 before any wire), and about 20 ps from the wiring. n1 is the most sensitive node, at about 6 ps/fF, because XP1 is only 3.2 um wide.
+
+Fix: small devices lined up on the channel side, each stage's output run in metal 1 down the gap to the next stage, metal 2 only as stripes over the strips and never as plates over gates, and the output strap split per row to stay off the n3 bus. That gave 1.206 ns. XN2 was then widened from 4.5 to 7 um (the final sizes are in the last note of this group).
+
+## Guard rings and implants in the drawn driver
+
+- Shared guard rings of unequal devices put their tap contacts off each other's grid (licon.2). Fix: separate rings 0.6 um apart, and only the equal XP4 groups abut.
+- Two 5 V NMOS on one ring put their HV implants 0.68 um apart, under the 0.7 um rule (hvntm.2). Fix: the NMOS never share rings.
+- A 0.26 um via1 on the generator's 0.23 um strip lacked metal 1 overhang (via.5a in Magic). Fix: a 0.26 um metal 1 cover under each via column.
+- A metal 3 strap edge sat flush with the first via2 column (met3.4). Fix: the strap runs 0.1 um past it.
+- Lowering the PMOS row over the deep n-well's edge left a notch in the n-well (nwell.2a, hvi.5, nwell.5a, nwell.8). Fix: the row's n-well spans the full ring width.
+- A top deep n-well margin of 1.1 um broke the 0.76 um spacing of MV diffusion to p-tap (diff/tap.20). Fix: 1.5 um.
+- The generated NMOS reaches 0.325 um past its ring line, not the 0.145 um that the core's script assumes, so the deep n-well came within 2.82 um of the cell's edge. Fix: the script reads the overhang from the generated cell.
+
+## Trim null moved towards code 0 by the drawn driver
+
+With both leaves extracted, the trim chose codes 1 (tt), 1 (ss) and 0 (ff), where the schematic driver had given 2, 3 and 1. At ss_cold the held code 1 left −110.6 ps, past the ±80 ps stretch, because the starved delay drifts most at low codes. The extraction had slowed the driver's falling path, which lifts D = tplh − tphl by about 80 ps.
+
+Fix: the rising path was sped up. XN3 went from 30 to 44 um, which centred the null but put the driver's falling edge at 1.21 ns, so XN2 went to 7 um, which took the null back to codes 1, 2 and 0. XN1 (and the dummy's XDN) then went from 2 to 3 um, which gave codes 2, 3 and 1 on the leaves. Each run was the distortion and delay benches at the four corners with the driver rebuilt and extracted.
+
+## q route in the top cell slowed the rising edge
+
+The first top cell ran q and qb to the driver on metal 3 straight over the core. With every whole-circuit bench on the top cell extracted flat, tplh grew by 55 to 78 ps against the two leaves alone (tt to ss_hot), and the null moved back by about 40 ps. The flat extraction holds 2.7 fF more on q and 3.9 fF more on qb, and q rises through the 1 um latch PMOS at about 20 ps/fF. The latch's own vssh return also crossed the core on metal 3 right over the q track of the hv_bot channel.
+
+Fix: q, qb and the latch's vssh return cross the core on metal 4, which gained 10 to 15 ps. The rest is the via stacks and the line itself, so the models configuration lists the top cell too and every whole-circuit bench runs on its flat extraction. XN3 went to 50 um, which gives codes 2 (tt), 3 (ss) and 1 (ff) on the macro, tphl 2.488 ns at ss_hot (the stretch is 2.5 ns) and 1.189 ns for the driver alone.
+
+## Model bench's core run loaded by a copy of the first stage
+
+With the drawn driver, d_error_ps read 70.1 ps at ss_cold, past its 60 ps. The model's D was 50 to 70 ps below the circuit's at every code. The core's block run (core_delay) loads q with a schematic copy of the first driver stage, and the drawn driver's input slowed q's rise by 36 to 43 ps more (tt to ss_cold), which the model could not see.
+
+Fix: the block run is now core_loaded, in to q inside the whole macro at codes 0 and 7, so q carries the top cell's route and the drawn driver. d_error_ps is 38.3 ps at ss_cold.
+
+## Model runs simulated the transistors
+
+Once the models configuration listed the top cell, signoff's netlist defined bondpadgatedriver as the macro's extraction. The model bench put that netlist ahead of the Verilog-A wrapper, which defines a subcircuit of the same name, and ngspice took the first. Every model run simulated the transistors, d_error_ps and model_delay read 0 at every corner, and signoff passed both rows. The planted fault msb_switch_grounded showed it, because it no longer failed d_error_ps.
+
+Fix: decks in the model view leave signoff's netlist out, and the agreement fails when the model's figures equal the circuit's exactly.
+
+## Top cell's pins off the core
+
+The first top cell passed DRC but LVS found every pin of the core's side unconnected. Its via2 were drawn 0.2 um square, the size of the cut, while Magic draws a contact with its enclosure, so no cut was written. Fix: 0.28 um via2 and 0.32 um via3.
+
+## Leaves with generated devices of the same name
+
+Both leaves hold generated devices of the same parameters, which the generator names alike. Read from their two .mag folders, Magic renamed one of the two definitions on loading, so the top cell would have carried two names for one device. Fix: the top cell reads each leaf from its GDS, with `gds noduplicates` keeping the definition already read.
