@@ -32,9 +32,9 @@ def latch_node_source(trace):
 
 def fit_blocks(condition, folder):
     """Core at codes 0 and 7, then the driver fed with the core's own q at code 0."""
-    # The core's delay is read on q inside the whole macro, because the top cell's q route
-    # and the drawn driver's input slow q's rise by 70 to 100 ps against the copied first
-    # stage that core_delay loads it with.
+    # The core's delay is read on q inside the whole macro. The drawn driver's input and the
+    # top cell's q route slow q's rise, which the copied first stage of core_delay cannot
+    # show, and without them the model missed D by up to 70 ps.
     folder = Path(folder)
     jobs = [lambda code=code: run("core_loaded", condition, folder / f"core_code{code}", bits(code))
             for code in model.FIT_CODES]

@@ -521,7 +521,7 @@ Limit, worst, place and status are as signoff reports them. Least to greatest sp
 
 {table(header, result_rows(macro.lines))}
 
-Every bench of the whole circuit runs on the top cell extracted flat. The model bench's block runs take the extracted core and driver alone.
+Every bench of the whole circuit runs on the top cell extracted flat. The model bench's block runs read q inside the extracted macro and drive the extracted driver alone.
 
 {blocks}
 

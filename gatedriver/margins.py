@@ -376,7 +376,7 @@ class BondWireSweep(Sweep):
                            f"{corner} at {WIRE_REFERENCE_NH:g} nH: {error}")
         search = bisect(passes, WIRE_START_NH, WIRE_END_NH, WIRE_STEPS)
         extremes = [formatted(reference[name]) for name in ("span_max_v", "span_min_v", "vssh_max_v", "vssh_min_v")]
-        # A start that fails is a finding here, not a failed search: the supply is already at the rating.
+        # A start that fails is a finding here, written down as a remark, not a search that went wrong.
         failure, remarks = describe(f"{corner}, bond wires,", search, "nH"), ()
         if search.status == "start_fails":
             start = results[WIRE_START_NH]

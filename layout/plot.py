@@ -12,6 +12,7 @@ LAYERS = [  # GDS layer, datatype, colour, dither pattern
     (68, 20, 0x1090b0, 5),   # metal 1
     (69, 20, 0xd08010, 3),   # metal 2
     (70, 20, 0x9040c0, 13),  # metal 3
+    (71, 20, 0x20a0a0, 14),  # metal 4
 ]
 OUTLINE = (235, 0, 0x000000)  # leaf outlines and names, drawn into a copy only
 

@@ -368,3 +368,44 @@ def test_result_row_that_does_not_fit_fails(tmp_path):
         margins.write_results(tmp_path / "bad.csv", margins.BiasDelaySweep, [["tt", "1.0"]], [])
     with pytest.raises(ValueError):
         margins.write_results(tmp_path / "bad.csv", margins.BiasDelaySweep, [["tt", "1,0", "2.0"]], [])
+
+
+def wire_trace(peak, follows=True):
+    # one high pulse that the gate follows, or not, and a VDDH that rings up to peak
+    time = np.linspace(0, 200e-9, 4001)
+    vin = np.interp(time, [0, 10e-9, 10.1e-9, 100e-9, 100.1e-9, 200e-9], [0, 0, 1.8, 1.8, 0, 0])
+    high = 5.0 if follows else 0.2
+    cap = np.interp(time, [0, 12e-9, 13e-9, 102e-9, 103e-9, 200e-9], [0, 0, high, high, 0, 0])
+    vddh = np.interp(time, [0, 13e-9, 14e-9, 16e-9, 200e-9], [5.0, 5.0, peak, 5.0, 5.0])
+    return {"time": time, "v(in)": vin, "v(cap)": cap, "v(vddl)": np.full_like(time, 1.8), "v(vddh)": vddh,
+            "v(vssh)": np.zeros_like(time)}
+
+
+def inductance(params):
+    return float(params["lbond"].rstrip("n"))
+
+
+def test_bond_wire_command_finds_the_largest_inductance(monkeypatch, tmp_path):
+    # VDDH rings 0.2 V higher for every nH, so 5.5 V is reached at 2.5 nH
+    simulate, calls = fake_simulate(lambda corner, params: wire_trace(5.0 + 0.2 * inductance(params)))
+    monkeypatch.setattr(margins.Sweep, "simulate", simulate)
+    out = tmp_path / "bond_wire.csv"
+    assert margins.main(["bond_wire", "--corner", "tt", "--jobs", "1", "--out", str(out)]) == 0
+    comments, header, rows = read_rows(out)
+    assert header == ["corner", "largest_nh", "searched_to_nh", "span_max_v", "span_min_v", "vssh_max_v", "vssh_min_v"]
+    (row,) = rows
+    assert 2.5 - 0.3 < float(row[1]) <= 2.5
+    assert float(row[3]) == pytest.approx(5.4, abs=2e-3) and float(row[4]) == pytest.approx(5.0, abs=2e-3)
+    assert calls[0][2] == {"lbond": "2.0000n"}
+
+
+@pytest.mark.parametrize("trace", [lambda params: wire_trace(5.6), lambda params: wire_trace(5.2, follows=False)])
+def test_bond_wire_start_that_fails_is_a_finding(monkeypatch, tmp_path, trace):
+    simulate, _ = fake_simulate(lambda corner, params: trace(params))
+    monkeypatch.setattr(margins.Sweep, "simulate", simulate)
+    out = tmp_path / "bond_wire.csv"
+    assert margins.main(["bond_wire", "--corner", "ff_cold", "--jobs", "1", "--out", str(out)]) == 0
+    comments, _, rows = read_rows(out)
+    assert rows[0][1] == "none"
+    assert any(line.startswith("# No inductance from 0.5 nH passed at ff_cold") for line in comments)
+    assert not any("Failed" in line for line in comments)

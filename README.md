@@ -71,7 +71,7 @@ A VDDL monitor in the VDDH domain holds q low while VDDL is absent, so the gate 
 The refresh current is not zero in two cases, both outside normal switching:
 
 - While VDDL returns after VDDH (a late VDDL or the end of a brown-out) with the input high, set stays on against the monitor's hold between about 0.7 and 1.1 V of VDDL. Both latch PMOS then conduct, and the brownout bench reads 0.21 mA (ss_hot) to 1.40 mA (ff_cold) from VDDH as its largest 10 ns average (hold_fight_ua, extracted macro, the run of the status table). On the extracted core with the schematic driver the fight lasted 130 to 180 ns of a 1 us ramp.
-- With VSSH held above VSSL beyond the offset at which the latch still flips (0.527 V at ss_cold), a pulse that cannot flip the latch stays on and draws current through the opposite latch PMOS until the input returns, 0.28 mA from VDDH at ss_cold with VSSH 0.55 V up (copies of the vssh_offset deck with the supply currents saved, extracted core with the schematic driver).
+- With VSSH held above VSSL beyond the offset at which the latch still flips (0.516 V at ss_cold, `make offset`), a pulse that cannot flip the latch stays on and draws current through the opposite latch PMOS until the input returns, 0.28 mA from VDDH at ss_cold with VSSH 0.55 V up (copies of the vssh_offset deck with the supply currents saved, extracted core with the schematic driver).
 
 The driver is four tapered inverters from q to the gate pin, with a copy of its first stage on qb so that both latch nodes carry the same load. It is skewed towards the gate's rising edge, which centres the trim window: the latch raises q through a 1 um PMOS, so the rising path is the slow one, and every fF on q costs about 20 ps. The output stage carries about 60 mA at its peak into the 11 pF load. Its straps and the latch's own vddh and vssh wiring meet only in the pins, so the output current never flows in the latch's supply wiring.
 
@@ -97,13 +97,13 @@ make offset steps pulses bias_delay bond_wire                  # datasheet sweep
 
 `make sim` with no arguments runs tt at 1.8 V, 5.0 V and 27 C. VIEW is schematic or extracted (the default is schematic). The extracted view runs the top cell extracted flat (build/extracted/bondpadgatedriver.spice), and builds the layouts and their extractions first. `make trim` measures the distortion of a 20 ns low pulse at codes 0 and 7, fits D = a + b/I in the trim stage's current I = (3 + code) units, rounds the nulling current to a code, measures that code and its neighbours, and prints the best code with its residual. It fails when the best code is 0 or 7 and its residual is outside ±200 ps.
 
-`make duty` fits the model to block runs inside the extracted macro and of the extracted driver at the corner, exactly as the model bench does, and then runs the model at every code with one 1 MHz period at each input duty of 50, 60, 70, 80, 90, 95, 97, 98 and 99 %. It writes doc/results/duty_CORNER.csv and plots the transfer to doc/plots/duty.png (doc/plots/duty_CORNER.png at other corners). At tt the output high time exceeds the input's by 187 ps at code 0 and falls short by 89 ps at code 7, and at code 2, the code that the trim chooses at tt, it exceeds it by 30 ps. It varies by less than 1 ps across the duties, because the model has no memory of the edge before. `make duty CORNER=tt` ran on 2026-12-22 in the working tree, on the extracted core of the status table, in 65 s of wall time.
+`make duty` fits the model to block runs inside the extracted macro and of the extracted driver at the corner, exactly as the model bench does, and then runs the model at every code with one 1 MHz period at each input duty of 50, 60, 70, 80, 90, 95, 97, 98 and 99 %. It writes doc/results/duty_CORNER.csv and plots the transfer to doc/plots/duty.png (doc/plots/duty_CORNER.png at other corners). At tt the output high time exceeds the input's by 175 ps at code 0 and falls short by 99 ps at code 7, and at code 2, the code that the trim chooses at tt, it exceeds it by 18 ps. It varies by less than 1 ps across the duties, because the model has no memory of the edge before. `make duty CORNER=tt` ran on 2026-12-22 in the working tree, on the extracted macro of the status table, in 62 s of wall time.
 
 `make codes` and `make pulse_plot` run the extracted macro through ngspice directly, three simulations at a time, and write doc/results/distortion_codes.csv, doc/results/trim_sweep.csv and their plots in doc/plots. `make datasheet` simulates nothing and judges nothing. Each row's limit, worst value and status come from the table that the last `signoff run` of each configuration leaves in build/signoff/NAME/spec/table.md, and the last line of each run from build/signoff/NAME/report.json. The model's parameters come from what its bench printed in that run, the delay plot from build/signoff/bondpadgatedriver/spec/values.csv, and the rest from signoff/pending and the recorded CSV files in doc/results. It fails without writing anything when one of these is missing or cannot be read, or when a table.md and its configuration do not hold the same rows.
 
 `make corners` and `make mismatch` are recorded runs outside CI, which signoff simulates and judges on runs/crossings.toml, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners (doc/mismatch.md). Every crossing met every row in both views, once the brownout bench had found a monitor that never asserted at VDDH 4.5 V and 0 C and the monitor was mended. Every one of the 20 samples at each slow corner met ±80 ps (−55.5 ps at worst, ss_cold) with no missed edge.
 
-The five datasheet sweeps (`make offset`, `make steps`, `make pulses`, `make bias_delay` and `make bond_wire`) also run outside CI, on the extracted macro at the four corners, three simulations at a time (`JOBS=3`). They are described with their results in the note Datasheet measurements. The VDDH step in 0.2 ns is undecided there above 1.16 to 1.38 V, because ngspice stops on fast VDDH falls with the gate high.
+The five datasheet sweeps (`make offset`, `make steps`, `make pulses`, `make bias_delay` and `make bond_wire`) also run outside CI, on the extracted macro at the four corners, three simulations at a time (`JOBS=3`). They are described with their results in the note Datasheet measurements. With the drawn driver every step run finished, and the latches ride out VDDH steps in 0.2 ns of 2.36 V (ss_hot) to 3.18 V (ff_cold).
 
 ## Ports
 
@@ -133,15 +133,15 @@ The down-shifter sits in level_shifter because its input devices are 5 V NMOS on
 
 ### Trim
 
-The trim window was set from the distortion of a 20 ns low pulse at 27 C and nominal supplies. The table below comes from `make sim VIEW=extracted` at tt, ss and ff, with the core extracted and the driver's output pair at 120/320 um. The fitted skew without the starved delay (a in D = a + b/I) is 203 ps at tt, 201 ps at ss and 240 ps at ff. The starved delay b/I at tt is 291 ps at code 1 and 129 ps at code 6, so the skew sits inside the window that the trim can null. The nulling code is 2 at tt, 3 at ss and 1 at ff.
+The trim window was set from the distortion of a 20 ns low pulse at 27 C and nominal supplies. The table below comes from `make codes` (doc/results/trim_sweep.csv), which runs the distortion deck at every code on the extracted macro at the trim condition of tt, ss and ff. The fitted skew without the starved delay (a in D = a + b/I) is 219 ps at tt, 210 ps at ss and 280 ps at ff. The starved delay b/I at tt is 290 ps at code 1 and 129 ps at code 6, so the skew sits inside the window that the trim can null. The procedure applied to these figures, and `make trim VIEW=extracted` run at each process, choose code 2 at tt (11.9 ps left), 3 at ss (10.7 ps) and 1 at ff (32.6 ps).
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| D at tt (ps) | −184.9 | −75.1 | −4.4 | 26.5 | 55.2 | 69.1 | 79.2 | 86.7 |
-| D at ss (ps) | −235.0 | −114.0 | −34.6 | 1.6 | 34.3 | 50.3 | 61.9 | 70.5 |
-| D at ff (ps) | −111.6 | −8.6 | 56.0 | 82.5 | 107.5 | 119.3 | 127.7 | 134.4 |
+| D at tt (ps) | −168.3 | −58.7 | 11.9 | 42.8 | 71.3 | 85.2 | 95.3 | 102.8 |
+| D at ss (ps) | −225.4 | −104.7 | −25.3 | 10.8 | 43.3 | 59.4 | 71.0 | 79.6 |
+| D at ff (ps) | −70.1 | 32.6 | 97.1 | 123.5 | 148.4 | 160.2 | 168.6 | 175.2 |
 
-The steps are 110, 71, 31, 29, 14, 10 and 8 ps at tt. They shrink faster than the 1/I law predicts, so the neighbour search after the fit matters.
+The steps are 110, 71, 31, 28, 14, 10 and 8 ps at tt. They shrink faster than the 1/I law predicts, so the neighbour search after the fit matters. Drawing the driver and the top cell had moved the null to codes 1, 1 and 0, and the driver's stages were re-skewed to bring it back (Trimmed distortion across the corners, section The drawn driver).
 
 ### Bias loss
 
@@ -163,15 +163,15 @@ The pin's own capacitance sets how fast the detector reacts. With only the devic
 
 The VDDL monitor senses vddl against vssl, so a step of VSSH cannot trip it. Its sense NMOS (1/0.5 um) is a 5 V NMOS with its bulk on vssl, and it is drawn on the substrate beside the edge detector, outside the isolated p-well. While VDDL is up it holds the node absent at vssl against the leaker, two diode-connected PMOS of 0.42/20 um in series. Without VDDL the leaker and a keeper lift absent to VDDH, and two inverters turn it into hold. A third diode would leave absent below the hold drive's trip at VDDH 4.5 V and 0 C (note Monitor never asserted at VDDH 4.5 V and 0 C, doc/failures.md). The long gate of the last leaker diode couples absent to VDDH, so hold follows a fast VDDH ramp as well as a slow one. The leaker's current comes from the VDDH source, so the power bench counts it.
 
-The brownout bench (VDDL collapses in 100 ns with the input high, stays at 0 V for 3 us and returns in 1 us, extracted core) gives:
+The brownout bench (VDDL collapses in 100 ns with the input high, stays at 0 V for 3 us and returns in 1 us, extracted macro, the run of the status table) gives:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| collapse to gate below 0.5 V (fall_ns) | 237 ns | 369 ns | 205 ns | 166 ns |
+| collapse to gate below 0.5 V (fall_ns) | 239 ns | 373 ns | 207 ns | 167 ns |
 | VDDL at which the gate is back above 90 % of VDDH (high_at_vddl_v) | 1.01 V | 1.00 V | 1.11 V | 0.99 V |
-| VDDH current while set fights hold (hold_fight_ua) | 0.43 mA | 0.20 mA | 0.46 mA | 1.18 mA |
+| VDDH current while set fights hold (hold_fight_ua) | 0.45 mA | 0.21 mA | 0.48 mA | 1.40 mA |
 
-The gate is back before VDDL reaches its level, so brownout_return reads 0 ns, and `make corners` puts the slowest collapse at 413 ns (ss_low_cold). The earlier figures of hold during a VDDH ramp (hold at 90 % of VDDH at a VDDH of 0.98 to 1.14 V, peaks of 0.13 to 0.22 V with VDDL present) were measured on the schematic with the three-diode leaker and were not rerun. The powerup bench still holds every low instance below 24 mV at the signoff corners and the crossings.
+The gate is back before VDDL reaches its level, so brownout_return reads 0 ns. With the driver as a schematic `make corners` put the slowest collapse at 413 ns (ss_low_cold). The earlier figures of hold during a VDDH ramp (hold at 90 % of VDDH at a VDDH of 0.98 to 1.14 V, peaks of 0.13 to 0.22 V with VDDL present) were measured on the schematic with the three-diode leaker and were not rerun. The powerup bench still holds every low instance below 24 mV at the signoff corners and the crossings.
 
 ## Model
 
@@ -263,7 +263,7 @@ doc/plots/layout.png is generated by `make doc/plots/layout.png`, which renders 
 
 ## Testbenches
 
-Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, loads gate with 1 pF of pad estimate, then 5 ohm and 10 pF, and feeds ibias with 10 uA (bias_open leaves it open). Times are taken at 50 % of the swing on in and at the 10 pF capacitor. The decks in `benches/` write their traces, and `gatedriver/figures.py` measures them. The DC operating point of a latch is not defined, so the delay, distortion, short_pulse, supply_step and function decks start with an input edge that sets the latch, and the power deck averages its second period only. The powerup deck starts from VDDH at 0 V, which sets the latch through the weak pull-downs where VDDL is present and through the monitor where it is not.
+Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, loads gate with 1 pF of pad estimate, then 5 ohm and 10 pF, and feeds ibias with 10 uA (bias_open leaves it open). In the deck benches of signoff/bondpadgatedriver.toml the buffer is the kit's own layout, which signoff extracts, and the command benches, the other configurations and the make targets take the kit's netlist of it. Times are taken at 50 % of the swing on in and at the 10 pF capacitor. The decks in `benches/` write their traces, and `gatedriver/figures.py` measures them. The DC operating point of a latch is not defined, so the delay, distortion, short_pulse, supply_step and function decks start with an input edge that sets the latch, and the power deck averages its second period only. The powerup deck starts from VDDH at 0 V, which sets the latch through the weak pull-downs where VDDL is present and through the monitor where it is not.
 
 | Bench | Stimulus | Figures | CPU at tt (s) |
 |---|---|---|---|
@@ -322,8 +322,8 @@ Before state refresh, powerup_low caught the swapped static pull-downs, because 
 
 ## Limits of use
 
-- Input pulses of at least 1.0 ns, low or high, reach the gate's far rail at every corner (`make pulses`, extracted core). Shorter pulses are dropped, and the gate ends at the input's level. No pulse of the searches or of the glitch bench (0.05 to 3 ns, every corner and 20 mismatch samples at each slow corner) left the gate stuck. The specification's shortest pulse is 10 ns.
-- Switching is specified with vssh at vssl. The gate still follows the input with vssh 0.527 V above vssl at ss_cold and 0.984 V below it at ss_hot, the worst of each direction (`make offset`, extracted core). Past the upper limit a pulse that cannot flip the latch stays on for as long as the input holds, and draws up to 0.28 mA from VDDH (ss_cold, vssh 0.55 V above vssl), and the gate keeps its old level.
+- Input pulses of at least 1.02 ns at in, low or high, reach the gate's far rail at every corner (`make pulses`, extracted macro). Shorter pulses are dropped, and the gate ends at the input's level. No pulse of the searches or of the glitch bench (0.05 to 3 ns, every corner and 20 mismatch samples at each slow corner) left the gate stuck. The specification's shortest pulse is 10 ns.
+- Switching is specified with vssh at vssl. The gate still follows the input with vssh 0.516 V above vssl at ss_cold and 0.984 V below it at ss_hot, the worst of each direction (`make offset`, extracted macro). Past the upper limit a pulse that cannot flip the latch stays on for as long as the input holds, and drew up to 0.28 mA from VDDH (ss_cold, vssh 0.55 V above vssl, extracted core with the schematic driver), and the gate keeps its old level.
 - While VDDL returns after VDDH with the input high, set fights the monitor's hold for part of a 1 us VDDL ramp and draws up to 1.40 mA from VDDH (ff_cold, extracted macro). A faster VDDL ramp shortens the fight.
 - Bond wires on the supply pins ring with the die at every gate edge. With the same inductance on every supply pin and on the gate, and 100 pF behind 0.2 ohm per supply pair at the package, VDDH − VSSH on the die stays within 5.5 V up to 1.98 nH at tt and at least 10 nH at ss_hot. With VDDH at 5.5 V (ss_cold, ff_cold) it passes 5.5 V even with 0.5 nH, by 0.13 to 0.16 V, and with 2 nH it reaches 6.15 V at ff_cold (`make bond_wire`, extracted macro). The function pattern was followed at every inductance tried. Short bond wires, decoupling at the package and VDDH below 5.5 V keep the 5 V devices within their rating.
 - The Verilog-A model holds the delays, the trim law and the output stage, and none of the supply, power-up, bias-loss, refresh or short-pulse behaviour.

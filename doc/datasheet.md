@@ -4,7 +4,7 @@
 
 bondpadgatedriver is a SKY130 hard macro that level-shifts the 1.8 V PWM of a boost converter and drives the gate of its off-chip switch to VDDH (5 V). The level shift is pulse-triggered. Each input edge becomes a set or reset pulse that flips a cross-coupled 5 V PMOS latch, and weak pull-downs driven by the input's static level set the latch at power-up and hold its low node. A down-shifter reads the latch back, and each pulse lasts until the latch reads the input's state, so a pulse cut short, a late VDDL or a brown-out does not leave the latch in the wrong state. A tapered inverter driver follows the latch. The falling edge of the input passes through a current-starved stage whose 3-bit trim, chosen once in production, cancels the skew between the rising and the falling delay.
 
-The core (trim_delay, edge_detector and level_shifter) is drawn in Magic and extracted. The driver stays a schematic with its estimated wire load. Every figure below names its source: "extracted core" is an ngspice simulation of the extracted core with the schematic driver, and "model" is the Verilog-A model.
+The core (trim_delay, edge_detector and level_shifter), the driver and the top cell that joins them are drawn in Magic and extracted. Every figure below names its source: "extracted macro" is an ngspice simulation of the top cell extracted flat, with the wiring between core and driver, "extracted core" and "extracted driver" are simulations of one block's extraction, and "model" is the Verilog-A model.
 
 ## Operating conditions
 
@@ -50,6 +50,8 @@ The tables below are taken from the last `signoff run` of each configuration, wh
 |---|---|
 | signoff/bondpadgatedriver.toml | SIGNOFF PASS |
 | signoff/core.toml | SIGNOFF PASS |
+| signoff/driver.toml | SIGNOFF PASS |
+| signoff/macro.toml | SIGNOFF PASS |
 
 signoff/pending lists no open items.
 
@@ -59,68 +61,81 @@ Limit, worst, place and status are as signoff reports them. Least to greatest sp
 
 | Row | Parameter | Limit | Worst | Least to greatest | Status | Source |
 |---|---|---|---|---|---|---|
-| `delay_rise` | Propagation delay, input rising 50% to gate rising 50%, trim code 0 | at most 3.5 ns | 2.24 ns at ss_hot | 1.41 to 2.24 | met on the schematic | extracted core |
-| `delay_fall` | Propagation delay, input falling 50% to gate falling 50%, trim code 0 | at most 3.5 ns | 2.44 ns at ss_hot | 1.55 to 2.44 | met on the schematic | extracted core |
-| `rise_time` | Gate rise time at the capacitor, 10% to 90% | at most 2.5 ns | 0.837 ns at ss_hot | 0.591 to 0.837 | met on the schematic | extracted core |
-| `fall_time` | Gate fall time at the capacitor, 90% to 10% | at most 2.5 ns | 0.941 ns at ss_hot | 0.701 to 0.941 | met on the schematic | extracted core |
-| `delay_rise_slow_stretch` | Stretch: rising delay at the slow corner | at most 2.5 ns | 2.24 ns at ss_hot | 2.24 | met on the schematic (stretch) | extracted core |
-| `delay_fall_slow_stretch` | Stretch: falling delay at the slow corner | at most 2.5 ns | 2.44 ns at ss_hot | 2.44 | met on the schematic (stretch) | extracted core |
-| `distortion_trimmed` | Gate low-pulse width minus input low-pulse width, at the code that the trim procedure chose for this process at 27 C and nominal supplies | at least −200, at most 200 ps | −35.8 ps at ss_cold | −35.8 to 3.73 | met on the schematic | extracted core |
-| `distortion_trimmed_stretch` | Stretch: trimmed distortion | at least −80, at most 80 ps | −35.8 ps at ss_cold | −35.8 to 3.73 | met on the schematic (stretch) | extracted core |
-| `distortion_untrimmed` | Distortion at mid-scale code 4, before trim (reported) | no limit | 55.3 ps at tt | 4.27 to 105 | measured on the schematic (stretch) | extracted core |
-| `pulse_10ns_low` | Lowest gate voltage during a 10 ns low input pulse, trim code 0 | at most 0.5 V | −0.0117 V at ff_cold | −0.0125 to −0.0117 | met on the schematic | extracted core |
-| `pulse_10ns_high` | Gate as a share of VDDH 10 ns after the input returns high | at least 90 % | 100 % at tt | 100 | met on the schematic | extracted core |
-| `pulse_10ns_low_mismatch` | 10 ns pulse, lowest gate voltage, 20 mismatch samples at each slow corner | at most 0.5 V | −0.0117 V at ss_cold sample 4 | −0.0129 to −0.0117 | met on the schematic | extracted core |
-| `pulse_10ns_high_mismatch` | 10 ns pulse, recovered gate level, 20 mismatch samples at each slow corner | at least 90 % | 100 % at ss_hot sample 1 | 100 | met on the schematic | extracted core |
-| `supply_step_gate` | Largest distance of the gate from its holding rail during 0.5 V steps in 2 ns, up and down, on VDDH and on VSSH alone, input high and low | at most 0.5 V | 0.0739 V at ss_hot | 0.0527 to 0.0739 | met on the schematic | extracted core |
-| `supply_step_latch` | Latch state changes during the same steps | at most 0 | 0 at tt | 0 | met on the schematic | extracted core |
-| `powerup_low` | Highest gate voltage during and after the ramp, input low | at most 0.5 V | 0.0183 V at ss_cold | 0.0163 to 0.0183 | met on the schematic | extracted core |
-| `powerup_high` | Input high: time from VDDH passing 4.5 V (the end of the ramp where VDDH is 4.5 V) until the gate stays above 90% of VDDH | at most 200 ns | 81.8 ns at ff_cold | 0 to 81.8 | met on the schematic | extracted core |
-| `power` | Power from VDDL, VDDH and the bias reference at 1 MHz, 50% duty, into the gate load | at most 1 mW | 0.353 mW at tt | 0.353 | met on the schematic | extracted core |
-| `function_typical` | Input edges of the PWM test pattern that the gate fails to follow, typical corner | at most 0 | 0 at tt | 0 | met on the schematic | extracted core |
-| `function` | Input edges of the PWM test pattern that the gate fails to follow | at most 0 | 0 at tt | 0 | met on the schematic | extracted core |
-| `model_delay` | Largest difference of the Verilog-A model's propagation delays from the transistors', with parameters from block runs at the same corner | at most 10 % | 2.75 % at ff_cold | 1.39 to 2.75 | met on the schematic | model against the extracted core |
-| `d_error_ps` | The project's own row: largest difference between the Verilog-A model's distortion of a 20 ns low pulse and the transistors' at codes 0, 3 and 7, code 3 held out of the fit, because a delay error in per cent cannot see a wrong trim law | at most 60 ps | 36.2 ps at ss_cold | 11.0 to 36.2 | met on the schematic | model against the extracted core |
-| `bias_open` | The project's own row, since the specification has no open-bias row: every edge of the PWM test pattern, the 10 ns low pulses included, reaches its rail with nothing driving ibias | at most 0 | 0 at tt | 0 | met on the schematic | extracted core |
-| `glitch_stuck` | The project's own row: single input pulses of 0.05 to 3 ns, high and low, after which the gate is not at the input's level (below 0.5 V, or above 90% of VDDH) 10 ns after the input's last edge | at most 0 | 0 at tt | 0 | met on the schematic | extracted core |
-| `glitch_stuck_mismatch` | The project's own row: the same glitch train on 20 mismatch samples at each slow corner | at most 0 | 0 at ss_hot sample 1 | 0 | met on the schematic | extracted core |
-| `brownout_fall` | The project's own row: input high, time from the start of a 100 ns collapse of VDDL until the gate stays below 0.5 V | at most 1000 ns | 370 ns at ss_hot | 166 to 370 | met on the schematic | extracted core |
-| `brownout_return` | The project's own row: input high, time from VDDL back at its level after a 3 us outage until the gate stays above 90% of VDDH, with no input edge | at most 200 ns | 0 ns at tt | 0 | met on the schematic | extracted core |
-| `powerup_late_high` | The project's own row: VDDL ramped up after VDDH with the input high, time from VDDL at its level until the gate stays above 90% of VDDH, with no input edge | at most 200 ns | 0 ns at tt | 0 | met on the schematic | extracted core |
-| `idle_vddh` | The project's own row: VDDH current with the input static, high and low, the latch settled, which is the VDDL monitor's leaker alone when no set or reset pulse stays on | at most 2 uA | 0.839 uA at ff_cold | 0.296 to 0.839 | met on the schematic | extracted core |
+| `delay_rise` | Propagation delay, input rising 50% to gate rising 50%, trim code 0 | at most 3.5 ns | 2.30 ns at ss_hot | 1.47 to 2.30 | met | extracted macro |
+| `delay_fall` | Propagation delay, input falling 50% to gate falling 50%, trim code 0 | at most 3.5 ns | 2.49 ns at ss_hot | 1.56 to 2.49 | met | extracted macro |
+| `rise_time` | Gate rise time at the capacitor, 10% to 90% | at most 2.5 ns | 0.827 ns at ss_hot | 0.583 to 0.827 | met | extracted macro |
+| `fall_time` | Gate fall time at the capacitor, 90% to 10% | at most 2.5 ns | 0.946 ns at ss_hot | 0.704 to 0.946 | met | extracted macro |
+| `delay_rise_slow_stretch` | Stretch: rising delay at the slow corner | at most 2.5 ns | 2.30 ns at ss_hot | 2.30 | met (stretch) | extracted macro |
+| `delay_fall_slow_stretch` | Stretch: falling delay at the slow corner | at most 2.5 ns | 2.49 ns at ss_hot | 2.49 | met (stretch) | extracted macro |
+| `distortion_trimmed` | Gate low-pulse width minus input low-pulse width, at the code that the trim procedure chose for this process at 27 C and nominal supplies | at least −200, at most 200 ps | −32.4 ps at ss_cold | −32.4 to 27.4 | met | extracted macro |
+| `distortion_trimmed_stretch` | Stretch: trimmed distortion | at least −80, at most 80 ps | −32.4 ps at ss_cold | −32.4 to 27.4 | met (stretch) | extracted macro |
+| `distortion_untrimmed` | Distortion at mid-scale code 4, before trim (reported) | no limit | 71.3 ps at tt | 7.59 to 149 | measured (stretch) | extracted macro |
+| `pulse_10ns_low` | Lowest gate voltage during a 10 ns low input pulse, trim code 0 | at most 0.5 V | −0.0129 V at ff_cold | −0.0152 to −0.0129 | met | extracted macro |
+| `pulse_10ns_high` | Gate as a share of VDDH 10 ns after the input returns high | at least 90 % | 100 % at tt | 100 | met | extracted macro |
+| `pulse_10ns_low_mismatch` | 10 ns pulse, lowest gate voltage, 20 mismatch samples at each slow corner | at most 0.5 V | −0.0140 V at ss_cold sample 7 | −0.0154 to −0.0140 | met | extracted macro |
+| `pulse_10ns_high_mismatch` | 10 ns pulse, recovered gate level, 20 mismatch samples at each slow corner | at least 90 % | 100 % at ss_hot sample 1 | 100 | met | extracted macro |
+| `supply_step_gate` | Largest distance of the gate from its holding rail during 0.5 V steps in 2 ns, up and down, on VDDH and on VSSH alone, input high and low | at most 0.5 V | 0.0737 V at ss_hot | 0.0525 to 0.0737 | met | extracted macro |
+| `supply_step_latch` | Latch state changes during the same steps | at most 0 | 0 at tt | 0 | met | extracted macro |
+| `powerup_low` | Highest gate voltage during and after the ramp, input low | at most 0.5 V | 0.0246 V at ss_cold | 0.0212 to 0.0246 | met | extracted macro |
+| `powerup_high` | Input high: time from VDDH passing 4.5 V (the end of the ramp where VDDH is 4.5 V) until the gate stays above 90% of VDDH | at most 200 ns | 82.1 ns at ff_cold | 0 to 82.1 | met | extracted macro |
+| `power` | Power from VDDL, VDDH and the bias reference at 1 MHz, 50% duty, into the gate load | at most 1 mW | 0.359 mW at tt | 0.359 | met | extracted macro |
+| `function_typical` | Input edges of the PWM test pattern that the gate fails to follow, typical corner | at most 0 | 0 at tt | 0 | met | extracted macro |
+| `function` | Input edges of the PWM test pattern that the gate fails to follow | at most 0 | 0 at tt | 0 | met | extracted macro |
+| `model_delay` | Largest difference of the Verilog-A model's propagation delays from the transistors', with parameters from block runs at the same corner | at most 10 % | 2.64 % at ff_cold | 1.27 to 2.64 | met | model against the extracted macro |
+| `d_error_ps` | The project's own row: largest difference between the Verilog-A model's distortion of a 20 ns low pulse and the transistors' at codes 0, 3 and 7, code 3 held out of the fit, because a delay error in per cent cannot see a wrong trim law | at most 60 ps | 38.3 ps at ss_cold | 14.8 to 38.3 | met | model against the extracted macro |
+| `bias_open` | The project's own row, since the specification has no open-bias row: every edge of the PWM test pattern, the 10 ns low pulses included, reaches its rail with nothing driving ibias | at most 0 | 0 at tt | 0 | met | extracted macro |
+| `glitch_stuck` | The project's own row: single input pulses of 0.05 to 3 ns, high and low, after which the gate is not at the input's level (below 0.5 V, or above 90% of VDDH) 10 ns after the input's last edge | at most 0 | 0 at tt | 0 | met | extracted macro |
+| `glitch_stuck_mismatch` | The project's own row: the same glitch train on 20 mismatch samples at each slow corner | at most 0 | 0 at ss_hot sample 1 | 0 | met | extracted macro |
+| `brownout_fall` | The project's own row: input high, time from the start of a 100 ns collapse of VDDL until the gate stays below 0.5 V | at most 1000 ns | 373 ns at ss_hot | 167 to 373 | met | extracted macro |
+| `brownout_return` | The project's own row: input high, time from VDDL back at its level after a 3 us outage until the gate stays above 90% of VDDH, with no input edge | at most 200 ns | 0 ns at tt | 0 | met | extracted macro |
+| `powerup_late_high` | The project's own row: VDDL ramped up after VDDH with the input high, time from VDDL at its level until the gate stays above 90% of VDDH, with no input edge | at most 200 ns | 0 ns at tt | 0 | met | extracted macro |
+| `idle_vddh` | The project's own row: VDDH current with the input static, high and low, the latch settled, which is the VDDL monitor's leaker alone when no set or reset pulse stays on | at most 2 uA | 0.840 uA at ff_cold | 0.296 to 0.840 | met | extracted macro |
 
-The signoff report labels these rows "on the schematic" because the driver stays a schematic. In these runs the core is the extraction of the drawn layout.
+Every bench of the whole circuit runs on the top cell extracted flat. The model bench's block runs read q inside the extracted macro and drive the extracted driver alone.
 
 ### Core alone
 
 | Row | Parameter | Limit | Worst | Least to greatest | Status | Source |
 |---|---|---|---|---|---|---|
-| `core_delay_rise` | Core alone, in rising 50% to q rising 50% of VDDH, trim code 0, q and qb each loaded with a copy of the first driver stage | at most 1.5 ns | 1.31 ns at ss_hot | 0.738 to 1.31 | met | extracted core |
-| `core_delay_fall` | Core alone, in falling 50% to q falling 50% of VDDH, trim code 0, same loads | at most 1.5 ns | 1.36 ns at ss_cold | 0.746 to 1.36 | met | extracted core |
+| `core_delay_rise` | Core alone, in rising 50% to q rising 50% of VDDH, trim code 0, q and qb each loaded with a copy of the first driver stage | at most 1.5 ns | 1.34 ns at ss_hot | 0.756 to 1.34 | met | extracted core |
+| `core_delay_fall` | Core alone, in falling 50% to q falling 50% of VDDH, trim code 0, same loads | at most 1.5 ns | 1.36 ns at ss_cold | 0.750 to 1.36 | met | extracted core |
+
+### Driver alone
+
+| Row | Parameter | Limit | Worst | Least to greatest | Status | Source |
+|---|---|---|---|---|---|---|
+| `driver_delay_rise` | Driver alone, q rising 50% to the 10 pF capacitor rising 50% of VDDH, q driven by a copy of the latch's output devices | at most 1.2 ns | 0.820 ns at ss_hot | 0.582 to 0.820 | met | extracted driver |
+| `driver_delay_fall` | Driver alone, q falling 50% to the capacitor falling 50% of VDDH, same source | at most 1.2 ns | 1.19 ns at ss_hot | 0.791 to 1.19 | met | extracted driver |
+
+### Whole macro
+
+| Row | Parameter | Limit | Worst | Least to greatest | Status | Source |
+|---|---|---|---|---|---|---|
+| `macro_function` | Input edges of the PWM test pattern that the gate fails to follow, on the whole macro as drawn and extracted | at most 0 | 0 at tt | 0 | met | extracted macro |
 
 ![delay and edge times at each corner](plots/delay_corners.png)
 
-doc/plots/delay_corners.png, made by `make datasheet`. It shows the values of the rows delay_rise, delay_fall, rise_time and fall_time at each corner in the last `signoff run`, extracted core.
+doc/plots/delay_corners.png, made by `make datasheet`. It shows the values of the rows delay_rise, delay_fall, rise_time and fall_time at each corner in the last `signoff run`, extracted macro.
 
 ## Verilog-A model
 
-The model (model/bondpadgatedriver.va) delays the rising edge by t_core_rise + t_driver_rise and the falling edge by a_fall + k_fall/(3 + code) + t_driver_fall, and drives the gate load through r_up or r_down. Its model bench fits these parameters at each corner from runs of the extracted core alone at codes 0 and 7 and of the schematic driver alone, then simulates the model and the whole circuit at codes 0, 3 and 7. Code 3 is held out of the fit. The parameters below are those that the bench printed in the last `signoff run`.
+The model (model/bondpadgatedriver.va) delays the rising edge by t_core_rise + t_driver_rise and the falling edge by a_fall + k_fall/(3 + code) + t_driver_fall, and drives the gate load through r_up or r_down. Its model bench fits these parameters at each corner from block runs at codes 0 and 7, in to q inside the extracted macro and the extracted driver alone fed with that q, then simulates the model and the whole circuit at codes 0, 3 and 7. Code 3 is held out of the fit. The parameters below are those that the bench printed in the last `signoff run`.
 
 | Corner | t_core_rise (ns) | a_fall (ns) | k_fall (ns) | t_driver_rise (ns) | t_driver_fall (ns) | r_up (ohm) | r_down (ohm) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.9437 | 0.5309 | 1.164 | 0.5391 | 0.7124 | 23.88 | 28.12 |
-| ss_hot | 1.309 | 0.8112 | 1.206 | 0.6687 | 0.9329 | 30.42 | 34.75 |
-| ss_cold | 1.271 | 0.8009 | 1.660 | 0.5104 | 0.7257 | 22.10 | 26.52 |
-| ff_cold | 0.7377 | 0.3692 | 1.133 | 0.4895 | 0.5781 | 20.24 | 24.81 |
+| tt | 1.046 | 0.5478 | 1.162 | 0.4734 | 0.7157 | 23.53 | 28.25 |
+| ss_hot | 1.448 | 0.8354 | 1.204 | 0.5787 | 0.9443 | 30.02 | 34.95 |
+| ss_cold | 1.392 | 0.8283 | 1.658 | 0.4406 | 0.7446 | 21.80 | 26.64 |
+| ff_cold | 0.8202 | 0.3830 | 1.131 | 0.4609 | 0.5735 | 19.91 | 24.92 |
 
 D is the distortion of a 20 ns low pulse. The last two columns are the rows model_delay (largest delay error over both edges and the three codes) and d_error_ps (largest difference of D).
 
 | Corner | D(0) model (ps) | D(0) circuit (ps) | D(3) model (ps) | D(3) circuit (ps) | D(7) model (ps) | D(7) circuit (ps) | model_delay (%) | d_error_ps (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | −181.2 | −184.8 | 15.5 | 26.5 | 94.1 | 86.7 | 1.39 | 11.0 |
-| ss_hot | −213.2 | −212.2 | −9.5 | 3.7 | 72.0 | 69.1 | 1.76 | 13.2 |
-| ss_cold | −352.9 | −336.4 | −72.0 | −35.8 | 40.2 | 50.8 | 2.57 | 36.2 |
-| ff_cold | −136.8 | −134.3 | 54.6 | 80.7 | 131.0 | 129.7 | 2.75 | 26.1 |
+| tt | −168.4 | −168.3 | 28.0 | 42.8 | 106.5 | 102.8 | 1.27 | 14.8 |
+| ss_hot | −204.5 | −198.8 | −1.1 | 16.7 | 80.2 | 81.9 | 1.59 | 17.8 |
+| ss_cold | −351.1 | −332.6 | −70.6 | −32.4 | 41.6 | 54.1 | 2.35 | 38.3 |
+| ff_cold | −94.7 | −89.9 | 96.3 | 124.5 | 172.7 | 173.8 | 2.64 | 28.2 |
 
 ## Trim
 
@@ -135,22 +150,22 @@ The codes below come from the procedure applied to the recorded sweep at the tri
 
 | Process | D at code 0 (ps) | D at code 7 (ps) | Fitted a (ps) | Chosen code | Residual (ps) |
 |---|---|---|---|---|---|
-| tt | −184.8 | 86.7 | 203.1 | 2 | −4.3 |
-| ss | −235.0 | 70.6 | 201.5 | 3 | 1.6 |
-| ff | −111.6 | 134.4 | 239.8 | 1 | −8.6 |
+| tt | −168.3 | 102.8 | 219.0 | 2 | 11.9 |
+| ss | −225.4 | 79.6 | 210.3 | 3 | 10.8 |
+| ff | −70.1 | 175.2 | 280.4 | 1 | 32.6 |
 
-Source: extracted core, make codes, run on 2026-12-22.
+Source: extracted macro, make codes, run on 2026-12-22.
 
 Each corner holds the code of its process, so the distortion drifts from the residual with the corner's own conditions. The last column is the distortion at the held code.
 
 | Corner | D(0) ps | D(1) ps | D(2) ps | D(3) ps | D(4) ps | D(5) ps | D(6) ps | D(7) ps | Trimmed (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | −184.8 | −75.1 | −4.3 | 26.6 | 55.2 | 69.1 | 79.2 | 86.7 | −4.3 (code 2) |
-| ss_hot | −212.2 | −101.9 | −30.1 | 3.7 | 33.6 | 48.9 | 60.4 | 69.0 | 3.7 (code 3) |
-| ss_cold | −336.4 | −182.6 | −83.6 | −35.8 | 4.3 | 24.9 | 39.7 | 50.8 | −35.8 (code 3) |
-| ff_cold | −134.3 | −16.8 | 54.1 | 80.7 | 105.1 | 116.1 | 123.8 | 129.7 | −16.8 (code 1) |
+| tt | −168.3 | −58.7 | 11.9 | 42.8 | 71.3 | 85.2 | 95.3 | 102.8 | 11.9 (code 2) |
+| ss_hot | −198.8 | −88.7 | −17.0 | 16.7 | 46.6 | 61.8 | 73.2 | 81.9 | 16.7 (code 3) |
+| ss_cold | −332.6 | −179.0 | −80.0 | −32.4 | 7.6 | 28.1 | 43.0 | 54.1 | −32.4 (code 3) |
+| ff_cold | −89.9 | 27.4 | 98.2 | 124.5 | 149.1 | 159.8 | 167.8 | 173.8 | 27.4 (code 1) |
 
-Source: extracted core, make codes, run on 2026-12-22.
+Source: extracted macro, make codes, run on 2026-12-22.
 
 ![distortion of a 20 ns low pulse by trim code at each corner](plots/distortion_codes.png)
 
@@ -168,12 +183,12 @@ The shortest input pulse, low and high, that the gate still follows to its rail,
 
 | Corner | Low pulse | High pulse |
 |---|---|---|
-| tt | 0.998 ns (step 0.039 ns), shorter ones dropped | 0.812 ns (step 0.039 ns), shorter ones dropped |
-| ss_hot | 0.877 ns (step 0.039 ns), shorter ones dropped | 0.895 ns (step 0.039 ns), shorter ones dropped |
-| ss_cold | 0.980 ns (step 0.039 ns), shorter ones dropped | 0.520 ns (step 0.039 ns), shorter ones dropped |
-| ff_cold | 0.890 ns (step 0.039 ns), shorter ones dropped | 0.726 ns (step 0.039 ns), shorter ones dropped |
+| tt | 0.765 ns (step 0.039 ns), shorter ones dropped | 0.811 ns (step 0.039 ns), shorter ones dropped |
+| ss_hot | 0.916 ns (step 0.039 ns), shorter ones dropped | 0.972 ns (step 0.039 ns), shorter ones dropped |
+| ss_cold | 1.02 ns (step 0.039 ns), shorter ones dropped | 0.518 ns (step 0.039 ns), shorter ones dropped |
+| ff_cold | 0.774 ns (step 0.039 ns), shorter ones dropped | 0.764 ns (step 0.039 ns), shorter ones dropped |
 
-Source: extracted core, make pulses, run on 2026-12-22.
+Source: extracted macro, make pulses, run on 2026-12-22.
 
 ## Supply steps and ground offset
 
@@ -181,30 +196,23 @@ The latch holds its state through a step on VDDH or on VSSH alone with the input
 
 | Corner | VDDH, 2 ns edge | VDDH, 0.2 ns edge | VSSH, 2 ns edge | VSSH, 0.2 ns edge |
 |---|---|---|---|---|
-| tt | ≥ 4 V, no failure found | 1.21 V | 1.05 V | 1.05 V |
-| ss_hot | ≥ 4 V, no failure found | 1.16 V | 1.05 V | 1.05 V |
-| ss_cold | ≥ 4 V, no failure found | 1.32 V | 1.16 V | 1.16 V |
-| ff_cold | ≥ 4 V, no failure found | 1.38 V | 1.05 V | 1.05 V |
+| tt | ≥ 4 V, no failure found | 2.74 V | 1.05 V | 1.05 V |
+| ss_hot | 3.45 V | 2.36 V | 1.05 V | 1.05 V |
+| ss_cold | ≥ 4 V, no failure found | 3.02 V | 1.16 V | 1.16 V |
+| ff_cold | ≥ 4 V, no failure found | 3.18 V | 1.05 V | 1.05 V |
 
-Source: extracted core, make steps, run on 2026-12-22.
-
-Searches that ended undecided, where the figure is the largest step that passed:
-
-- Failed: tt, vddh step in 0.2 ns, is undecided, 1.211 V passed, 1.266 V could not be judged (build/sweeps/steps/tt/vddh_0.2ns_1.2656: ngspice stopped at 60.21 ns, timestep too small)
-- Failed: ss_hot, vddh step in 0.2 ns, is undecided, 1.156 V passed, 1.211 V could not be judged (build/sweeps/steps/ss_hot/vddh_0.2ns_1.2109: ngspice stopped at 60.21 ns, timestep too small)
-- Failed: ss_cold, vddh step in 0.2 ns, is undecided, 1.32 V passed, 1.375 V could not be judged (build/sweeps/steps/ss_cold/vddh_0.2ns_1.3750: ngspice stopped at 60.21 ns, timestep too small)
-- Failed: ff_cold, vddh step in 0.2 ns, is undecided, 1.375 V passed, 1.43 V could not be judged (build/sweeps/steps/ff_cold/vddh_0.2ns_1.4297: ngspice stopped at 60.21 ns, timestep too small)
+Source: extracted macro, make steps, run on 2026-12-22.
 
 The pulsed pull-downs see their gate drive moved by any static offset of vssh. The largest offset, above and below vssl, at which the gate still follows the input:
 
 | Corner | vssh above vssl | vssh below vssl |
 |---|---|---|
-| tt | 0.797 V | 1.02 V |
+| tt | 0.785 V | 1.02 V |
 | ss_hot | 0.609 V | 0.984 V |
-| ss_cold | 0.527 V | 1.12 V |
-| ff_cold | 1.02 V | 1.02 V |
+| ss_cold | 0.516 V | 1.12 V |
+| ff_cold | 1.01 V | 1.02 V |
 
-Source: extracted core, make offset, run on 2026-12-22. A "≥" figure is the end of the search, where no failure was found.
+Source: extracted macro, make offset, run on 2026-12-22. A "≥" figure is the end of the search, where no failure was found.
 
 ## Open bias pin
 
@@ -212,12 +220,12 @@ With nothing driving ibias the starved legs carry no current, and the bias-loss 
 
 | Corner | tplh | tphl |
 |---|---|---|
-| tt | 1.70 ns | 1.67 ns |
-| ss_hot | 2.24 ns | 2.30 ns |
-| ss_cold | 1.98 ns | 2.07 ns |
-| ff_cold | 1.41 ns | 1.32 ns |
+| tt | 1.74 ns | 1.70 ns |
+| ss_hot | 2.29 ns | 2.34 ns |
+| ss_cold | 2.04 ns | 2.12 ns |
+| ff_cold | 1.47 ns | 1.33 ns |
 
-Source: extracted core, make bias_delay, run on 2026-12-22.
+Source: extracted macro, make bias_delay, run on 2026-12-22.
 
 ## Duty transfer
 
@@ -225,14 +233,14 @@ Source: extracted core, make bias_delay, run on 2026-12-22.
 
 | Code | Output minus input high time (ps) |
 |---|---|
-| 0 | 187 |
-| 1 | 88 |
-| 2 | 29 |
-| 3 | −10 |
-| 4 | −39 |
-| 5 | −59 |
-| 6 | −76 |
-| 7 | −89 |
+| 0 | 174 |
+| 1 | 76 |
+| 2 | 18 |
+| 3 | −22 |
+| 4 | −49 |
+| 5 | −71 |
+| 6 | −87 |
+| 7 | −100 |
 
 Source: model, make duty, run on 2026-12-22.
 
@@ -240,10 +248,23 @@ Source: model, make duty, run on 2026-12-22.
 
 doc/plots/duty.png, made by `make duty`.
 
+## Supply bond wires
+
+The driver's output current returns through the supply pins, so the bond wires move the die's supplies at every gate edge. The macro keeps the latch's vddh and vssh wiring apart from the driver's straps up to the pins. The table gives the largest inductance, the same on vddl, vssl, vddh, vssh and gate, at which the gate follows every edge of the function pattern and VDDH − VSSH on the die stays within the 5 V devices' 5.5 V, with 100 pF behind 0.2 ohm across each supply pair at the package. The other columns are the extremes on the die with 2 nH on every pin.
+
+| Corner | Largest inductance | VDDH − VSSH max | VDDH − VSSH min | VSSH max | VSSH min |
+|---|---|---|---|---|---|
+| tt | 1.98 nH | 5.48 V | 3.83 V | 0.571 V | −0.569 V |
+| ss_hot | ≥ 10 nH, no failure found | 4.77 V | 3.69 V | 0.375 V | −0.407 V |
+| ss_cold | none | 6.09 V | 4.12 V | 0.695 V | −0.677 V |
+| ff_cold | none | 6.15 V | 3.99 V | 0.754 V | −0.715 V |
+
+Source: extracted macro, make bond_wire, run on 2026-12-22. "none" marks a corner that failed at 0.5 nH, the start of the search, and a "≥" figure is the end of the search, where no failure was found.
+
 ## Layout
 
-The core is drawn by one Magic Tcl script from the kit's device generators, with the set and reset paths mirrored about the latch's axis. The 5 V NMOS sit in an isolated p-well on vssh inside deep n-well, so vssh and vssl stay separate nets.
+The core, the driver and the top cell are each drawn by one Magic Tcl script from the kit's device generators. The set and reset paths are mirrored about the latch's axis, and the output pair is drawn in finger groups with its gate bus fed from both ends. The 5 V NMOS of both blocks sit in isolated p-wells on vssh inside deep n-well, so vssh and vssl stay separate nets. The macro covers 12177 um2 (`signoff run signoff/macro.toml`).
 
-![layout of the core](plots/layout.png)
+![layout of the whole macro, core and driver marked](plots/layout.png)
 
 doc/plots/layout.png, made by `make doc/plots/layout.png`.

@@ -1,24 +1,26 @@
 # Datasheet measurements
 
-The datasheet quotes four figures that no signoff row holds: the largest ground offset at which the gate still switches, the largest supply step that the latch rides out, the shortest input pulse that the gate follows, and the delay with ibias open. Each comes from a make target outside CI that runs short decks at the four signoff corners on the core as drawn and extracted (build/extracted/core.spice), with the driver as a schematic, and writes a small CSV under doc/results/. The CSV's comment lines name the target, the view, the method and the date of the run, and list every search that failed.
+The datasheet quotes five figures that no signoff row holds: the largest ground offset at which the gate still switches, the largest supply step that the latch rides out, the shortest input pulse that the gate follows, the delay with ibias open, and the largest supply bond wire that keeps the 5 V devices within their rating. Each comes from a make target outside CI that runs short decks at the four signoff corners on the whole macro as drawn and extracted flat (build/extracted/bondpadgatedriver.spice), and writes a small CSV under doc/results/. The CSV's comment lines name the target, the view, the method and the date of the run, and list every search that failed.
 
 ```
 make offset       # doc/results/vssh_offset.csv
 make steps        # doc/results/step_survival.csv
 make pulses       # doc/results/pulse_width.csv
 make bias_delay   # doc/results/bias_open_delay.csv
+make bond_wire    # doc/results/bond_wire.csv
 ```
 
 Each target builds the extraction first if needed and runs `python3 -m gatedriver.margins NAME`. `CORNERS=tt,ss_cold` picks a subset of the corners and `JOBS` sets the number of simulations at a time (3 by default). The run folders stay in build/sweeps/.
 
 | Target | Decks | Runs | Wall time |
 |---|---|---|---|
-| offset | benches/vssh_offset.sp | 72 | 2 min 54 s |
-| steps | benches/step_survival.sp | 104 | 6 min 55 s |
-| pulses | benches/pulse_width.sp | 80 | 3 min 9 s |
-| bias_delay | benches/bias_open_delay.sp, benches/delay.sp | 8 | 27 s |
+| offset | benches/vssh_offset.sp | 72 | 3 min 56 s |
+| steps | benches/step_survival.sp | 110 | 11 min 13 s |
+| pulses | benches/pulse_width.sp | 73 | 3 min 54 s |
+| bias_delay | benches/bias_open_delay.sp, benches/delay.sp | 8 | 34 s |
+| bond_wire | benches/bond_wire.sp | 15 | 3 min 15 s |
 
-The wall times are for three simulations at a time on the shared 8-core machine, with a second target running beside each. The figures below come from these runs on 2026-12-22, on the core with state refresh and the driver with its output pair at 120/320 um. The corners load only the process section of the kit library, with typical passives, which is enough because the macro has no kit resistor or capacitor.
+The wall times are for three simulations at a time on the shared 8-core machine, with a second target running beside each except bond_wire, which ran alone. The figures below come from these runs on 2026-12-22, on the whole macro as drawn, with the driver's final sizes. The corners load only the process section of the kit library, with typical passives, which is enough because the macro has no kit resistor or capacitor.
 
 | Corner | Process | VDDL (V) | VDDH (V) | Temperature (C) |
 |---|---|---|---|---|
@@ -39,14 +41,14 @@ VSSH is held at a static offset from VSSL, and VDDH is stacked on VSSH, so the 5
 
 | Corner | VSSH above VSSL (V) | VSSH below VSSL (V) |
 |---|---|---|
-| tt | 0.797 | 1.020 |
+| tt | 0.785 | 1.020 |
 | ss_hot | 0.609 | 0.984 |
-| ss_cold | 0.527 | 1.125 |
-| ff_cold | 1.020 | 1.020 |
+| ss_cold | 0.516 | 1.125 |
+| ff_cold | 1.008 | 1.020 |
 
 - Every corner switches at 0 V.
-- Above VSSL the limit is the overdrive of the pulsed pull-downs, whose gate pulse is referred to VSSL. ss_cold is the worst case at 0.527 V. Before state refresh it was 0.445 V, below the 0.5 V of the supply-step row, as R4 of the design review foresaw. A pulse now lasts until the latch reads the input's state, so a weak pull-down has as long as it needs, and the limit rose by 80 to 190 mV. Switching is still specified with the grounds together.
-- Past the limit the latch no longer flips, and the pulse that cannot flip it stays on for as long as the input holds its level. It draws 0.28 mA from VDDH at ss_cold with VSSH 0.55 V above VSSL, 0.14 mA at tt with 0.85 V, and less as the offset grows (12 uA at 0.8 V at ss_cold), from copies of the vssh_offset deck with the supply currents saved, outside the target.
+- Above VSSL the limit is the overdrive of the pulsed pull-downs, whose gate pulse is referred to VSSL. ss_cold is the worst case at 0.516 V (0.527 V with the driver still a schematic). Before state refresh it was 0.445 V, below the 0.5 V of the supply-step row, as R4 of the design review foresaw. A pulse now lasts until the latch reads the input's state, so a weak pull-down has as long as it needs, and the limit rose by 80 to 190 mV. Switching is still specified with the grounds together.
+- Past the limit the latch no longer flips, and the pulse that cannot flip it stays on for as long as the input holds its level. It drew 0.28 mA from VDDH at ss_cold with VSSH 0.55 V above VSSL, 0.14 mA at tt with 0.85 V, and less as the offset grows (12 uA at 0.8 V at ss_cold), from copies of the vssh_offset deck with the supply currents saved, outside the target, on the extracted core with the schematic driver. These currents were not run again on the drawn macro.
 - Below VSSL the pulsed and static pull-downs, whose gates idle at VSSL, start to conduct near 1 V and hold the low latch node down. The gate then stays at VSSH, which is the safe state.
 
 ## Supply steps
@@ -55,14 +57,14 @@ Two instances share the supplies, one with the input high and one with the input
 
 | Corner | VDDH, 2 ns (V) | VDDH, 0.2 ns (V) | VSSH, 2 ns (V) | VSSH, 0.2 ns (V) |
 |---|---|---|---|---|
-| tt | at least 4 | 1.211, undecided | 1.047 | 1.047 |
-| ss_hot | at least 4 (3.5 down) | 1.156, undecided | 1.047 | 1.047 |
-| ss_cold | at least 4 | 1.320, undecided | 1.156 | 1.156 |
-| ff_cold | at least 4 | 1.375, undecided | 1.047 | 1.047 |
+| tt | at least 4 | 2.742 | 1.047 | 1.047 |
+| ss_hot | 3.453 | 2.359 | 1.047 | 1.047 |
+| ss_cold | at least 4 | 3.016 | 1.156 | 1.156 |
+| ff_cold | at least 4 | 3.180 | 1.047 | 1.047 |
 
-- In 2 ns both latches ride out VDDH steps of 4 V at every corner.
-- The VSSH limit is set by the downward step and does not depend on the edge. As in R13 of the design review, the pull-downs whose gates idle at VSSL conduct once VSSH falls about 1 V below VSSL. The instance with the input high loses its state first, and in all but one run it ends with q low (gate off). At the limit the loss builds up over 11 to 19 ns of the 20 ns step, so a longer step would fail at a smaller amplitude. The static case is the offset sweep above.
-- The VDDH search with 0.2 ns edges is undecided at every corner. ngspice stops with "timestep too small" on the falling VDDH edge once VDDH falls at 6.1 V/ns (ss_hot) to 7.1 V/ns (ff_cold), so the figure is the largest step that ran. The latches held in every run that finished. The stall comes from the instance whose gate is high, where the 10 pF load must discharge into the falling VDDH through the driver's output PMOS. In diagnostic runs outside the targets, on the core before state refresh, the same step ran through with the 10 pF load replaced by the 1 pF pad alone, stalled on the schematic core as well, and stopped the same way or ran past 60 s with changes of abstol, reltol, gmin, rshunt and the integration method.
+- In 2 ns both latches ride out VDDH steps of 4 V at tt, ss_cold and ff_cold. At ss_hot they ride out 3.45 V, and lose a state at 3.56 V, which takes VDDH down to 1.0 V (the cap) as well as up by 3.56 V. With the driver as a schematic 4 V had passed there.
+- The VSSH limit is set by the downward step and does not depend on the edge. As in R13 of the design review, the pull-downs whose gates idle at VSSL conduct once VSSH falls about 1 V below VSSL. In the run folders of the earlier target, with the driver as a schematic and the same limits, the instance with the input high lost its state first, and in all but one run it ended with q low (gate off), and at the limit the loss built up over 11 to 19 ns of the 20 ns step, so a longer step would fail at a smaller amplitude. These folders were not read again for the drawn macro. The static case is the offset sweep above.
+- With 0.2 ns edges the latches lose a state above 2.36 V (ss_hot) to 3.18 V (ff_cold) of VDDH step, 4.7 to 6.4 times the specification's 0.5 V. Every run finished. With the driver as a schematic ngspice had stopped with "timestep too small" on the falling VDDH edge above 1.16 to 1.38 V, where the 10 pF load discharged into the falling VDDH through the output PMOS, so the search had been undecided at every corner.
 
 ## Shortest pulses
 
@@ -70,14 +72,14 @@ Each run holds one low or one high input pulse, 13 ns after the setting edge, at
 
 | Corner | Low pulse (ns) | High pulse (ns) | Runs that held the gate |
 |---|---|---|---|
-| tt | 0.998 | 0.812 | 0 |
-| ss_hot | 0.877 | 0.895 | 0 |
-| ss_cold | 0.980 | 0.520 | 0 |
-| ff_cold | 0.890 | 0.726 | 0 |
+| tt | 0.765 | 0.811 | 0 |
+| ss_hot | 0.916 | 0.972 | 0 |
+| ss_cold | 1.020 | 0.518 | 0 |
+| ff_cold | 0.774 | 0.764 | 0 |
 
 - The 10 ns pulse of the specification passes at every corner, with a margin of 10 times.
 - No run of the search left the gate held. A shorter pulse is dropped, and the gate ends at the input's level, because each set or reset pulse lasts until the latch reads the input's state. The glitch bench of `signoff run` makes the same check on 30 fixed widths from 0.05 to 3 ns at every corner and on 20 mismatch samples at each slow corner, with no stuck case.
-- Before state refresh the same search found gates held after low pulses of 0.78 to 1.31 ns and after high pulses of 0.22 to 0.27 ns at the slow corners (note Stuck states after short pulses at every corner, in Design failures). The low pulses now pass from 0.88 to 1.00 ns and the high ones from 0.52 to 0.90 ns.
+- Before state refresh the same search found gates held after low pulses of 0.78 to 1.31 ns and after high pulses of 0.22 to 0.27 ns at the slow corners (note Stuck states after short pulses at every corner, in Design failures). The low pulses now pass from 0.77 to 1.02 ns and the high ones from 0.52 to 0.97 ns.
 
 ## Delay with ibias open
 
@@ -85,18 +87,34 @@ Nothing drives ibias, and the deck is otherwise the delay bench: one rising and 
 
 | Corner | tplh, ibias open (ns) | tphl, ibias open (ns) | tplh, 10 uA (ns) | tphl, 10 uA (ns) |
 |---|---|---|---|---|
-| tt | 1.695 | 1.674 | 1.695 | 1.881 |
-| ss_hot | 2.236 | 2.302 | 2.236 | 2.445 |
-| ss_cold | 1.979 | 2.066 | 1.979 | 2.316 |
-| ff_cold | 1.414 | 1.318 | 1.414 | 1.549 |
+| tt | 1.735 | 1.697 | 1.735 | 1.904 |
+| ss_hot | 2.292 | 2.343 | 2.292 | 2.485 |
+| ss_cold | 2.035 | 2.117 | 2.035 | 2.366 |
+| ff_cold | 1.469 | 1.329 | 1.469 | 1.560 |
 
-With ibias open the bias-loss detector shorts the starved node to VSSL, so the falling edge skips the starved delay and arrives 0.14 to 0.25 ns earlier than at code 0 with 10 uA. The rising edge does not pass the starved stage and is unchanged. The trim has no effect while ibias is open, and the skew tplh − tphl is then between −87 ps (ss_cold) and +96 ps (ff_cold). Both delays stay within the specification's 3.5 ns.
+With ibias open the bias-loss detector shorts the starved node to VSSL, so the falling edge skips the starved delay and arrives 0.14 to 0.25 ns earlier than at code 0 with 10 uA. The rising edge does not pass the starved stage and is unchanged. The trim has no effect while ibias is open, and the skew tplh − tphl is then between −82 ps (ss_cold) and +140 ps (ff_cold). Both delays stay within the specification's 3.5 ns.
+
+## Supply bond wires
+
+Every supply pin (vddl, vssl, vddh, vssh) and the gate pin get the same series inductance, and each supply pair has 100 pF behind 0.2 ohm at the package, outside its wires, fed from the ideal supplies. The input comes through the kit buffer on its own supply, referred to the board's ground, and the gate load returns to the board's ground. The deck runs the function pattern. A run passes when the gate follows every edge and VDDH − VSSH on the die never exceeds 5.5 V, the rating of the 5 V devices. One run at 2 nH gives the extremes on the die, and the inductance is searched from 0.5 to 10 nH in 5 steps (0.3 nH).
+
+| Corner | Largest inductance (nH) | VDDH − VSSH at 2 nH (V) | VSSH at 2 nH (V) |
+|---|---|---|---|
+| tt | 1.98 | 3.83 to 5.48 | −0.57 to +0.57 |
+| ss_hot | at least 10 | 3.69 to 4.77 | −0.41 to +0.38 |
+| ss_cold | none | 4.12 to 6.09 | −0.68 to +0.70 |
+| ff_cold | none | 3.99 to 6.15 | −0.72 to +0.75 |
+
+- The gate followed every edge in every run, up to 10 nH.
+- The limit is the rating. At ss_cold and ff_cold VDDH is already 5.5 V, and with 0.5 nH VDDH − VSSH reached 5.63 and 5.66 V, so no inductance passes there.
+- The dips below VDDH matter for the undervoltage lockout, which must not assert in them (R18 of the design review): with 2 nH VDDH − VSSH fell to 3.69 V at ss_hot.
+- An ideal capacitor across the die's vddh and vssh, in copies of the deck at 2 nH outside the target, changed the peak at ff_cold from 6.15 V to 6.07 V with 22 pF behind 10 ohm and to 5.70 V with 100 pF behind 5 ohm, and at tt from 5.47 V to 5.44 and 5.17 V. Without damping, 100 pF raised the peak to 6.20 V at ff_cold. About 100 pF of damped decoupling is therefore needed to gain much, which at the kit's capacitor densities would cover more than the macro.
 
 ## What was not run
 
-- The schematic core. Every figure above is from the extracted core at the four signoff corners, with no crossing corners and no mismatch samples.
+- The schematic. Every figure above is from the whole macro extracted flat at the four signoff corners, with no crossing corners and no mismatch samples.
 - Trim codes other than 0.
 - A ground offset with VDDH held against VSSL. The offset sweep moves VDDH with VSSH.
 - The steps up and down are judged together in one run, so the CSV does not say which direction set a limit. The bullets above come from the run folders of `make steps`.
-- VDDH steps in 0.2 ns above the amplitudes in the table, which ngspice did not finish.
+- Bond wires of different inductance on different pins, and the package's decoupling at other values.
 - Widths between the bisection's points. Only those points were run here, and the glitch bench covers its own fixed widths.
