@@ -101,7 +101,7 @@ make offset steps pulses bias_delay bond_wire                  # datasheet sweep
 
 `make codes` and `make pulse_plot` run the extracted macro through ngspice directly, three simulations at a time, and write doc/results/distortion_codes.csv, doc/results/trim_sweep.csv and their plots in doc/plots. `make datasheet` simulates nothing and judges nothing. Each row's limit, worst value and status come from the table that the last `signoff run` of each configuration leaves in build/signoff/NAME/spec/table.md, and the last line of each run from build/signoff/NAME/report.json. The model's parameters come from what its bench printed in that run, the delay plot from build/signoff/bondpadgatedriver/spec/values.csv, and the rest from signoff/pending and the recorded CSV files in doc/results. It fails without writing anything when one of these is missing or cannot be read, or when a table.md and its configuration do not hold the same rows.
 
-`make corners` and `make mismatch` are recorded runs outside CI, which signoff simulates and judges on runs/crossings.toml, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners (doc/mismatch.md). Every crossing met every row in both views, once the brownout bench had found a monitor that never asserted at VDDH 4.5 V and 0 C and the monitor was mended. Every one of the 20 samples at each slow corner met ±80 ps (−55.5 ps at worst, ss_cold) with no missed edge.
+`make corners` and `make mismatch` are recorded runs outside CI, which signoff simulates and judges on runs/crossings.toml, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners (doc/mismatch.md). Every crossing met every row in both views on the drawn macro (an earlier run had found a monitor that never asserted at VDDH 4.5 V and 0 C, and the monitor was mended). Every one of the 20 samples at each slow corner met ±80 ps (−68.8 ps at worst, ss_cold) with no missed edge.
 
 The five datasheet sweeps (`make offset`, `make steps`, `make pulses`, `make bias_delay` and `make bond_wire`) also run outside CI, on the extracted macro at the four corners, three simulations at a time (`JOBS=3`). They are described with their results in the note Datasheet measurements. With the drawn driver every step run finished, and the latches ride out VDDH steps in 0.2 ns of 2.36 V (ss_hot) to 3.18 V (ff_cold).
 
@@ -171,7 +171,7 @@ The brownout bench (VDDL collapses in 100 ns with the input high, stays at 0 V f
 | VDDL at which the gate is back above 90 % of VDDH (high_at_vddl_v) | 1.01 V | 1.00 V | 1.11 V | 0.99 V |
 | VDDH current while set fights hold (hold_fight_ua) | 0.45 mA | 0.21 mA | 0.48 mA | 1.40 mA |
 
-The gate is back before VDDL reaches its level, so brownout_return reads 0 ns. With the driver as a schematic `make corners` put the slowest collapse at 413 ns (ss_low_cold). The earlier figures of hold during a VDDH ramp (hold at 90 % of VDDH at a VDDH of 0.98 to 1.14 V, peaks of 0.13 to 0.22 V with VDDL present) were measured on the schematic with the three-diode leaker and were not rerun. The powerup bench still holds every low instance below 24 mV at the signoff corners and the crossings.
+The gate is back before VDDL reaches its level, so brownout_return reads 0 ns. `make corners` puts the slowest collapse at 417 ns (ss_low_cold, extracted macro). The earlier figures of hold during a VDDH ramp (hold at 90 % of VDDH at a VDDH of 0.98 to 1.14 V, peaks of 0.13 to 0.22 V with VDDL present) were measured on the schematic with the three-diode leaker and were not rerun. The powerup bench still holds every low instance below 24 mV at the signoff corners and the crossings.
 
 ## Model
 

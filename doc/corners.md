@@ -12,35 +12,35 @@ The four signoff corners pair the slow process with low VDDL and the fast proces
 The corners are defined in runs/crossings.toml, which includes the macro's signoff configuration and adds them, so signoff simulates the same decks and holds every figure to the same rows. The file sits outside signoff/, so CI never runs it.
 
 ```
-make corners VIEW=extracted   # the core as drawn and extracted, as signoff run judges it
-make corners VIEW=schematic   # the core schematic, without wire loads
+make corners VIEW=extracted   # the whole macro as drawn and extracted, as signoff run judges it
+make corners VIEW=schematic   # the schematic, without any wiring
 ```
 
-The target runs delay, short_pulse, supply_step, powerup, function, bias_open, glitch and brownout, 88 runs, with `signoff sim runs/crossings.toml ... --corner` at most four at a time (`JOBS=4`). The sf and fs corners leave the resistor and capacitor corner at its nominal. The core and the driver hold no kit resistor or capacitor, so it moves no figure.
+The target runs delay, short_pulse, supply_step, powerup, function, bias_open, glitch and brownout, 88 runs, with `signoff sim runs/crossings.toml ... --corner` at most four at a time (`JOBS=4`). The sf and fs corners leave the resistor and capacitor corner at its nominal. The macro holds no kit resistor or capacitor, so it moves no figure.
 
 ## Results
 
-Both views met every row at every crossing with the final design (state refresh, the two-diode leaker and the skewed driver), so no case was added to the signoff corners. The extracted run took 135 s of wall time and the schematic run 71 s, on 8 cores, each beside another run of four simulations.
+Both views met every row at every crossing with the whole macro drawn and the driver's final sizes, so no case was added to the signoff corners. The extracted run took 5 min 4 s of wall time and the schematic run 1 min 52 s, on 8 cores, each beside another run of four simulations, on 2026-12-22.
 
-| Row | Limit | Extracted core | Schematic core |
+| Row | Limit | Extracted macro | Schematic |
 |---|---|---|---|
-| delay_rise | at most 3.5 ns | 2.236 ns, ss_low_hot | 1.688 ns, ss_low_hot |
-| delay_fall | at most 3.5 ns | 2.445 ns, ss_low_hot | 2.079 ns, ss_low_hot |
-| rise_time | at most 2.5 ns | 0.837 ns, ss_low_hot | 0.837 ns, ss_low_hot |
-| fall_time | at most 2.5 ns | 0.941 ns, ss_low_hot | 0.941 ns, ss_low_hot |
-| pulse_10ns_low | at most 0.5 V | −0.010 V, fs_weak_hot | −0.011 V, fs_weak_hot |
+| delay_rise | at most 3.5 ns | 2.295 ns, ss_low_hot | 1.588 ns, ss_low_hot |
+| delay_fall | at most 3.5 ns | 2.488 ns, ss_low_hot | 2.011 ns, ss_low_hot |
+| rise_time | at most 2.5 ns | 0.827 ns, ss_low_hot | 0.819 ns, ss_low_hot |
+| fall_time | at most 2.5 ns | 0.946 ns, ss_low_hot | 0.931 ns, ss_low_hot |
+| pulse_10ns_low | at most 0.5 V | −0.012 V, fs_weak_cold | −0.011 V, fs_weak_cold |
 | pulse_10ns_high | at least 90 % | 100 % at every crossing | 100 % at every crossing |
-| supply_step_gate | at most 0.5 V | 0.074 V, ss_low_hot | 0.074 V, ss_low_hot |
+| supply_step_gate | at most 0.5 V | 0.074 V, ss_low_hot | 0.073 V, ss_low_hot |
 | supply_step_latch | no flip or collapse | 0 at every crossing | 0 at every crossing |
-| powerup_low | at most 0.5 V | 0.023 V, fs_weak_hot | 0.022 V, fs_weak_hot |
-| powerup_high | at most 200 ns | 81.9 ns, sf_weak_hot | 81.8 ns, fs_weak_hot |
+| powerup_low | at most 0.5 V | 0.026 V, fs_weak_hot | 0.019 V, fs_strong_hot |
+| powerup_high | at most 200 ns | 82.0 ns, sf_weak_cold | 82.0 ns, fs_weak_hot |
 | powerup_late_high | at most 200 ns | 0 ns at every crossing | 0 ns at every crossing |
 | function | no missed edge | 0 at every crossing | 0 at every crossing |
 | bias_open | no missed edge with ibias open | 0 at every crossing | 0 at every crossing |
 | glitch_stuck | no stuck gate | 0 at every crossing | 0 at every crossing |
-| brownout_fall | at most 1 us | 413 ns, ss_low_cold | 203 ns, ss_low_cold |
+| brownout_fall | at most 1 us | 417 ns, ss_low_cold | 203 ns, ss_low_cold |
 | brownout_return | at most 200 ns | 0 ns at every crossing | 0 ns at every crossing |
 
-The worst delays in both views are at ss_low_hot, which has the conditions of ss_hot and gives the same figures, so the skewed processes add no new worst case. The slowest rise and fall of the gate are set by the driver, which is a schematic in both views. The latch flipped on every edge and held through every supply step, and with the input low the powerup gate stayed below 24 mV.
+The worst delays in both views are at ss_low_hot, which has the conditions of ss_hot and gives the same figures, so the skewed processes add no new worst case. The latch flipped on every edge and held through every supply step, and with the input low the powerup gate stayed below 26 mV.
 
-The brownout bench found the one failure of these runs. With the monitor's first leaker of three diodes, the gate stayed at VDDH through the whole outage at sf_strong_cold and ss_low_cold, where VDDH is 4.5 V at 0 C (note Monitor never asserted at VDDH 4.5 V and 0 C). The two-diode leaker mended it, and the tables above come from the mended design. The extraction roughly doubles the time to assert, because the node absent carries about 28 fF of routed wiring.
+The brownout bench found the one failure of the earlier runs of this target, with the driver still a schematic. With the monitor's first leaker of three diodes, the gate stayed at VDDH through the whole outage at sf_strong_cold and ss_low_cold, where VDDH is 4.5 V at 0 C (note Monitor never asserted at VDDH 4.5 V and 0 C). The two-diode leaker mended it, and the tables above come from the mended design. The extraction roughly doubles the time to assert, because the node absent carries about 28 fF of routed wiring.
