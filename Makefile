@@ -56,7 +56,7 @@ layout: $(LAYOUTS)
 build/layout/bondpadgatedriver.gds: $(LEAVES:%=build/layout/%.gds)
 
 # Each script runs in a folder of its own, so the generated devices of one never meet the other's.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep -q "^Error" build/layout/$*/magic.log && { grep "^Error" build/layout/$*/magic.log; exit 1; } || true

@@ -1,6 +1,5 @@
 # Run from build/layout/bondpadgatedriver: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/bondpadgatedriver.tcl
 
-set unit 0.005       ;# magic internal unit in um
 set gap 2.5          ;# between the core's and the driver's outlines
 set margin 1.0       ;# from a leaf's outline to the macro's edge
 set signal 0.5       ;# m3 signal and pin width
@@ -8,24 +7,9 @@ set latch_node 0.3   ;# m4 for q and qb, thin because the latch PMOS lifts q wit
 set supply 4.0       ;# m3 supply width, 60 mA peak at 14.9 mA/um (67 um/A)
 set latch_supply 1.0 ;# the latch's vddh and vssh carry its switching current alone
 
+source [file join [file dirname [info script]] draw.tcl]
 
 # DRAWING
-
-proc on_grid {value} {
-    global unit
-    return [expr {round($value / $unit) * $unit}]
-}
-
-proc draw_rect {layer x1 y1 x2 y2} {
-    box [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
-        [on_grid [expr {max($x1, $x2)}]]um [on_grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc draw_via {layer x y width height} {
-    draw_rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
 
 # m2 up to m3 at one point, the m2 pad long in y to clear neighbouring spines
 proc via_up {x y} {

@@ -1,6 +1,5 @@
 # Run from build/layout/driver: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/driver.tcl
 
-set unit 0.005       ;# magic internal unit in um
 set split 0.8        ;# between the source and drain halves of a strip
 set gap 0.6          ;# between guard rings that cannot be shared
 set margin 1.5       ;# NMOS row to the edge of its deep n-well
@@ -8,87 +7,7 @@ set overlap 0.925    ;# PMOS well over the deep n-well
 set keepout 3.0      ;# deep n-well to the cell's left and right edges
 set strap 4.0        ;# least met3 strap width: 60 mA peak at 67 um/A (14.9 mA/um)
 
-# DRAWING
-
-proc on_grid {value} {
-    global unit
-    return [expr {round($value / $unit) * $unit}]
-}
-
-proc draw_rect {layer x1 y1 x2 y2} {
-    box [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
-        [on_grid [expr {max($x1, $x2)}]]um [on_grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc draw_via {layer x y width height} {
-    draw_rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-proc label_port {name layer x y} {
-    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
-    label $name FreeSans 0.2um 0 0 0 c $layer
-    port make
-}
-
-# DEVICES
-# The generator's tall li-to-m1 vias are the source and drain strips, short ones
-# the gate pads, and the row at the ring's m1 side is the guard ring.
-
-proc read_terminals {celldef} {
-    global unit
-    set file [open $celldef.mag]
-    set section ""
-    set vias {}
-    set lo {1e9 1e9}
-    set hi {-1e9 -1e9}
-    while {[gets $file line] >= 0} {
-        if {[regexp {^<< (\S+) >>} $line -> section]} continue
-        if {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
-            set fixed [list $a $b $c $d]
-        }
-        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} continue
-        if {$section ne "checkpaint"} {
-            set lo [list [expr {min([lindex $lo 0], $a)}] [expr {min([lindex $lo 1], $b)}]]
-            set hi [list [expr {max([lindex $hi 0], $c)}] [expr {max([lindex $hi 1], $d)}]]
-        }
-        if {$section eq "viali"} {
-            lappend vias [lmap v [list $a $b $c $d] {expr {$v * $unit}}]
-        }
-    }
-    close $file
-
-    set tallest 0
-    foreach v $vias { set tallest [expr {max($tallest, [lindex $v 3] - [lindex $v 1])}] }
-    set strips {}
-    set pads {}
-    foreach v $vias {
-        lassign $v a b c d
-        if {abs($d - $b - $tallest) < 1e-6} {
-            lappend strips [list [expr {($a + $c) / 2.0}] $b $d]
-        } else {
-            lappend pads [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
-        }
-    }
-    # ring vias sit on the outermost row, gate pads between it and the strips
-    set stripmid [expr {([lindex $strips 0 1] + [lindex $strips 0 2]) / 2.0}]
-    set far 0
-    foreach p $pads { set far [expr {max($far, abs([lindex $p 1] - $stripmid))}] }
-    set gates {}
-    set ring {}
-    foreach p $pads {
-        if {abs(abs([lindex $p 1] - $stripmid) - $far) < 1e-6} {
-            lappend ring $p
-        } else {
-            lappend gates $p
-        }
-    }
-    set extent [list [expr {[lindex $lo 0] * $unit}] [expr {[lindex $lo 1] * $unit}] \
-        [expr {[lindex $hi 0] * $unit}] [expr {[lindex $hi 1] * $unit}]]
-    return [dict create strips [lsort -real -index 0 $strips] gates [lsort -real -index 0 $gates] \
-        ring [lindex $ring 0 1] extent $extent fixed [lmap v $fixed {expr {$v * $unit}}]]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 set generated {}
 set devices {}
