@@ -13,7 +13,7 @@ bondpadgatedriver is a SKY130 hard macro that drives the gate of the off-chip sw
 | signoff/driver.toml | analog | the driver's DRC, LVS, extraction and its delay alone | SIGNOFF PASS |
 | signoff/macro.toml | analog | the whole macro's DRC, LVS, extraction and the function pattern on it | SIGNOFF PASS |
 
-The whole macro is drawn. Every bench of the whole circuit runs on the top cell extracted flat (its core, driver and the wiring between them), and the model bench's block runs use the extracted core and driver. The extracted column below comes from `signoff run signoff/bondpadgatedriver.toml` as `make check` runs it, on 2026-12-22. The schematic column comes from `signoff sim` of the same benches with `--schematic` on the same day (build/schematic), which simulates the hand-written cells with no wiring at all. Each figure is the worst over the four corners tt, ss_hot, ss_cold and ff_cold, or over the 20 samples at each slow corner for the mismatch rows.
+The whole macro is drawn. Every bench of the whole circuit runs on the top cell extracted flat (its core, driver and the wiring between them), and the model bench's block runs read q inside the extracted macro and drive the extracted driver alone. The extracted column below comes from `signoff run signoff/bondpadgatedriver.toml` as `.ci/run` ran it in a fresh clone with an empty HOME on 2026-12-22. The schematic column comes from `signoff sim` of the same benches with `--schematic` on the same day (build/schematic), which simulates the hand-written cells with no wiring at all. Each figure is the worst over the four corners tt, ss_hot, ss_cold and ff_cold, or over the 20 samples at each slow corner for the mismatch rows.
 
 | Row | Limit | Schematic | Extracted macro | Status (extracted) |
 |---|---|---|---|---|
@@ -288,7 +288,7 @@ The CPU times are ngspice's user time for one run at tt on the extracted views t
 
 The glitch bench checks the gate 10 ns after the input's last edge of each pulse, at the input's level (below 0.5 V, or above 90 % of VDDH), and stuck counts the pulses after which it is not. A pulse that the gate does not carry to its far rail is dropped, and the bench prints the widest dropped pulse of each polarity and the furthest such a pulse took the gate (runt_high_v, and runt_low_v as a distance from VDDH), which vary with mismatch. fall_ns counts from the start of the collapse until the gate stays below 0.5 V through the outage, return_ns from VDDL back at its level until the gate stays above 90 % of VDDH, and late_high_ns the same for the late-VDDL instance with in high. hold_fight_ua is the largest 10 ns average of VDDH current while VDDL returns, until q passes 10 % of VDDH. The idle currents are averaged over 100 ns on the simulator's own time points.
 
-`.ci/run` in a fresh clone with an empty HOME took 127 s of wall time on 8 cores, both configurations and the four planted faults included.
+`.ci/run` in a fresh clone with an empty HOME took 219 s of wall time on 8 cores, the four configurations and the five planted faults included.
 
 ## Planted faults
 
