@@ -3,7 +3,7 @@
 set gap 2.5          ;# between the core's and the driver's outlines
 set margin 1.0       ;# from a leaf's outline to the macro's edge
 set signal 0.5       ;# m3 signal and pin width
-set latch_node 0.3   ;# m4 for q and qb, thin because the latch PMOS lifts q with a few uA
+set latch_node 0.3   ;# m4 for q and qb, thin because q rises through the 1 um latch PMOS
 set supply 4.0       ;# m3 supply width, 60 mA peak at 14.9 mA/um (67 um/A)
 set latch_supply 1.0 ;# the latch's vddh and vssh carry its switching current alone
 

@@ -233,7 +233,7 @@ Floorplan, from the top, with x = 0 as the latch's mirror axis:
 
 `layout/driver.tcl` places the driver's devices from the same generators in two rows: the PMOS in n-well on vddh at the top, and the NMOS below them in an isolated p-well on vssh, inside deep n-well ringed by n-well on vddh. The cell is 53.2 by 27.8 um (1477 um2, `signoff run signoff/driver.toml`).
 
-- The first three stages and the dummy on qb sit at the left end, each stage's output running down the gap to the next stage in metal 1, with metal 2 only as stripes over the strips and never over a gate. The extracted n1 carries 5.3 fF and n2 16.7 fF, most of it the generated devices' own strip-to-gate coupling.
+- The first three stages and the dummy on qb sit at the left end, each stage's output running down the gap to the next stage in metal 1, with metal 2 only as stripes over the strips and never over a gate. The extracted n1 carries 5.3 fF and n2 16.7 fF (`make extract`, build/extracted/driver.spice), most of it the generated devices' own strip-to-gate coupling.
 - The output PMOS is four groups of eight 10 um fingers, and the output NMOS four groups of three, each centred under a PMOS group. n3 runs in metal 2 under the gate pads of both rows and is closed by a vertical at each end, so every group is fed from both sides. Each group's gate contact is one `tie_gate` line.
 - The straps are metal 3, at least 4 um wide, because the output stage carries about 60 mA at its peak. Taking the kit's RMS limit of 14.9 mA/um on metal 3 as a bound on the peak gives 67 um/A. The vddh strap is 5.7 um and the vssh strap 7.5 um wide, and the gate strap is one strap per row of 4.0 um, joined at the right edge. The script stops when a strap comes out narrower.
 - No p-tap lies outside the isolated well, so vssh never touches the substrate.
@@ -242,7 +242,7 @@ Floorplan, from the top, with x = 0 as the latch's mirror axis:
 
 `layout/bondpadgatedriver.tcl` reads both leaves from their GDS, keeps the core in its own frame and places the driver 2.5 um to its right, with its q input level with the core's q. The leaves' generated devices share names, so the second read keeps the definitions already in memory.
 
-- q and qb cross the core on metal 4, 0.3 um wide, because every fF on q slows the gate's rising edge by about 20 ps. The flat extraction still holds 2.7 fF more on q and 3.8 fF more on qb than the two leaves (19.9 and 19.8 fF in all).
+- q and qb cross the core on metal 4, 0.3 um wide, because every fF on q slows the gate's rising edge by about 20 ps. The flat extraction still holds 2.7 fF more on q and 3.8 fF more on qb than the two leaves (19.9 and 19.8 fF in all, `make extract`).
 - The latch's own vddh and vssh leave the core on 1 um lines, vddh along the top edge and vssh across the core on metal 4, and join the driver's straps only in the pins on the right edge (R22).
 - The deep n-wells of core and driver are 12 um apart, and each leaf keeps its wells inside its own outline.
 
