@@ -16,7 +16,7 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - At ss_hot the first budget gave a starved delay of 0.55 ns against a skew of 0.20 ns. No base leg gave both steps under 100 ps and D(7) > 0, so every process trimmed to code 7 and ff_cold missed ±200 ps.
      - serious
      - Base leg of 3 units, the skew placed between the starved delay at codes 6 and 1 at tt, ss and ff, and a search that stays within codes 0 to 7 and fails at an end code with its residual outside the limit.
-     - The distortion bench, which prints d0_ps < 0 < d7_ps at the trim condition. The fitted skew of 201 to 240 ps against the window between t(6) and t(1) of each process (129 to 291 ps at tt, 117 to 264 ps at ff), from ``make sim VIEW=extracted`` at tt, ss and ff (README). The trim tests with a known a + b/I law and an out-of-range law that must fail.
+     - The distortion bench, which prints d0_ps < 0 < d7_ps at the trim condition. On the drawn macro the fitted skew is 219 ps at tt, 210 ps at ss and 280 ps at ff, against the window between t(6) and t(1) of each process (129 to 290 ps at tt, 145 to 327 ps at ss, 117 to 263 ps at ff), from ``make codes`` (README). At ff the skew lies 17 ps above t(1), so the null falls at code 0.75 and ff trims to code 1 with 32.6 ps left, inside the ±80 ps stretch. With the driver still a schematic the skew was 201 to 240 ps, inside every window. The trim tests with a known a + b/I law and an out-of-range law that must fail.
    * - R2
      - About 30 us of simulated time per run, most of it in 4 us decks, would cost about an hour for one extracted function run and break CI's limit once faults rerun it.
      - serious

@@ -103,7 +103,7 @@ Drawing the driver and the top cell moved the null towards code 0. The driver's 
 | ss | −225.4 | 79.6 | 3 | 10.7 |
 | ff | −70.1 | 175.2 | 1 | 32.6 |
 
-The window holds the null at every process with D(0) below zero and D(7) above it. The price is 12 ps of margin on the delay stretch (tpHL 2.488 ns at ss_hot) and 11 ps on the driver's own falling row (1.189 ns at ss_hot).
+The window holds the null at every process with D(0) below zero and D(7) above it. At ff the fitted skew (280 ps) lies 17 ps above the starved delay of code 1, so the null falls at code 0.75 and the code-1 residual is the largest of the three. A trial copy of the top cell that tapped q at the down-shifter's spine, 9 um from the driver in place of 30 um, gained 16 ps on tpLH at ss_hot and moved D by about −10 ps (`signoff sim` of the delay and distortion benches at the four corners), which left ff's skew still 5 ps above code 1. It was not kept. The price is 12 ps of margin on the delay stretch (tpHL 2.488 ns at ss_hot) and 11 ps on the driver's own falling row (1.189 ns at ss_hot).
 
 ## After attempt 1
 
