@@ -26,12 +26,12 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - A drawn core with every NMOS in the common p-substrate would short vssh to vssl, fail LVS, and make the ground-step row impossible to simulate.
      - serious
      - vssl is the substrate, and the 5 V NMOS sit in an isolated p-well on vssh. The schematic ties every 5 V NMOS bulk to vssh.
-     - LVS of the drawn core in ``signoff run signoff/core.toml``, with vssh and vssl as separate pins, and the no_deep_nwell fault there, which leaves the deep n-well out and must fail LVS. The supply_step bench steps vssh alone on the extracted core.
+     - LVS of the drawn core in ``signoff run signoff/core.toml``, with vssh and vssl as separate pins, and the no_deep_nwell fault there, which leaves the deep n-well out and must fail LVS. The supply_step bench steps vssh alone on the extracted macro.
    * - R4
      - With vssh 0.5 V above vssl at ss_cold, a 1.62 V pulse leaves about 0.2 V of overdrive on the pulsed pull-down, so switching under that offset could not be promised.
      - serious
      - Switching is specified with the grounds together, and the largest offset at which the gate still follows is to be measured for the datasheet.
-     - supply_step (input static). ``make offset`` measures the largest offset at which the gate follows (0.527 V above VSSL at ss_cold, extracted core).
+     - supply_step (input static). ``make offset`` measures the largest offset at which the gate follows (0.516 V above VSSL at ss_cold, extracted macro).
    * - R5
      - An odd driver turns the fast falling latch node into the gate's rising edge, so the skew is negative and no falling-path code can cancel it.
      - serious
@@ -56,17 +56,17 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - A model whose falling delay is a + K/(3 + code), fitted from one core run at code 0, leaves K free. With K = 0 it matches at code 0 and passes a code-0 delay row, while at code 7 the transistors are about 0.25 ns faster, a 12 % error, and the duty sweep shows one curve for all eight codes.
      - serious
      - a and K come from core runs at codes 0 and 7, and the model bench compares the model with the transistors at both codes and reports the largest error.
-     - The model bench in ``signoff run signoff/bondpadgatedriver.toml``, which fits a and K from the extracted core at codes 0 and 7 and compares at codes 0, 3 and 7: model_delay 2.75 % at worst (ff_cold), with k_fall 1.13 to 1.66 ns across the corners. tests/test_model.py (a known law recovered, a doubled delay caught, codes in the wrong order failing).
+     - The model bench in ``signoff run signoff/bondpadgatedriver.toml``, which fits a and K from the core's delay inside the extracted macro at codes 0 and 7 and compares at codes 0, 3 and 7: model_delay 2.64 % at worst (ff_cold), with k_fall 1.13 to 1.66 ns across the corners. tests/test_model.py (a known law recovered, a doubled delay caught, codes in the wrong order failing).
    * - R10
      - With nothing driving ibias the starved stage had no path to vssl, so the function deck at tt missed all seven falling edges and left the gate at 5.0 V. A boost switch held on shorts the converter's input through its inductor.
      - serious
      - A bias-loss detector in trim_delay: one mirror unit against a 0.42/8 um PMOS pull-up, and a minimum NMOS that shorts the starved node to vssl while the reference is below the pull-up current (0.74 to 2.2 uA).
-     - The bias_open bench (the function pattern with ibias open) and its own row, 0 missed edges at every corner on the extracted core.
+     - The bias_open bench (the function pattern with ibias open) and its own row, 0 missed edges at every corner on the extracted macro.
    * - R11
      - With VDDL at 0 V (so the input low too) and VDDH ramping, neither weak pull-down was on and both powerup instances came up with the gate at 5.0 V.
      - serious
      - A VDDL monitor in level_shifter that holds q low through a 2 um NMOS while VDDL is below about 1 V, with a leaker from VDDH that the power bench counts (28 to 111 nA at first, 0.30 to 0.84 uA after R21).
-     - The third powerup instance, whose VDDL stays at 0 V through the VDDH ramp and then ramps up, in gate_peak_v. 0.018 V at worst on the extracted core.
+     - The third powerup instance, whose VDDL stays at 0 V through the VDDH ramp and then ramps up, in gate_peak_v. 0.025 V at worst on the extracted macro.
    * - R12
      - settle_ns compared the gate with 90 % of the momentary VDDH, which the gate tracks during the ramp, so it read 0 at every corner.
      - minor
@@ -76,12 +76,12 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - At ff, 85 C, VDDH 4.5 V, a VSSH step of −1.25 V turned both pulsed pull-downs on, both latch nodes fell together, and flips still read 0 because q − qb kept its sign.
      - serious
      - flips also counts every interval in which |q − qb| falls below half of VDDH − VSSH.
-     - tests/test_figures.py (a trace where both nodes collapse together, and one that sags but stays above half the swing). ``make steps`` finds the largest VSSH step that both latches survive (1.047 to 1.156 V, extracted core).
+     - tests/test_figures.py (a trace where both nodes collapse together, and one that sags but stays above half the swing). ``make steps`` finds the largest VSSH step that both latches survive (1.047 to 1.156 V, extracted macro).
    * - R14
      - A monitor sensing vddl against vssh sees only 1.12 V with VDDL at 1.62 V and VSSH 0.5 V up, and at ss_cold it would assert and flip the high instance's latch.
      - serious
      - The monitor's sense NMOS is a 5 V device on the substrate with its source on vssl, drawn outside the isolated p-well, and releases at a VDDL of 0.95 to 1.07 V.
-     - supply_step at every corner on the extracted core, 0 flips, with the monitor's hold node saved in the deck.
+     - supply_step at every corner on the extracted macro, 0 flips, with the monitor's hold node saved in the deck.
    * - R15
      - A keep-alive current into the reference small enough for the trim swallows the 10 and 20 ns pulses with ibias open, and one large enough to pass them (17 % of the reference at tt) moves the null towards code 0.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - Fitted through codes 0 and 7, a model whose falling delay is linear in the code misses t(3) by about 134 ps at tt, and one that ignores the code by up to 168 ps. That is 6 to 10 % of the delay, inside model_delay's 10 %, so the per-cent row alone cannot see a wrong trim law.
      - serious
      - The model's falling delay is a + K/(3 + code), and the model bench also compares the distortion D of the model and of the transistors at codes 0, 3 and 7, code 3 held out of the fit. The project's own row d_error_ps holds the largest difference within 60 ps.
-     - The model bench in ``signoff run signoff/bondpadgatedriver.toml`` at every corner on the extracted core: d_error_ps 36.2 ps at worst (ss_cold) and model_delay 2.75 % (ff_cold). tests/test_model.py (a known law recovered, a doubled delay and swapped edges caught). The msb_switch_grounded fault, which moves the fitted k_fall (1.66 to 1.29 ns at ss_cold) and fails d_error_ps with 99.0 ps at ss_cold.
+     - The model bench in ``signoff run signoff/bondpadgatedriver.toml`` at every corner on the extracted macro: d_error_ps 38.3 ps at worst (ss_cold) and model_delay 2.64 % (ff_cold). tests/test_model.py (a known law recovered, a doubled delay and swapped edges caught). The msb_switch_grounded fault, which moves the fitted k_fall (1.66 to 1.29 ns at ss_cold) and fails d_error_ps with 100.9 ps at ss_cold.
    * - R17
      - A lockout whose assert threshold is bounded only through its release and hysteresis may assert at 4.15 V. At ss_hot the specification's 0.5 V step takes VDDH − VSSH from 4.5 to 4.0 V, the gate falls 4 V from its rail and the latch fights the set pulse.
      - serious
@@ -106,17 +106,17 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - A lockout that holds q low with the input high leaves set on, both latch PMOS conduct 0.2 to 0.3 mA, and the down-shifter, with both of its NMOS off, keeps hi only on charge for 0.1 to 1 ms at 85 C.
      - minor
      - The lockout acts in the driver, so the latch keeps following the input. The VDDL monitor still holds q, because the set and reset logic is unpowered while it acts, and its current during a VDDL ramp with the input high is stated.
-     - The lockout is not built yet. For the monitor, the brownout bench prints hold_fight_ua, the VDDH current while set fights the hold as VDDL returns: 0.20 mA at ss_hot to 1.18 mA at ff_cold, for 130 to 180 ns of a 1 us ramp (VDDL from about 0.7 to 1.1 V), extracted core.
+     - The lockout is not built yet. For the monitor, the brownout bench prints hold_fight_ua, the VDDH current while set fights the hold as VDDL returns: 0.21 mA at ss_hot to 1.40 mA at ff_cold on the extracted macro. On the extracted core with the schematic driver it lasted 130 to 180 ns of a 1 us ramp (VDDL from about 0.7 to 1.1 V).
    * - R20
      - One input pulse at the buffer's source, then 40 ns quiet, on the extracted core: high pulses of 0.10 to 0.30 ns left the gate at VDDH with the input back low, and low pulses of 0.6 to 1.3 ns left it at VSSH with the input back high, at every corner. The second pulse of a short input pulse was a runt, because its chain had not recovered from the first edge.
      - serious
      - State refresh. A down-shifter in level_shifter reads q and qb into hi and lo on VDDL, and the set and reset NOR became AOI21 gates, set = in · NOT(sd3 · hi) and its mirror with inp, rd3 and lo, so each pulse lasts the chain's time and then until the latch reads the input's state.
-     - The glitch bench (15 widths of each polarity from 0.05 to 3 ns at the buffer's source) and the project's rows glitch_stuck at every corner and glitch_stuck_mismatch on 20 samples at each slow corner, 0 stuck cases on the extracted core. The refresh fault, which ties the set AOI's read-back to vddl and fails glitch_stuck at every corner.
+     - The glitch bench (15 widths of each polarity from 0.05 to 3 ns at the buffer's source) and the project's rows glitch_stuck at every corner and glitch_stuck_mismatch on 20 samples at each slow corner, 0 stuck cases on the extracted macro. The refresh fault, which ties the set AOI's read-back to vddl and fails glitch_stuck at every corner.
    * - R21
      - With VDDH up and VDDL ramped in after it, the input high, the gate stayed low until a later input edge. After a VDDL collapse at ss_hot the monitor asserted only 2.2 us later, with the gate at VDDH all the while.
      - medium
      - Refresh gives the latch the input's state once VDDL is back. The monitor's leaker became two diodes of 0.42/20 um in place of three, so it draws 0.30 to 0.84 uA and can lift absent past the hold drive's trip at VDDH 4.5 V and 0 C, where three diodes could not.
-     - The brownout bench and the project's rows brownout_fall (369 ns at worst, ss_hot) and brownout_return (0 ns at every corner, the gate is back above 90 % of VDDH before VDDL reaches its level), on the extracted core. The same bench at the eleven crossings of ``make corners``. The fourth powerup instance (VDDL late, input high) and the row powerup_late_high (0 ns). The idle row holds the VDDH current with the input static within 2 uA.
+     - The brownout bench and the project's rows brownout_fall (373 ns at worst, ss_hot) and brownout_return (0 ns at every corner, the gate is back above 90 % of VDDH before VDDL reaches its level), on the extracted macro. The same bench at the eleven crossings of ``make corners``. The fourth powerup instance (VDDL late, input high) and the row powerup_late_high (0 ns). The idle row holds the VDDH current with the input static within 2 uA.
    * - R22
      - With 2 nH of bond wire on each supply and 100 pF across VDDH behind 0.2 ohm, the gate's own edges move VSSH by up to +0.81/−0.91 V and take VDDH − VSSH from 4.64 to 6.33 V at ff_cold, while the latch survives VSSH steps of about 1.05 V.
      - medium
