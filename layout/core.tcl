@@ -248,24 +248,6 @@ proc wire_all {} {
     }
 }
 
-# ISOLATED P-WELL
-# Deep n-well under the 5 V NMOS row, ringed by n-well that runs up into the
-# PMOS row's well on vddh.
-proc isolated_well {rowname margin above} {
-    lassign [row_box $rowname] x1 y1 x2 y2
-    set x1 [expr {$x1 - $margin}]
-    set y1 [expr {$y1 - $margin}]
-    set x2 [expr {$x2 + $margin}]
-    set y2 [expr {$y2 + $margin}]
-    draw_rect dnwell $x1 $y1 $x2 $y2
-    set outside 0.4
-    set inside 1.03
-    draw_rect nwell [expr {$x1 - $outside}] [expr {$y1 - $outside}] [expr {$x2 + $outside}] [expr {$y1 + $inside}]
-    draw_rect nwell [expr {$x1 - $outside}] [expr {$y1 - $outside}] [expr {$x1 + $inside}] [expr {$y2 + $outside}]
-    draw_rect nwell [expr {$x2 - $inside}] [expr {$y1 - $outside}] [expr {$x2 + $outside}] [expr {$y2 + $outside}]
-    draw_rect nwell [expr {$x1 - $outside}] [expr {$y2 - $inside}] [expr {$x2 + $outside}] $above
-}
-
 # FLOORPLAN
 # x = 0 is the latch's mirror axis. Bands from the top: the monitor's leaker, 5 V
 # PMOS, 5 V NMOS in the isolated p-well, the edge detector with the down-shifter,
@@ -453,7 +435,7 @@ spine in $left {trim_mid}
 foreach net {trim0 trim1 trim2} { spine $net $right {trim_mid} }
 
 row_wells
-isolated_well hv_n 1.5 [dict get $channels hv_top y]
+isolated_well [row_box hv_n] 1.5 [dict get $channels hv_top y]
 wire_all
 
 foreach {net channel x} [list q hv_top 5.3 qb hv_top -5.3 \

@@ -81,3 +81,22 @@ proc read_terminals {celldef} {
     return [dict create strips [lsort -real -index 0 $strips] gates [lsort -real -index 0 $gates] \
         ring [lindex $ring 0 1] extent $extent fixed [lmap v $fixed {expr {$v * $unit}}]]
 }
+
+# ISOLATED P-WELL
+# Deep n-well under an NMOS row's box, ringed by n-well that runs up into the PMOS
+# row's well on vddh. Returns the deep n-well's box.
+proc isolated_well {box margin above} {
+    lassign $box x1 y1 x2 y2
+    set x1 [expr {$x1 - $margin}]
+    set y1 [expr {$y1 - $margin}]
+    set x2 [expr {$x2 + $margin}]
+    set y2 [expr {$y2 + $margin}]
+    draw_rect dnwell $x1 $y1 $x2 $y2
+    set outside 0.4
+    set inside 1.03
+    draw_rect nwell [expr {$x1 - $outside}] [expr {$y1 - $outside}] [expr {$x2 + $outside}] [expr {$y1 + $inside}]
+    draw_rect nwell [expr {$x1 - $outside}] [expr {$y1 - $outside}] [expr {$x1 + $inside}] [expr {$y2 + $outside}]
+    draw_rect nwell [expr {$x2 - $inside}] [expr {$y1 - $outside}] [expr {$x2 + $outside}] [expr {$y2 + $outside}]
+    draw_rect nwell [expr {$x1 - $outside}] [expr {$y2 - $inside}] [expr {$x2 + $outside}] $above
+    return [list $x1 $y1 $x2 $y2]
+}

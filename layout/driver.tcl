@@ -214,25 +214,6 @@ proc vertical {layer x ranges} {
     draw_rect $layer [expr {$x - 0.13}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.13}] [tcl::mathfunc::max {*}$ys]
 }
 
-# ISOLATED P-WELL
-# Deep n-well under the NMOS row, ringed by n-well that runs up into the PMOS
-# row's well on vddh.
-proc isolated_well {margin above} {
-    lassign [row_box n] x1 y1 x2 y2
-    set x1 [expr {$x1 - $margin}]
-    set y1 [expr {$y1 - $margin}]
-    set x2 [expr {$x2 + $margin}]
-    set y2 [expr {$y2 + $margin}]
-    draw_rect dnwell $x1 $y1 $x2 $y2
-    set outside 0.4
-    set inside 1.03
-    draw_rect nwell [expr {$x1 - $outside}] [expr {$y1 - $outside}] [expr {$x2 + $outside}] [expr {$y1 + $inside}]
-    draw_rect nwell [expr {$x1 - $outside}] [expr {$y1 - $outside}] [expr {$x1 + $inside}] [expr {$y2 + $outside}]
-    draw_rect nwell [expr {$x2 - $inside}] [expr {$y1 - $outside}] [expr {$x2 + $outside}] [expr {$y2 + $outside}]
-    draw_rect nwell [expr {$x1 - $outside}] [expr {$y2 - $inside}] [expr {$x2 + $outside}] $above
-    return [list $x1 $y1 $x2 $y2]
-}
-
 # FLOORPLAN
 # PMOS row on top, NMOS row in the isolated p-well below, the small stages on the
 # left in columns and the output stage on the right. Only the PMOS groups of the
@@ -309,7 +290,7 @@ dict for {inst d} $devices {
 # WELLS
 lassign [row_box p] px1 py1 px2 py2
 set top $py2
-set deep [isolated_well $margin [expr {$py1 + 1.0}]]
+set deep [isolated_well [row_box n] $margin [expr {$py1 + 1.0}]]
 draw_rect nwell [expr {min($px1, [lindex $deep 0] - 0.4)}] $py1 [expr {max($px2, [lindex $deep 2] + 0.4)}] $py2
 set right [expr {[lindex $deep 2] + $keepout}]
 

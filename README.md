@@ -297,7 +297,7 @@ Each fault is a patch in tests/cases/ that signoff applies to a copy of the proj
 | Fault | Slip | Caught by |
 |---|---|---|
 | static_pulldowns_swapped | level and levelb swapped on the static pull-downs, in the schematic and the layout script alike, so LVS still passes | idle_vddh (each wrong pull-down fights a latch PMOS, 5.6 to 19.1 uA from VDDH) |
-| no_deep_nwell | the deep n-well under the 5 V NMOS row left out | LVS of the core (vssh joins the vssl substrate) |
+| no_deep_nwell | the deep n-well left out of the isolated p-well in layout/draw.tcl, which core and driver share | LVS of the core (vssh joins the vssl substrate) |
 | msb_switch_grounded | the gate of the four-unit trim leg's switch on vssl instead of trim2, in the schematic and the layout script alike | d_error_ps (the leg never conducts, so the fitted trim law moves, and the model misses D by 58.3 to 100.9 ps, past 60 ps at three corners) |
 | refresh | the set AOI reads vddl in place of hi, in the schematic and the layout script alike, so the set pulse ends on its chain alone | glitch_stuck (one or two pulses leave the gate low with the input high, at every corner) |
 | driver_layout | the third finger group of the output NMOS left without its gate contact in layout/driver.tcl | LVS of the driver (signoff/driver.toml), where that group's gates float apart from n3 |
