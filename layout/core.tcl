@@ -27,24 +27,6 @@ set generated {}  ;# one generated cell for each kind of device
 
 set placed {}     ;# devices in the order they were placed
 
-# Generates each kind of device once and returns its cell and terminals.
-proc generate {kind type w l nf} {
-    global generated
-    if {$kind eq "n"} {
-        set options {topc 1 botc 0 viagb 100 viagt 0}
-    } else {
-        set options {topc 0 botc 1 viagb 0 viagt 100}
-    }
-    set key "$type $w $l $nf $kind"
-    if {![dict exists $generated $key]} {
-        set celldef [magic::gencell_makecell sky130::sky130_fd_pr__$type \
-            w [expr {$w / double($nf)}] l $l nf $nf {*}$options]
-        writeall force $celldef
-        dict set generated $key [list $celldef [read_terminals $celldef]]
-    }
-    return [dict get $generated $key]
-}
-
 # Places a device centred on x in a row. Strips count from the left: even ones
 # are the source, odd ones the drain.
 proc place {rowname inst type w l nf x nets} {

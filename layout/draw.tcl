@@ -82,6 +82,26 @@ proc read_terminals {celldef} {
         ring [lindex $ring 0 1] extent $extent fixed [lmap v $fixed {expr {$v * $unit}}]]
 }
 
+# Generates each kind of device once and returns its cell and terminals. NMOS have
+# their gate pads on top and the ring's m1 below, PMOS the reverse. w is the total
+# width, as in the schematic.
+proc generate {kind type w l nf} {
+    global generated
+    if {$kind eq "n"} {
+        set options {topc 1 botc 0 viagb 100 viagt 0}
+    } else {
+        set options {topc 0 botc 1 viagb 0 viagt 100}
+    }
+    set key "$type $w $l $nf $kind"
+    if {![dict exists $generated $key]} {
+        set celldef [magic::gencell_makecell sky130::sky130_fd_pr__$type \
+            w [expr {$w / double($nf)}] l $l nf $nf {*}$options]
+        writeall force $celldef
+        dict set generated $key [list $celldef [read_terminals $celldef]]
+    }
+    return [dict get $generated $key]
+}
+
 # ISOLATED P-WELL
 # Deep n-well under an NMOS row's box, ringed by n-well that runs up into the PMOS
 # row's well on vddh. Returns the deep n-well's box.

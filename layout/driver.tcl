@@ -12,28 +12,9 @@ source [file join [file dirname [info script]] draw.tcl]
 set generated {}
 set devices {}
 
-# NMOS have their gate pads on top and the ring's m1 below, PMOS the reverse. w is
-# the total width, as in the schematic.
-proc generate {kind type w nf} {
-    global generated
-    if {$kind eq "n"} {
-        set options {topc 1 botc 0 viagb 100 viagt 0}
-    } else {
-        set options {topc 0 botc 1 viagb 0 viagt 100}
-    }
-    set key "$type $w $nf"
-    if {![dict exists $generated $key]} {
-        set celldef [magic::gencell_makecell sky130::sky130_fd_pr__$type \
-            w [expr {$w / double($nf)}] l 0.5 nf $nf {*}$options]
-        writeall force $celldef
-        dict set generated $key [list $celldef [read_terminals $celldef]]
-    }
-    return [dict get $generated $key]
-}
-
 # Width and height of a device between its guard-ring lines.
 proc ring_size {kind type w nf} {
-    lassign [dict get [lindex [generate $kind $type $w $nf] 1] fixed] x1 y1 x2 y2
+    lassign [dict get [lindex [generate $kind $type $w 0.5 $nf] 1] fixed] x1 y1 x2 y2
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
@@ -41,7 +22,7 @@ proc ring_size {kind type w nf} {
 # terminals in cell coordinates.
 proc place {inst kind type w nf x ring} {
     global devices
-    lassign [generate $kind $type $w $nf] celldef t
+    lassign [generate $kind $type $w 0.5 $nf] celldef t
     set dx [on_grid $x]
     set dy [on_grid [expr {$ring - [dict get $t ring]}]]
     box 0um 0um 0um 0um
@@ -238,7 +219,7 @@ set nw [expr {$nw / $count}]
 
 # NMOS ROW
 # The NMOS extent reaches past the ring lines, by as much on each side.
-set t [lindex [generate n nfet_g5v0d10v5 $nw $nf] 1]
+set t [lindex [generate n nfet_g5v0d10v5 $nw 0.5 $nf] 1]
 set reach [expr {[lindex [dict get $t fixed] 0] - [lindex [dict get $t extent] 0]}]
 set x0 [expr {$keepout + $margin + $reach}]
 set nring [expr {0.4 + $margin + $reach}]
@@ -255,7 +236,7 @@ foreach {p n w1 f1 w2 f2} $stages {
 # because p+ must not straddle it.
 set depth 0
 foreach {w f} [concat {*}[lmap {p n w1 f1 w2 f2} $stages {list $w1 $f1}] $pw $pf] {
-    set t [lindex [generate p pfet_g5v0d10v5 $w $f] 1]
+    set t [lindex [generate p pfet_g5v0d10v5 $w 0.5 $f] 1]
     set depth [expr {max($depth, [dict get $t ring] - [lindex [dict get $t extent] 1])}]
 }
 set pring [on_grid [expr {[lindex [row_box n] 3] + $margin + $depth - $overlap}]]

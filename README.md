@@ -206,7 +206,7 @@ The core's block run reads q inside the whole macro rather than on the core alon
 
 ## Layout
 
-The macro is drawn by three Magic Tcl scripts, one for each cell: layout/core.tcl, layout/driver.tcl and layout/bondpadgatedriver.tcl for the top cell. They share the few drawing procedures of layout/draw.tcl (rectangles and vias on the 5 nm grid, port labels, reading a generated device's terminals, and the isolated p-well with its deep n-well and n-well ring). `make layout` runs each in batch in a folder of its own under build/layout and copies its GDS to build/layout/CELL.gds. Nothing that they build is committed.
+The macro is drawn by three Magic Tcl scripts, one for each cell: layout/core.tcl, layout/driver.tcl and layout/bondpadgatedriver.tcl for the top cell. They share the few drawing procedures of layout/draw.tcl (rectangles and vias on the 5 nm grid, port labels, generating each kind of device once and reading its terminals, and the isolated p-well with its deep n-well and n-well ring). `make layout` runs each in batch in a folder of its own under build/layout and copies its GDS to build/layout/CELL.gds. Nothing that they build is committed.
 
 ### Core
 
