@@ -288,7 +288,7 @@ The CPU times are ngspice's user time for one run at tt on the extracted views t
 
 The glitch bench checks the gate 10 ns after the input's last edge of each pulse, at the input's level (below 0.5 V, or above 90 % of VDDH), and stuck counts the pulses after which it is not. A pulse that the gate does not carry to its far rail is dropped, and the bench prints the widest dropped pulse of each polarity and the furthest such a pulse took the gate (runt_high_v, and runt_low_v as a distance from VDDH), which vary with mismatch. fall_ns counts from the start of the collapse until the gate stays below 0.5 V through the outage, return_ns from VDDL back at its level until the gate stays above 90 % of VDDH, and late_high_ns the same for the late-VDDL instance with in high. hold_fight_ua is the largest 10 ns average of VDDH current while VDDL returns, until q passes 10 % of VDDH. The idle currents are averaged over 100 ns on the simulator's own time points.
 
-`.ci/run` in a fresh clone with an empty HOME took 224 s of wall time on 8 cores, the four configurations and the five planted faults included.
+`.ci/run` in a fresh clone with an empty HOME took 234 s of wall time on 8 cores, the four configurations and the five planted faults included.
 
 ## Planted faults
 
