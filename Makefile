@@ -6,11 +6,11 @@ TEMP ?= 27
 VIEW ?= schematic
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LEAVES := core driver
+LEAVES := core driver uvlo
 LAYOUTS := $(LEAVES:%=build/layout/%.gds) build/layout/bondpadgatedriver.gds
 EXTRACTIONS := $(LEAVES:%=build/extracted/%.spice) build/extracted/bondpadgatedriver.spice
 
-.PHONY: all sim trim corners mismatch offset steps pulses bias_delay bond_wire test layout extract model signoff check duty datasheet codes pulse_plot clean
+.PHONY: all sim trim corners mismatch offset steps pulses bias_delay bond_wire test layout extract model signoff check duty datasheet codes pulse_plot uvlo_plot clean
 
 all: check
 
@@ -95,7 +95,7 @@ duty: $(EXTRACTIONS) $(MODEL)
 
 # DATASHEET
 # The datasheet reads what the last signoff runs left, so it never runs signoff itself.
-SIGNOFF_LEFT := $(foreach name,bondpadgatedriver core driver macro,build/signoff/$(name)/report.json build/signoff/$(name)/spec/table.md) \
+SIGNOFF_LEFT := $(foreach name,bondpadgatedriver core driver macro uvlo,build/signoff/$(name)/report.json build/signoff/$(name)/spec/table.md) \
 	build/signoff/bondpadgatedriver/spec/values.csv
 
 datasheet: $(SIGNOFF_LEFT)
@@ -110,6 +110,9 @@ codes: $(EXTRACTIONS)
 
 pulse_plot: $(EXTRACTIONS)
 	$(PYTHON) -m gatedriver.sweeps pulse --folder build/pulse_plot
+
+uvlo_plot: $(EXTRACTIONS)
+	$(PYTHON) -m gatedriver.sweeps uvlo --folder build/uvlo_plot
 
 clean:
 	rm -rf build

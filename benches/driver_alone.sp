@@ -11,7 +11,7 @@ VPG pg 0 pwl(0 {vddh} 8n {vddh} 8.2n 0 20n 0 20.2n {vddh})
 VNG ng 0 pwl(0 {vdd} 7.6n {vdd} 7.8n 0 20.2n 0 20.4n {vdd})
 XSP q pg vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN q ng vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=16.64 ps=16.64
-XDRV q qb gate vddh vssh driver
+XDRV q qb vddh gate vddh vssh driver  ; ok tied high, the lockout released
 * qb held high, as when q is low
 VQB qb 0 {vddh}
 XLOAD gate cap gate_load

@@ -5,7 +5,7 @@
 VH vddh 0 {vddh}
 VSH vssh 0 0
 .include latch_node.spice
-XDRV q vssh gate vddh vssh driver
+XDRV q vssh vddh gate vddh vssh driver  ; ok tied high, the lockout released
 XLOAD gate cap gate_load
 
 .control

@@ -17,6 +17,7 @@ DRAWN = {  # configuration of kind analog: heading, source of its rows, command-
     "core": ("Core alone", "extracted core", "core"),
     "driver": ("Driver alone", "extracted driver", "driver"),
     "macro": ("Whole macro", "extracted macro", "top"),
+    "uvlo": ("Lockout alone", "extracted lockout", "uvlo"),
 }
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -37,7 +38,14 @@ MODEL_PARAMETERS = {  # printed name: column heading
 }
 MODEL_DISTORTIONS = [f"d{code}_{side}_ps" for code in model.CHECK_CODES for side in ("model", "circuit")]
 
-SHOWN_PLOTS = ("distortion_codes", "pulse_10ns", "duty", "layout")  # made by other targets
+UVLO_ROWS = ("uvlo_assert", "uvlo_release", "uvlo_hysteresis", "uvlo_filter", "uvlo_current")
+UVLO_MISMATCH_ROWS = ("uvlo_assert_mismatch", "uvlo_release_mismatch", "uvlo_hysteresis_mismatch")
+UVLO_MISMATCH_CORNERS = ("ss_hot", "ss_cold")
+UVLO_BOUNCE_ROWS = ("uvlo_bounce_steady", "uvlo_bounce_ramp", "uvlo_bounce_pattern")
+UVLO_BOUNCE_CORNER = "ss_hot"
+SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+
+SHOWN_PLOTS = ("distortion_codes", "pulse_10ns", "duty", "uvlo", "layout")  # made by other targets
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 MINUS = "\u2212"
 IBIAS_UA = 10
@@ -248,6 +256,32 @@ def pick(values, path, names, corners):
     return {name: {corner.name: values[(name, corner.name)] for corner in corners} for name in names}
 
 
+def named_corners(corners, names):
+    known = {corner.name: corner for corner in corners}
+    absent = [name for name in names if name not in known]
+    if absent:
+        raise DatasheetError(f"the macro's configuration has no corner {', '.join(absent)}")
+    return [known[name] for name in names]
+
+
+def pick_samples(values, path, names, corners):
+    found = {(name, corner.name): {} for name in names for corner in corners}
+    for (name, where), value in values.items():
+        match = SAMPLE.match(where)
+        if match and (name, match.group(1)) in found:
+            found[(name, match.group(1))][int(match.group(2))] = value
+
+    # every row needs every sample that any of them has
+    missing = []
+    for corner in corners:
+        numbers = sorted(set().union(*(found[(name, corner.name)] for name in names))) or [1]
+        missing += [f"{name} at {corner.name} sample {sample}" for name in names for sample in numbers
+                    if sample not in found[(name, corner.name)]]
+    if missing:
+        raise DatasheetError(f"{path}: no value for {', '.join(missing)}")
+    return {name: {corner.name: list(found[(name, corner.name)].values()) for corner in corners} for name in names}
+
+
 def printed_figures(path, names):
     found = {}
     for number, line in enumerate(read_text(path, ": the model bench prints its figures there").splitlines(), 1):
@@ -434,7 +468,7 @@ def description():
 
 bondpadgatedriver is a SKY130 hard macro that level-shifts the 1.8 V PWM of a boost converter and drives the gate of its off-chip switch to VDDH (5 V). The level shift is pulse-triggered. Each input edge becomes a set or reset pulse that flips a cross-coupled 5 V PMOS latch, and weak pull-downs driven by the input's static level set the latch at power-up and hold its low node. A down-shifter reads the latch back, and each pulse lasts until the latch reads the input's state, so a pulse cut short, a late VDDL or a brown-out does not leave the latch in the wrong state. A tapered inverter driver follows the latch. The falling edge of the input passes through a current-starved stage whose 3-bit trim, chosen once in production, cancels the skew between the rising and the falling delay.
 
-The core (trim_delay, edge_detector and level_shifter), the driver and the top cell that joins them are drawn in Magic and extracted. Every figure below names its source: "extracted macro" is an ngspice simulation of the top cell extracted flat, with the wiring between core and driver, "extracted core" and "extracted driver" are simulations of one block's extraction, and "model" is the Verilog-A model."""
+The core (trim_delay, edge_detector and level_shifter), the driver, the lockout and the top cell that joins them are drawn in Magic and extracted. Every figure below names its source: "extracted macro" is an ngspice simulation of the top cell extracted flat, with the wiring between core and driver, "extracted core", "extracted driver" and "extracted lockout" are simulations of one block's extraction, and "model" is the Verilog-A model."""
 
 
 def conditions_section(corners):
@@ -697,6 +731,37 @@ The driver's output current returns through the supply pins, so the bond wires m
 {sweeps["bond_wire"].caption()} "none" marks a corner that failed at 0.5 nH, the start of the search, and a "≥" figure is the end of the search, where no failure was found."""
 
 
+def counted(value, noun):
+    return f"{plain(value)} {noun}" + ("" if value == 1 else "s")
+
+
+def uvlo_section(corners, lockout, mismatch, bounce):
+    def cell(corner, column):
+        name, unit, digits = column
+        return f"{number(lockout[name][corner], digits)} {unit}"
+
+    columns = [("uvlo_assert", "V", 3), ("uvlo_release", "V", 3), ("uvlo_hysteresis", "V", 3),
+               ("uvlo_filter", "ns", 3), ("uvlo_current", "uA", 2)]
+    spread_rows = []
+    for corner in UVLO_MISMATCH_CORNERS:
+        samples = [mismatch[name][corner] for name in UVLO_MISMATCH_ROWS]
+        spread_rows.append([corner, str(len(samples[0])), *(spread(min(each), max(each)) for each in samples)])
+    steady, ramp, pattern = (bounce[name][UVLO_BOUNCE_CORNER] for name in UVLO_BOUNCE_ROWS)
+    return f"""## Undervoltage lockout
+
+The lockout senses VDDH against VSSH and holds the gate low through the driver's first stage while VDDH is below the assert. Above the release the gate follows the latch again. The assert is filtered and the release is not, so a short dip of VDDH leaves the gate switching. The figures are those of the last `signoff run` on the extracted macro.
+
+{table(["Corner", "Assert", "Release", "Hysteresis", "Longest ignored dip", "Current at 5.5 V"], by_corner(corners, columns, cell))}
+
+The mismatch rows give the least and greatest over the samples at each slow corner.
+
+{table(["Corner", "Samples", "Assert (V)", "Release (V)", "Hysteresis (V)"], spread_rows)}
+
+At {UVLO_BOUNCE_CORNER} with 2 nH on every supply pin and on the gate, the gate made {counted(steady, "edge")} with the input high and VDDH steady at 4.5 V, {counted(ramp, "edge")} on a ramp of VDDH from 2.5 V through the release, and missed {counted(pattern, "input edge")} of the PWM test pattern.
+
+{figure_link("uvlo", "gate against a slow VDDH sweep at each corner", "uvlo_plot")} Extracted macro, input high."""
+
+
 def layout_section(area):
     return f"""## Layout
 
@@ -742,6 +807,10 @@ def build(macro_config, drawn_configs, signoff_folder, pending, results, plots_f
     values = signoff_values(spec / "values.csv")
     delays = pick(values, spec / "values.csv", DELAY_ROWS, corners)
     agreement = pick(values, spec / "values.csv", MODEL_ROWS, corners)
+    lockout = pick(values, spec / "values.csv", UVLO_ROWS, corners)
+    mismatch = pick_samples(values, spec / "values.csv", UVLO_MISMATCH_ROWS,
+                            named_corners(corners, UVLO_MISMATCH_CORNERS))
+    bounce = pick(values, spec / "values.csv", UVLO_BOUNCE_ROWS, named_corners(corners, [UVLO_BOUNCE_CORNER]))
     fitted = {corner.name: printed_figures(spec / "model" / corner.name / "command.log",
                                            [*MODEL_PARAMETERS, *MODEL_DISTORTIONS]) for corner in corners}
     try:
@@ -763,6 +832,7 @@ def build(macro_config, drawn_configs, signoff_folder, pending, results, plots_f
         bias_section(sweeps, corners),
         duty_section(sweeps),
         bond_wire_section(sweeps, corners),
+        uvlo_section(corners, lockout, mismatch, bounce),
         layout_section(area),
     ]) + "\n"
     return text, ([corner.name for corner in corners], *delay_plot(macro_rows, delays))

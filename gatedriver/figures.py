@@ -270,6 +270,110 @@ def bond_wire_figures(trace):
     }
 
 
+# UNDERVOLTAGE LOCKOUT
+
+UVLO_SWEEP_S = 3e-6  # the ramp up is over, the sweep down starts
+LOCKOUT_CLEAR_V = 0.1  # below the assert by more than the sweep moves within the filter's time
+DIP_LEVEL_V = 2.5
+
+
+def threshold_crossing(t, gate, vddh, edge, after):
+    # The gate tracks VDDH while it follows the input, so it is compared with half of VDDH.
+    return waveform.crossing(t, gate - vddh / 2, 0.0, edge, after=after)
+
+
+def dip_windows(t, supply, level):
+    """Start and end of every run below level, in time order."""
+    below = supply < level
+    changes = np.flatnonzero(np.diff(below.astype(int)))
+    if below[0] or below[-1] or changes.size % 2:
+        raise MeasureError("the dipped supply starts or ends inside a dip")
+    return [(t[changes[index] + 1], t[changes[index + 1] + 1]) for index in range(0, changes.size, 2)]
+
+
+def filter_time(t, supply, ok, settle=1e-6):
+    # The widest dip that leaves ok high, and every wider dip must assert.
+    top = float(supply[0])
+    windows = dip_windows(t, supply, (top + DIP_LEVEL_V) / 2)
+    if not windows:
+        raise MeasureError("the dipped supply holds no dip")
+    asserted = [waveform.extreme(t, ok, "min", start=start, stop=end + settle) < DIP_LEVEL_V / 2
+                for start, end in windows]
+    widths = [end - start for start, end in windows]
+    if not any(asserted):
+        raise MeasureError(f"no dip up to {widths[-1] * 1e9:.4g} ns asserts the lockout")
+    first = asserted.index(True)
+    if not all(asserted[first:]):
+        raise MeasureError("a dip asserts the lockout and a wider one does not")
+    return widths[first - 1] if first else 0.0
+
+
+def lockout_thresholds(t, vddh, output, start):
+    """VDDH where output falls on the way down and rises on the way up, each against half of VDDH."""
+    after = t >= start
+    bottom = t[after][int(np.argmin(vddh[after]))]
+    asserted = threshold_crossing(t, output, vddh, "fall", after=start)
+    released = threshold_crossing(t, output, vddh, "rise", after=bottom)
+    if asserted > bottom:
+        raise MeasureError("the lockout asserts only after VDDH turns back up")
+    return float(np.interp(asserted, t, vddh)), float(np.interp(released, t, vddh))
+
+
+def uvlo_alone_figures(trace, start=1e-6):
+    t, vddh = signal(trace, "time"), signal(trace, "v(vddh)")
+    assert_v, release_v = lockout_thresholds(t, vddh, signal(trace, "v(ok)"), start)
+    return {"assert_v": assert_v, "release_v": release_v, "hysteresis_v": release_v - assert_v}
+
+
+def uvlo_figures(trace, start=UVLO_SWEEP_S):
+    t, vddh = signal(trace, "time"), signal(trace, "v(vddh)")
+    high, toggled = signal(trace, "v(caph)"), signal(trace, "v(capt)")
+    assert_v, release_v = lockout_thresholds(t, vddh, high, start)
+
+    # Each instance has its own lockout, and so under mismatch its own assert. The toggled
+    # gate's is where it falls for the last time before VDDH turns back up.
+    after = t >= start
+    bottom = t[after][int(np.argmin(vddh[after]))]
+    falls = waveform.crossings(t, toggled - vddh / 2, 0.0, "fall")
+    falls = falls[(falls > start) & (falls < bottom)]
+    if falls.size == 0:
+        raise MeasureError("the toggled gate never falls on the sweep down")
+    toggled_assert_v = float(np.interp(falls[-1], t, vddh))
+
+    locked = vddh < min(assert_v, toggled_assert_v) - LOCKOUT_CLEAR_V
+    if not np.any(locked):
+        raise MeasureError("VDDH never falls clear of the assert")
+    quiet = t >= t[-1] - 1e-6
+    return {
+        "assert_v": assert_v,
+        "release_v": release_v,
+        "hysteresis_v": release_v - assert_v,
+        "toggled_assert_v": toggled_assert_v,
+        "gate_locked_v": float(max(high[locked].max(), toggled[locked].max())),
+        "current_ua": -float(np.trapezoid(signal(trace, "i(vhq)")[quiet], t[quiet]) / (t[quiet][-1] - t[quiet][0])) * 1e6,
+        "filter_ns": filter_time(t, signal(trace, "v(vddhd)"), signal(trace, "v(okd)")) * 1e9,
+    }
+
+
+def gate_edges(t, gate, level, edge="either"):
+    return len(waveform.crossings(t, gate, level, edge))
+
+
+def uvlo_bounce_figures(trace, vddh=4.5):
+    t = signal(trace, "time")
+    pattern = {"time": t, "v(in)": signal(trace, "v(xpattern.in)"), "v(cap)": signal(trace, "v(capp)"),
+               "v(vddl)": signal(trace, "v(xpattern.vddl)"), "v(vddh)": signal(trace, "v(xpattern.vddh)")}
+    ramp = signal(trace, "v(capr)")
+    span = signal(trace, "v(xramp.vddh)") - signal(trace, "v(xramp.vssh)")
+    return {
+        "steady_edges": gate_edges(t, signal(trace, "v(caps)"), vddh / 2),
+        "ramp_edges": gate_edges(t, ramp, vddh / 2),
+        "ramp_rising": gate_edges(t, ramp, vddh / 2, "rise"),
+        "ramp_span_min_v": waveform.extreme(t, span, "min", start=waveform.crossing(t, ramp, vddh / 2, "rise")),
+        "pattern_errors": function_figures(pattern)["errors"],
+    }
+
+
 # GLITCHES
 
 GLITCH_MAX_S = 5e-9  # source edges closer than this form one pulse
@@ -361,6 +465,9 @@ BENCHES = {
     "glitch": glitch_figures,
     "brownout": brownout_figures,
     "idle": idle_figures,
+    "uvlo": uvlo_figures,
+    "uvlo_alone": uvlo_alone_figures,
+    "uvlo_bounce": uvlo_bounce_figures,
 }
 
 

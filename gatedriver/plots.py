@@ -102,6 +102,28 @@ def pulse(traces, figures, window_ns, low_rail_v, high_share, path, title):
     return save(figure, path)
 
 
+# UNDERVOLTAGE LOCKOUT
+
+def lockout(traces, figures, start_s, path, title):
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, 3.8))
+    for corner, trace in traces.items():
+        time, vddh, gate = trace["time"], trace["v(vddh)"], trace["v(caph)"]
+        sweep = time >= start_s
+        bottom = int(np.argmin(np.where(sweep, vddh, np.inf)))
+        down, up = sweep & (np.arange(time.size) <= bottom), np.arange(time.size) > bottom
+        result = figures[corner]
+        axes.plot(vddh[down], gate[down], color=colour(corner), linewidth=1.4,
+                  label=f"{corner}: assert {result['assert_v']:.2f} V, release {result['release_v']:.2f} V")
+        axes.plot(vddh[up], gate[up], color=colour(corner), linewidth=1.0, linestyle="--")
+    axes.set_xlabel("VDDH (V), solid on the way down, dashed on the way up")
+    axes.set_ylabel("gate at 10 pF (V)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="upper left")
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    return save(figure, path)
+
+
 # DUTY TRANSFER
 
 def duty(sweep, path, title):

@@ -11,7 +11,8 @@ BENCHES = ROOT / "benches"
 CELLS = ROOT / "cells"
 TOP = CELLS / "bondpadgatedriver.spice"
 EXTRACTED = ROOT / "build" / "extracted"
-LEAVES = ("core", "driver")
+LEAVES = ("core", "driver", "uvlo")
+LOCKOUT = "uvlo"
 MACRO = "bondpadgatedriver"
 LIMITS = ROOT / "signoff" / "bondpadgatedriver.limits.toml"
 MODEL_WRAPPER = ROOT / "model" / "bondpadgatedriver.spice"
@@ -103,7 +104,8 @@ def top_level(view, model=None):
     if netlist and defines(netlist, MACRO):
         return ""
     if view == "extracted" and not netlist:
-        return f".include {cell_file(MACRO, view)}"
+        # Some benches also place the lockout alone, which the flat macro does not define.
+        return f".include {cell_file(MACRO, view)}\n.include {cell_file(LOCKOUT, view)}"
     text = TOP.read_text()
     for name in LEAVES:
         text = text.replace(f".include {name}.spice", block(name, view))

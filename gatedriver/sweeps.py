@@ -90,18 +90,36 @@ def pulse_command(args):
     return 0
 
 
+# LOCKOUT SWEEP TRACES
+
+def uvlo_command(args):
+    folder = Path(args.folder)
+    conditions = corners(VIEW)
+    jobs = [lambda name=name, condition=condition: (name, run("uvlo", condition, folder / name))
+            for name, condition in conditions.items()]
+    traces = {name: waveform.load(path) for name, path in run_many(jobs, WORKERS)}
+    results = {name: figures.uvlo_figures(trace) for name, trace in traces.items()}
+    plots.lockout(traces, results, figures.UVLO_SWEEP_S, args.plots / "uvlo.png",
+                  f"Gate with the input high on a slow VDDH sweep, extracted macro (make uvlo_plot, {datetime.date.today()})")
+    for name, result in results.items():
+        print(f"{name:8s} assert {result['assert_v']:.3f} V, release {result['release_v']:.3f} V, "
+              f"highest locked gate {result['gate_locked_v']:.4f} V")
+    return 0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m gatedriver.sweeps")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, help_text in (("codes", "distortion at every trim code at the four corners and at the trim condition"),
-                            ("pulse", "traces of the 10 ns low pulse at the four corners")):
+                            ("pulse", "traces of the 10 ns low pulse at the four corners"),
+                            ("uvlo", "traces of the slow VDDH sweep at the four corners")):
         sub = commands.add_parser(name, help=help_text)
         sub.add_argument("--folder", required=True, help="run folder for ngspice")
         sub.add_argument("--results", type=Path, default=RESULTS)
         sub.add_argument("--plots", type=Path, default=PLOTS)
     args = parser.parse_args(argv)
     try:
-        return {"codes": codes_command, "pulse": pulse_command}[args.command](args)
+        return {"codes": codes_command, "pulse": pulse_command, "uvlo": uvlo_command}[args.command](args)
     except (SimulationError, waveform.MeasureError, RecordError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

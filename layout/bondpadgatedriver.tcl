@@ -6,6 +6,8 @@ set signal 0.5       ;# m3 signal and pin width
 set latch_node 0.3   ;# m4 for q and qb, thin because q rises through the 1 um latch PMOS
 set supply 4.0       ;# m3 supply width, 60 mA peak at 14.9 mA/um (67 um/A)
 set latch_supply 1.0 ;# the latch's vddh and vssh carry its switching current alone
+set detector_supply 0.5 ;# the lockout draws under 1 uA
+set well_clearance 4.5  ;# deep n-well to deep n-well, with each leaf's well 0.4 inside its outline
 
 source [file join [file dirname [info script]] draw.tcl]
 
@@ -72,17 +74,26 @@ proc port_labels {cell} {
 
 set core [outline core]
 set driver [outline driver]
-set ports [dict create core [port_labels core] driver [port_labels driver]]
+set lockout [outline uvlo]
+set ports [dict create core [port_labels core] driver [port_labels driver] uvlo [port_labels uvlo]]
 
 lassign $core cx1 cy1 cx2 cy2
 lassign $driver dx1 dy1 dx2 dy2
+lassign $lockout ux1 uy1 ux2 uy2
 set shift_x [expr {$cx2 + $gap - $dx1}]
 set shift_y [expr {[lindex [dict get $ports core q] 1] - [lindex [dict get $ports driver q] 1]}]
 
+# The lockout sits under the driver, clear of both neighbours' deep n-wells.
+set lockout_x [expr {$cx2 + $well_clearance + 2.0 - $ux1}]
+set lockout_y [expr {$dy1 + $shift_y - $well_clearance - $uy2}]
+
 proc at {cell name} {
-    global ports shift_x shift_y
+    global ports shift_x shift_y lockout_x lockout_y
     lassign [dict get $ports $cell $name] x y
-    if {$cell eq "driver"} { return [list [expr {$x + $shift_x}] [expr {$y + $shift_y}]] }
+    switch $cell {
+        driver { return [list [expr {$x + $shift_x}] [expr {$y + $shift_y}]] }
+        uvlo { return [list [expr {$x + $lockout_x}] [expr {$y + $lockout_y}]] }
+    }
     return [list $x $y]
 }
 
@@ -95,11 +106,15 @@ box 0um 0um 0um 0um
 getcell core child 0 0 parent 0um 0um
 box 0um 0um 0um 0um
 getcell driver child 0 0 parent [on_grid $shift_x]um [on_grid $shift_y]um
+box 0um 0um 0um 0um
+getcell uvlo child 0 0 parent [on_grid $lockout_x]um [on_grid $lockout_y]um
 
 set left [expr {$cx1 - $margin}]
-set bottom [expr {$cy1 - $margin}]
+set bottom [expr {min($cy1, $uy1 + $lockout_y) - $margin}]
 set edge [expr {$dx2 + $shift_x}]
-set right [expr {$edge + $margin + $latch_supply}]
+set detector_vssh_x [expr {$edge + 0.6}]
+set detector_vddh_x [expr {$detector_vssh_x + 1.0}]
+set right [expr {$detector_vddh_x + $detector_supply / 2 + 0.35 + $latch_supply}]
 set top [expr {max($cy2, $dy2 + $shift_y) + $margin + $latch_supply}]
 set return_x [expr {$right - $latch_supply / 2}]
 
@@ -166,6 +181,30 @@ via_m4 $x $y
 wire metal4 $latch_supply [list $x $y $return_x $y]
 via_m4 $return_x $y
 wire metal3 $latch_supply [list $return_x $y $return_x $py]
+
+# LOCKOUT
+# ok runs up the gap on m2 to the driver's lockout input. The lockout's supplies reach the
+# pins on lines of their own. Its vddh climbs on m4 above the latch's vssh return, clear of
+# the vssh and gate pins on its way.
+lassign [at uvlo ok] x y
+lassign [at driver ok] px py
+set jog [expr {$y + ($py - $y) / 2.0}]
+wire metal2 0.3 [list $x $y $x $jog $px $jog $px $py]
+
+lassign [at uvlo vssh] x y
+lassign [at driver vssh] px py
+wire metal3 $detector_supply [list $x $y $detector_vssh_x $y $detector_vssh_x [expr {$py - $supply / 2}]]
+
+lassign [at uvlo vddh] x y
+lassign [at driver vddh] px py
+set climb [expr {[lindex [at core vssh] 1] + $latch_supply / 2 + 0.75}]
+via_m4 $x $y
+wire metal4 $detector_supply [list $x $y $detector_vddh_x $y]
+via_m4 $detector_vddh_x $y
+wire metal3 $detector_supply [list $detector_vddh_x $y $detector_vddh_x $climb]
+via_m4 $detector_vddh_x $climb
+wire metal4 $detector_supply [list $detector_vddh_x $climb $detector_vddh_x $py]
+via_m4 $detector_vddh_x $py
 
 select top cell
 writeall force bondpadgatedriver

@@ -11,6 +11,8 @@ source [file join [file dirname [info script]] draw.tcl]
 
 set generated {}
 set devices {}
+set mirrored {XDP XDN XDPL XDNL}   ;# drain on the left strip
+set stacked {XN1 XDN}              ;# source on the node between the pair, off the rail
 
 # Width and height of a device between its guard-ring lines.
 proc ring_size {kind type w nf} {
@@ -63,15 +65,17 @@ proc row_box {kind} {
 # the output stage but only length elsewhere, because longer ones load n1 and n2.
 # m2 stays off the poly between the strips, for the same reason. Source stripes
 # run on to the row's ring line, and source strips reach the ring in m1. clear
-# keeps the drain stripes off the n3 bus.
+# keeps the drain stripes off the n3 bus. The sources of stacked devices are left
+# to the stack's own link.
 proc stripes {inst clear drains {length ""}} {
-    global devices split lines
+    global devices split lines mirrored stacked
     set strips [get $inst strips]
     lassign [lindex $strips 0] x low high
     set mid [expr {($low + $high) / 2.0}]
     set ring [get $inst ring]
     set line [dict get $lines [get $inst kind]]
     if {$length eq ""} { set length [expr {($high - $low - $split) / 2}] }
+    set length [expr {min($length, $high - $low)}]   ;# the 1 um lockout PMOS
     if {[get $inst kind] eq "p"} {
         set source [list [expr {$high - $length}] $high $line]
         set drain [list [expr {$low + $clear}] [expr {min($low + $clear + $length, $mid - $split / 2)}]]
@@ -81,29 +85,37 @@ proc stripes {inst clear drains {length ""}} {
         set drain [list [expr {max($high - $clear - $length, $mid + $split / 2)}] [expr {$high - $clear}]]
         set tie $low
     }
-    set index 0
+    dict set devices $inst sources {}
+    dict set devices $inst drains {}
+    set index [expr {$inst in $mirrored}]
     foreach strip $strips {
         set x [lindex $strip 0]
-        if {$index % 2} {
-            set role drains
+        set role [expr {$index % 2 ? "drains" : "sources"}]
+        incr index
+        if {$role eq "drains"} {
+            if {!$drains} continue
             lassign $drain y1 y2
             set m1 $y1
             set m2 $y2
         } else {
-            set role sources
+            if {$inst in $stacked} continue
             lassign $source y1 y2 far
             set m1 [expr {min($y1, $far)}]
             set m2 [expr {max($y2, $far)}]
             draw_rect metal1 [expr {$x - 0.115}] $tie [expr {$x + 0.115}] $ring
         }
-        incr index
-        if {$role eq "drains" && !$drains} continue
         draw_rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
         draw_rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.04}] [expr {$x + 0.13}] [expr {$y2 - 0.04}]
         draw_rect metal2 [expr {$x - 0.15}] $m1 [expr {$x + 0.15}] $m2
-        set rects [expr {[dict exists $devices $inst $role] ? [dict get $devices $inst $role] : {}}]
+        set rects [get $inst $role]
         dict set devices $inst $role [lappend rects [list [expr {$x - 0.15}] $m1 [expr {$x + 0.15}] $m2]]
     }
+}
+
+# The first strip of one role, as x, low and high.
+proc strip {inst role} {
+    global mirrored
+    return [lindex [get $inst strips] [expr {($role eq "drain") != ($inst in $mirrored)}]]
 }
 
 # Bounding box of a device's stripes of one role.
@@ -163,7 +175,7 @@ proc reach_gate {inst x} {
 
 # m1 from the channel end of a single drain strip
 proc reach_strip {inst x} {
-    lassign [lindex [get $inst strips] 1] sx low high
+    lassign [strip $inst drain] sx low high
     if {[get $inst kind] eq "p"} { set y1 $low } else { set y1 [expr {$high - 0.26}] }
     set y2 [expr {$y1 + 0.26}]
     draw_rect metal1 [expr {$sx - 0.115}] $y1 [expr {$x + 0.13}] $y2
@@ -179,13 +191,13 @@ proc reach_stripes {inst x} {
     return [list $y1 $y2]
 }
 
-# the same in m2, for a drain strip between two source strips
+# the same in m2, for a drain strip with source strips in the way
 proc reach_over {inst x} {
-    lassign [lindex [get $inst strips] 1] sx low high
+    lassign [strip $inst drain] sx low high
     if {[get $inst kind] eq "p"} { set y1 $low } else { set y1 [expr {$high - 0.32}] }
     set y2 [expr {$y1 + 0.32}]
     draw_rect via1 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
-    draw_rect metal2 [expr {$sx - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    draw_rect metal2 [expr {min($sx, $x) - 0.13}] $y1 [expr {max($sx, $x) + 0.13}] $y2
     draw_rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
     return [list $y1 $y2]
 }
@@ -193,6 +205,15 @@ proc reach_over {inst x} {
 proc vertical {layer x ranges} {
     set ys [concat {*}$ranges]
     draw_rect $layer [expr {$x - 0.13}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.13}] [tcl::mathfunc::max {*}$ys]
+}
+
+# m1 from the drain of a stack's lower NMOS to the source of the upper one, across
+# the gap at the foot of the shorter strip
+proc join_stack {lower upper} {
+    lassign [strip $lower drain] x1 low1
+    lassign [strip $upper source] x2 low2
+    set y [expr {max($low1, $low2)}]
+    draw_rect metal1 [expr {min($x1, $x2) - 0.115}] $y [expr {max($x1, $x2) + 0.115}] [expr {$y + 0.26}]
 }
 
 # FLOORPLAN
@@ -205,8 +226,12 @@ proc vertical {layer x ranges} {
 
 load driver -silent
 
+# Stage 1 is a NAND, with its lockout pair left of XP1 and XN1. The dummy on qb is
+# its mirror image, so all four ok gates face one gap.
 set stages {
     XDP XDN 3.2 1 3 1
+    XDPL XDNL 1 1 8 1
+    XP1L XN1L 1 1 8 1
     XP1 XN1 3.2 1 3 1
     XP2 XN2 19 2 7 1
     XP3 XN3 52 5 50 5
@@ -276,12 +301,12 @@ draw_rect nwell [expr {min($px1, [lindex $deep 0] - 0.4)}] $py1 [expr {max($px2,
 set right [expr {[lindex $deep 2] + $keepout}]
 
 # INVERTER CHAIN
-# Each input comes down the gap left of its stage in m1, and the gate bars of the
+# Each input comes down a gap next to its stage in m1, and the gate bars of the
 # stage reach over to it. The drains of XP1, XN1 and XN2 reach the next gap in m1
 # from the channel end of their strip, XP2 in m2.
 proc gap_before {inst} { global gap; return [expr {[get $inst left] - $gap / 2}] }
 
-set x [gap_before XDP]
+set x [gap_before XDPL]
 vertical metal1 $x [list [reach_gate XDP $x] [reach_gate XDN $x]]
 set qb_x $x
 
@@ -296,8 +321,26 @@ set x [gap_before XP3]
 vertical metal1 $x [list [reach_over XP2 $x] [reach_strip XN2 $x] [reach_gate XP3 $x] [reach_gate XN3 $x]]
 
 # the dummy's output qbd joins its drains only
-set x [lindex [get XDP strips] 1 0]
+set x [lindex [strip XDP drain] 0]
 draw_rect metal2 [expr {$x - 0.13}] [lindex [span XDN drains] 1] [expr {$x + 0.13}] [lindex [span XDP drains] 3]
+
+# LOCKOUT
+# ok comes up from the bottom edge in m2, where the undervoltage detector will
+# reach it, and meets the four ok gate bars in m1. Each stack joins across its
+# input's gap below the input's vertical, and each lockout PMOS reaches its
+# partner's drain in m2.
+set x [gap_before XP1L]
+vertical metal1 $x [list [reach_gate XDPL $x] [reach_gate XDNL $x] [reach_gate XP1L $x] [reach_gate XN1L $x]]
+set y [lindex [get XN1L gate] 1]
+draw_rect via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.32}]
+draw_rect metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$y + 0.32}]
+draw_rect metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.2
+set ok_x $x
+
+join_stack XN1L XN1
+join_stack XDNL XDN
+reach_over XP1L [lindex [strip XP1 drain] 0]
+reach_over XDPL [lindex [strip XDP drain] 0]
 
 # GATE BUS
 # n3 runs in m2 under the gate pads of both rows and is closed by a vertical at
@@ -310,7 +353,7 @@ foreach inst {XP4a XN4a} {
     draw_rect metal2 [expr {$first - 0.13}] $y1 [expr {$last + 0.2}] $y2
 }
 vertical metal2 $first [list [reach_stripes XP3 $first] [reach_stripes XN3 $first] \
-    [lrange [get XP4a gate] 1 3] [lrange [get XN4a gate] 1 3]]
+    [lmap i {1 3} {lindex [get XP4a gate] $i}] [lmap i {1 3} {lindex [get XN4a gate] $i}]]
 draw_rect metal2 [expr {$last - 0.2}] [lindex [get XN4a gate] 1] [expr {$last + 0.2}] [lindex [get XP4a gate] 3]
 
 # One line per finger group: a group left out here keeps a floating gate.
@@ -370,6 +413,7 @@ foreach x [list $q_x $qb_x] y [list $q_y $qb_y] start {0 1.8} {
 # PORTS
 label_port q metal3 0.6 [expr {$q_y + 0.4}]
 label_port qb metal3 0.6 [expr {$q_y + 4.6}]
+label_port ok metal2 $ok_x 0.6
 label_port gate metal3 [expr {$right - 1.0}] [expr {([lindex $ngate 1] + [lindex $pgate 3]) / 2}]
 label_port vddh metal3 [expr {$right - 1.0}] [expr {$top - 1.0}]
 label_port vssh metal3 [expr {$right - 1.0}] 1.0

@@ -3,7 +3,7 @@
 module bondpadgatedriver_va(in, trim0, trim1, trim2, ibias, gate, vddl, vssl, vddh, vssh);
     inout in, trim0, trim1, trim2, ibias, gate, vddl, vssl, vddh, vssh;
     electrical in, trim0, trim1, trim2, ibias, gate, vddl, vssl, vddh, vssh;
-    electrical rising, falling;
+    electrical rising, falling, locked;
 
     // CORE, IN TO Q
     parameter real t_core_rise = 1.0e-9 from (0:inf);
@@ -17,6 +17,13 @@ module bondpadgatedriver_va(in, trim0, trim1, trim2, ibias, gate, vddl, vssl, vd
     parameter real r_up = 5 from (0:inf);
     parameter real r_down = 5 from (0:inf);
 
+    // UNDERVOLTAGE LOCKOUT, ON VDDH - VSSH
+    parameter real v_assert = 3.36 from (0:inf);
+    parameter real v_release = 3.77 from (0:inf);
+    parameter real t_filter = 220e-9 from (0:inf);  // the longest dip that is ignored
+    parameter real t_release = 5e-9 from (0:inf);
+    parameter real v_lock_soft = 0.01 from (0:inf);
+
     // PINS AND SMOOTHING
     parameter real c_in = 5e-15 from [0:inf);
     parameter real r_bias = 65e3 from (0:inf);  // diode-connected reference near 0.65 V at 10 uA
@@ -25,6 +32,7 @@ module bondpadgatedriver_va(in, trim0, trim1, trim2, ibias, gate, vddl, vssl, vd
     parameter real t_clear = 20e-12 from (0:inf);
 
     real threshold, level, code, tau_rise, tau_fall, risen, fallen, drive;
+    real trip, below, asserting, tau_lock, lockout;
     real unit_c;
 
     analog begin
@@ -53,6 +61,19 @@ module bondpadgatedriver_va(in, trim0, trim1, trim2, ibias, gate, vddl, vssl, vd
         risen = 0.5 * (1 + tanh((V(rising) - 0.5) / v_node));
         fallen = 0.5 * (1 + tanh((V(falling) - 0.5) / v_node));
         drive = level * risen + (1 - level) * (1 - fallen);
+
+        // LOCKOUT
+        // locked runs from 0 (released) to 1 (asserted). Its own level moves the trip from the
+        // assert to the release, which gives the hysteresis without a discrete state. It rises
+        // slowly and falls fast, so dips shorter than the filter's time are ignored.
+        trip = v_assert + (v_release - v_assert) * V(locked);
+        below = 0.5 * (1 + tanh((trip - V(vddh, vssh)) / v_lock_soft));
+        asserting = 0.5 * (1 + tanh((below - V(locked) - 0.1) / 0.05));
+        tau_lock = t_release + (t_filter / ln(2) - t_release) * asserting;
+        I(locked) <+ unit_c * ddt(V(locked));
+        I(locked) <+ -unit_c * (below - V(locked)) / tau_lock;
+        lockout = 0.5 * (1 + tanh((V(locked) - 0.5) / v_node));
+        drive = drive * (1 - lockout);
 
         // OUTPUT STAGE
         I(vddh, gate) <+ drive * V(vddh, gate) / r_up;

@@ -14,7 +14,7 @@ CORE_TABLE = Path("signoff/core/spec/table.md")
 MACRO_REPORT = Path("signoff/bondpadgatedriver/report.json")
 VALUES = Path("signoff/bondpadgatedriver/spec/values.csv")
 TT_LOG = Path("signoff/bondpadgatedriver/spec/model/tt/command.log")
-DRAWN_CONFIGS = {name: ROOT / "signoff" / f"{name}.toml" for name in ("core", "driver", "macro")}
+DRAWN_CONFIGS = {name: ROOT / "signoff" / f"{name}.toml" for name in ("core", "driver", "macro", "uvlo")}
 MACRO_OUTLINE = Path("signoff/macro/report.json")
 BOND_WIRE = Path("results/bond_wire.csv")
 DELAY_FALL = "| Propagation delay, input falling 50% to gate falling 50%, trim code 0 | at most 3.5 | 2.3796 | ns | ss_hot | 1.5688 | 2.3796 | met on the schematic |"
@@ -87,7 +87,7 @@ def test_builds_from_stand_ins(inputs, tmp_path):
     assert "| signoff/driver.toml | SIGNOFF PASS |" in text and "| signoff/macro.toml | SIGNOFF PASS |" in text
     assert "Source: extracted macro, make vssh_offset, run on 2026-12-21." in text
     assert "Source: model, make duty, run on 2026-12-21." in text
-    for name in ("delay_corners", "distortion_codes", "pulse_10ns", "duty", "layout"):
+    for name in ("delay_corners", "distortion_codes", "pulse_10ns", "duty", "uvlo", "layout"):
         assert f"doc/plots/{name}.png" in text
 
 
@@ -138,6 +138,53 @@ def test_bond_wire_table(inputs, tmp_path):
 def test_bond_wire_garbled_inductance_fails(inputs, tmp_path, capsys, value):
     replace_line(inputs / BOND_WIRE, "tt,2.68,", f"tt,{value},")
     assert_fails(inputs, tmp_path, capsys, "largest_nh")
+
+
+def test_uvlo_table_at_each_corner(inputs, tmp_path):
+    text = built_text(inputs, tmp_path)
+    assert "| Corner | Assert | Release | Hysteresis | Longest ignored dip | Current at 5.5 V |" in text
+    assert "| tt | 3.36 V | 3.77 V | 0.410 V | 222 ns | 0.71 uA |" in text
+    assert "| ss_hot | 3.07 V | 3.48 V | 0.410 V | 302 ns | 0.60 uA |" in text
+    assert "| ss_cold | 3.66 V | 4.13 V | 0.470 V | 302 ns | 0.58 uA |" in text
+    assert "| ff_cold | 3.42 V | 3.82 V | 0.400 V | 142 ns | 0.88 uA |" in text
+    assert ("the gate made 0 edges with the input high and VDDH steady at 4.5 V, 1 edge on a ramp of VDDH "
+            "from 2.5 V through the release, and missed 0 input edges of the PWM test pattern.") in text
+    assert text.index("## Supply bond wires") < text.index("## Undervoltage lockout") < text.index("## Layout")
+
+
+def test_uvlo_mismatch_spread(inputs, tmp_path):
+    text = built_text(inputs, tmp_path)
+    assert "| ss_hot | 20 | 3.02 to 3.10 | 3.42 to 3.54 | 0.372 to 0.490 |" in text
+    assert "| ss_cold | 20 | 3.60 to 3.70 | 4.04 to 4.18 | 0.360 to 0.543 |" in text
+
+
+@pytest.mark.parametrize("start,message", [
+    ("uvlo_filter,ff_cold,", "no value for uvlo_filter at ff_cold"),
+    ("uvlo_current,", "no value for uvlo_current at tt, uvlo_current at ss_hot"),
+    ("uvlo_release_mismatch,ss_cold sample 7,", "no value for uvlo_release_mismatch at ss_cold sample 7"),
+    ("uvlo_hysteresis_mismatch,ss_hot", "no value for uvlo_hysteresis_mismatch at ss_hot sample 1,"),
+    ("uvlo_bounce_ramp,", "no value for uvlo_bounce_ramp at ss_hot"),
+])
+def test_uvlo_value_missing_fails(inputs, tmp_path, capsys, start, message):
+    drop_lines(inputs / VALUES, start)
+    assert_fails(inputs, tmp_path, capsys, message)
+
+
+def test_uvlo_without_any_sample_fails(inputs, tmp_path, capsys):
+    for name in ("assert", "release", "hysteresis"):
+        drop_lines(inputs / VALUES, f"uvlo_{name}_mismatch,ss_cold")
+    assert_fails(inputs, tmp_path, capsys, "no value for uvlo_assert_mismatch at ss_cold sample 1")
+
+
+def test_uvlo_configuration_verdict_and_rows(inputs, tmp_path):
+    text = built_text(inputs, tmp_path)
+    assert "| signoff/uvlo.toml | SIGNOFF PASS |" in text
+    assert "### Lockout alone" in text
+    assert "| at least 2.8, at most 3.9 V | 3.64 V at ss_cold | 3.05 to 3.64 | met | extracted lockout |" in text
+    report = json.loads((inputs / "signoff/uvlo/report.json").read_text())
+    report["verdict"] = "FAIL"
+    (inputs / "signoff/uvlo/report.json").write_text(json.dumps(report))
+    assert "| signoff/uvlo.toml | SIGNOFF FAIL |" in built_text(inputs, tmp_path)
 
 
 def test_layout_area_from_the_macro_run(inputs, tmp_path):
@@ -200,6 +247,7 @@ def test_duty_range_in_either_order(inputs, tmp_path, old, new):
 
 @pytest.mark.parametrize("name", [
     MACRO_TABLE, CORE_TABLE, MACRO_REPORT, Path("signoff/core/report.json"), VALUES, TT_LOG,
+    Path("signoff/uvlo/report.json"), Path("signoff/uvlo/spec/table.md"),
     Path("signoff/bondpadgatedriver/spec/model/ff_cold/command.log"), Path("pending"), Path("bondpadgatedriver.toml"),
 ])
 def test_missing_input_fails(inputs, tmp_path, capsys, name):

@@ -395,3 +395,91 @@ def test_brownout_without_a_collapse_fails():
     data["v(vddl)"] = np.full_like(data["time"], VDD)
     with pytest.raises(MeasureError):
         figures.brownout_figures(data)
+
+
+# UNDERVOLTAGE LOCKOUT
+
+def lockout_trace(assert_v=3.3, release_v=3.7, locked_peak=0.0, dips=((100e-9, False), (300e-9, True))):
+    time = np.linspace(0, 46e-6, 92001)
+    vddh = ramp_wave(time, [(0, 0), (10e-9, 0), (1010e-9, 5.5), (3e-6, 5.5), (23e-6, 2.0), (24e-6, 2.0), (44e-6, 5.5), (46e-6, 5.5)])
+    down = (time > 3e-6) & (time < 23e-6)
+    locked = (vddh < release_v) & ~down | (vddh < assert_v) & down
+    gate = np.where(locked, locked_peak, vddh)
+    toggled = np.where(locked, 0.0, vddh * (np.floor(time / 0.5e-6) % 2))
+    supply = np.full_like(time, 5.5)
+    ok = supply.copy()
+    start = 2e-6
+    for width, asserts in dips:
+        inside = (time >= start) & (time <= start + width)
+        supply[inside] = 2.5
+        ok[inside] = 0.0 if asserts else 2.5
+        start += 3.5e-6
+    return {"time": time, "v(vddh)": vddh, "v(caph)": gate, "v(capt)": toggled, "v(vddhd)": supply, "v(okd)": ok,
+            "i(vhq)": np.full_like(time, -0.7e-6)}
+
+
+def test_uvlo_figures_read_the_thresholds_and_the_filter():
+    result = figures.uvlo_figures(lockout_trace())
+    assert result["assert_v"] == pytest.approx(3.3, abs=0.01)
+    assert result["release_v"] == pytest.approx(3.7, abs=0.01)
+    assert result["hysteresis_v"] == pytest.approx(0.4, abs=0.02)
+    assert result["gate_locked_v"] == pytest.approx(0.0)
+    assert result["current_ua"] == pytest.approx(0.7)
+    assert result["filter_ns"] == pytest.approx(100, abs=1)
+
+
+def test_uvlo_figures_see_a_gate_that_rises_while_locked():
+    assert figures.uvlo_figures(lockout_trace(locked_peak=1.4))["gate_locked_v"] == pytest.approx(1.4)
+
+
+def test_uvlo_filter_needs_every_wider_dip_to_assert():
+    with pytest.raises(MeasureError, match="wider"):
+        figures.uvlo_figures(lockout_trace(dips=((100e-9, True), (300e-9, False))))
+
+
+def test_uvlo_filter_without_an_asserting_dip_fails():
+    with pytest.raises(MeasureError, match="no dip"):
+        figures.uvlo_figures(lockout_trace(dips=((100e-9, False),)))
+
+
+def test_uvlo_without_an_assert_fails():
+    data = lockout_trace()
+    data["v(caph)"] = data["v(vddh)"].copy()
+    with pytest.raises(MeasureError):
+        figures.uvlo_figures(data)
+
+
+def test_uvlo_alone_reads_ok():
+    data = lockout_trace()
+    time = data["time"]
+    vddh = ramp_wave(time, [(0, 5.5), (1e-6, 5.5), (21e-6, 2.0), (22e-6, 2.0), (42e-6, 5.5), (43e-6, 5.5)])
+    down = time < 21e-6
+    ok = np.where((vddh < 3.4) & down | (vddh < 3.8) & ~down, 0.0, vddh)
+    result = figures.uvlo_alone_figures({"time": time, "v(vddh)": vddh, "v(ok)": ok})
+    assert result["assert_v"] == pytest.approx(3.4, abs=0.01)
+    assert result["release_v"] == pytest.approx(3.8, abs=0.01)
+
+
+def bounce_trace(chops=0):
+    time = np.linspace(0, 12e-6, 24001)
+    steady = np.full_like(time, 4.5)
+    ramp_supply = ramp_wave(time, [(0, 2.5), (1e-6, 2.5), (11e-6, 4.5), (12e-6, 4.5)])
+    ramp = np.where(ramp_supply > 3.5, ramp_supply, 0.0)
+    for index in range(chops):
+        ramp[(time > 7e-6 + index * 0.2e-6) & (time < 7.1e-6 + index * 0.2e-6)] = 0.0
+    pattern_in = np.where((time > 2e-6) & (time < 2.1e-6), 0.0, VDD)
+    pattern_cap = np.where((time > 2.002e-6) & (time < 2.102e-6), 0.0, 4.5)
+    return {"time": time, "v(caps)": steady, "v(capr)": ramp, "v(xramp.vddh)": ramp_supply,
+            "v(xramp.vssh)": np.zeros_like(time), "v(capp)": pattern_cap, "v(xpattern.in)": pattern_in,
+            "v(xpattern.vddl)": np.full_like(time, VDD), "v(xpattern.vddh)": np.full_like(time, 4.5)}
+
+
+def test_uvlo_bounce_counts_one_rising_edge():
+    result = figures.uvlo_bounce_figures(bounce_trace())
+    assert (result["steady_edges"], result["ramp_edges"], result["ramp_rising"], result["pattern_errors"]) == (0, 1, 1, 0)
+
+
+def test_uvlo_bounce_counts_a_chopped_gate():
+    result = figures.uvlo_bounce_figures(bounce_trace(chops=2))
+    assert result["ramp_edges"] == 5
+    assert result["ramp_rising"] == 3

@@ -8,25 +8,26 @@ def test_schematic_view_includes_the_cells_by_path(monkeypatch):
     text = sim.top_level("schematic")
     assert f".include {sim.CELLS / 'core.spice'}" in text
     assert f".include {sim.CELLS / 'driver.spice'}" in text
+    assert f".include {sim.CELLS / 'uvlo.spice'}" in text
 
 
-def extractions(folder, names=("core", "driver", "bondpadgatedriver")):
+def extractions(folder, names=("core", "driver", "uvlo", "bondpadgatedriver")):
     for name in names:
         (folder / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
 
 
-def test_extracted_view_takes_the_macro_extracted_flat(monkeypatch, tmp_path):
+def test_extracted_view_takes_the_macro_extracted_flat_and_the_lockout(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     extractions(tmp_path)
     monkeypatch.setattr(sim, "EXTRACTED", tmp_path)
     text = sim.top_level("extracted")
-    assert text == f".include {tmp_path / 'bondpadgatedriver.spice'}"
+    assert text == f".include {tmp_path / 'bondpadgatedriver.spice'}\n.include {tmp_path / 'uvlo.spice'}"
 
 
-@pytest.mark.parametrize("missing", ["core", "driver"])
+@pytest.mark.parametrize("missing", ["core", "driver", "uvlo"])
 def test_block_bench_without_a_leaf_extraction_fails(monkeypatch, tmp_path, missing):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    extractions(tmp_path, [name for name in ("core", "driver") if name != missing])
+    extractions(tmp_path, [name for name in ("core", "driver", "uvlo") if name != missing])
     monkeypatch.setattr(sim, "EXTRACTED", tmp_path)
     with pytest.raises(sim.SimulationError, match=missing):
         sim.block(missing, "extracted")
@@ -34,7 +35,7 @@ def test_block_bench_without_a_leaf_extraction_fails(monkeypatch, tmp_path, miss
 
 def test_extracted_view_without_the_macro_extraction_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    extractions(tmp_path, ("core", "driver"))
+    extractions(tmp_path, ("core", "driver", "uvlo"))
     monkeypatch.setattr(sim, "EXTRACTED", tmp_path)
     with pytest.raises(sim.SimulationError, match="bondpadgatedriver"):
         sim.top_level("extracted")

@@ -1,0 +1,43 @@
+.subckt uvlo ok vddh vssh
+
+* The assert is the NMOS threshold at the tap scaled up by the divider, plus the diode
+* on top, so it tracks the 5 V devices' threshold over the corners and needs no reference.
+* The divider's poly sits over the isolated p-well, so its substrate is vssh. Each resistor
+* is one snake device, because ngspice can take the kit's poly model to a false solution of
+* hundreds of volts on a node joined only by resistors.
+
+* DIVIDER
+XPD a a vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; mirror master for the comparator's load
+XCT vddh tap vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; speeds the tap on a VDDH ramp, against 9 Mohm and the poly's own capacitance
+XRT a tap vssh sky130_fd_pr__res_xhigh_po_0p35 l=900  ; 2 kohm/sq poly, 9 Mohm in all for 0.6 uA at 5.5 V
+XRB tap h vssh sky130_fd_pr__res_xhigh_po_0p35 l=360
+XRH h vssh vssh sky130_fd_pr__res_xhigh_po_0p35 l=60  ; shorted while locked out, which raises the release by about 0.4 V
+XNH h uv vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* COMPARATOR
+* d rises on the load's quarter of the divider current alone, so it is slow to assert
+* by itself. Release is the sense device pulling d down, and is fast.
+XNS d tap vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 2 um2, a few mV of offset against 0.8 V at the tap
+XPL d a vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; a quarter of the divider current
+
+* SHAPER
+XNA e d vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; trips near the NMOS threshold, early in d's slow rise
+XPA e d vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCE vssh e vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; holds e low on a fast VDDH ramp, while d still lags
+XNB d2 e vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB d2 e vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FILTER
+* A slow pull-down and a fast pull-up, so only the assertion is delayed. The capacitor
+* also starts the lockout asserted on a VDDH ramp.
+XPF f d2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNF f d2 vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; a few uA into the filter capacitor
+XCF vssh f vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; filter capacitor
+
+* OUTPUT
+XNC uv f vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPC uv f vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNO ok uv vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPO ok uv vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; drives the four lockout gates in the driver
+
+.ends

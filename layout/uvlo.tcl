@@ -1,0 +1,481 @@
+# Run from build/layout/uvlo: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/uvlo.tcl
+
+set gap 0.6          ;# between guard rings that cannot be shared
+set margin 1.5       ;# p-well content to the edge of its deep n-well
+set overlap 0.925    ;# PMOS well over the deep n-well
+set finger 29.59     ;# divider finger length, see DIVIDER
+set pad 1.2          ;# port pads on the top edge
+set pitch 3.0        ;# between the supply pads
+
+source [file join [file dirname [info script]] draw.tcl]
+
+set generated {}
+set devices {}
+
+# DIVIDER CELLS
+# One resistor, a snake when it has more than one finger, without a ring of its own.
+# Returns the cell, its heads and its poly's box, in um.
+proc generate_resistor {fingers l} {
+    set shape [expr {$fingers > 1 ? {snake 1} : {}}]
+    set celldef [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 \
+        w 0.35 l $l nx $fingers {*}$shape guard 0]
+    writeall force $celldef
+    set file [open $celldef.mag]
+    set scale 0.01
+    set section ""
+    set heads {}
+    set poly {}
+    while {[gets $file line] >= 0} {
+        if {[regexp {^magscale (\S+) (\S+)} $line -> a b]} { set scale [expr {0.01 * $a / $b}] }
+        if {[regexp {^<< (\S+) >>} $line -> section]} continue
+        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} continue
+        set r [lmap v [list $a $b $c $d] {expr {$v * $scale}}]
+        if {$section eq "xpolycontact"} { lappend heads $r }
+        if {$section in {xpolycontact xpolyres}} { lappend poly $r }
+    }
+    close $file
+    return [list $celldef $heads [bounds $poly]]
+}
+
+# One p+ ring round the whole divider, from the kit's own ring procedure, with m1 down
+# both sides. Its well reaches surround beyond the diffusion.
+proc draw_ring {name width height surround} {
+    load $name -silent
+    box 0um 0um 0um 0um
+    sky130::guard_ring $width $height [dict merge $sky130::ruleset [list \
+        plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub \
+        guard_sub_surround $surround viagl 100 viagr 100]]
+    writeall force $name
+}
+
+# li to m1 along a snake's head, as the generator contacts only a straight resistor's
+proc contact_head {head} {
+    lassign $head x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2}]
+    draw_rect metal1 [expr {$x - 0.125}] [expr {$y1 + 0.03}] [expr {$x + 0.125}] [expr {$y2 - 0.03}]
+    draw_rect viali [expr {$x - 0.095}] [expr {$y1 + 0.09}] [expr {$x + 0.095}] [expr {$y2 - 0.09}]
+}
+
+# DEVICES
+
+# width and height between the guard-ring lines
+proc ring_size {kind type w l} {
+    lassign [dict get [lindex [generate $kind $type $w $l 1] 1] fixed] x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# one finger centred on x, guard-ring line at y = ring, terminals in cell coordinates
+proc place {inst kind type w l x ring} {
+    global devices
+    lassign [generate $kind $type $w $l 1] celldef t
+    set dx [on_grid $x]
+    set dy [on_grid [expr {$ring - [dict get $t ring]}]]
+    box 0um 0um 0um 0um
+    getcell $celldef child 0 0 parent ${dx}um ${dy}um
+    identify $inst
+    select clear
+    lassign [dict get $t fixed] fx1 fy1 fx2 fy2
+    lassign [dict get $t extent] ex1 ey1 ex2 ey2
+    lassign [lindex [dict get $t gates] 0] gx gy
+    dict set devices $inst [dict create kind $kind ring $ring \
+        strips [lmap s [dict get $t strips] {list [expr {[lindex $s 0] + $dx}] \
+            [expr {[lindex $s 1] + $dy}] [expr {[lindex $s 2] + $dy}]}] \
+        pad [list [expr {$gx + $dx}] [expr {$gy + $dy}]] \
+        left [expr {$dx + $fx1}] right [expr {$dx + $fx2}] top [expr {$dy + $fy2}] \
+        box [list [expr {$dx + $ex1}] [expr {$dy + $ey1}] [expr {$dx + $ex2}] [expr {$dy + $ey2}]]]
+    draw_rect metal1 [expr {$dx + $fx1}] [expr {$ring - 0.115}] [expr {$dx + $fx2}] [expr {$ring + 0.115}]
+    gate_bar $inst
+}
+
+proc get {inst key} {
+    global devices
+    return [dict get $devices $inst $key]
+}
+
+proc bounds {boxes} {
+    return [list [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]] [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] \
+        [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]] [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]]
+}
+
+proc row_box {kind} {
+    global devices
+    set boxes {}
+    dict for {inst d} $devices {
+        if {[dict get $d kind] eq $kind} { lappend boxes [dict get $d box] }
+    }
+    return [bounds $boxes]
+}
+
+# m1 bar over the gate pad, grown away from the strips
+proc gate_bar {inst} {
+    global devices
+    lassign [get $inst pad] x y
+    if {[get $inst kind] eq "p"} {
+        set y1 [expr {$y - 0.145}]
+        set y2 [expr {$y + 0.115}]
+    } else {
+        set y1 [expr {$y - 0.115}]
+        set y2 [expr {$y + 0.145}]
+    }
+    draw_rect metal1 [expr {$x - 0.23}] $y1 [expr {$x + 0.23}] $y2
+    dict set devices $inst gate [list [expr {$x - 0.23}] $y1 [expr {$x + 0.23}] $y2]
+}
+
+# source strip, or both for a capacitor, to the ring line
+proc tie {inst {which {0}}} {
+    foreach index $which {
+        lassign [lindex [get $inst strips] $index] x low high
+        set end [expr {[get $inst kind] eq "p" ? $high : $low}]
+        draw_rect metal1 [expr {$x - 0.115}] $end [expr {$x + 0.115}] [get $inst ring]
+    }
+}
+
+# REACHES INTO THE GAPS
+# Each returns the y range it ends on, for the vertical drawn in the gap.
+proc reach_gate {inst x} {
+    lassign [get $inst gate] x1 y1 x2 y2
+    draw_rect metal1 [expr {min($x, $x1)}] $y1 [expr {max($x, $x2)}] $y2
+    return [list $y1 $y2]
+}
+
+# m1 from the channel end of the drain, the right strip
+proc reach_strip {inst x} {
+    lassign [lindex [get $inst strips] 1] sx low high
+    if {[get $inst kind] eq "p"} { set y1 $low } else { set y1 [expr {$high - 0.26}] }
+    set y2 [expr {$y1 + 0.26}]
+    draw_rect metal1 [expr {$sx - 0.115}] $y1 [expr {$x + 0.13}] $y2
+    return [list $y1 $y2]
+}
+
+proc vertical {layer x ranges} {
+    set ys [concat {*}$ranges]
+    draw_rect $layer [expr {$x - 0.13}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.13}] [tcl::mathfunc::max {*}$ys]
+}
+
+proc middle {range} { return [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}] }
+
+# WIRES
+# 0.26 um segments through x y pairs
+proc route {layer points} {
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        draw_rect $layer [expr {min($x1, $x2) - 0.13}] [expr {min($y1, $y2) - 0.13}] \
+            [expr {max($x1, $x2) + 0.13}] [expr {max($y1, $y2) + 0.13}]
+    }
+}
+
+proc via {x y} { draw_via via1 $x $y 0.26 0.32 }
+
+# via1 on a gate bar's centre
+proc via_gate {inst} {
+    lassign [get $inst gate] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2}]
+    set y [expr {($y1 + $y2) / 2}]
+    draw_via via1 $x $y 0.32 0.26
+    return [list $x $y]
+}
+
+# via1 on the drain's far end from the channel
+proc via_drain {inst} {
+    lassign [lindex [get $inst strips] 1] x low high
+    set y [expr {[get $inst kind] eq "p" ? $high - 0.16 : $low + 0.16}]
+    via $x $y
+    return [list $x $y]
+}
+
+# m1 up to an m3 pad on the top edge, its via2 clear of the label
+proc supply_pad {name x y top} {
+    global pad
+    set up [expr {$top - $pad + 0.3}]
+    draw_via via1 $x $y 0.26 0.32
+    draw_rect metal2 [expr {$x - 0.15}] [expr {min($y, $up) - 0.23}] [expr {$x + 0.15}] [expr {max($y, $up) + 0.23}]
+    draw_via metal2 $x $up 0.46 0.46
+    draw_via via2 $x $up 0.28 0.28
+    draw_rect metal3 [expr {$x - $pad / 2}] [expr {$top - $pad}] [expr {$x + $pad / 2}] $top
+    label_port $name metal3 $x [expr {$top - $pad / 2}]
+}
+
+# FLOORPLAN
+# One isolated p-well holds the divider's array at the bottom, XNF, XCF and XNH
+# above it and the other NMOS under their PMOS. The PMOS row on vddh runs along the
+# top edge. The divider's taps leave the array's top edge in chain order, a on the
+# left, tap in the middle and h on the right, so the first stage sits at the left.
+
+load uvlo -silent
+
+# DIVIDER
+# Each resistor is one snake, because ngspice can settle a node joined only by poly
+# resistors at hundreds of volts. The three share finger length and pitch in one row,
+# in chain order, between two straight dummy fingers tied to the ring at both heads,
+# so LVS drops them. The cells are flipped to bring the heads to the top edge.
+# A snake extracts 1.2 um plus 0.13 um a bend longer than its fingers, so no common
+# finger length gives all three their schematic l: 29.59 um gives 892.67, 357.71 and
+# 60.51 um, within LVS's 1% of 900, 360 and 60.
+set parts {dummy_left 1 XRT 30 XRB 12 XRH 2 dummy_right 1}
+set cells {}
+foreach {inst fingers} $parts {
+    if {![dict exists $cells $fingers]} { dict set cells $fingers [generate_resistor $fingers $finger] }
+}
+lassign [dict get $cells 2] celldef heads
+set finger_pitch [expr {abs([lindex $heads 1 0] - [lindex $heads 0 0])}]
+
+# offsets of the flipped cells, strip 0 at x = 0 and the heads' top at y = 0
+set start 0
+set offsets {}
+set boxes {}
+foreach {inst fingers} $parts {
+    lassign [dict get $cells $fingers] celldef heads poly
+    lassign $poly px1 py1 px2 py2
+    set dx [expr {$start * $finger_pitch - ($px1 + $px2) / 2 + ($fingers - 1) * $finger_pitch / 2}]
+    set dy [tcl::mathfunc::min {*}[lmap h $heads {lindex $h 1}]]
+    lappend offsets $dx $dy
+    lappend boxes [list [expr {$px1 + $dx}] [expr {$dy - $py2}] [expr {$px2 + $dx}] [expr {$dy - $py1}]]
+    incr start $fingers
+}
+lassign [bounds $boxes] bx1 by1 bx2 by2
+
+# ring diffusion 0.48 um off the poly, as the generator keeps it
+set diffusion [expr {[dict get $sky130::ruleset contact_size] + 2 * [dict get $sky130::ruleset diff_surround]}]
+set clearance [expr {0.48 + $diffusion / 2}]
+set surround 0.33
+set ring_width [expr {$bx2 - $bx1 + 2 * $clearance}]
+set ring_height [expr {$by2 - $by1 + 2 * $clearance}]
+set reach [expr {$diffusion / 2 + $surround}]
+set ax [on_grid [expr {0.4 + $margin + $reach + $clearance - $bx1}]]
+set ay [on_grid [expr {0.4 + $margin + $reach + $clearance - $by1}]]
+set ring_left [expr {$ax + $bx1 - $clearance}]
+set ring_right [expr {$ax + $bx2 + $clearance}]
+set ring_top [expr {$ay + $by2 + $clearance}]
+set array_box [list [expr {$ring_left - $reach}] [expr {$ay + $by1 - $clearance - $reach}] \
+    [expr {$ring_right + $reach}] [expr {$ring_top + $reach}]]
+set strips {}
+for {set index 0} {$index < $start} {incr index} { lappend strips [expr {$ax + $index * $finger_pitch}] }
+
+draw_ring uvlo_ring $ring_width $ring_height $surround
+load uvlo -silent
+box 0um 0um 0um 0um
+getcell uvlo_ring child 0 0 parent [on_grid [expr {($ring_left + $ring_right) / 2}]]um \
+    [on_grid [expr {$ring_top - $ring_height / 2}]]um
+identify XRING
+select clear
+
+# cells, and m1 on the snakes' heads
+set ends {}
+foreach {inst fingers} $parts {dx dy} $offsets {
+    lassign [dict get $cells $fingers] celldef heads
+    set x [on_grid [expr {$ax + $dx}]]
+    set y [on_grid [expr {$ay + $dy}]]
+    box 0um 0um 0um 0um
+    getcell $celldef v child 0 0 parent ${x}um ${y}um
+    identify $inst
+    select clear
+    foreach h $heads {
+        lassign $h x1 y1 x2 y2
+        set end [list [expr {$x1 + $x}] [expr {$y - $y2}] [expr {$x2 + $x}] [expr {$y - $y1}]]
+        if {$fingers > 1} { contact_head $end }
+        lappend ends $end
+    }
+}
+
+# Flatten the resistors into the top cell, because Magic's hierarchical GDS leaves
+# notches in the poly implant where two of them meet.
+foreach {inst fingers} $parts { flatten -doinplace $inst }
+
+set top_high [tcl::mathfunc::max {*}[lmap h $ends {lindex $h 3}]]
+set bottom_low [tcl::mathfunc::min {*}[lmap h $ends {lindex $h 1}]]
+
+proc strip_x {index} { global strips; return [lindex $strips $index] }
+
+# m1 across the heads of two neighbouring strips
+proc link {index} {
+    global top_high
+    draw_rect metal1 [expr {[strip_x $index] - 0.125}] [expr {$top_high - 0.33}] \
+        [expr {[strip_x [expr {$index + 1}]] + 0.125}] [expr {$top_high - 0.03}]
+}
+
+# tap, h, and XRH's lower end through the right dummy to the ring
+link 30
+link 42
+link 44
+foreach x [list $ring_left $ring_right] index {0 45} {
+    foreach y [list [expr {$top_high - 0.18}] [expr {$bottom_low + 0.18}]] {
+        draw_rect metal1 [expr {min($x, [strip_x $index]) - 0.115}] [expr {$y - 0.15}] \
+            [expr {max($x, [strip_x $index]) + 0.115}] [expr {$y + 0.15}]
+    }
+}
+
+# taps on the top edge
+set head [expr {$top_high - 0.19}]
+set a_x [strip_x 1]
+set tap_x [expr {([strip_x 30] + [strip_x 31]) / 2}]
+set h_x [expr {([strip_x 42] + [strip_x 43]) / 2}]
+set track [expr {$top_high + 0.3}]   ;# tap's m1 track above the heads
+
+# DEVICE ROWS
+# stage columns from the left edge, PMOS and NMOS widths and lengths
+set columns {
+    XPD {} 2 2 {} {}
+    XPL XNS 0.5 2 2 1
+    XPA XNA 0.42 1 1 0.5
+    XPB XNB 1 0.5 0.42 0.5
+    XPF XCE 2 0.5 1.5 1.5
+    XPC XNC 1 0.5 0.42 0.5
+    XPO XNO 2 0.5 1 0.5
+}
+set t [lindex [generate p pfet_g5v0d10v5 2 2 1] 1]
+set x [expr {[lindex [dict get $t fixed] 0] - [lindex [dict get $t extent] 0]}]   ;# XPD's well on the left edge
+set gaps {}
+foreach {p n pw pl nw nl} $columns {
+    set width [lindex [ring_size p pfet_g5v0d10v5 $pw $pl] 0]
+    if {$n ne ""} { set width [expr {max($width, [lindex [ring_size n nfet_g5v0d10v5 $nw $nl] 0])}] }
+    lappend centres [expr {$x + $width / 2}]
+    set x [expr {$x + $width + $gap}]
+    lappend gaps [expr {$x - $gap / 2}]
+}
+proc gap {index} { global gaps; return [lindex $gaps [expr {$index - 1}]] }
+
+proc drain_offset {w l} {
+    return [lindex [dict get [lindex [generate n nfet_g5v0d10v5 $w $l 1] 1] strips] 1 0]
+}
+
+# FILTER ROW
+# XNF's gate pad lies under the d2 gap, XCF right of the tap wire that rises to XCT,
+# XNH's drain over h's link.
+set n2 [expr {$ring_top + $gap}]
+place XNF n nfet_g5v0d10v5 0.42 20 [gap 4] $n2
+set width [lindex [ring_size n nfet_g5v0d10v5 5 5] 0]
+place XCF n nfet_g5v0d10v5 5 5 [expr {$tap_x + $gap + $width / 2}] $n2
+place XNH n nfet_g5v0d10v5 1 0.5 [expr {$h_x - [drain_offset 1 0.5]}] $n2
+
+# NMOS ROW
+set n1 [expr {[get XNF top] + $gap}]
+foreach {p n pw pl nw nl} $columns centre $centres {
+    if {$n ne ""} { place $n n nfet_g5v0d10v5 $nw $nl $centre $n1 }
+}
+
+# PMOS ROW
+# The deep n-well ends between the bottom ring and the p+ of the deepest PMOS,
+# because p+ must not straddle it.
+set depth 0
+foreach {p n pw pl nw nl} $columns {
+    set t [lindex [generate p pfet_g5v0d10v5 $pw $pl 1] 1]
+    set depth [expr {max($depth, [dict get $t ring] - [lindex [dict get $t extent] 1])}]
+}
+set ntop [lindex [bounds [list [row_box n] $array_box]] 3]
+set pring [on_grid [expr {$ntop + $margin + $depth - $overlap}]]
+foreach {p n pw pl nw nl} $columns centre $centres {
+    place $p p pfet_g5v0d10v5 $pw $pl $centre $pring
+}
+place XCT p pfet_g5v0d10v5 2 2 $tap_x $pring
+
+# WELLS
+lassign [row_box p] px1 py1 px2 py2
+set deep [isolated_well [bounds [list [row_box n] $array_box]] $margin [expr {$py1 + 1.0}]]
+set right [expr {[lindex $deep 2] + 0.4}]
+set top $py2
+draw_rect nwell 0 $py1 $right $top
+
+# RAILS
+# The NMOS row's ring line joins the filter row's in m2, because XNF's gate contact
+# runs in m1 along its whole length.
+set stitch [expr {[gap 1] + 0.5}]
+draw_rect metal1 [get XNF left] [expr {$n2 - 0.115}] [expr {$ring_right + 0.115}] [expr {$n2 + 0.115}]
+draw_rect metal1 [expr {$ring_right - 0.115}] [expr {$ring_top - 0.1}] [expr {$ring_right + 0.115}] $n2
+draw_rect metal1 [expr {$stitch - 0.13}] [expr {$n1 - 0.115}] [get XNO right] [expr {$n1 + 0.115}]
+via $stitch $n1
+via $stitch $n2
+route metal2 [list $stitch $n2 $stitch $n1]
+set vddh_x [expr {$ring_right - $pitch}]
+draw_rect metal1 [get XPD left] [expr {$pring - 0.115}] [expr {$vddh_x + 0.5}] [expr {$pring + 0.115}]
+
+foreach inst {XPD XPL XPA XPB XPF XPC XPO XNS XNA XNB XNC XNO XNF XNH} { tie $inst }
+foreach inst {XCT XCE XCF} { tie $inst {0 1} }
+
+# STAGES
+# Each stage's output runs down the gap after its column in m1, where the drains
+# and the next stage's gate bars reach it.
+
+# a
+set x [gap 1]
+set a_range [reach_gate XPD $x]
+vertical metal1 $x [list [reach_strip XPD $x] $a_range [reach_gate XPL $x]]
+set a_y [middle $a_range]
+via $a_x $head
+via $x $a_y
+route metal2 [list $a_x $head $x $head $x $a_y]
+
+# d
+set x [gap 2]
+vertical metal1 $x [list [reach_strip XNS $x] [reach_strip XPL $x] [reach_gate XNA $x] [reach_gate XPA $x]]
+
+# e, XCE's gate in m2
+set x [gap 3]
+vertical metal1 $x [list [reach_strip XNA $x] [reach_strip XPA $x] [reach_gate XNB $x] [reach_gate XPB $x]]
+lassign [via_gate XCE] cx cy
+via $x $cy
+route metal2 [list $x $cy $cx $cy]
+
+# d2, XNF's gate from below
+set x [gap 4]
+set d2_range [reach_strip XNB $x]
+vertical metal1 $x [list $d2_range [reach_strip XPB $x] [reach_gate XPF $x]]
+via $x [middle $d2_range]
+route metal2 [list {*}[via_gate XNF] $x [middle $d2_range]]
+
+# f, from XNF's drain up to XCF's gate and left under the NMOS row
+set x [gap 5]
+set f_range [reach_gate XNC $x]
+vertical metal1 $x [list [reach_strip XPF $x] $f_range [reach_gate XPC $x]]
+lassign [via_drain XNF] dx dy
+set turn [expr {([get XNF top] + $n1) / 2}]
+set f_y [middle [reach_gate XCF $dx]]
+via $dx $f_y
+via $x [middle $f_range]
+route metal2 [list $dx $dy $dx $f_y]
+route metal2 [list $dx $turn $x $turn $x [middle $f_range]]
+
+# uv, to XNH's gate over the top of XCF
+set x [gap 6]
+vertical metal1 $x [list [reach_strip XNC $x] [reach_strip XPC $x] [reach_gate XNO $x] [reach_gate XPO $x]]
+set uv_y [expr {([get XCF top] + [lindex [get XCT gate] 1]) / 2}]
+set over [expr {[gap 7] + 0.6}]
+set down [expr {([get XCF right] + [get XNH left]) / 2}]
+via $x $uv_y
+via $over $uv_y
+route metal2 [list $x $uv_y $over $uv_y]
+route metal1 [list $over $uv_y $down $uv_y $down [middle [reach_gate XNH $down]]]
+
+# ok
+set x [gap 7]
+set ok_range [reach_strip XPO $x]
+vertical metal1 $x [list [reach_strip XNO $x] $ok_range]
+via $x [middle $ok_range]
+draw_rect metal2 [expr {$x - 0.13}] [middle $ok_range] [expr {$x + 0.13}] $top
+draw_rect metal2 [expr {$x - $pad / 2}] [expr {$top - $pad}] [expr {$x + $pad / 2}] $top
+set ok_x $x
+
+# DIVIDER TAPS
+# tap left along the track to XNS and straight up to XCT, h up to XNH
+draw_rect metal1 [expr {$tap_x - 0.13}] [expr {$top_high - 0.33}] [expr {$tap_x + 0.13}] [expr {$track + 0.13}]
+lassign [get XNS pad] sx
+route metal1 [list $sx $track $tap_x $track]
+draw_via via1 $sx $track 0.32 0.26
+draw_via via1 $tap_x $track 0.32 0.26
+route metal2 [list $sx $track {*}[via_gate XNS]]
+route metal2 [list $tap_x $track {*}[via_gate XCT]]
+
+via $h_x $head
+route metal2 [list $h_x $head {*}[via_drain XNH]]
+
+# PORTS
+# top edge: ok in m2 like the driver's ok input, the supplies in m3
+label_port ok metal2 $ok_x [expr {$top - $pad / 2}]
+supply_pad vddh $vddh_x $pring $top
+supply_pad vssh $ring_right $n2 $top
+
+puts "uvlo size [on_grid $right] x [on_grid $top] um"
+
+select top cell
+writeall force uvlo
+gds write uvlo.gds
+quit -noprompt
