@@ -25,7 +25,7 @@ CROSSINGS := sf_weak_cold,sf_weak_hot,sf_strong_cold,sf_strong_hot,fs_weak_cold,
 VIEW_FLAG = $(if $(filter schematic,$(VIEW)),--schematic)
 
 corners: $(LAYOUTS)
-	signoff sim runs/crossings.toml delay short_pulse supply_step powerup function bias_open glitch brownout \
+	signoff sim runs/crossings.toml delay short_pulse supply_step powerup function bias_open glitch brownout uvlo \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/corners-$(VIEW) $(VIEW_FLAG)
 
 mismatch: $(LAYOUTS)

@@ -466,7 +466,7 @@ def bounded(value, limit, unit):
 def description():
     return """# bondpadgatedriver
 
-bondpadgatedriver is a SKY130 hard macro that level-shifts the 1.8 V PWM of a boost converter and drives the gate of its off-chip switch to VDDH (5 V). The level shift is pulse-triggered. Each input edge becomes a set or reset pulse that flips a cross-coupled 5 V PMOS latch, and weak pull-downs driven by the input's static level set the latch at power-up and hold its low node. A down-shifter reads the latch back, and each pulse lasts until the latch reads the input's state, so a pulse cut short, a late VDDL or a brown-out does not leave the latch in the wrong state. A tapered inverter driver follows the latch. The falling edge of the input passes through a current-starved stage whose 3-bit trim, chosen once in production, cancels the skew between the rising and the falling delay.
+bondpadgatedriver is a SKY130 hard macro that level-shifts the 1.8 V PWM of a boost converter and drives the gate of its off-chip switch to VDDH (5 V). The level shift is pulse-triggered. Each input edge becomes a set or reset pulse that flips a cross-coupled 5 V PMOS latch, and weak pull-downs driven by the input's static level set the latch at power-up and hold its low node. A down-shifter reads the latch back, and each pulse lasts until the latch reads the input's state, so a pulse cut short, a late VDDL or a brown-out does not leave the latch in the wrong state. A tapered inverter driver follows the latch, and an undervoltage lockout holds the gate low while VDDH is too low to drive the switch. The falling edge of the input passes through a current-starved stage whose 3-bit trim, chosen once in production, cancels the skew between the rising and the falling delay.
 
 The core (trim_delay, edge_detector and level_shifter), the driver, the lockout and the top cell that joins them are drawn in Magic and extracted. Every figure below names its source: "extracted macro" is an ngspice simulation of the top cell extracted flat, with the wiring between core and driver, "extracted core", "extracted driver" and "extracted lockout" are simulations of one block's extraction, and "model" is the Verilog-A model."""
 
@@ -749,7 +749,7 @@ def uvlo_section(corners, lockout, mismatch, bounce):
     steady, ramp, pattern = (bounce[name][UVLO_BOUNCE_CORNER] for name in UVLO_BOUNCE_ROWS)
     return f"""## Undervoltage lockout
 
-The lockout senses VDDH against VSSH and holds the gate low through the driver's first stage while VDDH is below the assert. Above the release the gate follows the latch again. The assert is filtered and the release is not, so a short dip of VDDH leaves the gate switching. The figures are those of the last `signoff run` on the extracted macro.
+The lockout compares the 5 V NMOS threshold with the tap of a 9 Mohm poly divider under a PMOS diode, so its assert follows the devices' threshold with no reference. Below the assert it holds the gate low through the driver's first stage, a NAND of the latch node and the lockout's output, while the latch keeps following the input. Above the release the gate takes the latch's state again. Shorting the divider's bottom segment while locked out gives the hysteresis. The assert waits for the comparator's slow pull-up and for a filter stage, and the release does not, so a dip of VDDH shorter than the longest ignored dip leaves the gate switching. The figures are those of the last `signoff run`, the thresholds on the extracted macro, and the longest ignored dip (from the corner's VDDH to 2.5 V) and the current on the extracted lockout alone.
 
 {table(["Corner", "Assert", "Release", "Hysteresis", "Longest ignored dip", "Current at 5.5 V"], by_corner(corners, columns, cell))}
 
@@ -759,15 +759,15 @@ The mismatch rows give the least and greatest over the samples at each slow corn
 
 At {UVLO_BOUNCE_CORNER} with 2 nH on every supply pin and on the gate, the gate made {counted(steady, "edge")} with the input high and VDDH steady at 4.5 V, {counted(ramp, "edge")} on a ramp of VDDH from 2.5 V through the release, and missed {counted(pattern, "input edge")} of the PWM test pattern.
 
-{figure_link("uvlo", "gate against a slow VDDH sweep at each corner", "uvlo_plot")} Extracted macro, input high."""
+{figure_link("uvlo", "gate against a slow VDDH sweep at each corner", "uvlo_plot")} Extracted macro, input high. The plot's runs take the kit's process corners with typical resistors and capacitors, so its thresholds differ from the table's by up to 0.04 V."""
 
 
 def layout_section(area):
     return f"""## Layout
 
-The core, the driver and the top cell are each drawn by one Magic Tcl script from the kit's device generators. The set and reset paths are mirrored about the latch's axis, and the output pair is drawn in finger groups with its gate bus fed from both ends. The 5 V NMOS of both blocks sit in isolated p-wells on vssh inside deep n-well, so vssh and vssl stay separate nets. The macro covers {plain(round(area))} um2 (`signoff run signoff/macro.toml`).
+The core, the driver, the lockout and the top cell are each drawn by one Magic Tcl script from the kit's device generators. The set and reset paths are mirrored about the latch's axis, and the output pair is drawn in finger groups with its gate bus fed from both ends. The lockout's divider is three snake resistors of 2 kohm/sq poly side by side, with a dummy finger at each end. The 5 V NMOS of every block sit in isolated p-wells on vssh inside deep n-well, so vssh and vssl stay separate nets. The macro covers {plain(round(area))} um2 (`signoff run signoff/macro.toml`).
 
-{figure_link("layout", "layout of the whole macro, core and driver marked", "doc/plots/layout.png")}"""
+{figure_link("layout", "layout of the whole macro, core, driver and lockout marked", "doc/plots/layout.png")}"""
 
 
 # BUILD

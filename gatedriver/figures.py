@@ -355,6 +355,9 @@ def uvlo_figures(trace, start=UVLO_SWEEP_S):
     }
 
 
+RELEASE_LEAD_S = 5e-9  # the supply dips while the gate is still on its way up
+
+
 def gate_edges(t, gate, level, edge="either"):
     return len(waveform.crossings(t, gate, level, edge))
 
@@ -369,7 +372,7 @@ def uvlo_bounce_figures(trace, vddh=4.5):
         "steady_edges": gate_edges(t, signal(trace, "v(caps)"), vddh / 2),
         "ramp_edges": gate_edges(t, ramp, vddh / 2),
         "ramp_rising": gate_edges(t, ramp, vddh / 2, "rise"),
-        "ramp_span_min_v": waveform.extreme(t, span, "min", start=waveform.crossing(t, ramp, vddh / 2, "rise")),
+        "ramp_span_min_v": waveform.extreme(t, span, "min", start=waveform.crossing(t, ramp, vddh / 2, "rise") - RELEASE_LEAD_S),
         "pattern_errors": function_figures(pattern)["errors"],
     }
 

@@ -102,6 +102,56 @@ proc generate {kind type w l nf} {
     return [dict get $generated $key]
 }
 
+# PLACED DEVICES
+# Width and height of a generated device between its guard-ring lines
+proc ring_size {kind type w l nf} {
+    lassign [dict get [lindex [generate $kind $type $w $l $nf] 1] fixed] x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# Places a device centred on x with its guard-ring line at y = ring, and keeps its
+# terminals, gate pads and outline in cell coordinates under its instance name.
+proc place_device {inst kind type w l nf x ring} {
+    global devices
+    lassign [generate $kind $type $w $l $nf] celldef t
+    set dx [on_grid $x]
+    set dy [on_grid [expr {$ring - [dict get $t ring]}]]
+    box 0um 0um 0um 0um
+    getcell $celldef child 0 0 parent ${dx}um ${dy}um
+    identify $inst
+    select clear
+    lassign [dict get $t fixed] fx1 fy1 fx2 fy2
+    lassign [dict get $t extent] ex1 ey1 ex2 ey2
+    dict set devices $inst [dict create kind $kind ring $ring \
+        strips [lmap s [dict get $t strips] {list [expr {[lindex $s 0] + $dx}] \
+            [expr {[lindex $s 1] + $dy}] [expr {[lindex $s 2] + $dy}]}] \
+        gates [lmap g [dict get $t gates] {list [expr {[lindex $g 0] + $dx}] [expr {[lindex $g 1] + $dy}]}] \
+        left [expr {$dx + $fx1}] right [expr {$dx + $fx2}] top [expr {$dy + $fy2}] \
+        box [list [expr {$dx + $ex1}] [expr {$dy + $ey1}] [expr {$dx + $ex2}] [expr {$dy + $ey2}]]]
+    # abutted rings join through their m1
+    draw_rect metal1 [expr {$dx + $fx1}] [expr {$ring - 0.115}] [expr {$dx + $fx2}] [expr {$ring + 0.115}]
+}
+
+proc get {inst key} {
+    global devices
+    return [dict get $devices $inst $key]
+}
+
+proc bounds {boxes} {
+    return [list [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]] [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] \
+        [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]] [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]]
+}
+
+# Bounding box of the placed devices of one kind
+proc devices_box {kind} {
+    global devices
+    set boxes {}
+    dict for {inst d} $devices {
+        if {[dict get $d kind] eq $kind} { lappend boxes [dict get $d box] }
+    }
+    return [bounds $boxes]
+}
+
 # ISOLATED P-WELL
 # Deep n-well under an NMOS row's box, ringed by n-well that runs up into the PMOS
 # row's well on vddh. Returns the deep n-well's box.

@@ -14,51 +14,6 @@ set devices {}
 set mirrored {XDP XDN XDPL XDNL}   ;# drain on the left strip
 set stacked {XN1 XDN}              ;# source on the node between the pair, off the rail
 
-# Width and height of a device between its guard-ring lines.
-proc ring_size {kind type w nf} {
-    lassign [dict get [lindex [generate $kind $type $w 0.5 $nf] 1] fixed] x1 y1 x2 y2
-    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
-
-# Places a device centred on x with its guard-ring line at y = ring, and keeps its
-# terminals in cell coordinates.
-proc place {inst kind type w nf x ring} {
-    global devices
-    lassign [generate $kind $type $w 0.5 $nf] celldef t
-    set dx [on_grid $x]
-    set dy [on_grid [expr {$ring - [dict get $t ring]}]]
-    box 0um 0um 0um 0um
-    getcell $celldef child 0 0 parent ${dx}um ${dy}um
-    identify $inst
-    select clear
-    lassign [dict get $t fixed] fx1 fy1 fx2 fy2
-    lassign [dict get $t extent] ex1 ey1 ex2 ey2
-    dict set devices $inst [dict create kind $kind ring $ring \
-        strips [lmap s [dict get $t strips] {list [expr {[lindex $s 0] + $dx}] \
-            [expr {[lindex $s 1] + $dy}] [expr {[lindex $s 2] + $dy}]}] \
-        gates [lmap g [dict get $t gates] {list [expr {[lindex $g 0] + $dx}] [expr {[lindex $g 1] + $dy}]}] \
-        left [expr {$dx + $fx1}] right [expr {$dx + $fx2}] \
-        box [list [expr {$dx + $ex1}] [expr {$dy + $ey1}] [expr {$dx + $ex2}] [expr {$dy + $ey2}]]]
-    # abutted rings join through their m1
-    draw_rect metal1 [expr {$dx + $fx1}] [expr {$ring - 0.115}] [expr {$dx + $fx2}] [expr {$ring + 0.115}]
-}
-
-proc get {inst key} {
-    global devices
-    return [dict get $devices $inst $key]
-}
-
-# Bounding box of the placed devices of one kind.
-proc row_box {kind} {
-    global devices
-    set boxes {}
-    dict for {inst d} $devices {
-        if {[dict get $d kind] eq $kind} { lappend boxes [dict get $d box] }
-    }
-    return [list [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]] [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] \
-        [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]] [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]]
-}
-
 # STRIPES
 # Each strip gets an m1 cover and a via1 column under an m2 stripe, at the ring end
 # for sources and at the gate end for drains. The columns run half the strip in
@@ -248,12 +203,12 @@ set t [lindex [generate n nfet_g5v0d10v5 $nw 0.5 $nf] 1]
 set reach [expr {[lindex [dict get $t fixed] 0] - [lindex [dict get $t extent] 0]}]
 set x0 [expr {$keepout + $margin + $reach}]
 set nring [expr {0.4 + $margin + $reach}]
-set ntop [expr {$nring + [lindex [ring_size n nfet_g5v0d10v5 $nw $nf] 1]}]
+set ntop [expr {$nring + [lindex [ring_size n nfet_g5v0d10v5 $nw 0.5 $nf] 1]}]
 set x $x0
 foreach {p n w1 f1 w2 f2} $stages {
-    lassign [ring_size n nfet_g5v0d10v5 $w2 $f2] width height
-    place $n n nfet_g5v0d10v5 $w2 $f2 [expr {$x + $width / 2}] [expr {max($nring, $ntop - $height)}]
-    set x [expr {$x + max($width, [lindex [ring_size p pfet_g5v0d10v5 $w1 $f1] 0]) + $gap}]
+    lassign [ring_size n nfet_g5v0d10v5 $w2 0.5 $f2] width height
+    place_device $n n nfet_g5v0d10v5 $w2 0.5 $f2 [expr {$x + $width / 2}] [expr {max($nring, $ntop - $height)}]
+    set x [expr {$x + max($width, [lindex [ring_size p pfet_g5v0d10v5 $w1 0.5 $f1] 0]) + $gap}]
 }
 
 # PMOS ROW
@@ -264,23 +219,23 @@ foreach {w f} [concat {*}[lmap {p n w1 f1 w2 f2} $stages {list $w1 $f1}] $pw $pf
     set t [lindex [generate p pfet_g5v0d10v5 $w 0.5 $f] 1]
     set depth [expr {max($depth, [dict get $t ring] - [lindex [dict get $t extent] 1])}]
 }
-set pring [on_grid [expr {[lindex [row_box n] 3] + $margin + $depth - $overlap}]]
-set pbottom [expr {$pring - [lindex [ring_size p pfet_g5v0d10v5 $pw $pf] 1]}]
+set pring [on_grid [expr {[lindex [devices_box n] 3] + $margin + $depth - $overlap}]]
+set pbottom [expr {$pring - [lindex [ring_size p pfet_g5v0d10v5 $pw 0.5 $pf] 1]}]
 set lines [dict create p $pring n $nring]
 set x $x0
 foreach {p n w1 f1 w2 f2} $stages {
-    lassign [ring_size p pfet_g5v0d10v5 $w1 $f1] width height
-    place $p p pfet_g5v0d10v5 $w1 $f1 [expr {$x + $width / 2}] [expr {min($pring, $pbottom + $height)}]
-    set x [expr {$x + max($width, [lindex [ring_size n nfet_g5v0d10v5 $w2 $f2] 0]) + $gap}]
+    lassign [ring_size p pfet_g5v0d10v5 $w1 0.5 $f1] width height
+    place_device $p p pfet_g5v0d10v5 $w1 0.5 $f1 [expr {$x + $width / 2}] [expr {min($pring, $pbottom + $height)}]
+    set x [expr {$x + max($width, [lindex [ring_size n nfet_g5v0d10v5 $w2 0.5 $f2] 0]) + $gap}]
 }
 
 # OUTPUT STAGE
 # XN4 and XP4 in finger groups, each NMOS group centred under a PMOS group.
-set pitch [lindex [ring_size p pfet_g5v0d10v5 $pw $pf] 0]
+set pitch [lindex [ring_size p pfet_g5v0d10v5 $pw 0.5 $pf] 0]
 foreach group $groups {
     set centre [expr {$x + $pitch / 2}]
-    place XP4$group p pfet_g5v0d10v5 $pw $pf $centre $pring
-    place XN4$group n nfet_g5v0d10v5 $nw $nf $centre $nring
+    place_device XP4$group p pfet_g5v0d10v5 $pw 0.5 $pf $centre $pring
+    place_device XN4$group n nfet_g5v0d10v5 $nw 0.5 $nf $centre $nring
     set x [expr {$x + $pitch}]
 }
 
@@ -294,9 +249,9 @@ dict for {inst d} $devices {
 }
 
 # WELLS
-lassign [row_box p] px1 py1 px2 py2
+lassign [devices_box p] px1 py1 px2 py2
 set top $py2
-set deep [isolated_well [row_box n] $margin [expr {$py1 + 1.0}]]
+set deep [isolated_well [devices_box n] $margin [expr {$py1 + 1.0}]]
 draw_rect nwell [expr {min($px1, [lindex $deep 0] - 0.4)}] $py1 [expr {max($px2, [lindex $deep 2] + 0.4)}] $py2
 set right [expr {[lindex $deep 2] + $keepout}]
 

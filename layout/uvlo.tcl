@@ -58,58 +58,16 @@ proc contact_head {head} {
 
 # DEVICES
 
-# width and height between the guard-ring lines
-proc ring_size {kind type w l} {
-    lassign [dict get [lindex [generate $kind $type $w $l 1] 1] fixed] x1 y1 x2 y2
-    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
-
-# one finger centred on x, guard-ring line at y = ring, terminals in cell coordinates
+# one finger with its gate bar
 proc place {inst kind type w l x ring} {
-    global devices
-    lassign [generate $kind $type $w $l 1] celldef t
-    set dx [on_grid $x]
-    set dy [on_grid [expr {$ring - [dict get $t ring]}]]
-    box 0um 0um 0um 0um
-    getcell $celldef child 0 0 parent ${dx}um ${dy}um
-    identify $inst
-    select clear
-    lassign [dict get $t fixed] fx1 fy1 fx2 fy2
-    lassign [dict get $t extent] ex1 ey1 ex2 ey2
-    lassign [lindex [dict get $t gates] 0] gx gy
-    dict set devices $inst [dict create kind $kind ring $ring \
-        strips [lmap s [dict get $t strips] {list [expr {[lindex $s 0] + $dx}] \
-            [expr {[lindex $s 1] + $dy}] [expr {[lindex $s 2] + $dy}]}] \
-        pad [list [expr {$gx + $dx}] [expr {$gy + $dy}]] \
-        left [expr {$dx + $fx1}] right [expr {$dx + $fx2}] top [expr {$dy + $fy2}] \
-        box [list [expr {$dx + $ex1}] [expr {$dy + $ey1}] [expr {$dx + $ex2}] [expr {$dy + $ey2}]]]
-    draw_rect metal1 [expr {$dx + $fx1}] [expr {$ring - 0.115}] [expr {$dx + $fx2}] [expr {$ring + 0.115}]
+    place_device $inst $kind $type $w $l 1 $x $ring
     gate_bar $inst
-}
-
-proc get {inst key} {
-    global devices
-    return [dict get $devices $inst $key]
-}
-
-proc bounds {boxes} {
-    return [list [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]] [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] \
-        [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]] [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]]
-}
-
-proc row_box {kind} {
-    global devices
-    set boxes {}
-    dict for {inst d} $devices {
-        if {[dict get $d kind] eq $kind} { lappend boxes [dict get $d box] }
-    }
-    return [bounds $boxes]
 }
 
 # m1 bar over the gate pad, grown away from the strips
 proc gate_bar {inst} {
     global devices
-    lassign [get $inst pad] x y
+    lassign [lindex [get $inst gates] 0] x y
     if {[get $inst kind] eq "p"} {
         set y1 [expr {$y - 0.145}]
         set y2 [expr {$y + 0.115}]
@@ -326,8 +284,8 @@ set t [lindex [generate p pfet_g5v0d10v5 2 2 1] 1]
 set x [expr {[lindex [dict get $t fixed] 0] - [lindex [dict get $t extent] 0]}]   ;# XPD's well on the left edge
 set gaps {}
 foreach {p n pw pl nw nl} $columns {
-    set width [lindex [ring_size p pfet_g5v0d10v5 $pw $pl] 0]
-    if {$n ne ""} { set width [expr {max($width, [lindex [ring_size n nfet_g5v0d10v5 $nw $nl] 0])}] }
+    set width [lindex [ring_size p pfet_g5v0d10v5 $pw $pl 1] 0]
+    if {$n ne ""} { set width [expr {max($width, [lindex [ring_size n nfet_g5v0d10v5 $nw $nl 1] 0])}] }
     lappend centres [expr {$x + $width / 2}]
     set x [expr {$x + $width + $gap}]
     lappend gaps [expr {$x - $gap / 2}]
@@ -343,7 +301,7 @@ proc drain_offset {w l} {
 # XNH's drain over h's link.
 set n2 [expr {$ring_top + $gap}]
 place XNF n nfet_g5v0d10v5 0.42 20 [gap 4] $n2
-set width [lindex [ring_size n nfet_g5v0d10v5 5 5] 0]
+set width [lindex [ring_size n nfet_g5v0d10v5 5 5 1] 0]
 place XCF n nfet_g5v0d10v5 5 5 [expr {$tap_x + $gap + $width / 2}] $n2
 place XNH n nfet_g5v0d10v5 1 0.5 [expr {$h_x - [drain_offset 1 0.5]}] $n2
 
@@ -361,7 +319,7 @@ foreach {p n pw pl nw nl} $columns {
     set t [lindex [generate p pfet_g5v0d10v5 $pw $pl 1] 1]
     set depth [expr {max($depth, [dict get $t ring] - [lindex [dict get $t extent] 1])}]
 }
-set ntop [lindex [bounds [list [row_box n] $array_box]] 3]
+set ntop [lindex [bounds [list [devices_box n] $array_box]] 3]
 set pring [on_grid [expr {$ntop + $margin + $depth - $overlap}]]
 foreach {p n pw pl nw nl} $columns centre $centres {
     place $p p pfet_g5v0d10v5 $pw $pl $centre $pring
@@ -369,8 +327,8 @@ foreach {p n pw pl nw nl} $columns centre $centres {
 place XCT p pfet_g5v0d10v5 2 2 $tap_x $pring
 
 # WELLS
-lassign [row_box p] px1 py1 px2 py2
-set deep [isolated_well [bounds [list [row_box n] $array_box]] $margin [expr {$py1 + 1.0}]]
+lassign [devices_box p] px1 py1 px2 py2
+set deep [isolated_well [bounds [list [devices_box n] $array_box]] $margin [expr {$py1 + 1.0}]]
 set right [expr {[lindex $deep 2] + 0.4}]
 set top $py2
 draw_rect nwell 0 $py1 $right $top
@@ -457,7 +415,7 @@ set ok_x $x
 # DIVIDER TAPS
 # tap left along the track to XNS and straight up to XCT, h up to XNH
 draw_rect metal1 [expr {$tap_x - 0.13}] [expr {$top_high - 0.33}] [expr {$tap_x + 0.13}] [expr {$track + 0.13}]
-lassign [get XNS pad] sx
+lassign [lindex [get XNS gates] 0] sx
 route metal1 [list $sx $track $tap_x $track]
 draw_via via1 $sx $track 0.32 0.26
 draw_via via1 $tap_x $track 0.32 0.26
