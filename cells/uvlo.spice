@@ -1,7 +1,9 @@
 .subckt uvlo ok vddh vssh
 
-* The assert is the NMOS threshold at the tap scaled up by the divider, plus the diode
-* on top, so it tracks the 5 V devices' threshold over the corners and needs no reference.
+* The assert is the sense NMOS's gate voltage at the tap scaled up by the divider, plus the
+* diode on top, so it needs no reference. The sense NMOS runs near the current density at
+* which its gate voltage does not move with temperature, which keeps the assert within
+* about 0.15 V from 0 to 85 C.
 * The divider's poly sits over the isolated p-well, so its substrate is vssh. Each resistor
 * is one snake device, because ngspice can take the kit's poly model to a false solution of
 * hundreds of volts on a node joined only by resistors.
@@ -9,15 +11,16 @@
 * DIVIDER
 XPD a a vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; mirror master for the comparator's load
 XCT vddh tap vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; speeds the tap on a VDDH ramp, against 9 Mohm and the poly's own capacitance
-XRT a tap vssh sky130_fd_pr__res_xhigh_po_0p35 l=900  ; 2 kohm/sq poly, 9 Mohm in all for 0.6 uA at 5.5 V
-XRB tap h vssh sky130_fd_pr__res_xhigh_po_0p35 l=360
-XRH h vssh vssh sky130_fd_pr__res_xhigh_po_0p35 l=60  ; shorted while locked out, which raises the release by about 0.4 V
+XRT a tap vssh sky130_fd_pr__res_xhigh_po_0p35 l=592  ; 2 kohm/sq poly, 9 Mohm in all for 0.6 uA at 5.5 V
+XRB tap h vssh sky130_fd_pr__res_xhigh_po_0p35 l=622
+XRH h vssh vssh sky130_fd_pr__res_xhigh_po_0p35 l=118  ; shorted while locked out, which raises the release by about 0.45 V
 XNH h uv vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPARATOR
 * d rises on the load's quarter of the divider current alone, so it is slow to assert
 * by itself. Release is the sense device pulling d down, and is fast.
-XNS d tap vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 2 um2, a few mV of offset against 0.8 V at the tap
+XNS d tap ns vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; two in series make 0.42/40 um, about 6 uA per square at the trip, near the density where the gate voltage holds over temperature
+XNS2 ns tap vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPL d a vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; a quarter of the divider current
 
 * SHAPER

@@ -3,7 +3,7 @@
 set gap 0.6          ;# between guard rings that cannot be shared
 set margin 1.5       ;# p-well content to the edge of its deep n-well
 set overlap 0.925    ;# PMOS well over the deep n-well
-set finger 29.59     ;# divider finger length, see DIVIDER
+set finger 29.25     ;# divider finger length, see DIVIDER
 set pad 1.2          ;# port pads on the top edge
 set pitch 3.0        ;# between the supply pads
 
@@ -38,13 +38,14 @@ proc generate_resistor {fingers l} {
 }
 
 # One p+ ring round the whole divider, from the kit's own ring procedure, with m1 down
-# both sides. Its well reaches surround beyond the diffusion.
+# both sides. Its well reaches surround beyond the diffusion. Its top side has no
+# contacts, because the filter row's rings share it and bring their own.
 proc draw_ring {name width height surround} {
     load $name -silent
     box 0um 0um 0um 0um
     sky130::guard_ring $width $height [dict merge $sky130::ruleset [list \
         plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub \
-        guard_sub_surround $surround viagl 100 viagr 100]]
+        guard_sub_surround $surround viagl 100 viagr 100 gtc 0]]
     writeall force $name
 }
 
@@ -133,9 +134,9 @@ proc via_gate {inst} {
     return [list $x $y]
 }
 
-# via1 on the drain's far end from the channel
-proc via_drain {inst} {
-    lassign [lindex [get $inst strips] 1] x low high
+# via1 on a strip's far end from the channel, the drain unless told
+proc via_drain {inst {index 1}} {
+    lassign [lindex [get $inst strips] $index] x low high
     set y [expr {[get $inst kind] eq "p" ? $high - 0.16 : $low + 0.16}]
     via $x $y
     return [list $x $y]
@@ -154,10 +155,11 @@ proc supply_pad {name x y top} {
 }
 
 # FLOORPLAN
-# One isolated p-well holds the divider's array at the bottom, XNF, XCF and XNH
-# above it and the other NMOS under their PMOS. The PMOS row on vddh runs along the
-# top edge. The divider's taps leave the array's top edge in chain order, a on the
-# left, tap in the middle and h on the right, so the first stage sits at the left.
+# One isolated p-well holds the divider's array at the bottom, the sense pair, XNF,
+# XCF and XNH above it and the other NMOS under their PMOS. The PMOS row on vddh runs
+# along the top edge. The divider's taps are in chain order, a on the left and tap in
+# the middle of the array's top edge, h on the right of its bottom edge, so the first
+# stage sits at the left.
 
 load uvlo -silent
 
@@ -167,17 +169,21 @@ load uvlo -silent
 # in chain order, between two straight dummy fingers tied to the ring at both heads,
 # so LVS drops them. The cells are flipped to bring the heads to the top edge.
 # A snake extracts 1.2 um plus 0.13 um a bend longer than its fingers, so no common
-# finger length gives all three their schematic l: 29.59 um gives 892.67, 357.71 and
-# 60.51 um, within LVS's 1% of 900, 360 and 60.
-set parts {dummy_left 1 XRT 30 XRB 12 XRH 2 dummy_right 1}
+# finger length gives all three their schematic l: 29.25 um gives 588.67, 618.05 and
+# 118.59 um, within LVS's 1% of 592, 622 and 118.
+# XRB's odd count ends it on the bottom edge, so XRH stands upright with both heads
+# level with XRB's lower one, and h climbs over the array in m2.
+set parts {dummy_left 1 XRT 20 XRB 21 XRH 4 dummy_right 1}
+set upright {XRH}
 set cells {}
 foreach {inst fingers} $parts {
     if {![dict exists $cells $fingers]} { dict set cells $fingers [generate_resistor $fingers $finger] }
 }
-lassign [dict get $cells 2] celldef heads
-set finger_pitch [expr {abs([lindex $heads 1 0] - [lindex $heads 0 0])}]
+set fingers [dict get $parts XRT]
+lassign [dict get $cells $fingers] celldef heads
+set finger_pitch [expr {abs([lindex $heads 1 0] - [lindex $heads 0 0]) / ($fingers - 1)}]
 
-# offsets of the flipped cells, strip 0 at x = 0 and the heads' top at y = 0
+# offsets, strip 0 at x = 0 and the flipped cells' top at y = 0
 set start 0
 set offsets {}
 set boxes {}
@@ -187,9 +193,24 @@ foreach {inst fingers} $parts {
     set dx [expr {$start * $finger_pitch - ($px1 + $px2) / 2 + ($fingers - 1) * $finger_pitch / 2}]
     set dy [tcl::mathfunc::min {*}[lmap h $heads {lindex $h 1}]]
     lappend offsets $dx $dy
-    lappend boxes [list [expr {$px1 + $dx}] [expr {$dy - $py2}] [expr {$px2 + $dx}] [expr {$dy - $py1}]]
+    if {$inst ni $upright} {
+        lappend boxes [list [expr {$px1 + $dx}] [expr {$dy - $py2}] [expr {$px2 + $dx}] [expr {$dy - $py1}]]
+    }
     incr start $fingers
 }
+
+# upright cells with their heads on the lowest flipped head
+set bottom [lindex [bounds $boxes] 1]
+set placed {}
+foreach {inst fingers} $parts {dx dy} $offsets {
+    if {$inst in $upright} {
+        lassign [lindex [dict get $cells $fingers] 2] px1 py1 px2 py2
+        set dy [expr {$bottom - $dy}]
+        lappend boxes [list [expr {$px1 + $dx}] [expr {$py1 + $dy}] [expr {$px2 + $dx}] [expr {$py2 + $dy}]]
+    }
+    lappend placed $dx $dy
+}
+set offsets $placed
 lassign [bounds $boxes] bx1 by1 bx2 by2
 
 # ring diffusion 0.48 um off the poly, as the generator keeps it
@@ -223,13 +244,16 @@ foreach {inst fingers} $parts {dx dy} $offsets {
     lassign [dict get $cells $fingers] celldef heads
     set x [on_grid [expr {$ax + $dx}]]
     set y [on_grid [expr {$ay + $dy}]]
+    set flip [expr {$inst in $upright ? 1 : -1}]
+    set orientation [expr {$flip > 0 ? {} : {v}}]
     box 0um 0um 0um 0um
-    getcell $celldef v child 0 0 parent ${x}um ${y}um
+    getcell $celldef {*}$orientation child 0 0 parent ${x}um ${y}um
     identify $inst
     select clear
     foreach h $heads {
         lassign $h x1 y1 x2 y2
-        set end [list [expr {$x1 + $x}] [expr {$y - $y2}] [expr {$x2 + $x}] [expr {$y - $y1}]]
+        set ys [lsort -real [list [expr {$y + $flip * $y1}] [expr {$y + $flip * $y2}]]]
+        set end [list [expr {$x1 + $x}] [lindex $ys 0] [expr {$x2 + $x}] [lindex $ys 1]]
         if {$fingers > 1} { contact_head $end }
         lappend ends $end
     }
@@ -240,40 +264,59 @@ foreach {inst fingers} $parts {dx dy} $offsets {
 foreach {inst fingers} $parts { flatten -doinplace $inst }
 
 set top_high [tcl::mathfunc::max {*}[lmap h $ends {lindex $h 3}]]
-set bottom_low [tcl::mathfunc::min {*}[lmap h $ends {lindex $h 1}]]
 
 proc strip_x {index} { global strips; return [lindex $strips $index] }
 
-# m1 across the heads of two neighbouring strips
-proc link {index} {
-    global top_high
-    draw_rect metal1 [expr {[strip_x $index] - 0.125}] [expr {$top_high - 0.33}] \
-        [expr {[strip_x [expr {$index + 1}]] + 0.125}] [expr {$top_high - 0.03}]
+# a strip's head on the top or bottom edge
+proc head {index side} {
+    global ends
+    set found [lsort -real -index 1 [lmap h $ends {
+        if {abs(([lindex $h 0] + [lindex $h 2]) / 2 - [strip_x $index]) > 0.01} continue
+        set h
+    }]]
+    return [lindex $found [expr {$side eq "top" ? "end" : 0}]]
 }
 
-# tap, h, and XRH's lower end through the right dummy to the ring
-link 30
-link 42
-link 44
-foreach x [list $ring_left $ring_right] index {0 45} {
-    foreach y [list [expr {$top_high - 0.18}] [expr {$bottom_low + 0.18}]] {
+# y of an m1 line 0.32 um tall at the outer end of the heads given
+proc head_line {side args} {
+    if {$side eq "top"} {
+        return [expr {[tcl::mathfunc::min {*}[lmap h $args {lindex $h 3}]] - 0.19}]
+    }
+    return [expr {[tcl::mathfunc::max {*}[lmap h $args {lindex $h 1}]] + 0.19}]
+}
+
+# m1 across the heads of two neighbouring strips
+proc link {index side} {
+    set next [expr {$index + 1}]
+    set y [head_line $side [head $index $side] [head $next $side]]
+    draw_rect metal1 [expr {[strip_x $index] - 0.125}] [expr {$y - 0.16}] \
+        [expr {[strip_x $next] + 0.125}] [expr {$y + 0.16}]
+    return $y
+}
+
+# tap, h, and XRH's far end through the right dummy to the ring
+set tap_y [link 20 top]
+set h_y [link 41 bottom]
+link 45 bottom
+foreach x [list $ring_left $ring_right] index {0 46} {
+    foreach side {top bottom} {
+        set y [head_line $side [head $index $side]]
         draw_rect metal1 [expr {min($x, [strip_x $index]) - 0.115}] [expr {$y - 0.15}] \
             [expr {max($x, [strip_x $index]) + 0.115}] [expr {$y + 0.15}]
     }
 }
 
-# taps on the top edge
+# taps
 set head [expr {$top_high - 0.19}]
 set a_x [strip_x 1]
-set tap_x [expr {([strip_x 30] + [strip_x 31]) / 2}]
-set h_x [expr {([strip_x 42] + [strip_x 43]) / 2}]
-set track [expr {$top_high + 0.3}]   ;# tap's m1 track above the heads
+set tap_x [expr {([strip_x 20] + [strip_x 21]) / 2}]
+set h_x [expr {([strip_x 41] + [strip_x 42]) / 2}]
 
 # DEVICE ROWS
 # stage columns from the left edge, PMOS and NMOS widths and lengths
 set columns {
     XPD {} 2 2 {} {}
-    XPL XNS 0.5 2 2 1
+    XPL {} 0.5 2 {} {}
     XPA XNA 0.42 1 1 0.5
     XPB XNB 1 0.5 0.42 0.5
     XPF XCE 2 0.5 1.5 1.5
@@ -297,19 +340,32 @@ proc drain_offset {w l} {
 }
 
 # FILTER ROW
-# XNF's gate pad lies under the d2 gap, XCF right of the tap wire that rises to XCT,
-# XNH's drain over h's link.
-set n2 [expr {$ring_top + $gap}]
-place XNF n nfet_g5v0d10v5 0.42 20 [gap 4] $n2
-set width [lindex [ring_size n nfet_g5v0d10v5 5 5 1] 0]
-place XCF n nfet_g5v0d10v5 5 5 [expr {$tap_x + $gap + $width / 2}] $n2
+# The row's rings share the array ring's top line. The sense pair and XNF stack on
+# shared ring lines, XNS2 at the bottom, with their gate pads under the d2 gap.
+# XNH's drain lies over h's riser, XCF left of it and the tap's riser to XCT left
+# of XCF.
+set n2 $ring_top
+set long_height [lindex [ring_size n nfet_g5v0d10v5 0.42 20 1] 1]
+foreach inst {XNS2 XNS XNF} level {0 1 2} {
+    place $inst n nfet_g5v0d10v5 0.42 20 [gap 4] [expr {$n2 + $level * $long_height}]
+}
 place XNH n nfet_g5v0d10v5 1 0.5 [expr {$h_x - [drain_offset 1 0.5]}] $n2
+set width [lindex [ring_size n nfet_g5v0d10v5 5 5 1] 0]
+place XCF n nfet_g5v0d10v5 5 5 [expr {[get XNH left] - $gap - $width / 2}] $n2
+set riser [expr {[get XCF left] - $gap}]
 
 # NMOS ROW
-set n1 [expr {[get XNF top] + $gap}]
+# The row sits on XNF's top ring line. XNF and the row are flattened into the top
+# cell, so that Magic cuts one row of contacts along the line instead of two that clash.
+set n1 [get XNF top]
+set row {}
 foreach {p n pw pl nw nl} $columns centre $centres {
-    if {$n ne ""} { place $n n nfet_g5v0d10v5 $nw $nl $centre $n1 }
+    if {$n ne ""} {
+        place $n n nfet_g5v0d10v5 $nw $nl $centre $n1
+        lappend row $n
+    }
 }
+foreach inst [list XNF {*}$row] { flatten -doinplace $inst }
 
 # PMOS ROW
 # The deep n-well ends between the bottom ring and the p+ of the deepest PMOS,
@@ -324,7 +380,7 @@ set pring [on_grid [expr {$ntop + $margin + $depth - $overlap}]]
 foreach {p n pw pl nw nl} $columns centre $centres {
     place $p p pfet_g5v0d10v5 $pw $pl $centre $pring
 }
-place XCT p pfet_g5v0d10v5 2 2 $tap_x $pring
+place XCT p pfet_g5v0d10v5 2 2 $riser $pring
 
 # WELLS
 lassign [devices_box p] px1 py1 px2 py2
@@ -337,34 +393,42 @@ draw_rect nwell 0 $py1 $right $top
 # The NMOS row's ring line joins the filter row's in m2, because XNF's gate contact
 # runs in m1 along its whole length.
 set stitch [expr {[gap 1] + 0.5}]
-draw_rect metal1 [get XNF left] [expr {$n2 - 0.115}] [expr {$ring_right + 0.115}] [expr {$n2 + 0.115}]
-draw_rect metal1 [expr {$ring_right - 0.115}] [expr {$ring_top - 0.1}] [expr {$ring_right + 0.115}] $n2
+draw_rect metal1 [get XNS2 left] [expr {$n2 - 0.115}] [expr {$ring_right + 0.115}] [expr {$n2 + 0.115}]
 draw_rect metal1 [expr {$stitch - 0.13}] [expr {$n1 - 0.115}] [get XNO right] [expr {$n1 + 0.115}]
 via $stitch $n1
 via $stitch $n2
 route metal2 [list $stitch $n2 $stitch $n1]
-set vddh_x [expr {$ring_right - $pitch}]
+set vssh_x 41.325   ;# fixed, so that the top level's wiring to the pads stays put
+set vddh_x [expr {$vssh_x - $pitch}]
 draw_rect metal1 [get XPD left] [expr {$pring - 0.115}] [expr {$vddh_x + 0.5}] [expr {$pring + 0.115}]
 
-foreach inst {XPD XPL XPA XPB XPF XPC XPO XNS XNA XNB XNC XNO XNF XNH} { tie $inst }
+foreach inst {XPD XPL XPA XPB XPF XPC XPO XNS2 XNA XNB XNC XNO XNF XNH} { tie $inst }
 foreach inst {XCT XCE XCF} { tie $inst {0 1} }
 
 # STAGES
 # Each stage's output runs down the gap after its column in m1, where the drains
 # and the next stage's gate bars reach it.
 
-# a
+# a, up from its head left of the long devices' strips
 set x [gap 1]
 set a_range [reach_gate XPD $x]
 vertical metal1 $x [list [reach_strip XPD $x] $a_range [reach_gate XPL $x]]
 set a_y [middle $a_range]
 via $a_x $head
 via $x $a_y
-route metal2 [list $a_x $head $x $head $x $a_y]
+route metal2 [list $a_x $head $a_x $a_y $x $a_y]
 
-# d
+# d, from XNS's left strip up between a and the stitch
 set x [gap 2]
-vertical metal1 $x [list [reach_strip XNS $x] [reach_strip XPL $x] [reach_gate XNA $x] [reach_gate XPA $x]]
+set d_range [reach_gate XNA $x]
+vertical metal1 $x [list [reach_strip XPL $x] $d_range [reach_gate XPA $x]]
+lassign [via_drain XNS 0] sx sy
+set d_y [middle $d_range]
+via $x $d_y
+route metal2 [list $sx $sy $sx $d_y $x $d_y]
+
+# ns, across the shared ring at the right ends
+route metal2 [list {*}[via_drain XNS2] {*}[via_drain XNS]]
 
 # e, XCE's gate in m2
 set x [gap 3]
@@ -380,22 +444,20 @@ vertical metal1 $x [list $d2_range [reach_strip XPB $x] [reach_gate XPF $x]]
 via $x [middle $d2_range]
 route metal2 [list {*}[via_gate XNF] $x [middle $d2_range]]
 
-# f, from XNF's drain up to XCF's gate and left under the NMOS row
+# f, from XNF's drain up past XCF's gate and left along the NMOS row's ring line
 set x [gap 5]
 set f_range [reach_gate XNC $x]
 vertical metal1 $x [list [reach_strip XPF $x] $f_range [reach_gate XPC $x]]
 lassign [via_drain XNF] dx dy
-set turn [expr {([get XNF top] + $n1) / 2}]
 set f_y [middle [reach_gate XCF $dx]]
 via $dx $f_y
 via $x [middle $f_range]
-route metal2 [list $dx $dy $dx $f_y]
-route metal2 [list $dx $turn $x $turn $x [middle $f_range]]
+route metal2 [list $dx $dy $dx $n1 $x $n1 $x [middle $f_range]]
 
 # uv, to XNH's gate over the top of XCF
 set x [gap 6]
 vertical metal1 $x [list [reach_strip XNC $x] [reach_strip XPC $x] [reach_gate XNO $x] [reach_gate XPO $x]]
-set uv_y [expr {([get XCF top] + [lindex [get XCT gate] 1]) / 2}]
+set uv_y [on_grid [expr {([get XCF top] + [lindex [get XCT gate] 1]) / 2}]]
 set over [expr {[gap 7] + 0.6}]
 set down [expr {([get XCF right] + [get XNH left]) / 2}]
 via $x $uv_y
@@ -413,23 +475,23 @@ draw_rect metal2 [expr {$x - $pad / 2}] [expr {$top - $pad}] [expr {$x + $pad / 
 set ok_x $x
 
 # DIVIDER TAPS
-# tap left along the track to XNS and straight up to XCT, h up to XNH
-draw_rect metal1 [expr {$tap_x - 0.13}] [expr {$top_high - 0.33}] [expr {$tap_x + 0.13}] [expr {$track + 0.13}]
+# tap along its link in m2 to the sense gates and to the riser up to XCT, h over the
+# array up to XNH
 lassign [lindex [get XNS gates] 0] sx
-route metal1 [list $sx $track $tap_x $track]
-draw_via via1 $sx $track 0.32 0.26
-draw_via via1 $tap_x $track 0.32 0.26
-route metal2 [list $sx $track {*}[via_gate XNS]]
-route metal2 [list $tap_x $track {*}[via_gate XCT]]
+via $tap_x $tap_y
+route metal2 [list $sx $tap_y $riser $tap_y]
+via_gate XNS2
+route metal2 [list $sx $tap_y {*}[via_gate XNS]]
+route metal2 [list $riser $tap_y {*}[via_gate XCT]]
 
-via $h_x $head
-route metal2 [list $h_x $head {*}[via_drain XNH]]
+via $h_x $h_y
+route metal2 [list $h_x $h_y {*}[via_drain XNH]]
 
 # PORTS
 # top edge: ok in m2 like the driver's ok input, the supplies in m3
 label_port ok metal2 $ok_x [expr {$top - $pad / 2}]
 supply_pad vddh $vddh_x $pring $top
-supply_pad vssh $ring_right $n2 $top
+supply_pad vssh $vssh_x $n2 $top
 
 puts "uvlo size [on_grid $right] x [on_grid $top] um"
 

@@ -205,3 +205,45 @@ The first top cell passed DRC but LVS found every pin of the core's side unconne
 ## Leaves with generated devices of the same name
 
 Both leaves hold generated devices of the same parameters, which the generator names alike. Read from their two .mag folders, Magic renamed one of the two definitions on loading, so the top cell would have carried two names for one device. Fix: the top cell reads each leaf from its GDS, with `gds noduplicates` keeping the definition already read.
+
+## Lockout released for a moment on a fast VDDH ramp
+
+The first detector, with nothing but the filter capacitor to give it a start state, let ok rise to 1.5 V while VDDH ramped through 1.4 to 1.6 V at 2.75 V/us (ss_cold, schematic). The comparator's output d is pulled up by a quarter of the divider current, a few nA at that VDDH, so it lagged the ramp. The shaper then raised e, d2 went low, and the filter's fast pull-up charged f.
+
+Fix: a capacitor from e to vssh (XCE) holds the shaper's output low while d lags, and the filter capacitor holds f low. The highest ok on the same ramp fell to 0.5 to 0.7 V, where the driver cannot lift the gate. A later trial put the filter capacitor on d itself, so that it would set the filter time alone. It held d low on the ramp and let ok rise to 1.3 to 1.8 V, so the capacitor stayed after the shaper.
+
+## Release lagged a fast VDDH ramp
+
+With 9 Mohm in the divider and only the poly's and the sense device's capacitance on the tap, the tap lagged the supply by about 200 ns. On a 2.75 V/us ramp the lockout released at 4.64 V at ss_cold, against 4.09 V on a slow sweep, which would have eaten most of the power-up row's 200 ns at ss_cold.
+
+Fix: a 2 by 2 um PMOS capacitor from the tap to vddh (XCT) carries the ramp to the tap. The same ramp releases at 4.39 V (schematic).
+
+## Poly divider solved at thousands of volts
+
+With the divider drawn as 22 segments of 60 um, 5 of 20 mismatch samples at ss_cold (schematic, uvlo bench) ended with the divider's inner nodes at hundreds to thousands of volts, and the lockout stuck asserted or stuck released for the rest of the run. The kit's 2 kohm/sq poly model is a resistor whose value falls with the voltage across it and turns negative beyond about 7 V per um of length, so a node joined only by resistors has a second, false solution. The release's switch kicked h to −0.16 V, and the step that followed landed there. Gear integration, a relative tolerance of 1e-4, a 1 ns largest step and a capacitor on h each cleared some of the samples but never all.
+
+Fix: each of the three resistors is one snake device, so every node of the divider also holds a transistor. All 40 samples ran (schematic). The project's tool notes warn of false operating points of hundreds of volts with this model.
+
+## Lockout's assert below 2.8 V at the skewed hot crossings
+
+`make corners` on the first drawn lockout found the assert at 2.71 V at sf_weak_hot and 2.72 V at sf_strong_hot, below the 2.8 V floor of uvlo_assert, with 3.73 V at fs_strong_cold at the other end. The sense NMOS (2/1 um) ran in weak inversion at about 0.03 uA per square, where its gate voltage falls by about 1.7 mV/K, and the divider multiplies the tap by 3, so the assert fell by 6.8 mV/K (3.64 V at ss_cold, 3.06 V at ss_hot).
+
+Fix: the sense device is two 0.42/20 um NMOS in series, which carry about 6 uA per square at the trip, near the density at which an NMOS's gate voltage holds over temperature (11 uA per square between 0 and 85 C at ss). The divider went from 900, 360 and 60 um to 592, 622 and 118 um to put the assert back near 3.4 V. On the schematic, with the lockout alone on a slow sweep, the assert spans 3.14 to 3.52 V over the four corners and sf, fs and ff at 0 and 85 C, against 2.75 to 3.76 V before, and ss_hot and ss_cold differ by 0.16 V in place of 0.60 V.
+
+## Lockout rows read one instance's threshold against the other's gate
+
+The uvlo bench first took the highest gate voltage of both instances while VDDH was below the assert of the instance with the input high. Under mismatch each instance has its own lockout, and at ss_hot two samples showed the toggled instance's gate at VDDH 0.1 V below the other's assert, its own lockout not yet asserted.
+
+Fix: the toggled instance's assert is read from its last falling edge before VDDH turns back up, and the row takes the lower of the two asserts.
+
+## Trim null moved by the lockout's series device
+
+The lockout acts on the driver's first stage, which became a NAND of q and ok with an 8 um NMOS in series with the 3 um q device. The extra series resistance slowed the gate's rising edge by 47 ps at ss_hot (tplh 2.30 to 2.35 ns) and lifted the fitted skew by 29 to 36 ps, so the trim now chooses codes 1 (tt), 2 (ss) and 0 (ff) where it chose 2, 3 and 1 (`make codes`, extracted macro). The trimmed distortion is −65.0 ps at ff_cold at worst, inside the ±80 ps stretch by 15 ps, and ff sits at the end of the window.
+
+Not fixed. A wider series NMOS, whose gate is the static ok, would win back part of the skew, but speeding the rising path by widening the later stages loads n2 and slows the falling edge, and tphl at ss_hot is already 2.496 ns against the 2.5 ns stretch.
+
+## Bond-wire figure worse with the lockout drawn
+
+`make bond_wire` on the macro with its lockout found a largest inductance of 1.09 nH at tt and 6.14 nH at ss_hot, where the macro before the lockout gave 1.98 nH and at least 10 nH. With 2 nH at ff_cold VDDH − VSSH on the die peaks at 6.43 V after a rising gate edge, against 6.15 V before. The same deck at ff_cold with 2 nH on the schematic gives 6.05 V with the lockout, without it (ok tied to vddh) and for the macro before it, so the change comes from the drawn cells. The flat extraction holds 284 fF more between vddh and the substrate and 232 fF more between vddh and vssh, mostly the lockout's deep n-well and its n-well ring, which lie under the whole 2190 um2 cell. In a copy of the flat netlist with the vddh-to-substrate capacitance scaled back to the old macro's, the peak returns to 6.14 V, and with only the vddh-to-vssh capacitance scaled back it stays at 6.46 V. The substrate is vssl, bonded on its own wire, so the new capacitance couples the two supply pairs' ringing. Runs of the deck at ff_cold, 2 nH, on both extractions, both schematics and the two scaled copies, outside the target.
+
+Not fixed. The figure is a datasheet statement and no row holds it. Drawing the divider over the substrate would shrink the deep n-well, but would put the divider's own capacitance on vssl, whose bounce the lockout must not see. Damped decoupling on the die would move the figure too, and needs about 100 pF (design review R22).
