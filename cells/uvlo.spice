@@ -10,7 +10,7 @@
 
 * DIVIDER
 XPD a a vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; mirror master for the comparator's load
-XCT vddh tap vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; speeds the tap on a VDDH ramp, against 9 Mohm and the poly's own capacitance
+XCT vddh tap vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; speeds the tap on a VDDH ramp, against 9 Mohm and the capacitance on the tap
 XRT a tap vssh sky130_fd_pr__res_xhigh_po_0p35 l=592  ; 2 kohm/sq poly, 9 Mohm in all for 0.6 uA at 5.5 V
 XRB tap h vssh sky130_fd_pr__res_xhigh_po_0p35 l=622
 XRH h vssh vssh sky130_fd_pr__res_xhigh_po_0p35 l=118  ; shorted while locked out, which raises the release by about 0.45 V

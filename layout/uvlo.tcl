@@ -369,9 +369,12 @@ foreach inst [list XNF {*}$row] { flatten -doinplace $inst }
 
 # PMOS ROW
 # The deep n-well ends between the bottom ring and the p+ of the deepest PMOS,
-# because p+ must not straddle it.
+# because p+ must not straddle it. XCT is the deepest, right of the stages.
+set capacitor {3 12}
+set sizes $capacitor
+foreach {p n pw pl nw nl} $columns { lappend sizes $pw $pl }
 set depth 0
-foreach {p n pw pl nw nl} $columns {
+foreach {pw pl} $sizes {
     set t [lindex [generate p pfet_g5v0d10v5 $pw $pl 1] 1]
     set depth [expr {max($depth, [dict get $t ring] - [lindex [dict get $t extent] 1])}]
 }
@@ -380,7 +383,8 @@ set pring [on_grid [expr {$ntop + $margin + $depth - $overlap}]]
 foreach {p n pw pl nw nl} $columns centre $centres {
     place $p p pfet_g5v0d10v5 $pw $pl $centre $pring
 }
-place XCT p pfet_g5v0d10v5 2 2 $riser $pring
+set width [lindex [ring_size p pfet_g5v0d10v5 {*}$capacitor 1] 0]
+place XCT p pfet_g5v0d10v5 {*}$capacitor [expr {[get XPO right] + $gap + $width / 2}] $pring
 
 # WELLS
 lassign [devices_box p] px1 py1 px2 py2
@@ -475,14 +479,15 @@ draw_rect metal2 [expr {$x - $pad / 2}] [expr {$top - $pad}] [expr {$x + $pad / 
 set ok_x $x
 
 # DIVIDER TAPS
-# tap along its link in m2 to the sense gates and to the riser up to XCT, h over the
+# tap along its link in m2 to the sense gates and up the riser to XCT's gate, h over the
 # array up to XNH
 lassign [lindex [get XNS gates] 0] sx
 via $tap_x $tap_y
 route metal2 [list $sx $tap_y $riser $tap_y]
 via_gate XNS2
 route metal2 [list $sx $tap_y {*}[via_gate XNS]]
-route metal2 [list $riser $tap_y {*}[via_gate XCT]]
+lassign [via_gate XCT] gate_x gate_y
+route metal2 [list $riser $tap_y $riser $gate_y $gate_x $gate_y]
 
 via $h_x $h_y
 route metal2 [list $h_x $h_y {*}[via_drain XNH]]
