@@ -45,6 +45,10 @@ VHD vddhd 0 pwl(0 {vddh} 2000n {vddh} 2002n 2.5 2062n 2.5
 + 41304n {vddh})
 XDIPS okd vddhd vssh uvlo
 
+* Gear integration: with the trapezoidal rule one mismatch sample at ss_cold stopped on a
+* time step too small as the dipped lockout released after its 800 ns dip.
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames

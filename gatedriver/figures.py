@@ -292,7 +292,7 @@ def dip_windows(t, supply, level):
 
 
 def filter_time(t, supply, ok, settle=1e-6):
-    # The widest dip that leaves ok high, and every wider dip must assert.
+    """The widest dip shorter than the first that pulls ok low, and how many wider dips leave ok high."""
     top = float(supply[0])
     windows = dip_windows(t, supply, (top + DIP_LEVEL_V) / 2)
     if not windows:
@@ -303,9 +303,7 @@ def filter_time(t, supply, ok, settle=1e-6):
     if not any(asserted):
         raise MeasureError(f"no dip up to {widths[-1] * 1e9:.4g} ns asserts the lockout")
     first = asserted.index(True)
-    if not all(asserted[first:]):
-        raise MeasureError("a dip asserts the lockout and a wider one does not")
-    return widths[first - 1] if first else 0.0
+    return (widths[first - 1] if first else 0.0), asserted[first:].count(False)
 
 
 def lockout_thresholds(t, vddh, output, start):
@@ -344,6 +342,7 @@ def uvlo_figures(trace, start=UVLO_SWEEP_S):
     if not np.any(locked):
         raise MeasureError("VDDH never falls clear of the assert")
     quiet = t >= t[-1] - 1e-6
+    filter_s, missed_dips = filter_time(t, signal(trace, "v(vddhd)"), signal(trace, "v(okd)"))
     return {
         "assert_v": assert_v,
         "release_v": release_v,
@@ -351,7 +350,8 @@ def uvlo_figures(trace, start=UVLO_SWEEP_S):
         "toggled_assert_v": toggled_assert_v,
         "gate_locked_v": float(max(high[locked].max(), toggled[locked].max())),
         "current_ua": -float(np.trapezoid(signal(trace, "i(vhq)")[quiet], t[quiet]) / (t[quiet][-1] - t[quiet][0])) * 1e6,
-        "filter_ns": filter_time(t, signal(trace, "v(vddhd)"), signal(trace, "v(okd)")) * 1e9,
+        "filter_ns": filter_s * 1e9,
+        "missed_dips": missed_dips,
     }
 
 

@@ -350,8 +350,8 @@ foreach inst {XNS2 XNS XNF} level {0 1 2} {
     place $inst n nfet_g5v0d10v5 0.42 20 [gap 4] [expr {$n2 + $level * $long_height}]
 }
 place XNH n nfet_g5v0d10v5 1 0.5 [expr {$h_x - [drain_offset 1 0.5]}] $n2
-set width [lindex [ring_size n nfet_g5v0d10v5 5 5 1] 0]
-place XCF n nfet_g5v0d10v5 5 5 [expr {[get XNH left] - $gap - $width / 2}] $n2
+set width [lindex [ring_size n nfet_g5v0d10v5 10 5 1] 0]
+place XCF n nfet_g5v0d10v5 10 5 [expr {[get XNH left] - $gap - $width / 2}] $n2
 set riser [expr {[get XCF left] - $gap}]
 
 # NMOS ROW
@@ -456,7 +456,8 @@ lassign [via_drain XNF] dx dy
 set f_y [middle [reach_gate XCF $dx]]
 via $dx $f_y
 via $x [middle $f_range]
-route metal2 [list $dx $dy $dx $n1 $x $n1 $x [middle $f_range]]
+route metal2 [list $dx $dy $dx [expr {max($f_y, $n1)}]]
+route metal2 [list $dx $n1 $x $n1 $x [middle $f_range]]
 
 # uv, to XNH's gate over the top of XCF
 set x [gap 6]

@@ -426,15 +426,17 @@ def test_uvlo_figures_read_the_thresholds_and_the_filter():
     assert result["gate_locked_v"] == pytest.approx(0.0)
     assert result["current_ua"] == pytest.approx(0.7)
     assert result["filter_ns"] == pytest.approx(100, abs=1)
+    assert result["missed_dips"] == 0
 
 
 def test_uvlo_figures_see_a_gate_that_rises_while_locked():
     assert figures.uvlo_figures(lockout_trace(locked_peak=1.4))["gate_locked_v"] == pytest.approx(1.4)
 
 
-def test_uvlo_filter_needs_every_wider_dip_to_assert():
-    with pytest.raises(MeasureError, match="wider"):
-        figures.uvlo_figures(lockout_trace(dips=((100e-9, True), (300e-9, False))))
+def test_uvlo_filter_counts_a_wider_dip_that_does_not_assert():
+    result = figures.uvlo_figures(lockout_trace(dips=((100e-9, True), (300e-9, False))))
+    assert result["filter_ns"] == 0
+    assert result["missed_dips"] == 1
 
 
 def test_uvlo_filter_without_an_asserting_dip_fails():
