@@ -95,18 +95,18 @@ The plan was reviewed against the requirements before any circuit existed, and R
    * - R17
      - A lockout whose assert threshold is bounded only through its release and hysteresis may assert at 4.15 V. At ss_hot the specification's 0.5 V step takes VDDH − VSSH from 4.5 to 4.0 V, the gate falls 4 V from its rail and the latch fights the set pulse.
      - serious
-     - The assert lies below 3.9 V at every corner and in mismatch, the release below 4.4 V, and a slow VDDH sweep down and up gives both thresholds as rows.
-     - Not built yet. It belongs to the undervoltage lockout, a later piece of work.
+     - The lockout (cells/uvlo.spice) compares the gate voltage of a 0.42/40 um NMOS, biased near the density at which that voltage holds over temperature, with a tap of a 9 Mohm poly divider under a PMOS diode, so it needs no reference. The divider puts the assert near 3.4 V at tt, and shorting its bottom 118 um resistor while locked out gives about 0.6 V of hysteresis.
+     - The uvlo bench (VDDH ramped up in 1 us, then swept from the corner's level to 2 V and back in 20 us each way, input high and at 1 MHz) and the project's rows uvlo_assert (2.8 to 3.9 V), uvlo_release (at most 4.4 V) and uvlo_hysteresis (at least 0.1 V) at every corner, with their mismatch rows on 20 samples at each slow corner, in ``signoff run signoff/bondpadgatedriver.toml`` on the extracted macro: assert 3.32 V (ss_hot) to 3.45 V (ss_cold), 3.08 to 3.64 V over the samples, release at most 4.06 V (4.24 V over the samples), hysteresis at least 0.54 V (0.60 V over the samples). ``make corners`` runs the same bench at the eleven crossings outside the signoff corners: assert 3.17 V (sf_weak_hot) to 3.50 V (fs_strong_cold), release at most 4.06 V. The supply_step rows are met at every corner with the lockout in place (0.074 V, no latch change).
    * - R18
      - With 2 nH of bond wire on each supply, a gate edge dips VDDH − VSSH by 0.47 V at ss_hot to 0.86 V at ff_cold. An unfiltered lockout asserts in the dip, releases once the ringing decays, and refresh turns the gate on again, so the gate is chopped with the input static.
      - serious
-     - Assertion is filtered (dips shorter than about 100 ns are ignored), release is not.
-     - Not built yet, with the lockout. Its test is the bond-wire case at ss_hot with the input high, VDDH steady at 4.5 V (no gate edge) and ramped slowly through the release (one rising edge).
+     - Assertion is filtered, release is not. The comparator's output rises only on its load, a quarter of the divider current, and a filter stage after it discharges a 10/5 um NMOS gate (about 150 fF) through a 0.42/20 um NMOS and recharges it through a 2 um PMOS.
+     - The project's row uvlo_filter, the longest dip of VDDH from the corner's level to 2.5 V that leaves the lockout released, at least 100 ns: 182 ns (ff_cold) to 302 ns (ss_cold) on the extracted macro, and uvlo_filter_missed, no wider dip that leaves it released (0 at every corner). The uvlo_bounce bench at ss_hot with 2 nH on every supply pin and on the gate and 100 pF behind 0.2 ohm per supply pair: no gate edge with the input high and VDDH steady at 4.5 V for 12 us (uvlo_bounce_steady), exactly one rising edge with VDDH ramped at 0.2 V/us from 2.5 V through the release (uvlo_bounce_ramp), and no missed edge of the function pattern at 4.5 V (uvlo_bounce_pattern). The bounce case cannot tell a filtered lockout from an unfiltered one at ss_hot: the lockout releases on the ramp near 3.92 V (the uvlo bench's release at ss_hot), the gate's own edge then takes VDDH − VSSH on the die no lower than 3.73 V, still 0.41 V above the 3.32 V assert, and the comparator alone needs over 100 ns to assert (ramp_span_min_v of the bench, extracted macro). The lockout_filter fault (filter capacitor left out) is therefore caught by uvlo_gate_locked instead, because the capacitor also holds the lockout asserted while VDDH ramps up. Without it the gate follows VDDH to 1.55 to 1.78 V at every corner.
    * - R19
      - A lockout that holds q low with the input high leaves set on, both latch PMOS conduct 0.2 to 0.3 mA, and the down-shifter, with both of its NMOS off, keeps hi only on charge for 0.1 to 1 ms at 85 C.
      - minor
      - The lockout acts in the driver, so the latch keeps following the input. The VDDL monitor still holds q, because the set and reset logic is unpowered while it acts, and its current during a VDDL ramp with the input high is stated.
-     - The lockout is not built yet. For the monitor, the brownout bench prints hold_fight_ua, the VDDH current while set fights the hold as VDDL returns: 0.21 mA at ss_hot to 1.40 mA at ff_cold on the extracted macro. On the extracted core with the schematic driver it lasted 130 to 180 ns of a 1 us ramp (VDDL from about 0.7 to 1.1 V).
+     - The lockout's ok drives the driver's first stage, a NAND of q and ok (cells/driver.spice), and the dummy stage on qb carries the same lockout devices. No lockout device sits on q or qb. In the uvlo bench the instance whose input switches at 1 MHz keeps its gate low while locked out (uvlo_gate_locked, at most 0.022 V on the extracted macro). For the monitor, the brownout bench prints hold_fight_ua, the VDDH current while set fights the hold as VDDL returns: 0.21 mA at ss_hot to 1.40 mA at ff_cold on the extracted macro. On the extracted core with the schematic driver it lasted 130 to 180 ns of a 1 us ramp (VDDL from about 0.7 to 1.1 V).
    * - R20
      - One input pulse at the buffer's source, then 40 ns quiet, on the extracted core: high pulses of 0.10 to 0.30 ns left the gate at VDDH with the input back low, and low pulses of 0.6 to 1.3 ns left it at VSSH with the input back high, at every corner. The second pulse of a short input pulse was a runt, because its chain had not recovered from the first edge.
      - serious
@@ -121,4 +121,4 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - With 2 nH of bond wire on each supply and 100 pF across VDDH behind 0.2 ohm, the gate's own edges move VSSH by up to +0.81/−0.91 V and take VDDH − VSSH from 4.64 to 6.33 V at ff_cold, while the latch survives VSSH steps of about 1.05 V.
      - medium
      - The drawn macro keeps the latch's vddh and vssh wiring apart from the driver's straps up to the pins on the right edge, and ``make bond_wire`` states the largest bond-wire inductance at which the function holds and VDDH − VSSH stays within 5.5 V. An on-die decoupling that would move the figure is larger than the macro (see Covered by), so none was added.
-     - ``make bond_wire`` on the extracted macro (the same inductance on every supply pin and on the gate, 100 pF behind 0.2 ohm per supply pair at the package), recorded in doc/results/bond_wire.csv and the datasheet: 1.98 nH at tt, at least 10 nH at ss_hot, and none at ss_cold and ff_cold, where VDDH is already 5.5 V and VDDH − VSSH reaches 5.63 and 5.66 V with 0.5 nH. The function pattern passed at every inductance tried. With 2 nH, VSSH moves by +0.75/−0.72 V and VDDH − VSSH spans 3.99 to 6.15 V at ff_cold. Copies of the bond_wire deck with an ideal capacitor across the die's vddh and vssh (2 nH, extracted macro) gave 6.07 V at ff_cold with 22 pF behind 10 ohm and 5.70 V with 100 pF behind 5 ohm, against 6.15 V without, so about 100 pF of damped decoupling is needed to gain much, which at the kit's MOS and stacked MIM densities (about 2 fF/um2 per MIM layer) covers more than the whole macro. The separate wiring is not seen by the capacitance-only extraction.
+     - ``make bond_wire`` on the extracted macro (the same inductance on every supply pin and on the gate, 100 pF behind 0.2 ohm per supply pair at the package), recorded in doc/results/bond_wire.csv and the datasheet: 1.98 nH at tt, at least 10 nH at ss_hot, and none at ss_cold and ff_cold, where VDDH is already 5.5 V and VDDH − VSSH reaches 5.63 and 5.66 V with 0.5 nH. The function pattern passed at every inductance tried. With 2 nH, VSSH moves by +0.75/−0.72 V and VDDH − VSSH spans 3.99 to 6.15 V at ff_cold. Copies of the bond_wire deck with an ideal capacitor across the die's vddh and vssh (2 nH, extracted macro) gave 6.07 V at ff_cold with 22 pF behind 10 ohm and 5.70 V with 100 pF behind 5 ohm, against 6.15 V without, so about 100 pF of damped decoupling is needed to gain much, which at the kit's MOS and stacked MIM densities (about 2 fF/um2 per MIM layer) covers more than the whole macro. The separate wiring is not seen by the capacitance-only extraction. With the undervoltage lockout drawn, the same target gives 1.09 nH at tt, 5.84 nH at ss_hot and none at ss_cold and ff_cold, and VDDH − VSSH reaches 6.44 V at ff_cold with 2 nH, while the schematic gives the same 6.05 V with and without the lockout. The lockout's deep n-well adds 284 fF from vddh to the substrate, and scaling that back in a copy of the flat netlist returned the peak to 6.14 V on the first drawn lockout (note Design failures, section Bond-wire figure worse with the lockout drawn).

@@ -749,7 +749,7 @@ def uvlo_section(corners, lockout, mismatch, bounce):
     steady, ramp, pattern = (bounce[name][UVLO_BOUNCE_CORNER] for name in UVLO_BOUNCE_ROWS)
     return f"""## Undervoltage lockout
 
-The lockout compares the 5 V NMOS threshold with the tap of a 9 Mohm poly divider under a PMOS diode, so its assert follows the devices' threshold with no reference. Below the assert it holds the gate low through the driver's first stage, a NAND of the latch node and the lockout's output, while the latch keeps following the input. Above the release the gate takes the latch's state again. Shorting the divider's bottom segment while locked out gives the hysteresis. The assert waits for the comparator's slow pull-up and for a filter stage, and the release does not, so a dip of VDDH shorter than the longest ignored dip leaves the gate switching. The figures are those of the last `signoff run`, the thresholds on the extracted macro, and the longest ignored dip (from the corner's VDDH to 2.5 V) and the current on the extracted lockout alone.
+The lockout compares the gate voltage of a long 5 V NMOS with the tap of a 9 Mohm poly divider under a PMOS diode, so it needs no reference. The NMOS runs near the current density at which its gate voltage holds over temperature, which keeps the assert within about 0.15 V from 0 to 85 C. Below the assert it holds the gate low through the driver's first stage, a NAND of the latch node and the lockout's output, while the latch keeps following the input. Above the release the gate takes the latch's state again. Shorting the divider's bottom segment while locked out gives the hysteresis. The assert waits for the comparator's slow pull-up and for a filter stage, and the release does not, so a dip of VDDH shorter than the longest ignored dip leaves the gate switching. The figures are those of the last `signoff run`, the thresholds on the extracted macro, and the longest ignored dip (from the corner's VDDH to 2.5 V) and the current on the extracted lockout alone.
 
 {table(["Corner", "Assert", "Release", "Hysteresis", "Longest ignored dip", "Current at 5.5 V"], by_corner(corners, columns, cell))}
 
@@ -759,7 +759,7 @@ The mismatch rows give the least and greatest over the samples at each slow corn
 
 At {UVLO_BOUNCE_CORNER} with 2 nH on every supply pin and on the gate, the gate made {counted(steady, "edge")} with the input high and VDDH steady at 4.5 V, {counted(ramp, "edge")} on a ramp of VDDH from 2.5 V through the release, and missed {counted(pattern, "input edge")} of the PWM test pattern.
 
-{figure_link("uvlo", "gate against a slow VDDH sweep at each corner", "uvlo_plot")} Extracted macro, input high. The plot's runs take the kit's process corners with typical resistors and capacitors, so its thresholds differ from the table's by up to 0.04 V."""
+{figure_link("uvlo", "gate against a slow VDDH sweep at each corner", "uvlo_plot")} Extracted macro, input high. The plot's runs take the kit's process corners with typical resistors and capacitors, so its thresholds differ from the table's by up to 0.11 V."""
 
 
 def layout_section(area):

@@ -18,9 +18,9 @@ module bondpadgatedriver_va(in, trim0, trim1, trim2, ibias, gate, vddl, vssl, vd
     parameter real r_down = 5 from (0:inf);
 
     // UNDERVOLTAGE LOCKOUT, ON VDDH - VSSH
-    parameter real v_assert = 3.34 from (0:inf);  // extracted macro at tt
-    parameter real v_release = 3.79 from (0:inf);
-    parameter real t_filter = 260e-9 from (0:inf);  // the longest dip to 2.5 V that is ignored
+    parameter real v_assert = 3.37 from (0:inf);  // extracted macro at tt
+    parameter real v_release = 3.94 from (0:inf);
+    parameter real t_filter = 220e-9 from (0:inf);  // the longest dip to 2.5 V that is ignored
     parameter real t_release = 5e-9 from (0:inf);
     parameter real v_lock_soft = 0.01 from (0:inf);
 

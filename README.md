@@ -4,51 +4,61 @@ bondpadgatedriver is a SKY130 hard macro that drives the gate of the off-chip sw
 
 ## Status
 
-`make check`, which CI runs, ends `signoff run` on all four configurations with **SIGNOFF PASS**, and signoff/pending is empty:
+`make check`, which CI runs, ends `signoff run` on all five configurations with **SIGNOFF PASS**, and signoff/pending is empty:
 
 | Configuration | Kind | Judges | Last line |
 |---|---|---|---|
 | signoff/bondpadgatedriver.toml | models | every row of the specification and the project's own rows, at four corners and on 20 mismatch samples at each slow corner | SIGNOFF PASS |
 | signoff/core.toml | analog | the core's DRC, LVS, extraction and its delay alone | SIGNOFF PASS |
 | signoff/driver.toml | analog | the driver's DRC, LVS, extraction and its delay alone | SIGNOFF PASS |
+| signoff/uvlo.toml | analog | the lockout's DRC, LVS, extraction and its thresholds alone | SIGNOFF PASS |
 | signoff/macro.toml | analog | the whole macro's DRC, LVS, extraction and the function pattern on it | SIGNOFF PASS |
 
-The whole macro is drawn. Every bench of the whole circuit runs on the top cell extracted flat (its core, driver and the wiring between them), and the model bench's block runs read q inside the extracted macro and drive the extracted driver alone. The extracted column below comes from `signoff run signoff/bondpadgatedriver.toml` as `.ci/run` ran it in a fresh clone with an empty HOME on 2026-12-22. The schematic column comes from `signoff sim` of the same benches with `--schematic` on the same day (build/schematic), which simulates the hand-written cells with no wiring at all. Each figure is the worst over the four corners tt, ss_hot, ss_cold and ff_cold, or over the 20 samples at each slow corner for the mismatch rows.
+The whole macro is drawn, with its undervoltage lockout. Every bench of the whole circuit runs on the top cell extracted flat (its core, driver, lockout and the wiring between them), and the model bench's block runs read q inside the extracted macro and drive the extracted driver alone. The extracted column below comes from `signoff run signoff/bondpadgatedriver.toml` as `.ci/run` ran it in a fresh clone with an empty HOME on 2026-12-22. The schematic column comes from `signoff sim` of the same benches with `--schematic` on the same day (build/schematic), which simulates the hand-written cells with no wiring at all. Each figure is the worst over the four corners tt, ss_hot, ss_cold and ff_cold, or over the 20 samples at each slow corner for the mismatch rows.
 
 | Row | Limit | Schematic | Extracted macro | Status (extracted) |
 |---|---|---|---|---|
-| delay_rise | at most 3.5 ns | 1.59 ns (ss_hot) | 2.30 ns (ss_hot) | met |
-| delay_fall | at most 3.5 ns | 2.01 ns (ss_hot) | 2.49 ns (ss_hot) | met |
+| delay_rise | at most 3.5 ns | 1.61 ns (ss_hot) | 2.35 ns (ss_hot) | met |
+| delay_fall | at most 3.5 ns | 2.01 ns (ss_hot) | 2.50 ns (2.496, ss_hot) | met |
 | rise_time | at most 2.5 ns | 0.82 ns (ss_hot) | 0.83 ns (ss_hot) | met |
 | fall_time | at most 2.5 ns | 0.93 ns (ss_hot) | 0.95 ns (ss_hot) | met |
-| delay_rise_slow_stretch, delay_fall_slow_stretch | at most 2.5 ns at ss_hot (stretch) | 1.59 and 2.01 ns | 2.30 and 2.49 ns | met |
-| distortion_trimmed | within ±200 ps | −133.2 ps (ss_hot) | −32.4 ps (ss_cold, code 3) | met |
-| distortion_trimmed_stretch | within ±80 ps (stretch) | −133.2 ps, missed | −32.4 ps | met |
-| distortion_untrimmed | reported, code 4 | −163.2 to −70.5 ps | 7.6 to 149.1 ps | reported |
-| pulse_10ns_low, pulse_10ns_low_mismatch | at most 0.5 V | −0.012 V | −0.013 V (ff_cold) | met |
-| pulse_10ns_high, pulse_10ns_high_mismatch | at least 90 % | 100 % | 100 % | met |
+| delay_rise_slow_stretch, delay_fall_slow_stretch | at most 2.5 ns at ss_hot (stretch) | 1.61 and 2.01 ns | 2.35 and 2.496 ns | met |
+| distortion_trimmed | within ±200 ps | −112.9 ps (ss_hot) | −65.0 ps (ff_cold, code 0) | met |
+| distortion_trimmed_stretch | within ±80 ps (stretch) | −112.9 ps, missed | −65.0 ps | met |
+| distortion_untrimmed | reported, code 4 | −142.9 to −60.6 ps | 40.7 to 174.0 ps | reported |
+| pulse_10ns_low, pulse_10ns_low_mismatch | at most 0.5 V | −0.012 V; the mismatch row not measured, one of 40 runs voided | −0.012 V (ff_cold), −0.014 V over the samples | met |
+| pulse_10ns_high, pulse_10ns_high_mismatch | at least 90 % | 100 %; the mismatch row as above | 100 % | met |
 | supply_step_gate | at most 0.5 V | 0.073 V (ss_hot) | 0.074 V (ss_hot) | met |
 | supply_step_latch | no flip or collapse | 0 | 0 | met |
-| powerup_low | at most 0.5 V | 0.017 V (ss_cold) | 0.025 V (ss_cold) | met |
-| powerup_high | at most 200 ns | 81.5 ns (ff_cold) | 82.1 ns (ff_cold) | met |
-| power | at most 1 mW at tt | 0.346 mW | 0.359 mW | met |
+| powerup_low | at most 0.5 V | 0.017 V (ss_cold) | 0.023 V (ss_cold) | met |
+| powerup_high | at most 200 ns | 81.7 ns (ff_cold) | 82.2 ns (ff_cold) | met |
+| power | at most 1 mW at tt | 0.350 mW | 0.362 mW | met |
 | function_typical, function | no missed edge | 0 | 0 | met |
-| model_delay (model against the transistors) | at most 10 % | 4.84 % (ff_cold) | 2.64 % (ff_cold) | met |
-| d_error_ps (the project's own row) | at most 60 ps | 51.4 ps (ff_cold) | 38.3 ps (ss_cold) | met |
+| model_delay (model against the transistors) | at most 10 % | 4.84 % (ff_cold) | 2.63 % (ff_cold) | met |
+| d_error_ps (the project's own row) | at most 60 ps | 51.6 ps (ff_cold) | 37.8 ps (ss_cold) | met |
 | bias_open (the project's own row) | no missed edge with ibias open | 0 | 0 | met |
-| glitch_stuck, glitch_stuck_mismatch (the project's own rows) | no stuck gate after 30 pulses of 0.05 to 3 ns | 0 | 0 | met |
+| glitch_stuck, glitch_stuck_mismatch (the project's own rows) | no stuck gate after 30 pulses of 0.05 to 3 ns | 0; the mismatch row not measured, one of 40 runs voided | 0 | met |
 | brownout_fall (the project's own row) | at most 1 us | 193 ns (ss_hot) | 373 ns (ss_hot) | met |
 | brownout_return, powerup_late_high (the project's own rows) | at most 200 ns | 0 ns | 0 ns | met |
-| idle_vddh (the project's own row) | at most 2 uA | 0.84 uA (ff_cold) | 0.84 uA (ff_cold) | met |
+| idle_vddh (the project's own row) | at most 2 uA | 1.70 uA (ff_cold) | 1.70 uA (ff_cold) | met |
+| uvlo_assert, uvlo_assert_mismatch (the project's own rows) | 2.8 to 3.9 V | 3.36 to 3.50 V, 3.21 to 3.65 V over the samples | 3.32 to 3.45 V, 3.08 to 3.64 V over the samples | met |
+| uvlo_release, uvlo_release_mismatch (the project's own rows) | at most 4.4 V | 3.99 V (ss_cold), 4.14 V over the samples | 4.06 V (ss_cold), 4.24 V over the samples | met |
+| uvlo_hysteresis, uvlo_hysteresis_mismatch (the project's own rows) | at least 0.1 V | 0.45 V (ff_cold), 0.49 V over the samples | 0.54 V (ff_cold), 0.60 V over the samples | met |
+| uvlo_gate_locked (the project's own row) | at most 0.5 V below the assert | 0.016 V (ss_cold) | 0.022 V (ss_cold) | met |
+| uvlo_current (the project's own row) | at most 1 uA at 5.5 V | 0.86 uA (ff_cold) | 0.86 uA (ff_cold) | met |
+| uvlo_filter (the project's own row) | dips to 2.5 V of at least 100 ns ignored | 102 ns (ff_cold) | 182 ns (ff_cold) | met |
+| uvlo_filter_missed (the project's own row) | no wider dip left unasserted | 0 | 0 | met |
+| uvlo_bounce_steady, uvlo_bounce_ramp, uvlo_bounce_pattern (the project's own rows, ss_hot) | 0, exactly 1 and 0 gate edges or misses | 0, 1, 0 | 0, 1, 0 | met |
 | core_delay_rise, core_delay_fall (core alone, signoff/core.toml) | at most 1.5 ns | | 1.34 and 1.36 ns (ss_hot, ss_cold) | met |
-| driver_delay_rise, driver_delay_fall (driver alone, signoff/driver.toml) | at most 1.2 ns | 0.76 and 1.11 ns (ss_hot) | 0.82 and 1.19 ns (ss_hot) | met |
+| driver_delay_rise, driver_delay_fall (driver alone, signoff/driver.toml) | at most 1.2 ns | 0.79 and 1.11 ns (ss_hot) | 0.85 and 1.195 ns (ss_hot) | met |
+| uvlo_alone_assert, uvlo_alone_release (lockout alone, signoff/uvlo.toml) | 2.8 to 3.9 V, at most 4.4 V | | 3.32 to 3.45 V, 4.06 V (ss_cold) | met |
 | macro_function (whole macro, signoff/macro.toml) | no missed edge | | 0 | met |
 
-The schematic misses the distortion stretch because the trim window was centred on the extraction. Without wiring the rising delay is 0.45 to 0.71 ns shorter and the falling delay only 0.12 to 0.52 ns shorter, so D is negative at every code and the trim stops at code 7 at every process (D(7) of −43 to −108 ps at the trim condition). The driver's schematic figures are from `signoff sim signoff/driver.toml driver_alone --schematic` (build/schematic_driver).
+The schematic misses the distortion stretch because the trim window was centred on the extraction. Without wiring the rising delay is 0.47 to 0.74 ns shorter and the falling delay only 0.12 to 0.53 ns shorter, so D is negative at every code and the trim stops at code 7 at every process. The driver's schematic figures are from `signoff sim signoff/driver.toml driver_alone --schematic` (build/schematic_driver). In the schematic run one sample (ss_cold sample 19) of short_pulse and glitch started from a false operating point of the lockout's poly divider and stopped, so those two mismatch rows have no schematic figure (note Mismatch samples that ngspice could not finish, in Design failures). The schematic's filter time at ff_cold, 102 ns, meets the 100 ns row only by the bench's 40 ns step between dips; the wiring on f lengthens it on the drawn macro.
 
-The core, the driver and the whole macro pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS. The macro is 120.8 by 100.8 um, 12177 um2 with an aspect ratio of 1.20 (width to height), of which the core covers 6075 um2 and the driver 1477 um2. The five planted faults are caught. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list.
+The core, the driver, the lockout and the whole macro pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS. The macro is 127.5 by 100.8 um, 12848 um2 with an aspect ratio of 1.26 (width to height), of which the core covers 6075 um2, the driver 1628 um2 and the lockout 2510 um2. The six planted faults are caught. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list.
 
-The datasheet (doc/datasheet.md, built by `make datasheet` from the same runs) gives every row at every corner, the model's parameters, and the figures measured for it: the shortest pulses, the largest supply steps and ground offset that the latch survives, the delays with ibias open, the duty transfer and the supply bond wires.
+The datasheet (doc/datasheet.md, built by `make datasheet` from the same runs) gives every row at every corner, the model's parameters, and the figures measured for it: the shortest pulses, the largest supply steps and ground offset that the latch survives, the delays with ibias open, the duty transfer, the supply bond wires and the lockout's thresholds.
 
 ## Design
 
@@ -56,7 +66,7 @@ The level shift is pulse-triggered. Each input edge becomes a set or reset pulse
 
 Both latch states are DC solutions, so a pulse that ends early would leave the wrong state until the next input edge. A down-shifter therefore reads the latch back into the VDDL domain (hi high while q is high, lo its complement), and each pulse lasts its delay chain's time and then until the latch reads the input's state. A latch that loses its state to a short input pulse, a late VDDL or a brown-out takes the input's state again without an input edge. With the input static and the latch in agreement nothing fires, so the latch still draws no static current.
 
-A VDDL monitor in the VDDH domain holds q low while VDDL is absent, so the gate stays low when VDDH comes up first or VDDL collapses, and a bias-loss detector lets the falling edge through when nothing drives ibias. Once the latch has settled, only the monitor's leaker (0.3 to 0.8 uA from VDDH) and the detector's pull-up (about 1.4 uA from VDDL) draw static current.
+A VDDL monitor in the VDDH domain holds q low while VDDL is absent, so the gate stays low when VDDH comes up first or VDDL collapses, and a bias-loss detector lets the falling edge through when nothing drives ibias. Once the latch has settled, only the monitor's leaker (0.3 to 0.8 uA from VDDH), the undervoltage lockout (0.6 to 0.9 uA from VDDH) and the bias-loss detector's pull-up (about 1.4 uA from VDDL) draw static current.
 
 ```
              VDDL / VSSL (1.62-1.98 V)                        VDDH / VSSH (4.5-5.5 V)
@@ -66,6 +76,8 @@ A VDDL monitor in the VDDH domain holds q low while VDDL is absent, so the gate 
                        ◄── hi, lo ───────────────────  down-shifter
   trim[2:0], ibias ─┘                                  VDDL monitor
         └──────────────────────── core (drawn) ─────────────────────┘   └ driver (drawn) ┘
+                                                                                 ▲ ok
+                                                       VDDH − VSSH ─► uvlo (drawn) ┘
 ```
 
 The refresh current is not zero in two cases, both outside normal switching:
@@ -73,16 +85,18 @@ The refresh current is not zero in two cases, both outside normal switching:
 - While VDDL returns after VDDH (a late VDDL or the end of a brown-out) with the input high, set stays on against the monitor's hold between about 0.7 and 1.1 V of VDDL. Both latch PMOS then conduct, and the brownout bench reads 0.21 mA (ss_hot) to 1.40 mA (ff_cold) from VDDH as its largest 10 ns average (hold_fight_ua, extracted macro, the run of the status table). On the extracted core with the schematic driver the fight lasted 130 to 180 ns of a 1 us ramp.
 - With VSSH held above VSSL beyond the offset at which the latch still flips (0.516 V at ss_cold, `make offset`), a pulse that cannot flip the latch stays on and draws current through the opposite latch PMOS until the input returns, 0.28 mA from VDDH at ss_cold with VSSH 0.55 V up (copies of the vssh_offset deck with the supply currents saved, extracted core with the schematic driver).
 
-The driver is four tapered inverters from q to the gate pin, with a copy of its first stage on qb so that both latch nodes carry the same load. It is skewed towards the gate's rising edge, which centres the trim window: the latch raises q through a 1 um PMOS, so the rising path is the slow one, and every fF on q costs about 20 ps. The output stage carries about 60 mA at its peak into the 11 pF load. Its straps and the latch's own vddh and vssh wiring meet only in the pins, so the output current never flows in the latch's supply wiring.
+The driver is four tapered inverters from q to the gate pin, the first a NAND of q and the lockout's ok, with a copy of its first stage on qb so that both latch nodes carry the same load. It is skewed towards the gate's rising edge, which centres the trim window: the latch raises q through a 1 um PMOS, so the rising path is the slow one, and every fF on q costs about 20 ps. The output stage carries about 60 mA at its peak into the 11 pF load. Its straps and the latch's own vddh and vssh wiring meet only in the pins, so the output current never flows in the latch's supply wiring.
 
-The macro holds no feedback amplifier and no self-biased block. The trim stage's mirror is fed from the ibias pin, so there is no start-up state to show beyond the power-up, brown-out and bias-loss cases below, and no stability row applies.
+An undervoltage lockout holds the gate low while VDDH is too low to turn the switch fully on. It compares the gate voltage of a 5 V NMOS, biased near the density at which that voltage holds over temperature, with the tap of a 9 Mohm poly divider under a PMOS diode, so it needs no reference, and asserts at 3.32 to 3.45 V and releases at 3.92 to 4.06 V over the corners. It acts on the driver's first stage and not on the latch, so the latch keeps following the input, draws no current against a hold, and the gate takes its state as soon as the lockout releases. The comparator's output rises only on a quarter of the divider current and a filter stage follows it, so the assert ignores dips of VDDH to 2.5 V of up to 182 ns (ff_cold) to 302 ns (ss_cold), and the release waits for neither. It draws 0.58 to 0.86 uA from VDDH at 5.5 V (the uvlo bench, extracted, the run of the status table).
+
+The macro holds no feedback amplifier. The trim stage's mirror is fed from the ibias pin, so there is no start-up state to show beyond the power-up, brown-out, bias-loss and lockout cases below, and no stability row applies. The lockout's comparator is biased from its own divider, and its start state on a VDDH ramp is set by capacitors on its shaper and filter nodes, which the uvlo bench's 1 us ramp from 0 V checks.
 
 ## Use
 
 ```
 make sim CORNER=ss VDDL=1.62 VDDH=4.5 TEMP=85 VIEW=extracted   # delay, edges and distortion at every trim code
 make trim CORNER=tt VIEW=extracted                             # the production trim procedure
-make layout                                                    # draws the core, the driver and the top cell into build/layout
+make layout                                                    # draws the core, the driver, the lockout and the top cell into build/layout
 make extract                                                   # LVS and extraction of the leaves and the whole macro into build/extracted
 make model                                                     # compiles the Verilog-A model with OpenVAF into build/model
 make check                                                     # what CI runs: pytest, layout, model, signoff run, the pending list
@@ -91,17 +105,18 @@ make corners VIEW=extracted                                    # short benches a
 make mismatch VIEW=extracted                                   # trim, distortion and function on 20 mismatch samples at ss_hot and ss_cold
 make codes                                                     # distortion at every trim code at the four corners and at the trim condition
 make pulse_plot                                                # plot of the 10 ns low pulse at the four corners
+make uvlo_plot                                                 # plot of the gate on a slow VDDH sweep at the four corners
 make datasheet                                                 # doc/datasheet.md from the last signoff runs and the recorded sweeps
 make offset steps pulses bias_delay bond_wire                  # datasheet sweeps on the extracted macro, written to doc/results/
 ```
 
 `make sim` with no arguments runs tt at 1.8 V, 5.0 V and 27 C. VIEW is schematic or extracted (the default is schematic). The extracted view runs the top cell extracted flat (build/extracted/bondpadgatedriver.spice), and builds the layouts and their extractions first. `make trim` measures the distortion of a 20 ns low pulse at codes 0 and 7, fits D = a + b/I in the trim stage's current I = (3 + code) units, rounds the nulling current to a code, measures that code and its neighbours, and prints the best code with its residual. It fails when the best code is 0 or 7 and its residual is outside ±200 ps.
 
-`make duty` fits the model to block runs inside the extracted macro and of the extracted driver at the corner, exactly as the model bench does, and then runs the model at every code with one 1 MHz period at each input duty of 50, 60, 70, 80, 90, 95, 97, 98 and 99 %. It writes doc/results/duty_CORNER.csv and plots the transfer to doc/plots/duty.png (doc/plots/duty_CORNER.png at other corners). At tt the output high time exceeds the input's by 175 ps at code 0 and falls short by 99 ps at code 7, and at code 2, the code that the trim chooses at tt, it exceeds it by 18 ps. It varies by less than 1 ps across the duties, because the model has no memory of the edge before. `make duty CORNER=tt` ran on 2026-12-22 in the working tree, on the extracted macro of the status table, in 62 s of wall time.
+`make duty` fits the model to block runs inside the extracted macro and of the extracted driver at the corner, exactly as the model bench does, and then runs the model at every code with one 1 MHz period at each input duty of 50, 60, 70, 80, 90, 95, 97, 98 and 99 %. It writes doc/results/duty_CORNER.csv and plots the transfer to doc/plots/duty.png (doc/plots/duty_CORNER.png at other corners). At tt the output high time exceeds the input's by 140 ps at code 0 and falls short by 134 ps at code 7, and at code 1, the code that the trim chooses at tt, it exceeds it by 42 ps. It varies by less than 1 ps across the duties, because the model has no memory of the edge before. `make duty CORNER=tt` ran on 2026-12-22 in the working tree, on the extracted macro of the status table, in 41 s of wall time.
 
-`make codes` and `make pulse_plot` run the extracted macro through ngspice directly, three simulations at a time, and write doc/results/distortion_codes.csv, doc/results/trim_sweep.csv and their plots in doc/plots. `make datasheet` simulates nothing and judges nothing. Each row's limit, worst value and status come from the table that the last `signoff run` of each configuration leaves in build/signoff/NAME/spec/table.md, and the last line of each run from build/signoff/NAME/report.json. The model's parameters come from what its bench printed in that run, the delay plot from build/signoff/bondpadgatedriver/spec/values.csv, and the rest from signoff/pending and the recorded CSV files in doc/results. It fails without writing anything when one of these is missing or cannot be read, or when a table.md and its configuration do not hold the same rows.
+`make codes`, `make pulse_plot` and `make uvlo_plot` run the extracted macro through ngspice directly, three simulations at a time, with the kit's own process corners in place of signoff's resistor and capacitor corners, and write doc/results/distortion_codes.csv, doc/results/trim_sweep.csv and their plots in doc/plots (doc/plots/uvlo.png for the lockout). `make datasheet` simulates nothing and judges nothing. Each row's limit, worst value and status come from the table that the last `signoff run` of each configuration leaves in build/signoff/NAME/spec/table.md, and the last line of each run from build/signoff/NAME/report.json. The model's parameters come from what its bench printed in that run, the delay plot from build/signoff/bondpadgatedriver/spec/values.csv, and the rest from signoff/pending and the recorded CSV files in doc/results. It fails without writing anything when one of these is missing or cannot be read, or when a table.md and its configuration do not hold the same rows.
 
-`make corners` and `make mismatch` are recorded runs outside CI, which signoff simulates and judges on runs/crossings.toml, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners (doc/mismatch.md). Every crossing met every row in both views on the drawn macro (an earlier run had found a monitor that never asserted at VDDH 4.5 V and 0 C, and the monitor was mended). Every one of the 20 samples at each slow corner met ±80 ps (−68.8 ps at worst, ss_cold) with no missed edge.
+`make corners` and `make mismatch` are recorded runs outside CI, which signoff simulates and judges on runs/crossings.toml, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners (doc/mismatch.md). Every crossing met every row in both views on the drawn macro (an earlier run had found a monitor that never asserted at VDDH 4.5 V and 0 C, and the monitor was mended). Every one of the 20 samples at each slow corner met ±80 ps (−72.0 ps at worst, ss_cold) with no missed edge.
 
 The five datasheet sweeps (`make offset`, `make steps`, `make pulses`, `make bias_delay` and `make bond_wire`) also run outside CI, on the extracted macro at the four corners, three simulations at a time (`JOBS=3`). They are described with their results in the note Datasheet measurements. With the drawn driver every step run finished, and the latches ride out VDDH steps in 0.2 ns of 2.36 V (ss_hot) to 3.18 V (ff_cold).
 
@@ -126,22 +141,23 @@ Code 0 (the always-on base leg of 3 units alone) gives the longest falling delay
 | edge_detector | cells/edge_detector.spice | set pulse on a rising edge and reset pulse on a falling edge (three long-channel inverters and an AOI21 each, ended by the chain and the read-back), and the static levels. inb comes from an inverter and inp from an always-on pass gate, so both pulses start one VDDL stage after the input |
 | level_shifter | cells/level_shifter.spice | PMOS latch, pulsed pull-downs (12 um), static pull-downs (0.42/2 um), the down-shifter that reads q and qb into hi and lo (5 V NMOS of 1/0.5 um on vssl, cross-coupled 1.8 V PMOS of 0.42/0.5 um), and a VDDL monitor that holds q low through a 2 um NMOS (hold) while VDDL is below about 1 V |
 | core | cells/core.spice | the three blocks above, drawn as one layout by layout/core.tcl |
-| driver | cells/driver.spice | four inverters tapered by about 4 and skewed towards the gate's rising edge (NMOS 3, 7 and 50 um, PMOS 3.2, 19 and 52 um), output pair 120 um NMOS and 320 um PMOS at L = 0.5 um, and the copy of the first stage on qb, drawn by layout/driver.tcl |
-| bondpadgatedriver | cells/bondpadgatedriver.spice | core and driver, drawn as the top cell by layout/bondpadgatedriver.tcl |
+| driver | cells/driver.spice | four stages tapered by about 4 and skewed towards the gate's rising edge (NMOS 3, 7 and 50 um, PMOS 3.2, 19 and 52 um), output pair 120 um NMOS and 320 um PMOS at L = 0.5 um, and the copy of the first stage on qb. The first stage is a NAND of q and ok, with an 8 um NMOS in series and a 1 um PMOS in parallel. Drawn by layout/driver.tcl |
+| uvlo | cells/uvlo.spice | undervoltage lockout on VDDH − VSSH: a PMOS diode over a 9 Mohm divider of 2 kohm/sq poly (592, 622 and 118 um), a 0.42/40 um NMOS comparator on the tap (two 0.42/20 um in series, biased near the density at which its gate voltage holds over temperature) with a quarter-current mirror load, a shaper, a filter stage (a 10/5 um gate, about 150 fF, discharged through a 0.42/20 um NMOS) and two inverters to ok. A 1 um NMOS shorts the 118 um resistor while locked out. Drawn by layout/uvlo.tcl |
+| bondpadgatedriver | cells/bondpadgatedriver.spice | core, lockout and driver, drawn as the top cell by layout/bondpadgatedriver.tcl |
 
-The down-shifter sits in level_shifter because its input devices are 5 V NMOS on the latch nodes. Like the monitor's sense NMOS they have their sources on vssl and are drawn on the substrate in the edge-detector band. Its PMOS are weak, so the NMOS take it over while the rising latch node is near 2.8 V. hi or lo then falls within 0.04 ns of the latch node passing VDDH/2 but rises 1.2 to 2.6 ns later, so a set or reset pulse ends 2 to 4 ns after the input edge instead of with the chain (a copy of the delay deck with the inner nodes saved, extracted core, tt, ss_cold and ff_cold). The longer pulse costs no delay and no static current, because the latch PMOS that it fought is already off. With the input static the macro draws 0.30 uA (ss_hot), 0.51 uA (tt), 0.64 uA (ss_cold) and 0.84 uA (ff_cold) from VDDH, which is the monitor's leaker, and 10.8 to 12.3 uA from VDDL, of which 10 uA is the bias reference (the idle bench, extracted macro, the run of the status table).
+The down-shifter sits in level_shifter because its input devices are 5 V NMOS on the latch nodes. Like the monitor's sense NMOS they have their sources on vssl and are drawn on the substrate in the edge-detector band. Its PMOS are weak, so the NMOS take it over while the rising latch node is near 2.8 V. hi or lo then falls within 0.04 ns of the latch node passing VDDH/2 but rises 1.2 to 2.6 ns later, so a set or reset pulse ends 2 to 4 ns after the input edge instead of with the chain (a copy of the delay deck with the inner nodes saved, extracted core, tt, ss_cold and ff_cold). The longer pulse costs no delay and no static current, because the latch PMOS that it fought is already off. With the input static the macro draws 0.76 uA (ss_hot), 1.14 uA (tt), 1.23 uA (ss_cold) and 1.72 uA (ff_cold) from VDDH, which is the monitor's leaker and the lockout, and 10.8 to 12.3 uA from VDDL, of which 10 uA is the bias reference (the idle bench, extracted macro, the run of the status table).
 
 ### Trim
 
-The trim window was set from the distortion of a 20 ns low pulse at 27 C and nominal supplies. The table below comes from `make codes` (doc/results/trim_sweep.csv), which runs the distortion deck at every code on the extracted macro at the trim condition of tt, ss and ff. The fitted skew without the starved delay (a in D = a + b/I) is 219 ps at tt, 210 ps at ss and 280 ps at ff. The starved delay b/I at tt is 290 ps at code 1 and 129 ps at code 6, so the skew sits inside the window that the trim can null. The procedure applied to these figures, and `make trim VIEW=extracted` run at each process, choose code 2 at tt (11.9 ps left), 3 at ss (10.7 ps) and 1 at ff (32.6 ps).
+The trim window was set from the distortion of a 20 ns low pulse at 27 C and nominal supplies. The table below comes from `make codes` (doc/results/trim_sweep.csv), which runs the distortion deck at every code on the extracted macro at the trim condition of tt, ss and ff. The fitted skew without the starved delay (a in D = a + b/I, through codes 0 and 7) is 252 ps at tt, 246 ps at ss and 309 ps at ff. The starved delay b/I at tt is 290 ps at code 1 and 129 ps at code 6, and 350 ps at code 0 at ff, so the skew sits inside the window that the trim can null. The procedure applied to these figures chooses code 1 at tt (−25.5 ps left), 2 at ss (10.0 ps) and 0 at ff (−41.0 ps). `make trim` was not rerun on this macro.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| D at tt (ps) | −168.3 | −58.7 | 11.9 | 42.8 | 71.3 | 85.2 | 95.3 | 102.8 |
-| D at ss (ps) | −225.4 | −104.7 | −25.3 | 10.8 | 43.3 | 59.4 | 71.0 | 79.6 |
-| D at ff (ps) | −70.1 | 32.6 | 97.1 | 123.5 | 148.4 | 160.2 | 168.6 | 175.2 |
+| D at tt (ps) | −135.1 | −25.5 | 45.1 | 76.0 | 104.6 | 118.5 | 128.5 | 136.1 |
+| D at ss (ps) | −190.1 | −69.4 | 10.0 | 46.0 | 78.6 | 94.6 | 106.2 | 114.8 |
+| D at ff (ps) | −41.0 | 61.7 | 126.2 | 152.6 | 177.5 | 189.2 | 197.6 | 204.3 |
 
-The steps are 110, 71, 31, 28, 14, 10 and 8 ps at tt. They shrink faster than the 1/I law predicts, so the neighbour search after the fit matters. Drawing the driver and the top cell had moved the null to codes 1, 1 and 0, and the driver's stages were re-skewed to bring it back (Trimmed distortion across the corners, section The drawn driver).
+The steps are 110, 71, 31, 29, 14, 10 and 8 ps at tt. They shrink faster than the 1/I law predicts, so the neighbour search after the fit matters. Drawing the driver and the top cell had moved the null to codes 1, 1 and 0, and the driver's stages were re-skewed to bring it back to 2, 3 and 1 (Trimmed distortion across the corners, section The drawn driver). The lockout's series NMOS in the driver's first stage slowed the rising path by about 33 ps and moved the null to codes 1, 2 and 0, where it was left (note Trim null moved by the lockout's series device, doc/failures.md).
 
 ### Bias loss
 
@@ -181,6 +197,7 @@ model/bondpadgatedriver.va is a Verilog-A model of the macro with the same ports
 - The rising path is an RC node with tau = (t_core_rise + t_driver_rise) / ln 2, the falling path one with tau = (a_fall + k_fall / (3 + code) + t_driver_fall) / ln 2, so each crosses half its swing after its delay. Each node charges on its own edge and is cleared in 20 ps on the other.
 - While in is high the output switch follows the rising node, while it is low the falling node. The switch drives the gate pin from vddh through r_up or to vssh through r_down, into the real load.
 - ibias is a 65 kohm resistor to vssl. The model holds no bias-loss detector, VDDL monitor or supply behaviour, and pulses shorter than its delays are outside it.
+- The lockout is a node that runs from 0 (released) to 1 (asserted) towards a smooth threshold on V(vddh, vssh), which moves from v_assert to v_release as the node rises, so the hysteresis needs no discrete state. The node rises with tau = t_filter / ln 2 and falls in 5 ns, and the output switch is held off while it is above one half. v_assert, v_release and t_filter default to the extracted macro's tt figures (3.37 V, 3.94 V and 220 ns, the run of the status table). A scratch deck of the model alone, run outside CI on 2026-12-22, read 3.36 V and 3.92 V on a VDDH sweep at 0.15 V/us, ignored a 200 ns dip to 2.5 V and asserted on a 240 ns one.
 
 The model bench (`python3 -m gatedriver.commands model`, one command bench of signoff) fits the parameters at each corner from block runs through signoff's own header and netlist, so every block is its extraction:
 
@@ -195,10 +212,10 @@ It then runs the model and the whole transistor circuit with the delay stimulus 
 
 | Corner | delay_error_pct | d_error_ps | D(3) model | D(3) circuit | k_fall |
 |---|---|---|---|---|---|
-| tt | 1.27 % | 14.8 ps | 28.0 ps | 42.8 ps | 1.162 ns |
-| ss_hot | 1.59 % | 17.8 ps | −1.1 ps | 16.7 ps | 1.204 ns |
-| ss_cold | 2.35 % | 38.3 ps | −70.6 ps | −32.4 ps | 1.658 ns |
-| ff_cold | 2.64 % | 28.2 ps | 96.3 ps | 124.5 ps | 1.131 ns |
+| tt | 1.27 % | 14.3 ps | 61.7 ps | 76.0 ps | 1.163 ns |
+| ss_hot | 1.59 % | 17.1 ps | 43.3 ps | 60.4 ps | 1.204 ns |
+| ss_cold | 2.34 % | 37.8 ps | −37.1 ps | 0.7 ps | 1.658 ns |
+| ff_cold | 2.63 % | 27.9 ps | 121.5 ps | 149.4 ps | 1.131 ns |
 
 These figures come from the `signoff run` of the status table. The largest difference of D is at code 3 at ss_cold, where the starved delay departs most from the 1/I law.
 
@@ -206,7 +223,7 @@ The core's block run reads q inside the whole macro rather than on the core alon
 
 ## Layout
 
-The macro is drawn by three Magic Tcl scripts, one for each cell: layout/core.tcl, layout/driver.tcl and layout/bondpadgatedriver.tcl for the top cell. They share the few drawing procedures of layout/draw.tcl (rectangles and vias on the 5 nm grid, port labels, generating each kind of device once and reading its terminals, and the isolated p-well with its deep n-well and n-well ring). `make layout` runs each in batch in a folder of its own under build/layout and copies its GDS to build/layout/CELL.gds. Nothing that they build is committed.
+The macro is drawn by four Magic Tcl scripts, one for each cell: layout/core.tcl, layout/driver.tcl, layout/uvlo.tcl and layout/bondpadgatedriver.tcl for the top cell. They share the few drawing procedures of layout/draw.tcl (rectangles and vias on the 5 nm grid, port labels, generating each kind of device once and reading its terminals, and the isolated p-well with its deep n-well and n-well ring). `make layout` runs each in batch in a folder of its own under build/layout and copies its GDS to build/layout/CELL.gds. Nothing that they build is committed.
 
 ### Core
 
@@ -231,19 +248,25 @@ Floorplan, from the top, with x = 0 as the latch's mirror axis:
 
 ### Driver
 
-`layout/driver.tcl` places the driver's devices from the same generators in two rows: the PMOS in n-well on vddh at the top, and the NMOS below them in an isolated p-well on vssh, inside deep n-well ringed by n-well on vddh. The cell is 53.2 by 27.8 um (1477 um2, `signoff run signoff/driver.toml`).
+`layout/driver.tcl` places the driver's devices from the same generators in two rows: the PMOS in n-well on vddh at the top, and the NMOS below them in an isolated p-well on vssh, inside deep n-well ringed by n-well on vddh. The cell is 58.6 by 27.8 um (1628 um2, `signoff run signoff/driver.toml`).
 
-- The first three stages and the dummy on qb sit at the left end, each stage's output running down the gap to the next stage in metal 1, with metal 2 only as stripes over the strips and never over a gate. The extracted n1 carries 5.3 fF and n2 16.7 fF (`make extract`, build/extracted/driver.spice), most of it the generated devices' own strip-to-gate coupling.
+- The lockout's four devices stand in two columns at the left end: the NAND's 8 um series NMOS and 1 um PMOS beside the first stage, and their copies beside the dummy, which is drawn as the first stage's mirror image so that all four ok gates face one gap. ok enters on metal 2 from the cell's bottom edge.
+- The first three stages and the dummy on qb sit at the left end, each stage's output running down the gap to the next stage in metal 1, with metal 2 only as stripes over the strips and never over a gate. The extracted n1 carries 6.0 fF and n2 16.7 fF (`make extract`, build/extracted/driver.spice), most of it the generated devices' own strip-to-gate coupling.
 - The output PMOS is four groups of eight 10 um fingers, and the output NMOS four groups of three, each centred under a PMOS group. n3 runs in metal 2 under the gate pads of both rows and is closed by a vertical at each end, so every group is fed from both sides. Each group's gate contact is one `tie_gate` line.
 - The straps are metal 3, at least 4 um wide, because the output stage carries about 60 mA at its peak. Taking the kit's RMS limit of 14.9 mA/um on metal 3 as a bound on the peak gives 67 um/A. The vddh strap is 5.7 um and the vssh strap 7.5 um wide, and the gate strap is one strap per row of 4.0 um, joined at the right edge. The script stops when a strap comes out narrower.
 - No p-tap lies outside the isolated well, so vssh never touches the substrate.
 
+### Lockout
+
+`layout/uvlo.tcl` draws the lockout in one isolated p-well on vssh, with the PMOS in n-well on vddh along the top edge. The divider fills the bottom: three snake resistors of 2 kohm/sq poly, 20, 21 and 4 fingers of 29.25 um, side by side at the generator's 0.83 um pitch in chain order, with a dummy finger tied to vssh at each end and one p+ ring round the block. Magic measures a snake as its fingers plus 1.2 um and 0.13 um per bend, so the three extract as 588.7, 618.1 and 118.6 um against the schematic's 592, 622 and 118 um, within netgen's 1 %. The poly lies over the isolated p-well, so each resistor's third terminal is vssh. Each resistor is one device, because ngspice can take the kit's poly model to a false solution of hundreds of volts on a node joined only by resistors (note Poly divider solved at thousands of volts, doc/failures.md). The sense pair (two 0.42/20 um NMOS in series) stands one above the other under the filter row's long NMOS, with one gate line from the tap. The filter row (XNF, XCF and the hysteresis switch) sits above the divider, then the NMOS row and the PMOS row, and ok, vddh and vssh leave through the top edge. The cell is 44.5 by 56.4 um (2510 um2, `signoff run signoff/uvlo.toml`), and its extraction carries 620 fF of wiring, almost all of it well junctions.
+
 ### Top cell
 
-`layout/bondpadgatedriver.tcl` reads both leaves from their GDS, keeps the core in its own frame and places the driver 2.5 um to its right, with its q input level with the core's q. The leaves' generated devices share names, so the second read keeps the definitions already in memory.
+`layout/bondpadgatedriver.tcl` reads the three leaves from their GDS, keeps the core in its own frame and places the driver 2.5 um to its right, with its q input level with the core's q, and the lockout under the driver, 4.5 um below it and 6.5 um right of the core so that the deep n-wells keep their spacing. The leaves' generated devices share names, so the second read keeps the definitions already in memory.
 
-- q and qb cross the core on metal 4, 0.3 um wide, because every fF on q slows the gate's rising edge by about 20 ps. The flat extraction still holds 2.7 fF more on q and 3.8 fF more on qb than the two leaves (19.9 and 19.8 fF in all, `make extract`).
+- q and qb cross the core on metal 4, 0.3 um wide, because every fF on q slows the gate's rising edge by about 20 ps. The flat extraction holds 20.7 fF on q and 20.3 fF on qb (`make extract`), of which 3.6 and 3.4 fF are the driver's own.
 - The latch's own vddh and vssh leave the core on 1 um lines, vddh along the top edge and vssh across the core on metal 4, and join the driver's straps only in the pins on the right edge (R22).
+- The lockout's ok rises on metal 2 through the gap to the driver's lockout input. Its vddh and vssh reach the pins on 0.5 um lines of their own on the right edge, vddh on metal 4 over the latch's vssh return and over the vssh and gate pins.
 - The deep n-wells of core and driver are 12 um apart, and each leaf keeps its wells inside its own outline.
 
 | Pin | Edge | Metal | Place from the lower left corner (um) |
@@ -255,9 +278,9 @@ Floorplan, from the top, with x = 0 as the latch's mirror axis:
 | vddh | right | 3 | y = 93.2 to 97.2 |
 | vssh | right | 3 | y = 67.4 to 71.4 |
 
-The macro is 120.8 by 100.8 um, 12177 um2 (`signoff run signoff/macro.toml`), with an aspect ratio of 1.20. The area below the driver is empty and is kept for the undervoltage lockout's detector. Its flat extraction carries 968 fF of wiring.
+The macro is 127.5 by 100.8 um, 12848 um2 (`signoff run signoff/macro.toml`), with an aspect ratio of 1.26. Its flat extraction carries 1541 fF of wiring.
 
-![layout of the whole macro, core and driver marked](doc/plots/layout.png)
+![layout of the whole macro, core, driver and lockout marked](doc/plots/layout.png)
 
 doc/plots/layout.png is generated by `make doc/plots/layout.png`, which renders the built GDS of the top cell with layout/plot.py and marks each leaf's outline and name.
 
@@ -279,14 +302,19 @@ Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, lo
 | brownout | in high, VDDL (with the buffer and ibias on it) collapses in 100 ns, stays at 0 V for 3 us and returns in 1 us, 4.7 us | fall_ns, return_ns, high_at_vddl_v, hold_fight_ua | 2.9 |
 | idle | in high, then low, each held for 300 ns | vddh_ua, vddh_high_ua, vddh_low_ua, vddl_high_ua, vddl_low_ua | 0.9 |
 | model | block runs of core_loaded (in to q inside the macro) at codes 0 and 7 and of driver_delay (the driver alone, fed with the recorded q), then delay and distortion at codes 0, 3 and 7 on the model and on the whole circuit | delay_error_pct, d_error_ps, the fitted parameters, D of both at each code | 36.4 (15 runs) |
+| uvlo | VDDH ramped from 0 in 1 us, then swept from the corner's level to 2 V and back in 20 us each way, one instance with in high and one at 1 MHz; the lockout alone at 5.5 V, and alone under 12 dips from the corner's VDDH to 2.5 V of 60 to 800 ns, 46 us | assert_v, release_v, hysteresis_v (the instance with in high, gate against half of VDDH), toggled_assert_v, gate_locked_v, current_ua, filter_ns, missed_dips | 63.5 |
+| uvlo_bounce | three instances, each with 2 nH on vddl, vssl, vddh, vssh and gate and 100 pF behind 0.2 ohm per supply pair at the package: in high at a steady 4.5 V, in high with VDDH ramped at 0.2 V/us from 2.5 V to 4.5 V, and the function pattern at 4.5 V, 12 us | steady_edges, ramp_edges, ramp_rising, ramp_span_min_v, pattern_errors | 129.8 (ss_hot, its only corner) |
 | core_delay (signoff/core.toml) | in to q, one rising and one falling edge at code 0, each latch node loaded by a copy of the first driver stage, 30 ns | tplh_ns, tphl_ns | 1.7 |
 | driver_alone (signoff/driver.toml) | the driver alone into the gate load, q driven by a copy of the latch's 1 um PMOS and 12 um pull-down with 0.2 ns gate edges, qb held high, 35 ns | tplh_ns, tphl_ns, rise_ns, fall_ns (q at half of VDDH to the capacitor at half of VDDH) | 0.7 |
+| uvlo_alone (signoff/uvlo.toml) | the lockout alone, VDDH swept from the corner's level to 2 V and back in 20 us each way | assert_v, release_v, hysteresis_v (ok against half of VDDH) | 0.9 |
 | function (signoff/macro.toml) | the function pattern on the whole macro | errors, margin_v | 4.8 |
 | bond_wire (make bond_wire, outside CI) | the function pattern with one inductance on vddl, vssl, vddh, vssh and gate, 100 pF behind 0.2 ohm across each supply pair at the package | errors, margin_v, span_max_v, span_min_v, vssh_max_v, vssh_min_v (on the die) | 19.5 (2 nH) |
 
-The CPU times are ngspice's user time for one run at tt on the extracted views that signoff simulates, on one thread with signoff's start-up file, model loading included, measured by rerunning the decks that the `signoff run` of each configuration wrote (the distortion and model figures add up their runs, and bond_wire's is one run of `make bond_wire`). On the flat macro every bench of the whole circuit takes 1.3 to 2.3 times the CPU time that it took with the driver as a schematic. flips counts every change of sign of q − qb and every interval in which |q − qb| is below half of VDDH − VSSH. settle_ns holds the gate against 90 % of the final VDDH. margin_v is the smallest distance by which the gate passed its rail level (90 % of VDDH, or 0.5 V) after an input edge.
+The CPU times are ngspice's user time for one run at tt on the extracted views that signoff simulates, on one thread with signoff's start-up file, model loading included, measured by rerunning the decks that the `signoff run` of each configuration wrote (the distortion and model figures add up their runs, and bond_wire's is one run of `make bond_wire`). On the flat macro every bench of the whole circuit takes 1.3 to 2.3 times the CPU time that it took with the driver as a schematic. The times of the benches that existed before the lockout were measured on the macro without it, those of uvlo and uvlo_bounce on the macro with its final lockout, beside other runs, and that of uvlo_alone on the first drawn lockout. flips counts every change of sign of q − qb and every interval in which |q − qb| is below half of VDDH − VSSH. settle_ns holds the gate against 90 % of the final VDDH. margin_v is the smallest distance by which the gate passed its rail level (90 % of VDDH, or 0.5 V) after an input edge.
 
 The glitch bench checks the gate 10 ns after the input's last edge of each pulse, at the input's level (below 0.5 V, or above 90 % of VDDH), and stuck counts the pulses after which it is not. A pulse that the gate does not carry to its far rail is dropped, and the bench prints the widest dropped pulse of each polarity and the furthest such a pulse took the gate (runt_high_v, and runt_low_v as a distance from VDDH), which vary with mismatch. fall_ns counts from the start of the collapse until the gate stays below 0.5 V through the outage, return_ns from VDDL back at its level until the gate stays above 90 % of VDDH, and late_high_ns the same for the late-VDDL instance with in high. hold_fight_ua is the largest 10 ns average of VDDH current while VDDL returns, until q passes 10 % of VDDH. The idle currents are averaged over 100 ns on the simulator's own time points.
+
+In the uvlo bench each instance has its own lockout, and under mismatch its own thresholds. assert_v and release_v are read on the instance with in high, toggled_assert_v is the VDDH at the toggled gate's last fall before VDDH turns back up, and gate_locked_v is the highest gate of both while VDDH is more than 0.1 V below the lower of the two asserts, on the ramp from 0 V as well as on the sweep. filter_ns is the widest dip that leaves ok high below the narrowest dip that pulls it low, and missed_dips counts the dips wider than that one that still leave ok high, which the row uvlo_filter_missed holds at zero. In uvlo_bounce a gate edge is a crossing of 2.25 V, half of 4.5 V, and ramp_span_min_v is the lowest VDDH − VSSH on the die from 5 ns before the ramp's rising edge.
 
 `.ci/run` in a fresh clone with an empty HOME took 234 s of wall time on 8 cores, the four configurations and the five planted faults included.
 
@@ -301,6 +329,9 @@ Each fault is a patch in tests/cases/ that signoff applies to a copy of the proj
 | msb_switch_grounded | the gate of the four-unit trim leg's switch on vssl instead of trim2, in the schematic and the layout script alike | d_error_ps (the leg never conducts, so the fitted trim law moves, and the model misses D by 58.3 to 100.9 ps, past 60 ps at three corners) |
 | refresh | the set AOI reads vddl in place of hi, in the schematic and the layout script alike, so the set pulse ends on its chain alone | glitch_stuck (one or two pulses leave the gate low with the input high, at every corner) |
 | driver_layout | the third finger group of the output NMOS left without its gate contact in layout/driver.tcl | LVS of the driver (signoff/driver.toml), where that group's gates float apart from n3 |
+| lockout_filter | the lockout's filter capacitor left out, in the schematic and the layout script alike | uvlo_gate_locked (without the capacitor the lockout releases for a moment while VDDH ramps up, and the gate follows VDDH to 1.55 to 1.78 V) |
+
+The bond-wire case of uvlo_bounce cannot see the filter at ss_hot, its only corner. The lockout releases on the ramp near 3.92 V (the uvlo bench's release at ss_hot), the gate's own edge then takes VDDH − VSSH on the die no lower than 3.73 V, still 0.41 V above the 3.32 V assert, and the comparator alone needs over 100 ns to assert (design review R18). The capacitor's other job, holding the lockout asserted while VDDH ramps up, is what its absence breaks.
 
 Before state refresh, powerup_low caught the swapped static pull-downs, because the instance with in low came up with the gate at 5 V. Refresh now corrects that state as soon as VDDL is up, and the gate stays low, so the slip shows only as the static current of the fight, which the idle row holds.
 
@@ -308,9 +339,9 @@ Before state refresh, powerup_low caught the swapped static pull-downs, because 
 
 | Tool | Used for |
 |---|---|
-| signoff | the project's sign-off (`signoff run` on signoff/bondpadgatedriver.toml, core.toml, driver.toml and macro.toml), which runs the benches at every corner, checks the drawn cells and holds each figure to its limit |
+| signoff | the project's sign-off (`signoff run` on signoff/bondpadgatedriver.toml, core.toml, driver.toml, uvlo.toml and macro.toml), which runs the benches at every corner, checks the drawn cells and holds each figure to its limit |
 | ngspice 45 | every simulation |
-| Magic 8.3 | drawing the core, the driver and the top cell from the kit's device generators, and the extraction and DRC that signoff runs |
+| Magic 8.3 | drawing the core, the driver, the lockout and the top cell from the kit's device generators, and the extraction and DRC that signoff runs |
 | Netgen and KLayout | LVS and the kit's DRC deck, run by signoff |
 | SKY130 PDK (sky130A) under PDK_ROOT | sky130_fd_pr device models and generators, and the sky130_fd_sc_hd input buffer |
 | OpenVAF | compiling the Verilog-A model for ngspice |
@@ -325,5 +356,7 @@ Before state refresh, powerup_low caught the swapped static pull-downs, because 
 - Input pulses of at least 1.02 ns at in, low or high, reach the gate's far rail at every corner (`make pulses`, extracted macro). Shorter pulses are dropped, and the gate ends at the input's level. No pulse of the searches or of the glitch bench (0.05 to 3 ns, every corner and 20 mismatch samples at each slow corner) left the gate stuck. The specification's shortest pulse is 10 ns.
 - Switching is specified with vssh at vssl. The gate still follows the input with vssh 0.516 V above vssl at ss_cold and 0.984 V below it at ss_hot, the worst of each direction (`make offset`, extracted macro). Past the upper limit a pulse that cannot flip the latch stays on for as long as the input holds, and drew up to 0.28 mA from VDDH (ss_cold, vssh 0.55 V above vssl, extracted core with the schematic driver), and the gate keeps its old level.
 - While VDDL returns after VDDH with the input high, set fights the monitor's hold for part of a 1 us VDDL ramp and draws up to 1.40 mA from VDDH (ff_cold, extracted macro). A faster VDDL ramp shortens the fight.
-- Bond wires on the supply pins ring with the die at every gate edge. With the same inductance on every supply pin and on the gate, and 100 pF behind 0.2 ohm per supply pair at the package, VDDH − VSSH on the die stays within 5.5 V up to 1.98 nH at tt and at least 10 nH at ss_hot. With VDDH at 5.5 V (ss_cold, ff_cold) it passes 5.5 V even with 0.5 nH, by 0.13 to 0.16 V, and with 2 nH it reaches 6.15 V at ff_cold (`make bond_wire`, extracted macro). The function pattern was followed at every inductance tried. Short bond wires, decoupling at the package and VDDH below 5.5 V keep the 5 V devices within their rating.
-- The Verilog-A model holds the delays, the trim law and the output stage, and none of the supply, power-up, bias-loss, refresh or short-pulse behaviour.
+- Bond wires on the supply pins ring with the die at every gate edge. With the same inductance on every supply pin and on the gate, and 100 pF behind 0.2 ohm per supply pair at the package, VDDH − VSSH on the die stays within 5.5 V up to 1.09 nH at tt and 5.84 nH at ss_hot. With VDDH at 5.5 V (ss_cold, ff_cold) it passes 5.5 V even with 0.5 nH, by 0.30 to 0.32 V, and with 2 nH it reaches 6.44 V at ff_cold (`make bond_wire`, extracted macro). The drawn lockout made these figures worse (1.98 nH, at least 10 nH and 6.15 V before it), because its deep n-well adds 284 fF from vddh to the substrate, which couples the two supply pairs' ringing (doc/failures.md). The function pattern was followed at every inductance tried. Short bond wires, decoupling at the package and VDDH below 5.5 V keep the 5 V devices within their rating.
+- The undervoltage lockout holds the gate low below 3.32 V (ss_hot) to 3.45 V (ss_cold) of VDDH − VSSH and lets it follow again above 3.92 to 4.06 V (3.08 to 3.64 V and up to 4.24 V over 20 mismatch samples at each slow corner). Between the assert and the specification's 4.5 V the gate's high level is VDDH, so a switch rated for a 5 V drive is only partly enhanced there. Dips of VDDH to 2.5 V of up to 182 ns (ff_cold) to 302 ns (ss_cold) are ignored, so a supply that sags for less than that does not turn the switch off.
+- The kit's poly resistor model has false operating points at hundreds to thousands of volts, and the lockout's divider can start a simulation in one, with the lockout asserted and the gate held low. The macro's configuration starts every operating point from gmin stepping (`noopiter`), which ran every sample of the last `signoff run` on the extracted macro, but one schematic sample still started in a false state (note Mismatch samples that ngspice could not finish, in Design failures). A simulation of the macro in a larger circuit should check the divider's nodes at its operating point.
+- The Verilog-A model holds the delays, the trim law, the output stage and the lockout (thresholds and filter time fixed at the extracted macro's tt figures, 3.37 V, 3.94 V and 220 ns), and none of the supply, power-up, bias-loss, refresh or short-pulse behaviour.

@@ -6,12 +6,12 @@ With the whole macro drawn and the driver re-skewed for it (after attempt 4 belo
 
 | Corner | Code | Residual at the trim condition (ps) | Trimmed D (ps) |
 |---|---|---|---|
-| tt | 2 | 11.9 | 11.9 |
-| ss_hot | 3 | 10.7 | 16.7 |
-| ss_cold | 3 | 10.7 | −32.4 |
-| ff_cold | 1 | 32.6 | 27.4 |
+| tt | 1 | −25.5 | −25.5 |
+| ss_hot | 2 | 10.0 | 26.7 |
+| ss_cold | 2 | 10.0 | −46.9 |
+| ff_cold | 0 | −41.0 | −65.0 |
 
-With the driver still a schematic (attempt 4) the same codes gave −4.4, 3.7, −35.8 and −16.8 ps.
+These are the figures with the undervoltage lockout in place, whose series NMOS in the driver's first stage slowed the rising path and moved the null by one code at every process (`make codes` and the `signoff run` of the README's status table). Before the lockout the trim chose codes 2, 3, 3 and 1 and left 11.9, 16.7, −32.4 and 27.4 ps. With the driver still a schematic (attempt 4) those codes gave −4.4, 3.7, −35.8 and −16.8 ps.
 
 The sections below trace the drift on the core before refresh, where the stretch was missed at ss_cold, and the attempts that followed. On that core (extracted, output PMOS at 250 um) the binding row was met with room:
 

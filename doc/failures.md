@@ -230,6 +230,29 @@ Fix: each of the three resistors is one snake device, so every node of the divid
 
 Fix: the sense device is two 0.42/20 um NMOS in series, which carry about 6 uA per square at the trip, near the density at which an NMOS's gate voltage holds over temperature (11 uA per square between 0 and 85 C at ss). The divider went from 900, 360 and 60 um to 592, 622 and 118 um to put the assert back near 3.4 V. On the schematic, with the lockout alone on a slow sweep, the assert spans 3.14 to 3.52 V over the four corners and sf, fs and ff at 0 and 85 C, against 2.75 to 3.76 V before, and ss_hot and ss_cold differ by 0.16 V in place of 0.60 V.
 
+## Long sense NMOS delayed the release on the power-up ramp
+
+With the sense pair at 0.42/40 um, the tap carried about 50 fF of gate against the 12 fF of XCT, and the divider lagged the VDDH ramp again. The powerup row failed at every corner: the gate reached 90 % of VDDH 206 to 480 ns after VDDH passed 4.5 V (signoff run, extracted macro), and on the lockout alone (schematic) the release on a 1 us ramp came only as VDDH reached its final level or after it.
+
+Fix: XCT grew to 36 um2 of gate (about 108 fF), so the tap follows the ramp again. On the lockout alone (schematic) the release on the same ramp moved back to 3.9 to 4.1 V, before VDDH reaches 4.5 V at every corner.
+
+## Filter thinned by the larger tap capacitor
+
+Once XCT held the tap to VDDH, the tap followed a dip of VDDH as fast as it followed the ramp, and the divider's own lag no longer added to the filter. In the full `signoff run` after the fix above, the uvlo_filter row read 101.67 ns at ff_cold on the extracted macro: the 100 ns dip to 2.5 V was ignored and the 140 ns dip was not, so the row was met by the bench's step and not by the design. The schematic at ff_cold and tt let only the 60 ns dip pass (`signoff sim --schematic`).
+
+Fix: the filter capacitor XCF went from 5/5 to 10/5 um, twice the gate area on f. The same benches then ignored dips of 140 ns on the schematic at ff_cold and tt, and of 180 to 300 ns on the extracted macro over the four corners. The cell grew by 2.4 um in height, inside the space that the macro already gave it.
+
+## Mismatch samples that ngspice could not finish
+
+Three full runs of the lockout each voided one or two mismatch runs, so their rows failed as undecided. The CI run with XCT at 2/2 um stopped the uvlo bench at ss_cold sample 17 on a time step too small at the initial time point, with no cause in the log. The run with XCF at 10/5 um voided short_pulse and glitch at ss_hot sample 13 with `6.02611e+275, 2 out of range for ^` in the body resistor of one divider resistor, and the uvlo bench at ss_cold sample 7 on a time step too small at 41.38 us, 80 ns after the dipped lockout's 800 ns dip ended. Rerunning the decks that signoff wrote, with its start-up file, gave the same errors.
+
+Cause: the kit's poly resistor lowers its resistance by 0.1 % per volt across it, so above about 1 kV it turns negative. ngspice's first Newton pass for the operating point stepped a divider node that far, and the resistor's square term overflowed. ngspice then found the right operating point by gmin stepping, but the error line voids the run. The transient stop was not traced further.
+
+Fix: the macro's configuration passes `noopiter` to every simulation, so the operating point starts from gmin stepping, and the uvlo bench integrates with Gear's method. In copies of the three decks, noopiter removed the overflow and left the same operating point, and Gear let the uvlo run finish (a maximum step of 5 ns did too). The full `signoff run` that followed ran every sample. Sample 17 at ss_cold was not rerun on the old design.
+
+Only partly fixed. gmin stepping can reach the model's false solution too: the schematic run of the status table (`signoff sim --schematic`) voided short_pulse and glitch at ss_cold sample 19, where the operating point put the tap at 4307 V and a at −210 V, with the lockout asserted, and the transient then stopped at 1.3 ns. Without noopiter that sample starts right, and copies of the short_pulse deck on the schematic at ss_hot and ss_cold, 20 samples each, failed only in that one case. A false operating point leaves the lockout asserted and the gate low, which every row with the input high would show. What would remove the false solutions is a junction on every divider node, so that no node can stand far outside the supplies: tap and h have none towards vddh, and a and tap none towards vssh. That needs four more devices in the drawn cell and was not done.
+
+
 ## Lockout rows read one instance's threshold against the other's gate
 
 The uvlo bench first took the highest gate voltage of both instances while VDDH was below the assert of the instance with the input high. Under mismatch each instance has its own lockout, and at ss_hot two samples showed the toggled instance's gate at VDDH 0.1 V below the other's assert, its own lockout not yet asserted.
@@ -244,6 +267,6 @@ Not fixed. A wider series NMOS, whose gate is the static ok, would win back part
 
 ## Bond-wire figure worse with the lockout drawn
 
-`make bond_wire` on the macro with its lockout found a largest inductance of 1.09 nH at tt and 6.14 nH at ss_hot, where the macro before the lockout gave 1.98 nH and at least 10 nH. With 2 nH at ff_cold VDDH − VSSH on the die peaks at 6.43 V after a rising gate edge, against 6.15 V before. The same deck at ff_cold with 2 nH on the schematic gives 6.05 V with the lockout, without it (ok tied to vddh) and for the macro before it, so the change comes from the drawn cells. The flat extraction holds 284 fF more between vddh and the substrate and 232 fF more between vddh and vssh, mostly the lockout's deep n-well and its n-well ring, which lie under the whole 2190 um2 cell. In a copy of the flat netlist with the vddh-to-substrate capacitance scaled back to the old macro's, the peak returns to 6.14 V, and with only the vddh-to-vssh capacitance scaled back it stays at 6.46 V. The substrate is vssl, bonded on its own wire, so the new capacitance couples the two supply pairs' ringing. Runs of the deck at ff_cold, 2 nH, on both extractions, both schematics and the two scaled copies, outside the target.
+`make bond_wire` on the macro with its lockout found a largest inductance of 1.09 nH at tt and 6.14 nH at ss_hot, where the macro before the lockout gave 1.98 nH and at least 10 nH. With 2 nH at ff_cold VDDH − VSSH on the die peaks at 6.43 V after a rising gate edge, against 6.15 V before. The same deck at ff_cold with 2 nH on the schematic gives 6.05 V with the lockout, without it (ok tied to vddh) and for the macro before it, so the change comes from the drawn cells. The flat extraction holds 284 fF more between vddh and the substrate and 232 fF more between vddh and vssh, mostly the lockout's deep n-well and its n-well ring, which lie under the whole 2190 um2 cell. In a copy of the flat netlist with the vddh-to-substrate capacitance scaled back to the old macro's, the peak returns to 6.14 V, and with only the vddh-to-vssh capacitance scaled back it stays at 6.46 V. The substrate is vssl, bonded on its own wire, so the new capacitance couples the two supply pairs' ringing. Runs of the deck at ff_cold, 2 nH, on both extractions, both schematics and the two scaled copies, outside the target. On the final lockout (XCT 3/12 um, XCF 10/5 um, 2510 um2) the target gives 1.09 nH at tt, 5.84 nH at ss_hot and 6.44 V at ff_cold with 2 nH.
 
 Not fixed. The figure is a datasheet statement and no row holds it. Drawing the divider over the substrate would shrink the deep n-well, but would put the divider's own capacitance on vssl, whose bounce the lockout must not see. Damped decoupling on the die would move the figure too, and needs about 100 pF (design review R22).

@@ -15,12 +15,12 @@ Each target builds the extraction first if needed and runs `python3 -m gatedrive
 | Target | Decks | Runs | Wall time |
 |---|---|---|---|
 | offset | benches/vssh_offset.sp | 72 | 3 min 56 s |
-| steps | benches/step_survival.sp | 110 | 11 min 13 s |
-| pulses | benches/pulse_width.sp | 73 | 3 min 54 s |
-| bias_delay | benches/bias_open_delay.sp, benches/delay.sp | 8 | 34 s |
-| bond_wire | benches/bond_wire.sp | 15 | 3 min 15 s |
+| steps | benches/step_survival.sp | 110 | 10 min 46 s |
+| pulses | benches/pulse_width.sp | 73 | 5 min 30 s |
+| bias_delay | benches/bias_open_delay.sp, benches/delay.sp | 8 | 1 min 2 s |
+| bond_wire | benches/bond_wire.sp | 15 | 2 min 46 s |
 
-The wall times are for three simulations at a time on the shared 8-core machine, with a second target running beside each except bond_wire, which ran alone. The figures below come from these runs on 2026-12-22, on the whole macro as drawn, with the driver's final sizes. The corners load only the process section of the kit library, with typical passives, which is enough because the macro has no kit resistor or capacitor.
+The wall times are those of the runs that gave the figures below, on 2026-12-22, on the whole macro as drawn with its final undervoltage lockout: three simulations at a time on the shared 8-core machine, one target after another, beside a run of four simulations of `make corners` or `make mismatch`. The corners load only the process section of the kit library, with typical passives. The macro's only kit passive is the lockout's poly divider. VDDH stays above the lockout's thresholds in every run except during the larger VDDH steps, which last 20 ns, well inside its filter time.
 
 | Corner | Process | VDDL (V) | VDDH (V) | Temperature (C) |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ VSSH is held at a static offset from VSSL, and VDDH is stacked on VSSH, so the 5
 | Corner | VSSH above VSSL (V) | VSSH below VSSL (V) |
 |---|---|---|
 | tt | 0.785 | 1.020 |
-| ss_hot | 0.609 | 0.984 |
+| ss_hot | 0.598 | 0.984 |
 | ss_cold | 0.516 | 1.125 |
 | ff_cold | 1.008 | 1.020 |
 
@@ -72,14 +72,14 @@ Each run holds one low or one high input pulse, 13 ns after the setting edge, at
 
 | Corner | Low pulse (ns) | High pulse (ns) | Runs that held the gate |
 |---|---|---|---|
-| tt | 0.765 | 0.811 | 0 |
-| ss_hot | 0.916 | 0.972 | 0 |
-| ss_cold | 1.020 | 0.518 | 0 |
-| ff_cold | 0.774 | 0.764 | 0 |
+| tt | 0.765 | 0.850 | 0 |
+| ss_hot | 0.877 | 1.011 | 0 |
+| ss_cold | 1.020 | 0.557 | 0 |
+| ff_cold | 0.735 | 0.803 | 0 |
 
 - The 10 ns pulse of the specification passes at every corner, with a margin of 10 times.
 - No run of the search left the gate held. A shorter pulse is dropped, and the gate ends at the input's level, because each set or reset pulse lasts until the latch reads the input's state. The glitch bench of `signoff run` makes the same check on 30 fixed widths from 0.05 to 3 ns at every corner and on 20 mismatch samples at each slow corner, with no stuck case.
-- Before state refresh the same search found gates held after low pulses of 0.78 to 1.31 ns and after high pulses of 0.22 to 0.27 ns at the slow corners (note Stuck states after short pulses at every corner, in Design failures). The low pulses now pass from 0.77 to 1.02 ns and the high ones from 0.52 to 0.97 ns.
+- Before state refresh the same search found gates held after low pulses of 0.78 to 1.31 ns and after high pulses of 0.22 to 0.27 ns at the slow corners (note Stuck states after short pulses at every corner, in Design failures). The low pulses now pass from 0.74 to 1.02 ns and the high ones from 0.56 to 1.01 ns.
 
 ## Delay with ibias open
 
@@ -87,12 +87,12 @@ Nothing drives ibias, and the deck is otherwise the delay bench: one rising and 
 
 | Corner | tplh, ibias open (ns) | tphl, ibias open (ns) | tplh, 10 uA (ns) | tphl, 10 uA (ns) |
 |---|---|---|---|---|
-| tt | 1.735 | 1.697 | 1.735 | 1.904 |
-| ss_hot | 2.292 | 2.343 | 2.292 | 2.485 |
-| ss_cold | 2.035 | 2.117 | 2.035 | 2.366 |
-| ff_cold | 1.469 | 1.329 | 1.469 | 1.560 |
+| tt | 1.772 | 1.701 | 1.772 | 1.907 |
+| ss_hot | 2.343 | 2.350 | 2.344 | 2.492 |
+| ss_cold | 2.073 | 2.121 | 2.073 | 2.371 |
+| ff_cold | 1.496 | 1.331 | 1.496 | 1.562 |
 
-With ibias open the bias-loss detector shorts the starved node to VSSL, so the falling edge skips the starved delay and arrives 0.14 to 0.25 ns earlier than at code 0 with 10 uA. The rising edge does not pass the starved stage and is unchanged. The trim has no effect while ibias is open, and the skew tplh − tphl is then between −82 ps (ss_cold) and +140 ps (ff_cold). Both delays stay within the specification's 3.5 ns.
+With ibias open the bias-loss detector shorts the starved node to VSSL, so the falling edge skips the starved delay and arrives 0.14 to 0.25 ns earlier than at code 0 with 10 uA. The rising edge does not pass the starved stage and is unchanged. The trim has no effect while ibias is open, and the skew tplh − tphl is then between −48 ps (ss_cold) and +165 ps (ff_cold). Both delays stay within the specification's 3.5 ns.
 
 ## Supply bond wires
 
@@ -100,15 +100,16 @@ Every supply pin (vddl, vssl, vddh, vssh) and the gate pin get the same series i
 
 | Corner | Largest inductance (nH) | VDDH − VSSH at 2 nH (V) | VSSH at 2 nH (V) |
 |---|---|---|---|
-| tt | 1.98 | 3.83 to 5.48 | −0.57 to +0.57 |
-| ss_hot | at least 10 | 3.69 to 4.77 | −0.41 to +0.38 |
-| ss_cold | none | 4.12 to 6.09 | −0.68 to +0.70 |
-| ff_cold | none | 3.99 to 6.15 | −0.72 to +0.75 |
+| tt | 1.09 | 3.91 to 5.75 | −0.46 to +0.62 |
+| ss_hot | 5.84 | 3.75 to 4.99 | −0.34 to +0.40 |
+| ss_cold | none | 4.21 to 6.42 | −0.54 to +0.75 |
+| ff_cold | none | 4.09 to 6.44 | −0.58 to +0.81 |
 
-- The gate followed every edge in every run, up to 10 nH.
-- The limit is the rating. At ss_cold and ff_cold VDDH is already 5.5 V, and with 0.5 nH VDDH − VSSH reached 5.63 and 5.66 V, so no inductance passes there.
-- The dips below VDDH matter for the undervoltage lockout, which must not assert in them (R18 of the design review): with 2 nH VDDH − VSSH fell to 3.69 V at ss_hot.
-- An ideal capacitor across the die's vddh and vssh, in copies of the deck at 2 nH outside the target, changed the peak at ff_cold from 6.15 V to 6.07 V with 22 pF behind 10 ohm and to 5.70 V with 100 pF behind 5 ohm, and at tt from 5.47 V to 5.44 and 5.17 V. Without damping, 100 pF raised the peak to 6.20 V at ff_cold. About 100 pF of damped decoupling is therefore needed to gain much, which at the kit's capacitor densities would cover more than the macro.
+- The gate followed every edge in every run, up to 10 nH. At ss_hot the search stopped on the rating, not on a missed edge.
+- The limit is the rating. At ss_cold and ff_cold VDDH is already 5.5 V, and with 0.5 nH VDDH − VSSH reached 5.80 V at ss_cold and 5.82 V at ff_cold, so no inductance passes there.
+- Before the lockout was drawn the same target gave 1.98 nH at tt and at least 10 nH at ss_hot, and 6.15 V at ff_cold with 2 nH (note Bond-wire figure worse with the lockout drawn, in Design failures).
+- The dips below VDDH matter for the undervoltage lockout, which must not assert in them (R18 of the design review): with 2 nH VDDH − VSSH fell to 3.75 V at ss_hot, above its 3.32 V assert, and the gate followed every edge.
+- An ideal capacitor across the die's vddh and vssh, in copies of the deck at 2 nH outside the target on the macro before the lockout, changed the peak at ff_cold from 6.15 V to 6.07 V with 22 pF behind 10 ohm and to 5.70 V with 100 pF behind 5 ohm, and at tt from 5.47 V to 5.44 and 5.17 V. Without damping, 100 pF raised the peak to 6.20 V at ff_cold. About 100 pF of damped decoupling is therefore needed to gain much, which at the kit's capacitor densities would cover more than the macro.
 
 ## What was not run
 

@@ -10,18 +10,20 @@ The target runs the distortion and function benches with `signoff sim runs/cross
 
 ## Results
 
-The run with the extracted macro took 6.1 min of wall time on 8 cores, beside another run of four simulations, for 40 samples of each bench, on 2026-12-22 with the driver's final sizes.
+The run with the extracted macro and its final undervoltage lockout took 6 min 3 s of wall time on 8 cores, beside another run of three simulations, for 40 samples of each bench, on 2026-12-22.
 
 | Figure | ss_hot | ss_cold |
 |---|---|---|
-| trim code chosen at the trim condition | 3 on 16 samples, 2 on four | the same |
-| residual at the trim condition | −17.1 to +17.1 ps | the same |
-| trimmed distortion | −8.5 to +26.0 ps | −68.8 to −23.3 ps (sample 19 worst) |
-| one sigma of the trimmed distortion | 11.3 ps | 13.7 ps |
+| trim code chosen at the trim condition | 2 on every sample | the same |
+| residual at the trim condition | −10.2 to +30.1 ps | the same |
+| trimmed distortion | +2.7 to +52.0 ps | −72.0 to −13.4 ps (sample 14 worst) |
+| one sigma of the trimmed distortion | 13.5 ps | 14.9 ps |
 | samples outside ±80 ps | 0 | 0 |
 | missed edges in the function pattern | 0 | 0 |
 
-Every sample meets ±200 ps and the ±80 ps stretch, and misses no edge. The drift from the trim condition to ss_cold is about −43 ps without mismatch (−32.4 ps at code 3 against a residual of +10.7 ps), and mismatch spreads it by 13.7 ps (one sigma), so the worst die keeps 11.2 ps to the stretch. Per-sample values are in build/mismatch-extracted/spec/values.csv after a run.
+Every sample meets ±200 ps and the ±80 ps stretch, and misses no edge. The drift from the trim condition to ss_cold is about −57 ps without mismatch (−46.9 ps at code 2 against a residual of +10.0 ps), and mismatch spreads it by 14.9 ps (one sigma), so the worst die keeps 8.0 ps to the stretch. Per-sample values are in build/mismatch-extracted/spec/values.csv after a run.
+
+Before the lockout, whose series NMOS in the driver's first stage moved the trim by one code, the same run chose code 3 on 16 samples and 2 on four, and gave −8.5 to +26.0 ps at ss_hot and −68.8 to −23.3 ps at ss_cold.
 
 With the driver still a schematic the same run gave −19.6 to +23.5 ps at ss_hot and −55.5 to −22.9 ps at ss_cold.
 
