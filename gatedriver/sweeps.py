@@ -75,12 +75,15 @@ def codes_command(args):
 
 # NARROW PULSE TRACES
 
+def corner_traces(bench, folder):
+    """One run of bench at each corner, WORKERS at a time, and its trace by corner."""
+    jobs = [lambda name=name, condition=condition: (name, run(bench, condition, folder / name))
+            for name, condition in corners(VIEW).items()]
+    return {name: waveform.load(path) for name, path in run_many(jobs, WORKERS)}
+
+
 def pulse_command(args):
-    folder = Path(args.folder)
-    conditions = corners(VIEW)
-    jobs = [lambda name=name, condition=condition: (name, run("short_pulse", condition, folder / name))
-            for name, condition in conditions.items()]
-    traces = {name: waveform.load(path) for name, path in run_many(jobs, WORKERS)}
+    traces = corner_traces("short_pulse", Path(args.folder))
     results = {name: figures.short_pulse_figures(trace) for name, trace in traces.items()}
     plots.pulse(traces, results, PULSE_WINDOW_NS, figures.LOW_RAIL_V, figures.HIGH_RAIL_SHARE,
                 args.plots / "pulse_10ns.png",
@@ -93,11 +96,7 @@ def pulse_command(args):
 # LOCKOUT SWEEP TRACES
 
 def uvlo_command(args):
-    folder = Path(args.folder)
-    conditions = corners(VIEW)
-    jobs = [lambda name=name, condition=condition: (name, run("uvlo", condition, folder / name))
-            for name, condition in conditions.items()]
-    traces = {name: waveform.load(path) for name, path in run_many(jobs, WORKERS)}
+    traces = corner_traces("uvlo", Path(args.folder))
     results = {name: figures.uvlo_figures(trace) for name, trace in traces.items()}
     plots.lockout(traces, results, figures.UVLO_SWEEP_S, args.plots / "uvlo.png",
                   f"Gate with the input high on a slow VDDH sweep, extracted macro (make uvlo_plot, {datetime.date.today()})")
