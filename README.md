@@ -316,7 +316,7 @@ The glitch bench checks the gate 10 ns after the input's last edge of each pulse
 
 In the uvlo bench each instance has its own lockout, and under mismatch its own thresholds. assert_v and release_v are read on the instance with in high, toggled_assert_v is the VDDH at the toggled gate's last fall before VDDH turns back up, and gate_locked_v is the highest gate of both while VDDH is more than 0.1 V below the lower of the two asserts, on the ramp from 0 V as well as on the sweep. filter_ns is the widest dip that leaves ok high below the narrowest dip that pulls it low, and missed_dips counts the dips wider than that one that still leave ok high, which the row uvlo_filter_missed holds at zero. In uvlo_bounce a gate edge is a crossing of 2.25 V, half of 4.5 V, and ramp_span_min_v is the lowest VDDH − VSSH on the die from 5 ns before the ramp's rising edge.
 
-`.ci/run` in a fresh clone with an empty HOME took 234 s of wall time on 8 cores, the four configurations and the five planted faults included.
+`.ci/run` in a fresh clone with an empty HOME took 12 min 14 s of wall time on 8 cores on 2026-12-22, the five configurations and the six planted faults included. The run took 234 s before the lockout. Its uvlo bench runs 44 times (four corners and 40 mismatch samples) at about 60 s of CPU each, about 6 min on 8 cores by that count.
 
 ## Planted faults
 
