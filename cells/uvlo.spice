@@ -35,7 +35,7 @@ XPB d2 e vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 * also starts the lockout asserted on a VDDH ramp.
 XPF f d2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNF f d2 vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; a few uA into the filter capacitor
-XCF vssh f vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; filter capacitor
+XCF vssh f vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; filter capacitor, about 150 fF: at 5/5 um the extracted lockout asserted on a 140 ns dip at ff_cold
 
 * OUTPUT
 XNC uv f vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -240,7 +240,7 @@ Fix: XCT grew to 36 um2 of gate (about 108 fF), so the tap follows the ramp agai
 
 Once XCT held the tap to VDDH, the tap followed a dip of VDDH as fast as it followed the ramp, and the divider's own lag no longer added to the filter. In the full `signoff run` after the fix above, the uvlo_filter row read 101.67 ns at ff_cold on the extracted macro: the 100 ns dip to 2.5 V was ignored and the 140 ns dip was not, so the row was met by the bench's step and not by the design. The schematic at ff_cold and tt let only the 60 ns dip pass (`signoff sim --schematic`).
 
-Fix: the filter capacitor XCF went from 5/5 to 10/5 um, twice the gate area on f. The same benches then ignored dips of 140 ns on the schematic at ff_cold and tt, and of 180 to 300 ns on the extracted macro over the four corners. The cell grew by 2.4 um in height, inside the space that the macro already gave it.
+Fix: the filter capacitor XCF went from 5/5 to 10/5 um, twice the gate area on f. The same benches then ignored dips of 140 ns on the schematic at ff_cold and tt, and of 180 to 300 ns on the extracted macro over the four corners. With the Gear integration adopted after this (next note), the schematic at ff_cold ignores only the 100 ns dip, while the extracted figures stayed at 182 to 302 ns. The cell grew by 2.4 um in height, inside the space that the macro already gave it.
 
 ## Mismatch samples that ngspice could not finish
 
