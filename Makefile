@@ -29,7 +29,7 @@ corners: $(LAYOUTS)
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/corners-$(VIEW) $(VIEW_FLAG)
 
 mismatch: $(LAYOUTS)
-	signoff sim runs/crossings.toml distortion function --corner ss_hot,ss_cold --samples 20 \
+	signoff sim runs/crossings.toml distortion function --corner ss_hot,ss_cold,ff_cold --samples 20 \
 		-j $(JOBS) --out build/mismatch-$(VIEW) $(VIEW_FLAG)
 
 MODEL = build/model/bondpadgatedriver.osdi

@@ -4,7 +4,7 @@
 
 .subckt stage_load in vddh vssh
 XN out in vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP out in vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XP out in vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=0.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 CW out vssh 5f
 .ends
 

@@ -4,12 +4,12 @@
 * stage is a NAND of q and ok, so a low ok holds the gate low whatever the latch holds.
 
 * The stages are skewed towards the gate's rising edge, which takes the skew of the
-* equal-depth edge detector back into the trim window, so the null sits at codes 1 to 3.
+* equal-depth edge detector back into the trim window, so the null sits at codes 2 to 4.
 
 * STAGE 1, NAND OF Q AND OK
-XN1 n1 q s1 vssh sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 6.2 um pair, light load on the latch
+XN1 n1 q s1 vssh sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 9.4 um pair, light load on the latch
 XN1L s1 ok vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; nearly 3 times XN1, so the series device costs the rising edge little; ok is static
-XP1 n1 q vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XP1 n1 q vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=0.5 ad=1.856 as=1.856 pd=13.38 ps=13.38  ; wide, so n1's rise no longer slows the gate's falling edge at ss alone
 XP1L n1 ok vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; holds n1 high while locked out, a static job
 
 * STAGE 2
@@ -28,7 +28,7 @@ XP4 gate n3 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=46.4 as=
 * the first stage copied, lockout devices included, so both latch nodes see the same load
 XDN qbd qb sd vssh sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XDNL sd ok vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDP qbd qb vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XDP qbd qb vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=0.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 XDPL qbd ok vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends

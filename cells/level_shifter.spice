@@ -1,14 +1,14 @@
 .subckt level_shifter set reset level levelb q qb hi lo vddl vssl vddh vssh
 
 * PMOS LATCH
-XP1 q qb vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; charges the driver input in about 0.2 ns
-XP2 qb q vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 q qb vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; q's rise sets the skew, and at 2 um its drift over temperature cancels
+XP2 qb q vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PULSED PULL-DOWNS
-* 12 to 1 against the latch PMOS, so that the flip at ss_cold (1.62 V on the gate, 5.5 V on
+* 7.5 to 1 against the latch PMOS, so that the flip at ss_cold (1.62 V on the gate, 5.5 V on
 * the PMOS) still fits the core's delay share with the routed wiring
-XN1 qb set vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XN2 q reset vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XN1 qb set vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XN2 q reset vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * STATIC PULL-DOWNS
 * weak enough that a flipping PMOS wins, strong enough to hold the low node on supply steps

@@ -7,7 +7,7 @@ XA2 a in vddl vddl sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.7
 * STARVED STAGE
 XB1 b a starve vssl sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch only, the legs set the current
 XB2 b a vddl vddl sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  ; rising edge unstarved
-XB3 vssl b vssl vssl sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; gate load, sets t(0) near 0.37 ns at tt with the routed core
+XB3 vssl b vssl vssl sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  ; gate load, sets t(0) near 0.24 ns at tt with the routed core
 
 * MIRROR
 * every leg unit is 1/1 um, the same as the reference, so one unit carries about 10 uA

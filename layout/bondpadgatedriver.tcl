@@ -83,9 +83,11 @@ lassign $lockout ux1 uy1 ux2 uy2
 set shift_x [expr {$cx2 + $gap - $dx1}]
 set shift_y [expr {[lindex [dict get $ports core q] 1] - [lindex [dict get $ports driver q] 1]}]
 
-# The lockout sits under the driver, clear of both neighbours' deep n-wells.
+# The lockout sits under the driver, clear of both neighbours' deep n-wells, with its vddh
+# line 1.5 um below the latch's vssh crossing.
 set lockout_x [expr {$cx2 + $well_clearance + 2.0 - $ux1}]
-set lockout_y [expr {$dy1 + $shift_y - $well_clearance - $uy2}]
+set lockout_y [expr {min($dy1 + $shift_y - $well_clearance - $uy2, \
+    [lindex [dict get $ports core vssh] 1] - 1.5 - [lindex [dict get $ports uvlo vddh] 1])}]
 
 proc at {cell name} {
     global ports shift_x shift_y lockout_x lockout_y

@@ -253,10 +253,10 @@ channel hv_mid {set/reset level/levelb hold absent present q qb}
 channel hv_bot {vssh q qb present hold}
 
 # latch pair and pull-downs, set side left of the axis
-place hv_p XP2 pfet_g5v0d10v5 1 0.5 1 -2.5 {qb q vddh}
-place hv_p XP1 pfet_g5v0d10v5 1 0.5 1 2.5 {q qb vddh}
-place hv_n XN1 nfet_g5v0d10v5 12 0.5 3 -2.5 {qb set vssh}
-place hv_n XN2 nfet_g5v0d10v5 12 0.5 3 2.5 {q reset vssh}
+place hv_p XP2 pfet_g5v0d10v5 2 0.5 1 -2.5 {qb q vddh}
+place hv_p XP1 pfet_g5v0d10v5 2 0.5 1 2.5 {q qb vddh}
+place hv_n XN1 nfet_g5v0d10v5 15 0.5 3 -2.5 {qb set vssh}
+place hv_n XN2 nfet_g5v0d10v5 15 0.5 3 2.5 {q reset vssh}
 place hv_n XN4 nfet_g5v0d10v5 0.42 2 1 -12.5 {qb level vssh}
 place hv_n XN3 nfet_g5v0d10v5 0.42 2 1 12.5 {q levelb vssh}
 
@@ -361,7 +361,7 @@ channel mirror_bot {starve leg0 leg1 leg2 ibias unbiased vssl}
 # inverter, starved stage and restoring inverters left of the axis
 place trim_n XA1 nfet_01v8 1.3 0.15 1 [col -1 5] {a in vssl}
 place trim_p XA2 pfet_01v8 2.6 0.15 1 [col -1 5] {a in vddl}
-place trim_n XB3 nfet_01v8 1.5 1 1 [col -1 4] {vssl b vssl}
+place trim_n XB3 nfet_01v8 0.75 1 1 [col -1 4] {vssl b vssl}
 place trim_n XB1 nfet_01v8 1 0.15 1 [col -1 3] {b a starve}
 place trim_p XB2 pfet_01v8 2.6 0.15 1 [col -1 3] {b a vddl}
 place trim_n XC1 nfet_01v8 1.3 0.15 1 [col -1 2] {c b vssl}

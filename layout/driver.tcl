@@ -184,10 +184,10 @@ load driver -silent
 # Stage 1 is a NAND, with its lockout pair left of XP1 and XN1. The dummy on qb is
 # its mirror image, so all four ok gates face one gap.
 set stages {
-    XDP XDN 3.2 1 3 1
+    XDP XDN 6.4 1 3 1
     XDPL XDNL 1 1 8 1
     XP1L XN1L 1 1 8 1
-    XP1 XN1 3.2 1 3 1
+    XP1 XN1 6.4 1 3 1
     XP2 XN2 19 2 7 1
     XP3 XN3 52 5 50 5
 }
