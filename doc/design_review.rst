@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit existed, and R1 to R9 were fixed in the plan before design started. The first circuit was then reviewed by reading its netlists and running its decks with one change each (R10 to R13), and the plan for the drawn core and the model by hand calculation (R14 to R16). The drawn core was reviewed by running cases held out from the project's benches on its extraction (R20 to R22, R22 covered once the whole macro was drawn), and the plan for state refresh, the drawn macro and the undervoltage lockout by hand calculation (R17 to R19). The last column names the test or run in this repository that covers each finding. No limit was eased.
+The plan was reviewed against the requirements before any circuit existed, and R1 to R9 were fixed in the plan before design started. The first circuit was then reviewed by reading its netlists and running its decks with one change each (R10 to R13), and the plan for the drawn core and the model by hand calculation (R14 to R16). The drawn core was reviewed by running cases held out from the project's benches on its extraction (R20 to R22, R22 covered once the whole macro was drawn), and the plan for state refresh, the drawn macro and the undervoltage lockout by hand calculation (R17 to R19). The drawn macro with its lockout was reviewed by running held-out cases on its flat extraction (R25 to R27). The last column names the test or run in this repository that covers each finding. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - At ss_hot the first budget gave a starved delay of 0.55 ns against a skew of 0.20 ns. No base leg gave both steps under 100 ps and D(7) > 0, so every process trimmed to code 7 and ff_cold missed ±200 ps.
      - serious
      - Base leg of 3 units, the skew placed between the starved delay at codes 6 and 1 at tt, ss and ff, and a search that stays within codes 0 to 7 and fails at an end code with its residual outside the limit.
-     - The distortion bench, which prints d0_ps < 0 < d7_ps at the trim condition. On the drawn macro the fitted skew is 219 ps at tt, 210 ps at ss and 280 ps at ff, against the window between t(6) and t(1) of each process (129 to 290 ps at tt, 145 to 327 ps at ss, 117 to 263 ps at ff), from ``make codes`` (README). At ff the skew lies 17 ps above t(1), so the null falls at code 0.75 and ff trims to code 1 with 32.6 ps left, inside the ±80 ps stretch. With the driver still a schematic the skew was 201 to 240 ps, inside every window. The trim tests with a known a + b/I law and an out-of-range law that must fail.
+     - The distortion bench, which prints d0_ps < 0 < d7_ps at the trim condition. On the drawn macro with the centred window the fitted skew is 98 ps at tt, 117 ps at ss and 106 ps at ff, against the window between t(6) and t(1) of each process (79 to 178 ps at tt, 92 to 207 ps at ss, 68 to 154 ps at ff), from ``make codes`` (README), so the null lies at codes 4, 4 and 2. Before the window was centred the skew was 219 to 280 ps and ff trimmed to code 0. With the driver still a schematic the skew was 201 to 240 ps, inside every window. The trim tests with a known a + b/I law and an out-of-range law that must fail.
    * - R2
      - About 30 us of simulated time per run, most of it in 4 us decks, would cost about an hour for one extracted function run and break CI's limit once faults rerun it.
      - serious
@@ -122,3 +122,8 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - medium
      - The drawn macro keeps the latch's vddh and vssh wiring apart from the driver's straps up to the pins on the right edge, and ``make bond_wire`` states the largest bond-wire inductance at which the function holds and VDDH − VSSH stays within 5.5 V. An on-die decoupling that would move the figure is larger than the macro (see Covered by), so none was added.
      - ``make bond_wire`` on the extracted macro (the same inductance on every supply pin and on the gate, 100 pF behind 0.2 ohm per supply pair at the package), recorded in doc/results/bond_wire.csv and the datasheet: 1.98 nH at tt, at least 10 nH at ss_hot, and none at ss_cold and ff_cold, where VDDH is already 5.5 V and VDDH − VSSH reaches 5.63 and 5.66 V with 0.5 nH. The function pattern passed at every inductance tried. With 2 nH, VSSH moves by +0.75/−0.72 V and VDDH − VSSH spans 3.99 to 6.15 V at ff_cold. Copies of the bond_wire deck with an ideal capacitor across the die's vddh and vssh (2 nH, extracted macro) gave 6.07 V at ff_cold with 22 pF behind 10 ohm and 5.70 V with 100 pF behind 5 ohm, against 6.15 V without, so about 100 pF of damped decoupling is needed to gain much, which at the kit's MOS and stacked MIM densities (about 2 fF/um2 per MIM layer) covers more than the whole macro. The separate wiring is not seen by the capacitance-only extraction. With the undervoltage lockout drawn, the same target gives 1.09 nH at tt, 5.84 nH at ss_hot and none at ss_cold and ff_cold, and VDDH − VSSH reaches 6.44 V at ff_cold with 2 nH, while the schematic gives the same 6.05 V with and without the lockout. The lockout's deep n-well adds 284 fF from vddh to the substrate, and scaling that back in a copy of the flat netlist returned the peak to 6.14 V on the first drawn lockout (note Design failures, section Bond-wire figure worse with the lockout drawn).
+   * - R25
+     - At the trim condition ff gave D(0) = −41 ps and D(1) = +62 ps, so the trim chose code 0 at ff (1 at tt, 2 at ss) and ff_cold was left at −65.0 ps. Near code 0 the 1/I law has its coarsest steps, and a die with slightly more skew at ff had no code left.
+     - serious
+     - The first driver PMOS (and its copy on qb) went from 3.2 to 6.4 um, which made the fitted skew the same at tt, ss and ff within 20 ps, because n1's rise at ss had been the process-dependent part of the falling path. The latch PMOS went from 1 to 2 um and the pulsed pull-downs from 12 to 15 um, which takes 160 ps off tpLH at ss_hot and cancels D's drift over temperature. The starved stage's gate load went from 1.5/1 to 0.75/1 um, so the null moved to codes 4 (tt), 4 (ss) and 2 (ff). No delay was added to the falling path: tpHL at ss_hot fell from 2.496 to 2.306 ns. Feeding set straight from the input was tried and dropped, because it left four VDDL stages on the falling path alone (Design failures).
+     - The project's rows trim_code_centred (the chosen code between 2 and 5 at every corner: 4, 4, 4 and 2), distortion_trimmed_centred (±40 ps at every corner: −39.5 ps at worst, ss_cold), delay_rise_centred (at most 2.2 ns at ss_hot: 2.185 ns) and delay_fall_held (at most 2.5 ns at ss_hot: 2.306 ns) in ``signoff run signoff/bondpadgatedriver.toml`` on the extracted macro. ``make mismatch`` at ss_hot, ss_cold and ff_cold, the trim redone on each of 20 dies: every die trims to codes 2 to 5 and meets ±80 ps, and 19 of the 20 dies at ss_cold miss ±40 ps (−66.9 to −37.3 ps), because D falls by about 60 ps per volt of VDDH and ss_cold has the highest (Mismatch at the slow corners and ff_cold). ``make codes`` gives every code at the trim condition and the corners.

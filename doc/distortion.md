@@ -2,16 +2,16 @@
 
 The distortion D is the gate's low-pulse width minus the input's, so D = tpLH − tpHL. The trim code is chosen once, at the process's 27 C, 1.8 V and 5.0 V, and then held. Whatever D does between that trim condition and a corner is drift, and the trim cannot see it. The binding row holds the trimmed D within ±200 ps at every corner, and a stretch row asks for ±80 ps.
 
-With the whole macro drawn and the driver re-skewed for it (after attempt 4 below), the stretch is met at every corner on the top cell extracted flat (`signoff run` of the README's status table):
+With the trim window centred (section The centred window below), the trim chooses codes 4 (tt), 4 (ss) and 2 (ff), and the project's row of ±40 ps is met at every corner on the top cell extracted flat (`signoff run` of the README's status table):
 
 | Corner | Code | Residual at the trim condition (ps) | Trimmed D (ps) |
 |---|---|---|---|
-| tt | 1 | −25.5 | −25.5 |
-| ss_hot | 2 | 10.0 | 26.7 |
-| ss_cold | 2 | 10.0 | −46.9 |
-| ff_cold | 0 | −41.0 | −65.0 |
+| tt | 4 | 6.4 | 6.4 |
+| ss_hot | 4 | 10.3 | 34.9 |
+| ss_cold | 4 | 10.3 | −39.5 |
+| ff_cold | 2 | −4.5 | −15.0 |
 
-These are the figures with the undervoltage lockout in place, whose series NMOS in the driver's first stage slowed the rising path and moved the null by one code at every process (`make codes` and the `signoff run` of the README's status table). Before the lockout the trim chose codes 2, 3, 3 and 1 and left 11.9, 16.7, −32.4 and 27.4 ps. With the driver still a schematic (attempt 4) those codes gave −4.4, 3.7, −35.8 and −16.8 ps.
+ss_cold meets ±40 ps by 0.5 ps only, and with mismatch most dies there do not (Mismatch at the slow corners). Before the window was centred, with the lockout's series NMOS in the driver's first stage, the trim chose codes 1, 2, 2 and 0 and left −25.5, 26.7, −46.9 and −65.0 ps. Before the lockout it chose 2, 3, 3 and 1 and left 11.9, 16.7, −32.4 and 27.4 ps.
 
 The sections below trace the drift on the core before refresh, where the stretch was missed at ss_cold, and the attempts that followed. On that core (extracted, output PMOS at 250 um) the binding row was met with room:
 
@@ -104,6 +104,37 @@ Drawing the driver and the top cell moved the null towards code 0. The driver's 
 | ff | −70.1 | 175.2 | 1 | 32.6 |
 
 The window holds the null at every process with D(0) below zero and D(7) above it. At ff the fitted skew (280 ps) lies 17 ps above the starved delay of code 1, so the null falls at code 0.75 and the code-1 residual is the largest of the three. A trial copy of the top cell that tapped q at the down-shifter's spine, 9 um from the driver in place of 30 um, gained 16 ps on tpLH at ss_hot and moved D by about −10 ps (`signoff sim` of the delay and distortion benches at the four corners), which left ff's skew still 5 ps above code 1. It was not kept. The price is 12 ps of margin on the delay stretch (tpHL 2.488 ns at ss_hot) and 11 ps on the driver's own falling row (1.189 ns at ss_hot).
+
+## The centred window
+
+The lockout's series NMOS left the null at codes 1 (tt), 2 (ss) and 0 (ff), with D(0) = −41 ps and D(1) = +62 ps at ff, so ff had no code below its null. Per-stage times on the extracted macro at the trim condition (a copy of the distortion deck with the inner nodes saved, 50 % to 50 %) showed two causes:
+
+- The driver's falling edge was the process-dependent part. n1, charged by the 3.2 um first-stage PMOS, rose 61 ps after q fell at ff, 127 ps at tt and 174 ps at ss, while the other stages moved by 40 ps or less. At code 2 D was 116 ps higher at ff than at ss. The codes 2 to 5 span 85 ps of D at ss and 63 ps at ff, so no shift common to all processes could bring both into that range.
+- The latch's rising node was the slow part. q rose 389 to 473 ps after qb fell, through the 1 um latch PMOS, against 138 to 176 ps for q's fall after reset.
+
+Each attempt below was first simulated on a copy of the flat extraction with the changed devices scaled in place (wiring of the old layout), through the decks of `make sim`: the distortion deck at every code at the trim condition of tt, ss and ff, the delay deck at the slow and fast corners, and the distortion deck at each corner with its process's code. The last row is the drawn design, from `signoff sim` of the delay and distortion benches and `make codes`.
+
+| Attempt | Change | Codes tt, ss, ff | tt | ss_hot | ss_cold | ff_cold | tpLH, tpHL at ss_hot (ns) |
+|---|---|---|---|---|---|---|---|
+| before | | 1, 2, 0 | −25.5 | 26.7 | −46.9 | −65.0 | 2.344, 2.492 |
+| A | set side fed from in, first driver PMOS 6.4 um, stage 3 PMOS 78 um and NMOS 35 um | 3, 3, 2 | 13.8 | 12.4 | −164.1 | 2.8 | 2.118, 2.311 |
+| B | first driver PMOS 6.4 um, latch PMOS 1.5 um | 2, 2, 2 | −0.6 | 36.0 | −68.7 | −3.0 | 2.311, 2.451 |
+| C (drawn) | first driver PMOS 6.4 um, latch PMOS 2 um, pulsed pull-downs 15 um, starved load 0.75/1 um | 4, 4, 2 | 6.4 | 34.9 | −39.5 | −15.0 | 2.185, 2.306 |
+
+**Attempt A.** The 6.4 um first-stage PMOS alone took D(0) to −14, −17 and −9 ps at tt, ss and ff: the fitted skew became the same at the three processes within 10 ps, and stayed so in every later attempt. Feeding set from the input pin removed the trim stage's four unstarved inverters from the rising path, 270 to 350 ps. The falling path kept them, so D lost 95 ps per 0.18 V of VDDL and ss_cold fell to −164 ps (note Set pulse taken straight from the input, Design failures).
+
+**Attempt B.** A 1.5 um latch PMOS took 142 to 155 ps off the rising path at every process and added 45 ps to the falling one at ss_hot, because the pulled-down node fights a stronger PMOS. The null stayed at code 2, and tpLH at ss_hot was 2.311 ns against the 2.2 ns target. D drifted by +27 ps at 85 C and by −16 ps at 0 C at ss, code 2.
+
+**Attempt C.** At 2 um the latch PMOS cancels D's drift over temperature (−4 ps at 0 C and +5 ps at 85 C at ss, code 4), because q's rise then slows with temperature as much as the rest of the path. The pulsed pull-downs went from 12 to 15 um, which keeps the ratio at 7.5 to 1 and took 66 ps off tpLH and 79 ps off tpHL at ss_hot. The rising path was then fast enough to put the null at code 7, so the starved stage's gate load went from 1.5/1 to 0.75/1 um, which halves the starved delay (t(0) about 0.24 ns at tt) and takes 190 ps off tpHL at code 0. The window now spans D(0) to D(7) of 166 ps at tt, 193 ps at ss and 144 ps at ff. A gate load of 0.9/1 um moved ff to code 3 but left −46.6 ps at ss_cold, so 0.75/1 um was kept.
+
+Drift from the trim condition at ss, code 4, drawn macro extracted flat (the distortion deck, one condition at a time, kit process section only, ps):
+
+| Condition | ss_hot | ss_cold | 85 C | 0 C | VDDL 1.62 V | VDDL 1.98 V | VDDH 4.5 V | VDDH 5.5 V |
+|---|---|---|---|---|---|---|---|---|
+| before, code 2 | +17 | −57 | +18 | −12 | −29 | +24 | +25 | −17 |
+| attempt C, code 4 | +25 | −50 | +5 | −4 | −15 | +12 | +33 | −29 |
+
+VDDH is what is left. The rising q charges through a PMOS whose drive grows with VDDH, and the falling q is discharged through pull-downs whose gates stay at VDDL, from VDDH and against the other latch PMOS, so D falls by about 60 ps per volt of VDDH. ss_hot (4.5 V) and ss_cold (5.5 V) are therefore 75 ps apart at any code, which leaves ±40 ps a window of 5 ps for the residual at the trim condition. We found no change in the latch or the driver that moved this without giving up the temperature term or the delay.
 
 ## After attempt 1
 

@@ -270,3 +270,15 @@ Not fixed. A wider series NMOS, whose gate is the static ok, would win back part
 `make bond_wire` on the macro with its lockout found a largest inductance of 1.09 nH at tt and 6.14 nH at ss_hot, where the macro before the lockout gave 1.98 nH and at least 10 nH. With 2 nH at ff_cold VDDH − VSSH on the die peaks at 6.43 V after a rising gate edge, against 6.15 V before. The same deck at ff_cold with 2 nH on the schematic gives 6.05 V with the lockout, without it (ok tied to vddh) and for the macro before it, so the change comes from the drawn cells. The flat extraction holds 284 fF more between vddh and the substrate and 232 fF more between vddh and vssh, mostly the lockout's deep n-well and its n-well ring, which lie under the whole 2190 um2 cell. In a copy of the flat netlist with the vddh-to-substrate capacitance scaled back to the old macro's, the peak returns to 6.14 V, and with only the vddh-to-vssh capacitance scaled back it stays at 6.46 V. The substrate is vssl, bonded on its own wire, so the new capacitance couples the two supply pairs' ringing. Runs of the deck at ff_cold, 2 nH, on both extractions, both schematics and the two scaled copies, outside the target. On the final lockout (XCT 3/12 um, XCF 10/5 um, 2510 um2) the target gives 1.09 nH at tt, 5.84 nH at ss_hot and 6.44 V at ff_cold with 2 nH.
 
 Not fixed. The figure is a datasheet statement and no row holds it. Drawing the divider over the substrate would shrink the deep n-well, but would put the divider's own capacitance on vssl, whose bounce the lockout must not see. Damped decoupling on the die would move the figure too, and needs about 100 pF (design review R22).
+
+## Set pulse taken straight from the input
+
+To take the trim window's null off code 0 at ff, the set side of the edge detector was fed from the input pin instead of the trim stage's output, which removes the stage's four unstarved inverters from the rising path. On a copy of the flat extraction with the two gates of the inb inverter moved to in, the rising delay fell by 270 ps (ff) to 350 ps (ss) at the trim condition. The falling path then carried four VDDL stages that the rising path no longer had, so D fell by 95 ps between VDDL 1.8 and 1.62 V at ss, and with the code held the trimmed distortion at ss_cold read −164 ps (the distortion deck at ss, 27 C and the four corners, with the first driver PMOS at 6.4 um and stages 3 re-skewed to centre the window).
+
+Fix: the set and reset paths keep the same VDDL stages. The rising path was sped up in the latch instead, with a 2 um latch PMOS, 15 um pulsed pull-downs and half the starved load (Trimmed distortion across the corners, section The centred window).
+
+## Lockout's supply line on the latch's vssh crossing
+
+The 2 um latch PMOS and the 5 um pull-down fingers made the core 2 um taller and raised q by 2 um. The driver is placed level with q and the lockout under the driver, so both moved up, and the lockout's vddh line on metal 4 came to lie on the latch's vssh return, which crosses the core on metal 4 at a fixed height. The macro's LVS found vddh and vssh shorted.
+
+Fix: the top cell places the lockout no higher than 1.5 um below the latch's vssh crossing, which puts it back where it was before the change.
