@@ -16,6 +16,17 @@ XRB tap h vssh sky130_fd_pr__res_xhigh_po_0p35 l=622
 XRH h vssh vssh sky130_fd_pr__res_xhigh_po_0p35 l=118  ; shorted while locked out, which raises the release by about 0.45 V
 XNH h uv vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* CLAMPS
+* The kit's 2 kohm/sq poly turns negative beyond about 7 V per um of length, so a node
+* joined only by it has a false DC solution kilovolts away. An off MOS holds each divider
+* node within a junction drop of the rail on that side. The kit's diodes were tried first,
+* but their series resistance comes out in nanohms with the area in um2, and the rounding
+* across it moved the tap by 0.2 V.
+XJA a vssh vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; XPD's drain holds a from above
+XJTN tap vssh vssh vssh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XJTP tap vddh vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XJH h vddh vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; XNH's drain holds h from below
+
 * COMPARATOR
 * d rises on the load's quarter of the divider current alone, so it is slow to assert
 * by itself. Release is the sense device pulling d down, and is fast.

@@ -89,6 +89,15 @@ proc tie {inst {which {0}}} {
     }
 }
 
+# gate bar down or up the given ring side to the ring line, for a clamp held off
+proc tie_gate {inst side} {
+    lassign [get $inst gate] x1 y1 x2 y2
+    set x [get $inst $side]
+    set ring [get $inst ring]
+    draw_rect metal1 [expr {$x - 0.115}] [expr {min($y1, $ring)}] [expr {$x + 0.115}] [expr {max($y2, $ring)}]
+    draw_rect metal1 [expr {min($x, $x1)}] $y1 [expr {max($x, $x2)}] $y2
+}
+
 # REACHES INTO THE GAPS
 # Each returns the y range it ends on, for the vertical drawn in the gap.
 proc reach_gate {inst x} {
@@ -354,6 +363,12 @@ set width [lindex [ring_size n nfet_g5v0d10v5 10 5 1] 0]
 place XCF n nfet_g5v0d10v5 10 5 [expr {[get XNH left] - $gap - $width / 2}] $n2
 set riser [expr {[get XCF left] - $gap}]
 
+# CLAMPS
+# The tap's NMOS clamp fills the gap between the sense stack and XCF, over the riser.
+# a's sits in the NMOS row left of XNA, and the two PMOS clamps right of XCT.
+set clamp {0.42 0.5}
+place XJTN n nfet_g5v0d10v5 {*}$clamp [expr {([get XNS right] + [get XCF left]) / 2}] $n2
+
 # NMOS ROW
 # The row sits on XNF's top ring line. XNF and the row are flattened into the top
 # cell, so that Magic cuts one row of contacts along the line instead of two that clash.
@@ -365,13 +380,14 @@ foreach {p n pw pl nw nl} $columns centre $centres {
         lappend row $n
     }
 }
-foreach inst [list XNF {*}$row] { flatten -doinplace $inst }
+place XJA n nfet_g5v0d10v5 {*}$clamp [expr {([gap 1] + [gap 2]) / 2}] $n1
+foreach inst [list XNF XJA {*}$row] { flatten -doinplace $inst }
 
 # PMOS ROW
 # The deep n-well ends between the bottom ring and the p+ of the deepest PMOS,
 # because p+ must not straddle it. XCT is the deepest, right of the stages.
 set capacitor {3 12}
-set sizes $capacitor
+set sizes [concat $capacitor $clamp]
 foreach {p n pw pl nw nl} $columns { lappend sizes $pw $pl }
 set depth 0
 foreach {pw pl} $sizes {
@@ -385,6 +401,9 @@ foreach {p n pw pl nw nl} $columns centre $centres {
 }
 set width [lindex [ring_size p pfet_g5v0d10v5 {*}$capacitor 1] 0]
 place XCT p pfet_g5v0d10v5 {*}$capacitor [expr {[get XPO right] + $gap + $width / 2}] $pring
+set width [lindex [ring_size p pfet_g5v0d10v5 {*}$clamp 1] 0]
+place XJTP p pfet_g5v0d10v5 {*}$clamp [expr {[get XCT right] + $gap + $width / 2}] $pring
+place XJH p pfet_g5v0d10v5 {*}$clamp [expr {[get XJTP right] + $gap + $width / 2}] $pring
 
 # WELLS
 lassign [devices_box p] px1 py1 px2 py2
@@ -404,9 +423,12 @@ via $stitch $n2
 route metal2 [list $stitch $n2 $stitch $n1]
 set vssh_x 41.325   ;# fixed, so that the top level's wiring to the pads stays put
 set vddh_x [expr {$vssh_x - $pitch}]
-draw_rect metal1 [get XPD left] [expr {$pring - 0.115}] [expr {$vddh_x + 0.5}] [expr {$pring + 0.115}]
+draw_rect metal1 [get XPD left] [expr {$pring - 0.115}] [get XJH right] [expr {$pring + 0.115}]
 
-foreach inst {XPD XPL XPA XPB XPF XPC XPO XNS2 XNA XNB XNC XNO XNF XNH} { tie $inst }
+foreach inst {XPD XPL XPA XPB XPF XPC XPO XNS2 XNA XNB XNC XNO XNF XNH XJTN XJTP XJH} { tie $inst }
+tie XJA {1}
+tie_gate XJA right
+foreach inst {XJTN XJTP XJH} { tie_gate $inst left }
 foreach inst {XCT XCE XCF} { tie $inst {0 1} }
 
 # STAGES
@@ -492,6 +514,24 @@ route metal2 [list $riser $tap_y $riser $gate_y $gate_x $gate_y]
 
 via $h_x $h_y
 route metal2 [list $h_x $h_y {*}[via_drain XNH]]
+
+# CLAMP DRAINS
+# tap from the riser and along from XCT's gate, a in m1 under the stitch and d, and h
+# from XNH's drain round the right of the vssh pad's m2
+lassign [via_drain XJTN] jx jy
+route metal2 [list $jx $jy $riser $jy]
+lassign [via_drain XJTP] jx jy
+route metal2 [list $gate_x $gate_y $jx $gate_y $jx $jy]
+
+lassign [lindex [get XJA strips] 0] jx low high
+set jy [expr {($low + $high) / 2}]
+draw_rect metal1 [expr {$a_x - 0.13}] [expr {$jy - 0.13}] [expr {$jx + 0.115}] [expr {$jy + 0.13}]
+via $a_x $jy
+
+lassign [via_drain XJH] jx jy
+set h_up [middle [reach_strip XNH $jx]]
+via $jx $h_up
+route metal2 [list $jx $h_up $jx $jy]
 
 # PORTS
 # top edge: ok in m2 like the driver's ok input, the supplies in m3

@@ -253,6 +253,18 @@ Fix: the macro's configuration passes `noopiter` to every simulation, so the ope
 Only partly fixed. gmin stepping can reach the model's false solution too: the schematic run of the status table (`signoff sim --schematic`) voided short_pulse and glitch at ss_cold sample 19, where the operating point put the tap at 4307 V and a at −210 V, with the lockout asserted, and the transient then stopped at 1.3 ns. Without noopiter that sample starts right, and copies of the short_pulse deck on the schematic at ss_hot and ss_cold, 20 samples each, failed only in that one case. A false operating point leaves the lockout asserted and the gate low, which every row with the input high would show. What would remove the false solutions is a junction on every divider node, so that no node can stand far outside the supplies: tap and h have none towards vddh, and a and tap none towards vssh. That needs four more devices in the drawn cell and was not done.
 
 
+## False divider state removed with clamps
+
+The signoff runs use the kit's combined models, in which the 2 kohm/sq poly's body resistance falls with the voltage across it and reaches zero at about 7 V per um of length (4.1 kV across XRT). Beyond that the resistor carries a bounded current against the voltage, so a node that only poly and MOS gates reach has a second DC solution kilovolts away. The head resistors inside the model are linear, so the resistors' inner nodes follow their terminals. In the schematic run at ss_cold sample 19 the tap sat at 4307 V and a at −210 V. Of the divider nodes, a had a junction only towards vddh (XPD's drain), h only towards vssh (XNH's drain), and the tap none at all.
+
+Fix: an off 5 V MOS from each open side to its rail (XJA from a to vssh, XJTN and XJTP from the tap to vssh and vddh, XJH from h to vddh), each 0.42/0.5 um with gate and source on the rail. Every node then lies within a junction drop of the supplies, where each resistor stays positive and the divider has one solution. Their leakage is under 0.2 nA at 85 C (ff, 2.5 V across), which moves the tap by less than 0.5 mV. All 20 schematic samples of short_pulse and glitch at ss_cold now run, with noopiter and without it, and the tap starts at 2.40 V in sample 19.
+
+## Kit diodes moved the tap
+
+The first clamps were the kit's pw2nd_11v0 and pd2nw_11v0 diodes of 0.45 by 0.45 um. On the lockout alone at ff_cold the tap settled at 2.23 V in place of 2.43 V, and the uvlo bench (schematic, without noopiter) asserted at 4.23 V at ss_cold. The diodes' series resistance is given per area in m2 while the area is given in um2, so each comes out at about 3 nohm. The rounding error across that conductance put about 0.1 uA of false current into the tap, and the operating point moved by up to 0.2 V when a 0 V source was added beside the diode.
+
+Fix: MOS junctions in place of the diodes, whose junction model has no series resistance. The tap then reads 2.435 V with and without each clamp.
+
 ## Lockout rows read one instance's threshold against the other's gate
 
 The uvlo bench first took the highest gate voltage of both instances while VDDH was below the assert of the instance with the input high. Under mismatch each instance has its own lockout, and at ss_hot two samples showed the toggled instance's gate at VDDH 0.1 V below the other's assert, its own lockout not yet asserted.
