@@ -753,7 +753,7 @@ The lockout compares the gate voltage of a long 5 V NMOS with the tap of a 9 Moh
 
 {table(["Corner", "Assert", "Release", "Hysteresis", "Longest ignored dip", "Current at 5.5 V"], by_corner(corners, columns, cell))}
 
-The mismatch rows give the least and greatest over the samples at each slow corner.
+The mismatch rows run on the extracted lockout alone and give the least and greatest over the samples at each slow corner.
 
 {table(["Corner", "Samples", "Assert (V)", "Release (V)", "Hysteresis (V)"], spread_rows)}
 
@@ -808,7 +808,8 @@ def build(macro_config, drawn_configs, signoff_folder, pending, results, plots_f
     delays = pick(values, spec / "values.csv", DELAY_ROWS, corners)
     agreement = pick(values, spec / "values.csv", MODEL_ROWS, corners)
     lockout = pick(values, spec / "values.csv", UVLO_ROWS, corners)
-    mismatch = pick_samples(values, spec / "values.csv", UVLO_MISMATCH_ROWS,
+    lockout_values = Path(signoff_folder) / "uvlo" / "spec" / "values.csv"
+    mismatch = pick_samples(signoff_values(lockout_values), lockout_values, UVLO_MISMATCH_ROWS,
                             named_corners(corners, UVLO_MISMATCH_CORNERS))
     bounce = pick(values, spec / "values.csv", UVLO_BOUNCE_ROWS, named_corners(corners, [UVLO_BOUNCE_CORNER]))
     fitted = {corner.name: printed_figures(spec / "model" / corner.name / "command.log",

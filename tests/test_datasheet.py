@@ -13,6 +13,7 @@ MACRO_TABLE = Path("signoff/bondpadgatedriver/spec/table.md")
 CORE_TABLE = Path("signoff/core/spec/table.md")
 MACRO_REPORT = Path("signoff/bondpadgatedriver/report.json")
 VALUES = Path("signoff/bondpadgatedriver/spec/values.csv")
+LOCKOUT_VALUES = Path("signoff/uvlo/spec/values.csv")
 TT_LOG = Path("signoff/bondpadgatedriver/spec/model/tt/command.log")
 DRAWN_CONFIGS = {name: ROOT / "signoff" / f"{name}.toml" for name in ("core", "driver", "macro", "uvlo")}
 MACRO_OUTLINE = Path("signoff/macro/report.json")
@@ -161,8 +162,6 @@ def test_uvlo_mismatch_spread(inputs, tmp_path):
 @pytest.mark.parametrize("start,message", [
     ("uvlo_filter,ff_cold,", "no value for uvlo_filter at ff_cold"),
     ("uvlo_current,", "no value for uvlo_current at tt, uvlo_current at ss_hot"),
-    ("uvlo_release_mismatch,ss_cold sample 7,", "no value for uvlo_release_mismatch at ss_cold sample 7"),
-    ("uvlo_hysteresis_mismatch,ss_hot", "no value for uvlo_hysteresis_mismatch at ss_hot sample 1,"),
     ("uvlo_bounce_ramp,", "no value for uvlo_bounce_ramp at ss_hot"),
 ])
 def test_uvlo_value_missing_fails(inputs, tmp_path, capsys, start, message):
@@ -170,9 +169,18 @@ def test_uvlo_value_missing_fails(inputs, tmp_path, capsys, start, message):
     assert_fails(inputs, tmp_path, capsys, message)
 
 
+@pytest.mark.parametrize("start,message", [
+    ("uvlo_release_mismatch,ss_cold sample 7,", "no value for uvlo_release_mismatch at ss_cold sample 7"),
+    ("uvlo_hysteresis_mismatch,ss_hot", "no value for uvlo_hysteresis_mismatch at ss_hot sample 1,"),
+])
+def test_uvlo_sample_missing_fails(inputs, tmp_path, capsys, start, message):
+    drop_lines(inputs / LOCKOUT_VALUES, start)
+    assert_fails(inputs, tmp_path, capsys, message)
+
+
 def test_uvlo_without_any_sample_fails(inputs, tmp_path, capsys):
     for name in ("assert", "release", "hysteresis"):
-        drop_lines(inputs / VALUES, f"uvlo_{name}_mismatch,ss_cold")
+        drop_lines(inputs / LOCKOUT_VALUES, f"uvlo_{name}_mismatch,ss_cold")
     assert_fails(inputs, tmp_path, capsys, "no value for uvlo_assert_mismatch at ss_cold sample 1")
 
 

@@ -451,15 +451,35 @@ def test_uvlo_without_an_assert_fails():
         figures.uvlo_figures(data)
 
 
-def test_uvlo_alone_reads_ok():
-    data = lockout_trace()
-    time = data["time"]
+def alone_trace(assert_v=3.4, release_v=3.8):
+    time = np.linspace(0, 43e-6, 86001)
     vddh = ramp_wave(time, [(0, 5.5), (1e-6, 5.5), (21e-6, 2.0), (22e-6, 2.0), (42e-6, 5.5), (43e-6, 5.5)])
     down = time < 21e-6
-    ok = np.where((vddh < 3.4) & down | (vddh < 3.8) & ~down, 0.0, vddh)
-    result = figures.uvlo_alone_figures({"time": time, "v(vddh)": vddh, "v(ok)": ok})
+    ok = np.where((vddh < assert_v) & down | (vddh < release_v) & ~down, 0.0, vddh)
+    return {"time": time, "v(vddh)": vddh, "v(ok)": ok}
+
+
+def test_uvlo_alone_reads_ok():
+    result = figures.uvlo_alone_figures(alone_trace())
     assert result["assert_v"] == pytest.approx(3.4, abs=0.01)
     assert result["release_v"] == pytest.approx(3.8, abs=0.01)
+    assert result["hysteresis_v"] == pytest.approx(0.4, abs=0.01)
+
+
+@pytest.mark.parametrize("garble", ["stuck_high", "stuck_low", "late", "no_return"])
+def test_uvlo_alone_garbled_fails(garble):
+    data = alone_trace()
+    time, vddh = data["time"], data["v(vddh)"]
+    if garble == "stuck_high":
+        data["v(ok)"] = vddh.copy()
+    elif garble == "stuck_low":
+        data["v(ok)"] = np.zeros_like(time)
+    elif garble == "late":
+        data["v(ok)"] = np.where((time > 21.5e-6) & (vddh < 3.8), 0.0, vddh)
+    else:
+        data["v(ok)"] = np.where(time > 15e-6, 0.0, vddh)
+    with pytest.raises(MeasureError):
+        figures.uvlo_alone_figures(data)
 
 
 def bounce_trace(chops=0):
