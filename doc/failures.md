@@ -257,7 +257,7 @@ Only partly fixed. gmin stepping can reach the model's false solution too: the s
 
 The signoff runs use the kit's combined models, in which the 2 kohm/sq poly's body resistance falls with the voltage across it and reaches zero at about 7 V per um of length (4.1 kV across XRT). Beyond that the resistor carries a bounded current against the voltage, so a node that only poly and MOS gates reach has a second DC solution kilovolts away. The head resistors inside the model are linear, so the resistors' inner nodes follow their terminals. In the schematic run at ss_cold sample 19 the tap sat at 4307 V and a at −210 V. Of the divider nodes, a had a junction only towards vddh (XPD's drain), h only towards vssh (XNH's drain), and the tap none at all.
 
-Fix: an off 5 V MOS from each open side to its rail (XJA from a to vssh, XJTN and XJTP from the tap to vssh and vddh, XJH from h to vddh), each 0.42/0.5 um with gate and source on the rail. Every node then lies within a junction drop of the supplies, where each resistor stays positive and the divider has one solution. Their leakage is under 0.2 nA at 85 C (ff, 2.5 V across), which moves the tap by less than 0.5 mV. All 20 schematic samples of short_pulse and glitch at ss_cold now run, with noopiter and without it, and the tap starts at 2.40 V in sample 19.
+Fix: an off 5 V MOS from each open side to its rail (XJA from a to vssh, XJTN and XJTP from the tap to vssh and vddh, XJH from h to vddh), each 0.42/0.5 um with gate and source on the rail. Every node then lies within a junction drop of the supplies, where each resistor stays positive and the divider has one solution. Their leakage is under 0.2 nA at 85 C (ff, 2.5 V across), which moves the tap by less than 0.5 mV. All 20 schematic samples of short_pulse and glitch at ss_cold now run without noopiter, and the tap starts at 2.40 V in sample 19. Every bench of the macro at ss_cold and ff_cold and 20 samples of short_pulse and glitch at ss_hot and ss_cold (extracted) also ran without it, so the configuration no longer passes it.
 
 ## Kit diodes moved the tap
 
