@@ -85,7 +85,7 @@ The refresh current is not zero in two cases, both outside normal switching:
 - While VDDL returns after VDDH (a late VDDL or the end of a brown-out) with the input high, set stays on against the monitor's hold between about 0.7 and 1.1 V of VDDL. Both latch PMOS then conduct, and the brownout bench reads 0.21 mA (ss_hot) to 1.40 mA (ff_cold) from VDDH as its largest 10 ns average (hold_fight_ua, extracted macro, the run of the status table). On the extracted core with the schematic driver the fight lasted 130 to 180 ns of a 1 us ramp.
 - With VSSH held above VSSL beyond the offset at which the latch still flips (0.516 V at ss_cold, `make offset`), a pulse that cannot flip the latch stays on and draws current through the opposite latch PMOS until the input returns, 0.28 mA from VDDH at ss_cold with VSSH 0.55 V up (copies of the vssh_offset deck with the supply currents saved, extracted core with the schematic driver).
 
-The driver is four tapered inverters from q to the gate pin, the first a NAND of q and the lockout's ok, with a copy of its first stage on qb so that both latch nodes carry the same load. It is skewed towards the gate's rising edge, which centres the trim window: the latch raises q through a 1 um PMOS, so the rising path is the slow one, and every fF on q costs about 20 ps. The output stage carries about 60 mA at its peak into the 11 pF load. Its straps and the latch's own vddh and vssh wiring meet only in the pins, so the output current never flows in the latch's supply wiring.
+The driver is four tapered inverters from q to the gate pin, the first a NAND of q and the lockout's ok, with a copy of its first stage on qb so that both latch nodes carry the same load. The latch raises q through its 2 um PMOS, so the rising path is the slow one, and the driver is skewed towards the gate's rising edge to bring the skew into the trim window. Its first-stage PMOS is wide (6.4 um), because a narrow one made the falling edge slow down at ss alone and spread the null over three codes between the processes. The output stage carries about 60 mA at its peak into the 11 pF load. Its straps and the latch's own vddh and vssh wiring meet only in the pins, so the output current never flows in the latch's supply wiring.
 
 An undervoltage lockout holds the gate low while VDDH is too low to turn the switch fully on. It compares the gate voltage of a 5 V NMOS, biased near the density at which that voltage holds over temperature, with the tap of a 9 Mohm poly divider under a PMOS diode, so it needs no reference, and asserts at 3.32 to 3.45 V and releases at 3.92 to 4.06 V over the corners. It acts on the driver's first stage and not on the latch, so the latch keeps following the input, draws no current against a hold, and the gate takes its state as soon as the lockout releases. The comparator's output rises only on a quarter of the divider current and a filter stage follows it, so the assert ignores dips of VDDH to 2.5 V of up to 182 ns (ff_cold) to 302 ns (ss_cold), and the release waits for neither. It draws 0.58 to 0.86 uA from VDDH at 5.5 V (the uvlo bench, extracted, the run of the status table).
 
@@ -102,7 +102,7 @@ make model                                                     # compiles the Ve
 make check                                                     # what CI runs: pytest, layout, model, signoff run, the pending list
 make duty CORNER=tt                                            # duty transfer at 1 MHz over every code, on the model
 make corners VIEW=extracted                                    # short benches at the crossings outside the signoff corners
-make mismatch VIEW=extracted                                   # trim, distortion and function on 20 mismatch samples at ss_hot and ss_cold
+make mismatch VIEW=extracted                                   # trim, distortion and function on 20 mismatch samples at ss_hot, ss_cold and ff_cold
 make codes                                                     # distortion at every trim code at the four corners and at the trim condition
 make pulse_plot                                                # plot of the 10 ns low pulse at the four corners
 make uvlo_plot                                                 # plot of the gate on a slow VDDH sweep at the four corners
@@ -116,7 +116,7 @@ make offset steps pulses bias_delay bond_wire                  # datasheet sweep
 
 `make codes`, `make pulse_plot` and `make uvlo_plot` run the extracted macro through ngspice directly, three simulations at a time, with the kit's own process corners in place of signoff's resistor and capacitor corners, and write doc/results/distortion_codes.csv, doc/results/trim_sweep.csv and their plots in doc/plots (doc/plots/uvlo.png for the lockout). `make datasheet` simulates nothing and judges nothing. Each row's limit, worst value and status come from the table that the last `signoff run` of each configuration leaves in build/signoff/NAME/spec/table.md, and the last line of each run from build/signoff/NAME/report.json. The model's parameters come from what its bench printed in that run, the delay plot from build/signoff/bondpadgatedriver/spec/values.csv, and the rest from signoff/pending and the recorded CSV files in doc/results. It fails without writing anything when one of these is missing or cannot be read, or when a table.md and its configuration do not hold the same rows.
 
-`make corners` and `make mismatch` are recorded runs outside CI, which signoff simulates and judges on runs/crossings.toml, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners (doc/mismatch.md). Every crossing met every row in both views on the drawn macro (an earlier run had found a monitor that never asserted at VDDH 4.5 V and 0 C, and the monitor was mended). Every one of the 20 samples at each slow corner met ±80 ps (−72.0 ps at worst, ss_cold) with no missed edge.
+`make corners` and `make mismatch` are recorded runs outside CI, which signoff simulates and judges on runs/crossings.toml, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners and ff_cold (doc/mismatch.md). Every crossing met every row in both views on the drawn macro (an earlier run had found a monitor that never asserted at VDDH 4.5 V and 0 C, and the monitor was mended). Every one of the 20 samples at ss_hot, ss_cold and ff_cold, each trimmed on its own die, chose a code between 2 and 5 and met ±80 ps (−66.9 ps at worst, ss_cold) with no missed edge. At ss_cold 19 of the 20 dies miss the ±40 ps that the nominal run meets by 0.5 ps.
 
 The five datasheet sweeps (`make offset`, `make steps`, `make pulses`, `make bias_delay` and `make bond_wire`) also run outside CI, on the extracted macro at the four corners, three simulations at a time (`JOBS=3`). They are described with their results in the note Datasheet measurements. With the drawn driver every step run finished, and the latches ride out VDDH steps in 0.2 ns of 2.36 V (ss_hot) to 3.18 V (ff_cold).
 
@@ -137,12 +137,12 @@ Code 0 (the always-on base leg of 3 units alone) gives the longest falling delay
 
 | Block | File | Job |
 |---|---|---|
-| trim_delay | cells/trim_delay.spice | delays the falling edge of in by a current-starved inverter, 3 + code units of mirror current, and bypasses the starved legs while ibias carries no current |
+| trim_delay | cells/trim_delay.spice | delays the falling edge of in by a current-starved inverter (a 0.75/1 um gate load), 3 + code units of mirror current, and bypasses the starved legs while ibias carries no current |
 | edge_detector | cells/edge_detector.spice | set pulse on a rising edge and reset pulse on a falling edge (three long-channel inverters and an AOI21 each, ended by the chain and the read-back), and the static levels. inb comes from an inverter and inp from an always-on pass gate, so both pulses start one VDDL stage after the input |
-| level_shifter | cells/level_shifter.spice | PMOS latch, pulsed pull-downs (12 um), static pull-downs (0.42/2 um), the down-shifter that reads q and qb into hi and lo (5 V NMOS of 1/0.5 um on vssl, cross-coupled 1.8 V PMOS of 0.42/0.5 um), and a VDDL monitor that holds q low through a 2 um NMOS (hold) while VDDL is below about 1 V |
+| level_shifter | cells/level_shifter.spice | PMOS latch (2/0.5 um), pulsed pull-downs (15 um), static pull-downs (0.42/2 um), the down-shifter that reads q and qb into hi and lo (5 V NMOS of 1/0.5 um on vssl, cross-coupled 1.8 V PMOS of 0.42/0.5 um), and a VDDL monitor that holds q low through a 2 um NMOS (hold) while VDDL is below about 1 V |
 | core | cells/core.spice | the three blocks above, drawn as one layout by layout/core.tcl |
-| driver | cells/driver.spice | four stages tapered by about 4 and skewed towards the gate's rising edge (NMOS 3, 7 and 50 um, PMOS 3.2, 19 and 52 um), output pair 120 um NMOS and 320 um PMOS at L = 0.5 um, and the copy of the first stage on qb. The first stage is a NAND of q and ok, with an 8 um NMOS in series and a 1 um PMOS in parallel. Drawn by layout/driver.tcl |
-| uvlo | cells/uvlo.spice | undervoltage lockout on VDDH − VSSH: a PMOS diode over a 9 Mohm divider of 2 kohm/sq poly (592, 622 and 118 um), a 0.42/40 um NMOS comparator on the tap (two 0.42/20 um in series, biased near the density at which its gate voltage holds over temperature) with a quarter-current mirror load, a shaper, a filter stage (a 10/5 um gate, about 150 fF, discharged through a 0.42/20 um NMOS) and two inverters to ok. A 1 um NMOS shorts the 118 um resistor while locked out. Drawn by layout/uvlo.tcl |
+| driver | cells/driver.spice | four stages tapered by about 4 and skewed towards the gate's rising edge (NMOS 3, 7 and 50 um, PMOS 6.4, 19 and 52 um), output pair 120 um NMOS and 320 um PMOS at L = 0.5 um, and the copy of the first stage on qb. The first stage is a NAND of q and ok, with an 8 um NMOS in series and a 1 um PMOS in parallel. Drawn by layout/driver.tcl |
+| uvlo | cells/uvlo.spice | undervoltage lockout on VDDH − VSSH: a PMOS diode over a 9 Mohm divider of 2 kohm/sq poly (592, 622 and 118 um), a 0.42/40 um NMOS comparator on the tap (two 0.42/20 um in series, biased near the density at which its gate voltage holds over temperature) with a quarter-current mirror load, a shaper, a filter stage (a 10/5 um gate, about 150 fF, discharged through a 0.42/20 um NMOS) and two inverters to ok. A 1 um NMOS shorts the 118 um resistor while locked out. Four off 0.42/0.5 um MOS clamp the divider's nodes to the rails, so the poly model's false operating point cannot form. Drawn by layout/uvlo.tcl |
 | bondpadgatedriver | cells/bondpadgatedriver.spice | core, lockout and driver, drawn as the top cell by layout/bondpadgatedriver.tcl |
 
 The down-shifter sits in level_shifter because its input devices are 5 V NMOS on the latch nodes. Like the monitor's sense NMOS they have their sources on vssl and are drawn on the substrate in the edge-detector band. Its PMOS are weak, so the NMOS take it over while the rising latch node is near 2.8 V. hi or lo then falls within 0.04 ns of the latch node passing VDDH/2 but rises 1.2 to 2.6 ns later, so a set or reset pulse ends 2 to 4 ns after the input edge instead of with the chain (a copy of the delay deck with the inner nodes saved, extracted core, tt, ss_cold and ff_cold). The longer pulse costs no delay and no static current, because the latch PMOS that it fought is already off. With the input static the macro draws 0.76 uA (ss_hot), 1.14 uA (tt), 1.23 uA (ss_cold) and 1.72 uA (ff_cold) from VDDH, which is the monitor's leaker and the lockout, and 10.8 to 12.3 uA from VDDL, of which 10 uA is the bias reference (the idle bench, extracted macro, the run of the status table).
@@ -305,7 +305,7 @@ Every bench drives in through a sky130_fd_sc_hd__buf_2 fed with 100 ps edges, lo
 | uvlo | VDDH ramped from 0 in 1 us, then swept from the corner's level to 2 V and back in 20 us each way, one instance with in high and one at 1 MHz; the lockout alone at 5.5 V, and alone under 12 dips from the corner's VDDH to 2.5 V of 60 to 800 ns, 46 us | assert_v, release_v, hysteresis_v (the instance with in high, gate against half of VDDH), toggled_assert_v, gate_locked_v, current_ua, filter_ns, missed_dips | 63.5 |
 | uvlo_bounce | three instances, each with 2 nH on vddl, vssl, vddh, vssh and gate and 100 pF behind 0.2 ohm per supply pair at the package: in high at a steady 4.5 V, in high with VDDH ramped at 0.2 V/us from 2.5 V to 4.5 V, and the function pattern at 4.5 V, 12 us | steady_edges, ramp_edges, ramp_rising, ramp_span_min_v, pattern_errors | 129.8 (ss_hot, its only corner) |
 | core_delay (signoff/core.toml) | in to q, one rising and one falling edge at code 0, each latch node loaded by a copy of the first driver stage, 30 ns | tplh_ns, tphl_ns | 1.7 |
-| driver_alone (signoff/driver.toml) | the driver alone into the gate load, q driven by a copy of the latch's 1 um PMOS and 12 um pull-down with 0.2 ns gate edges, qb held high, 35 ns | tplh_ns, tphl_ns, rise_ns, fall_ns (q at half of VDDH to the capacitor at half of VDDH) | 0.7 |
+| driver_alone (signoff/driver.toml) | the driver alone into the gate load, q driven by a copy of the latch's 2 um PMOS and 15 um pull-down with 0.2 ns gate edges, qb held high, 35 ns | tplh_ns, tphl_ns, rise_ns, fall_ns (q at half of VDDH to the capacitor at half of VDDH) | 0.7 |
 | uvlo_alone (signoff/uvlo.toml) | the lockout alone, VDDH swept from the corner's level to 2 V and back in 20 us each way | assert_v, release_v, hysteresis_v (ok against half of VDDH) | 0.9 |
 | function (signoff/macro.toml) | the function pattern on the whole macro | errors, margin_v | 4.8 |
 | bond_wire (make bond_wire, outside CI) | the function pattern with one inductance on vddl, vssl, vddh, vssh and gate, 100 pF behind 0.2 ohm across each supply pair at the package | errors, margin_v, span_max_v, span_min_v, vssh_max_v, vssh_min_v (on the die) | 19.5 (2 nH) |
@@ -358,5 +358,5 @@ Before state refresh, powerup_low caught the swapped static pull-downs, because 
 - While VDDL returns after VDDH with the input high, set fights the monitor's hold for part of a 1 us VDDL ramp and draws up to 1.40 mA from VDDH (ff_cold, extracted macro). A faster VDDL ramp shortens the fight.
 - Bond wires on the supply pins ring with the die at every gate edge. With the same inductance on every supply pin and on the gate, and 100 pF behind 0.2 ohm per supply pair at the package, VDDH − VSSH on the die stays within 5.5 V up to 1.09 nH at tt and 5.84 nH at ss_hot. With VDDH at 5.5 V (ss_cold, ff_cold) it passes 5.5 V even with 0.5 nH, by 0.30 to 0.32 V, and with 2 nH it reaches 6.44 V at ff_cold (`make bond_wire`, extracted macro). The drawn lockout made these figures worse (1.98 nH, at least 10 nH and 6.15 V before it), because its deep n-well adds 284 fF from vddh to the substrate, which couples the two supply pairs' ringing (doc/failures.md). The function pattern was followed at every inductance tried. Short bond wires, decoupling at the package and VDDH below 5.5 V keep the 5 V devices within their rating.
 - The undervoltage lockout holds the gate low below 3.32 V (ss_hot) to 3.45 V (ss_cold) of VDDH − VSSH and lets it follow again above 3.92 to 4.06 V (3.08 to 3.64 V and up to 4.24 V over 20 mismatch samples at each slow corner). Between the assert and the specification's 4.5 V the gate's high level is VDDH, so a switch rated for a 5 V drive is only partly enhanced there. Dips of VDDH to 2.5 V of up to 182 ns (ff_cold) to 302 ns (ss_cold) are ignored, so a supply that sags for less than that does not turn the switch off.
-- The kit's poly resistor model has false operating points at hundreds to thousands of volts, and the lockout's divider can start a simulation in one, with the lockout asserted and the gate held low. The macro's configuration starts every operating point from gmin stepping (`noopiter`), which ran every sample of the last `signoff run` on the extracted macro, but one schematic sample still started in a false state (note Mismatch samples that ngspice could not finish, in Design failures). A simulation of the macro in a larger circuit should check the divider's nodes at its operating point.
+- The kit's poly resistor model has false operating points at thousands of volts, where its resistance turns negative. Four off 5 V MOS clamp every node of the lockout's divider within a junction drop of the rails, so that state cannot form, and the configurations run with ngspice's default operating-point options. Every schematic mismatch sample of short_pulse and glitch at ss_cold now finishes, where one started with the tap at 4307 V before the clamps (note Mismatch samples that ngspice could not finish, in Design failures). The uvlo bench keeps Gear integration, because a mismatch sample once stopped on a time step too small with the trapezoidal rule, and that sample was not rerun without it.
 - The Verilog-A model holds the delays, the trim law, the output stage and the lockout (thresholds and filter time fixed at the extracted macro's tt figures, 3.37 V, 3.94 V and 220 ns), and none of the supply, power-up, bias-loss, refresh or short-pulse behaviour.
