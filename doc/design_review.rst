@@ -96,12 +96,12 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - A lockout whose assert threshold is bounded only through its release and hysteresis may assert at 4.15 V. At ss_hot the specification's 0.5 V step takes VDDH − VSSH from 4.5 to 4.0 V, the gate falls 4 V from its rail and the latch fights the set pulse.
      - serious
      - The lockout (cells/uvlo.spice) compares the gate voltage of a 0.42/40 um NMOS, biased near the density at which that voltage holds over temperature, with a tap of a 9 Mohm poly divider under a PMOS diode, so it needs no reference. The divider puts the assert near 3.4 V at tt, and shorting its bottom 118 um resistor while locked out gives about 0.6 V of hysteresis.
-     - The uvlo bench (VDDH ramped up in 1 us, then swept from the corner's level to 2 V and back in 20 us each way, input high and at 1 MHz) and the project's rows uvlo_assert (2.8 to 3.9 V), uvlo_release (at most 4.4 V) and uvlo_hysteresis (at least 0.1 V) at every corner, with their mismatch rows on 20 samples at each slow corner, in ``signoff run signoff/bondpadgatedriver.toml`` on the extracted macro: assert 3.32 V (ss_hot) to 3.45 V (ss_cold), 3.08 to 3.64 V over the samples, release at most 4.06 V (4.24 V over the samples), hysteresis at least 0.54 V (0.60 V over the samples). ``make corners`` runs the same bench at the eleven crossings outside the signoff corners: assert 3.17 V (sf_weak_hot) to 3.50 V (fs_strong_cold), release at most 4.06 V. The supply_step rows are met at every corner with the lockout in place (0.074 V, no latch change).
+     - The uvlo bench (VDDH ramped up in 1 us, then swept from the corner's level to 2 V and back in 20 us each way, input high and at 1 MHz) and the project's rows uvlo_assert (2.8 to 3.9 V), uvlo_release (at most 4.4 V) and uvlo_hysteresis (at least 0.1 V) at every corner in ``signoff run signoff/bondpadgatedriver.toml`` on the extracted macro: assert 3.32 V (ss_hot) to 3.45 V (ss_cold), release at most 4.06 V, hysteresis at least 0.55 V. Their mismatch rows run the extracted lockout alone on 20 samples at each slow corner in ``signoff run signoff/uvlo.toml``: assert 3.00 to 3.69 V, release at most 4.29 V, hysteresis at least 0.60 V. ``make corners`` runs the same bench at the eleven crossings outside the signoff corners: assert 3.17 V (sf_weak_hot) to 3.50 V (fs_strong_cold), release at most 4.06 V. The supply_step rows are met at every corner with the lockout in place (0.074 V, no latch change).
    * - R18
      - With 2 nH of bond wire on each supply, a gate edge dips VDDH − VSSH by 0.47 V at ss_hot to 0.86 V at ff_cold. An unfiltered lockout asserts in the dip, releases once the ringing decays, and refresh turns the gate on again, so the gate is chopped with the input static.
      - serious
      - Assertion is filtered, release is not. The comparator's output rises only on its load, a quarter of the divider current, and a filter stage after it discharges a 10/5 um NMOS gate (about 150 fF) through a 0.42/20 um NMOS and recharges it through a 2 um PMOS.
-     - The project's row uvlo_filter, the longest dip of VDDH from the corner's level to 2.5 V that leaves the lockout released, at least 100 ns: 182 ns (ff_cold) to 302 ns (ss_cold) on the extracted macro, and uvlo_filter_missed, no wider dip that leaves it released (0 at every corner). The uvlo_bounce bench at ss_hot with 2 nH on every supply pin and on the gate and 100 pF behind 0.2 ohm per supply pair: no gate edge with the input high and VDDH steady at 4.5 V for 12 us (uvlo_bounce_steady), exactly one rising edge with VDDH ramped at 0.2 V/us from 2.5 V through the release (uvlo_bounce_ramp), and no missed edge of the function pattern at 4.5 V (uvlo_bounce_pattern). The bounce case cannot tell a filtered lockout from an unfiltered one at ss_hot: the lockout releases on the ramp near 3.92 V (the uvlo bench's release at ss_hot), the gate's own edge then takes VDDH − VSSH on the die no lower than 3.73 V, still 0.41 V above the 3.32 V assert, and the comparator alone needs over 100 ns to assert (ramp_span_min_v of the bench, extracted macro). The lockout_filter fault (filter capacitor left out) is therefore caught by uvlo_gate_locked instead, because the capacitor also holds the lockout asserted while VDDH ramps up. Without it the gate follows VDDH to 1.55 to 1.78 V at every corner.
+     - The project's row uvlo_filter, the longest dip of VDDH from the corner's level to 2.5 V that leaves the lockout released, at least 100 ns: 182 ns (ff_cold) to 302 ns (ss_cold) on the extracted macro, and uvlo_filter_missed, no wider dip that leaves it released (0 at every corner). The uvlo_bounce bench at ss_hot with 2 nH on every supply pin and on the gate and 100 pF behind 0.2 ohm per supply pair: no gate edge with the input high and VDDH steady at 4.5 V for 12 us (uvlo_bounce_steady), exactly one rising edge with VDDH ramped at 0.2 V/us from 2.5 V through the release (uvlo_bounce_ramp), and no missed edge of the function pattern at 4.5 V (uvlo_bounce_pattern). The bounce case cannot tell a filtered lockout from an unfiltered one at ss_hot: the lockout releases on the ramp near 3.92 V (the uvlo bench's release at ss_hot), the gate's own edge then takes VDDH − VSSH on the die no lower than 3.73 V, still 0.41 V above the 3.32 V assert, and the comparator alone needs over 100 ns to assert (ramp_span_min_v of the bench, extracted macro). The lockout_filter fault (filter capacitor left out) is therefore caught by uvlo_gate_locked instead, because the capacitor also holds the lockout asserted while VDDH ramps up. Without it the gate follows VDDH to 1.57 to 1.78 V at every corner.
    * - R19
      - A lockout that holds q low with the input high leaves set on, both latch PMOS conduct 0.2 to 0.3 mA, and the down-shifter, with both of its NMOS off, keeps hi only on charge for 0.1 to 1 ms at 85 C.
      - minor
@@ -125,5 +125,15 @@ The plan was reviewed against the requirements before any circuit existed, and R
    * - R25
      - At the trim condition ff gave D(0) = −41 ps and D(1) = +62 ps, so the trim chose code 0 at ff (1 at tt, 2 at ss) and ff_cold was left at −65.0 ps. Near code 0 the 1/I law has its coarsest steps, and a die with slightly more skew at ff had no code left.
      - serious
-     - The first driver PMOS (and its copy on qb) went from 3.2 to 6.4 um, which made the fitted skew the same at tt, ss and ff within 20 ps, because n1's rise at ss had been the process-dependent part of the falling path. The latch PMOS went from 1 to 2 um and the pulsed pull-downs from 12 to 15 um, which takes 160 ps off tpLH at ss_hot and cancels D's drift over temperature. The starved stage's gate load went from 1.5/1 to 0.75/1 um, so the null moved to codes 4 (tt), 4 (ss) and 2 (ff). No delay was added to the falling path: tpHL at ss_hot fell from 2.496 to 2.306 ns. Feeding set straight from the input was tried and dropped, because it left four VDDL stages on the falling path alone (Design failures).
+     - The first driver PMOS (and its copy on qb) went from 3.2 to 6.4 um, which made the fitted skew the same at tt, ss and ff within 20 ps, because n1's rise at ss had been the process-dependent part of the falling path. The latch PMOS went from 1 to 2 um and the pulsed pull-downs from 12 to 15 um, which takes 160 ps off tpLH at ss_hot and cancels D's drift over temperature. The starved stage's gate load went from 1.5/1 to 0.75/1 um, so the null moved to codes 4 (tt), 4 (ss) and 2 (ff). No delay was added to the falling path: tpHL at ss_hot fell from 2.496 to 2.306 ns. The price is 47 to 70 mV of the ground offset at which the latch still switches, 0.457 V at ss_cold (``make offset``), because the pull-downs fight twice the PMOS. Feeding set straight from the input was tried and dropped, because it left four VDDL stages on the falling path alone (Design failures).
      - The project's rows trim_code_centred (the chosen code between 2 and 5 at every corner: 4, 4, 4 and 2), distortion_trimmed_centred (±40 ps at every corner: −39.5 ps at worst, ss_cold), delay_rise_centred (at most 2.2 ns at ss_hot: 2.185 ns) and delay_fall_held (at most 2.5 ns at ss_hot: 2.306 ns) in ``signoff run signoff/bondpadgatedriver.toml`` on the extracted macro. ``make mismatch`` at ss_hot, ss_cold and ff_cold, the trim redone on each of 20 dies: every die trims to codes 2 to 5 and meets ±80 ps, and 19 of the 20 dies at ss_cold miss ±40 ps (−66.9 to −37.3 ps), because D falls by about 60 ps per volt of VDDH and ss_cold has the highest (Mismatch at the slow corners and ff_cold). ``make codes`` gives every code at the trim condition and the corners.
+   * - R26
+     - The kit's 2 kohm/sq poly model turns its resistance negative at about 7 V per um of length, so a divider node joined only by poly has a false DC solution kilovolts away. With gmin stepping forced (noopiter) and Gear integration one schematic mismatch sample (ss_cold 19) of short_pulse and glitch still started with the tap at 4307 V, the lockout asserted, and two mismatch rows had no schematic figure. A chip team simulating its top level with default options meets the same state.
+     - medium
+     - An off 5 V MOS (0.42/0.5 um, gate and source on the rail) on each open side of each divider node: XJA from a to vssh, XJTN and XJTP from the tap to vssh and vddh, XJH from h to vddh, so each node stays within a junction drop of the rails. They leak at most 0.16 nA at 85 C. The kit's diodes were tried first and moved the tap by 0.2 V through their series resistance (Design failures). The configuration no longer passes noopiter.
+     - The schematic run of every bench of signoff/bondpadgatedriver.toml with ``--schematic`` at the four corners, the mismatch rows on 20 samples each (build/schematic, README status table): every sample finished, ss_cold 19 with the tap at 2.40 V. The uvlo and short_pulse benches at ss_cold and ff_cold with ngspice's default operating-point options, schematic, start with the lockout released (tap 2.40 and 2.43 V). Every bench of the configuration at ss_cold and ff_cold without noopiter, extracted, and 20 extracted mismatch samples of short_pulse and glitch at each slow corner. ``signoff run`` on all five configurations passes without noopiter. The uvlo bench keeps Gear integration, because the mismatch sample that once needed it was not rerun without it.
+   * - R27
+     - The uvlo bench sweeps the whole flat macro slowly, about 60 s of CPU a run, and ran 44 times in CI for the threshold mismatch rows, about half of its 12 min.
+     - minor
+     - uvlo_assert_mismatch, uvlo_release_mismatch and uvlo_hysteresis_mismatch run the uvlo_alone bench on the extracted lockout alone in signoff/uvlo.toml (20 samples at ss_hot and ss_cold, the same limits), and the whole-macro uvlo bench keeps its corner rows.
+     - ``signoff run signoff/uvlo.toml``: assert 3.00 to 3.69 V, release at most 4.29 V, hysteresis at least 0.60 V over the 40 samples. uvlo_alone takes 1.6 s of CPU a run at tt against 64.6 s for the whole-macro uvlo bench, and the clean-clone ``.ci/run`` took 8 min 0 s against 12 min 14 s before (README, Testbenches).

@@ -62,45 +62,46 @@ Limit, worst, place and status are as signoff reports them. Least to greatest sp
 
 | Row | Parameter | Limit | Worst | Least to greatest | Status | Source |
 |---|---|---|---|---|---|---|
-| `delay_rise` | Propagation delay, input rising 50% to gate rising 50%, trim code 0 | at most 3.5 ns | 2.35 ns at ss_hot | 1.50 to 2.35 | met | extracted macro |
-| `delay_fall` | Propagation delay, input falling 50% to gate falling 50%, trim code 0 | at most 3.5 ns | 2.50 ns at ss_hot | 1.56 to 2.50 | met | extracted macro |
+| `delay_rise` | Propagation delay, input rising 50% to gate rising 50%, trim code 0 | at most 3.5 ns | 2.19 ns at ss_hot | 1.35 to 2.19 | met | extracted macro |
+| `delay_fall` | Propagation delay, input falling 50% to gate falling 50%, trim code 0 | at most 3.5 ns | 2.31 ns at ss_hot | 1.46 to 2.31 | met | extracted macro |
 | `rise_time` | Gate rise time at the capacitor, 10% to 90% | at most 2.5 ns | 0.827 ns at ss_hot | 0.583 to 0.827 | met | extracted macro |
 | `fall_time` | Gate fall time at the capacitor, 90% to 10% | at most 2.5 ns | 0.946 ns at ss_hot | 0.704 to 0.946 | met | extracted macro |
-| `delay_rise_slow_stretch` | Stretch: rising delay at the slow corner | at most 2.5 ns | 2.35 ns at ss_hot | 2.35 | met (stretch) | extracted macro |
-| `delay_fall_slow_stretch` | Stretch: falling delay at the slow corner | at most 2.5 ns | 2.50 ns at ss_hot | 2.50 | met (stretch) | extracted macro |
-| `distortion_trimmed` | Gate low-pulse width minus input low-pulse width, at the code that the trim procedure chose for this process at 27 C and nominal supplies | at least −200, at most 200 ps | −65.0 ps at ff_cold | −65.0 to 26.7 | met | extracted macro |
-| `distortion_trimmed_stretch` | Stretch: trimmed distortion | at least −80, at most 80 ps | −65.0 ps at ff_cold | −65.0 to 26.7 | met (stretch) | extracted macro |
-| `distortion_untrimmed` | Distortion at mid-scale code 4, before trim (reported) | no limit | 105 ps at tt | 40.7 to 174 | measured (stretch) | extracted macro |
-| `pulse_10ns_low` | Lowest gate voltage during a 10 ns low input pulse, trim code 0 | at most 0.5 V | −0.0121 V at ff_cold | −0.0153 to −0.0121 | met | extracted macro |
+| `delay_rise_slow_stretch` | Stretch: rising delay at the slow corner | at most 2.5 ns | 2.19 ns at ss_hot | 2.19 | met (stretch) | extracted macro |
+| `delay_fall_slow_stretch` | Stretch: falling delay at the slow corner | at most 2.5 ns | 2.31 ns at ss_hot | 2.31 | met (stretch) | extracted macro |
+| `distortion_trimmed` | Gate low-pulse width minus input low-pulse width, at the code that the trim procedure chose for this process at 27 C and nominal supplies | at least −200, at most 200 ps | −39.5 ps at ss_cold | −39.5 to 34.9 | met | extracted macro |
+| `distortion_trimmed_stretch` | Stretch: trimmed distortion | at least −80, at most 80 ps | −39.5 ps at ss_cold | −39.5 to 34.9 | met (stretch) | extracted macro |
+| `distortion_untrimmed` | Distortion at mid-scale code 4, before trim (reported) | no limit | 6.36 ps at tt | −39.5 to 34.9 | measured (stretch) | extracted macro |
+| `pulse_10ns_low` | Lowest gate voltage during a 10 ns low input pulse, trim code 0 | at most 0.5 V | −0.0130 V at ff_cold | −0.0154 to −0.0130 | met | extracted macro |
 | `pulse_10ns_high` | Gate as a share of VDDH 10 ns after the input returns high | at least 90 % | 100 % at tt | 100 | met | extracted macro |
-| `pulse_10ns_low_mismatch` | 10 ns pulse, lowest gate voltage, 20 mismatch samples at each slow corner | at most 0.5 V | −0.0137 V at ss_cold sample 2 | −0.0153 to −0.0137 | met | extracted macro |
+| `pulse_10ns_low_mismatch` | 10 ns pulse, lowest gate voltage, 20 mismatch samples at each slow corner | at most 0.5 V | −0.0138 V at ss_cold sample 20 | −0.0154 to −0.0138 | met | extracted macro |
 | `pulse_10ns_high_mismatch` | 10 ns pulse, recovered gate level, 20 mismatch samples at each slow corner | at least 90 % | 100 % at ss_hot sample 1 | 100 | met | extracted macro |
 | `supply_step_gate` | Largest distance of the gate from its holding rail during 0.5 V steps in 2 ns, up and down, on VDDH and on VSSH alone, input high and low | at most 0.5 V | 0.0737 V at ss_hot | 0.0525 to 0.0737 | met | extracted macro |
 | `supply_step_latch` | Latch state changes during the same steps | at most 0 | 0 at tt | 0 | met | extracted macro |
-| `powerup_low` | Highest gate voltage during and after the ramp, input low | at most 0.5 V | 0.0233 V at ss_cold | 0.0203 to 0.0233 | met | extracted macro |
-| `powerup_high` | Input high: time from VDDH passing 4.5 V (the end of the ramp where VDDH is 4.5 V) until the gate stays above 90% of VDDH | at most 200 ns | 82.2 ns at ff_cold | 0 to 82.2 | met | extracted macro |
-| `power` | Power from VDDL, VDDH and the bias reference at 1 MHz, 50% duty, into the gate load | at most 1 mW | 0.362 mW at tt | 0.362 | met | extracted macro |
+| `powerup_low` | Highest gate voltage during and after the ramp, input low | at most 0.5 V | 0.0234 V at ss_cold | 0.0203 to 0.0234 | met | extracted macro |
+| `powerup_high` | Input high: time from VDDH passing 4.5 V (the end of the ramp where VDDH is 4.5 V) until the gate stays above 90% of VDDH | at most 200 ns | 81.6 ns at ff_cold | 0.143 to 81.6 | met | extracted macro |
+| `power` | Power from VDDL, VDDH and the bias reference at 1 MHz, 50% duty, into the gate load | at most 1 mW | 0.361 mW at tt | 0.361 | met | extracted macro |
 | `function_typical` | Input edges of the PWM test pattern that the gate fails to follow, typical corner | at most 0 | 0 at tt | 0 | met | extracted macro |
 | `function` | Input edges of the PWM test pattern that the gate fails to follow | at most 0 | 0 at tt | 0 | met | extracted macro |
-| `model_delay` | Largest difference of the Verilog-A model's propagation delays from the transistors', with parameters from block runs at the same corner | at most 10 % | 2.63 % at ff_cold | 1.27 to 2.63 | met | model against the extracted macro |
-| `d_error_ps` | The project's own row: largest difference between the Verilog-A model's distortion of a 20 ns low pulse and the transistors' at codes 0, 3 and 7, code 3 held out of the fit, because a delay error in per cent cannot see a wrong trim law | at most 60 ps | 37.8 ps at ss_cold | 14.3 to 37.8 | met | model against the extracted macro |
+| `model_delay` | Largest difference of the Verilog-A model's propagation delays from the transistors', with parameters from block runs at the same corner | at most 10 % | 1.95 % at ss_cold | 0.719 to 1.95 | met | model against the extracted macro |
+| `d_error_ps` | The project's own row: largest difference between the Verilog-A model's distortion of a 20 ns low pulse and the transistors' at codes 0, 3 and 7, code 3 held out of the fit, because a delay error in per cent cannot see a wrong trim law | at most 60 ps | 30.9 ps at ss_cold | 6.52 to 30.9 | met | model against the extracted macro |
+| `trim_code_centred` | The project's own row: the code that the production trim chooses at the corner's process, 27 C and nominal supplies lies inside the window, with a code to spare at each end | at least 2, at most 5 | 2.00 at ff_cold | 2.00 to 4.00 | met | extracted macro |
+| `distortion_trimmed_centred` | The project's own row: trimmed distortion of the 20 ns low pulse, with the trim window centred | at least −40, at most 40 ps | −39.5 ps at ss_cold | −39.5 to 34.9 | met | extracted macro |
+| `delay_rise_centred` | The project's own row: the rising delay at the slow corner, which the centred trim window takes down | at most 2.2 ns | 2.19 ns at ss_hot | 2.19 | met | extracted macro |
+| `delay_fall_held` | The project's own row: the falling delay at code 0 at the slow corner, held to the stretch limit while the rising edge is sped up | at most 2.5 ns | 2.31 ns at ss_hot | 2.31 | met | extracted macro |
 | `bias_open` | The project's own row, since the specification has no open-bias row: every edge of the PWM test pattern, the 10 ns low pulses included, reaches its rail with nothing driving ibias | at most 0 | 0 at tt | 0 | met | extracted macro |
 | `glitch_stuck` | The project's own row: single input pulses of 0.05 to 3 ns, high and low, after which the gate is not at the input's level (below 0.5 V, or above 90% of VDDH) 10 ns after the input's last edge | at most 0 | 0 at tt | 0 | met | extracted macro |
 | `glitch_stuck_mismatch` | The project's own row: the same glitch train on 20 mismatch samples at each slow corner | at most 0 | 0 at ss_hot sample 1 | 0 | met | extracted macro |
-| `brownout_fall` | The project's own row: input high, time from the start of a 100 ns collapse of VDDL until the gate stays below 0.5 V | at most 1000 ns | 373 ns at ss_hot | 167 to 373 | met | extracted macro |
+| `brownout_fall` | The project's own row: input high, time from the start of a 100 ns collapse of VDDL until the gate stays below 0.5 V | at most 1000 ns | 376 ns at ss_hot | 167 to 376 | met | extracted macro |
 | `brownout_return` | The project's own row: input high, time from VDDL back at its level after a 3 us outage until the gate stays above 90% of VDDH, with no input edge | at most 200 ns | 0 ns at tt | 0 | met | extracted macro |
 | `powerup_late_high` | The project's own row: VDDL ramped up after VDDH with the input high, time from VDDL at its level until the gate stays above 90% of VDDH, with no input edge | at most 200 ns | 0 ns at tt | 0 | met | extracted macro |
 | `idle_vddh` | The project's own row: VDDH current with the input static, high and low, the latch settled, which is the VDDL monitor's leaker alone when no set or reset pulse stays on | at most 2 uA | 1.70 uA at ff_cold | 0.759 to 1.70 | met | extracted macro |
 | `uvlo_assert` | The project's own row: VDDH where the gate falls with the input high, on a sweep down at 0.125 to 0.175 V/us, clear of the 0.5 V supply step below 4.5 V | at least 2.8, at most 3.9 V | 3.45 V at ss_cold | 3.32 to 3.45 | met | extracted macro |
 | `uvlo_release` | The project's own row: VDDH where the gate rises again on the sweep back up | at most 4.4 V | 4.06 V at ss_cold | 3.92 to 4.06 | met | extracted macro |
-| `uvlo_hysteresis` | The project's own row: release less assert | at least 0.1 V | 0.544 V at ff_cold | 0.544 to 0.609 | met | extracted macro |
-| `uvlo_gate_locked` | The project's own row: highest gate voltage of two instances, input high and at 1 MHz, while VDDH is more than 0.1 V below the lower of their asserts, on a 1 us ramp up from 0 V and on the slow sweep | at most 0.5 V | 0.0222 V at ss_cold | 0.0191 to 0.0222 | met | extracted macro |
+| `uvlo_hysteresis` | The project's own row: release less assert | at least 0.1 V | 0.546 V at ff_cold | 0.546 to 0.612 | met | extracted macro |
+| `uvlo_gate_locked` | The project's own row: highest gate voltage of two instances, input high and at 1 MHz, while VDDH is more than 0.1 V below the lower of their asserts, on a 1 us ramp up from 0 V and on the slow sweep | at most 0.5 V | 0.0225 V at ss_cold | 0.0197 to 0.0225 | met | extracted macro |
 | `uvlo_current` | The project's own row: the lockout's static current from VDDH at 5.5 V | at most 1 uA | 0.862 uA at ff_cold | 0.578 to 0.862 | met | extracted macro |
 | `uvlo_filter` | The project's own row: the longest dip of VDDH from the corner's level to 2.5 V that leaves the lockout released | at least 100 ns | 182 ns at ff_cold | 182 to 302 | met | extracted macro |
 | `uvlo_filter_missed` | The project's own row: dips of VDDH to 2.5 V, wider than the narrowest that asserts the lockout, that leave it released | at most 0 | 0 at tt | 0 | met | extracted macro |
-| `uvlo_assert_mismatch` | The project's own row: the assert on 20 mismatch samples at each slow corner | at least 2.8, at most 3.9 V | 3.64 V at ss_cold sample 1 | 3.08 to 3.64 | met | extracted macro |
-| `uvlo_release_mismatch` | The project's own row: the release on 20 mismatch samples at each slow corner | at most 4.4 V | 4.24 V at ss_cold sample 1 | 3.69 to 4.24 | met | extracted macro |
-| `uvlo_hysteresis_mismatch` | The project's own row: the hysteresis on 20 mismatch samples at each slow corner | at least 0.1 V | 0.598 V at ss_hot sample 9 | 0.598 to 0.627 | met | extracted macro |
 | `uvlo_bounce_steady` | The project's own row: gate edges with 2 nH on every supply pin and on the gate, the input high and VDDH steady at 4.5 V for 12 us | at most 0 | 0 at ss_hot | 0 | met | extracted macro |
 | `uvlo_bounce_ramp` | The project's own row: gate edges with the same bond wires and the input high, VDDH ramped at 0.2 V/us from 2.5 V through the release to 4.5 V | at least 1, at most 1 | 1.00 at ss_hot | 1.00 | met | extracted macro |
 | `uvlo_bounce_pattern` | The project's own row: input edges of the PWM test pattern that the gate fails to follow, with the same bond wires and VDDH at 4.5 V | at most 0 | 0 at ss_hot | 0 | met | extracted macro |
@@ -111,15 +112,15 @@ Every bench of the whole circuit runs on the top cell extracted flat. The model 
 
 | Row | Parameter | Limit | Worst | Least to greatest | Status | Source |
 |---|---|---|---|---|---|---|
-| `core_delay_rise` | Core alone, in rising 50% to q rising 50% of VDDH, trim code 0, q and qb each loaded with a copy of the first driver stage | at most 1.5 ns | 1.34 ns at ss_hot | 0.756 to 1.34 | met | extracted core |
-| `core_delay_fall` | Core alone, in falling 50% to q falling 50% of VDDH, trim code 0, same loads | at most 1.5 ns | 1.36 ns at ss_cold | 0.750 to 1.36 | met | extracted core |
+| `core_delay_rise` | Core alone, in rising 50% to q rising 50% of VDDH, trim code 0, q and qb each loaded with a copy of the first driver stage | at most 1.5 ns | 1.22 ns at ss_hot | 0.678 to 1.22 | met | extracted core |
+| `core_delay_fall` | Core alone, in falling 50% to q falling 50% of VDDH, trim code 0, same loads | at most 1.5 ns | 1.26 ns at ss_cold | 0.620 to 1.26 | met | extracted core |
 
 ### Driver alone
 
 | Row | Parameter | Limit | Worst | Least to greatest | Status | Source |
 |---|---|---|---|---|---|---|
-| `driver_delay_rise` | Driver alone, q rising 50% to the 10 pF capacitor rising 50% of VDDH, q driven by a copy of the latch's output devices | at most 1.2 ns | 0.850 ns at ss_hot | 0.599 to 0.850 | met | extracted driver |
-| `driver_delay_fall` | Driver alone, q falling 50% to the capacitor falling 50% of VDDH, same source | at most 1.2 ns | 1.20 ns at ss_hot | 0.793 to 1.20 | met | extracted driver |
+| `driver_delay_rise` | Driver alone, q rising 50% to the 10 pF capacitor rising 50% of VDDH, q driven by a copy of the latch's output devices | at most 1.2 ns | 0.851 ns at ss_hot | 0.597 to 0.851 | met | extracted driver |
+| `driver_delay_fall` | Driver alone, q falling 50% to the capacitor falling 50% of VDDH, same source | at most 1.2 ns | 1.10 ns at ss_hot | 0.804 to 1.10 | met | extracted driver |
 
 ### Whole macro
 
@@ -132,7 +133,10 @@ Every bench of the whole circuit runs on the top cell extracted flat. The model 
 | Row | Parameter | Limit | Worst | Least to greatest | Status | Source |
 |---|---|---|---|---|---|---|
 | `uvlo_alone_assert` | The lockout alone, VDDH where ok falls on a slow sweep down | at least 2.8, at most 3.9 V | 3.45 V at ss_cold | 3.32 to 3.45 | met | extracted lockout |
-| `uvlo_alone_release` | The lockout alone, VDDH where ok rises on the slow sweep back up | at most 4.4 V | 4.06 V at ss_cold | 3.91 to 4.06 | met | extracted lockout |
+| `uvlo_alone_release` | The lockout alone, VDDH where ok rises on the slow sweep back up | at most 4.4 V | 4.06 V at ss_cold | 3.92 to 4.06 | met | extracted lockout |
+| `uvlo_assert_mismatch` | The project's own row: the lockout alone, the assert on 20 mismatch samples at each slow corner | at least 2.8, at most 3.9 V | 3.00 V at ss_hot sample 12 | 3.00 to 3.69 | met | extracted lockout |
+| `uvlo_release_mismatch` | The project's own row: the lockout alone, the release on 20 mismatch samples at each slow corner | at most 4.4 V | 4.29 V at ss_cold sample 7 | 3.62 to 4.29 | met | extracted lockout |
+| `uvlo_hysteresis_mismatch` | The project's own row: the lockout alone, release less assert on 20 mismatch samples at each slow corner | at least 0.1 V | 0.597 V at ss_hot sample 8 | 0.597 to 0.638 | met | extracted lockout |
 
 ![delay and edge times at each corner](plots/delay_corners.png)
 
@@ -144,19 +148,19 @@ The model (model/bondpadgatedriver.va) delays the rising edge by t_core_rise + t
 
 | Corner | t_core_rise (ns) | a_fall (ns) | k_fall (ns) | t_driver_rise (ns) | t_driver_fall (ns) | r_up (ohm) | r_down (ohm) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.056 | 0.5499 | 1.163 | 0.5006 | 0.7173 | 23.53 | 28.25 |
-| ss_hot | 1.461 | 0.8381 | 1.204 | 0.6165 | 0.9489 | 30.02 | 34.95 |
-| ss_cold | 1.404 | 0.8318 | 1.658 | 0.4662 | 0.7455 | 21.80 | 26.64 |
-| ff_cold | 0.8283 | 0.3847 | 1.131 | 0.4794 | 0.5735 | 19.91 | 24.91 |
+| tt | 0.9116 | 0.5820 | 0.7127 | 0.5006 | 0.6957 | 23.53 | 28.25 |
+| ss_hot | 1.293 | 0.8700 | 0.7944 | 0.6230 | 0.8646 | 30.02 | 34.94 |
+| ss_cold | 1.274 | 0.9017 | 1.128 | 0.4738 | 0.7021 | 21.80 | 26.64 |
+| ff_cold | 0.7230 | 0.4225 | 0.6202 | 0.4353 | 0.6058 | 19.91 | 24.91 |
 
 D is the distortion of a 20 ns low pulse. The last two columns are the rows model_delay (largest delay error over both edges and the three codes) and d_error_ps (largest difference of D).
 
 | Corner | D(0) model (ps) | D(0) circuit (ps) | D(3) model (ps) | D(3) circuit (ps) | D(7) model (ps) | D(7) circuit (ps) | model_delay (%) | d_error_ps (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | −134.7 | −135.1 | 61.7 | 76.0 | 140.2 | 136.1 | 1.27 | 14.3 |
-| ss_hot | −160.1 | −155.1 | 43.3 | 60.4 | 124.6 | 125.6 | 1.59 | 17.1 |
-| ss_cold | −317.6 | −299.5 | −37.1 | 0.7 | 75.2 | 87.2 | 2.34 | 37.8 |
-| ff_cold | −69.4 | −65.0 | 121.5 | 149.4 | 198.0 | 198.7 | 2.63 | 27.9 |
+| tt | −138.8 | −139.3 | −18.4 | −11.9 | 29.6 | 26.9 | 0.719 | 6.52 |
+| ss_hot | −131.8 | −125.7 | 2.3 | 14.5 | 56.0 | 59.5 | 1.30 | 12.2 |
+| ss_cold | −288.4 | −270.2 | −97.7 | −66.8 | −21.4 | −7.2 | 1.95 | 30.9 |
+| ff_cold | −119.0 | −114.7 | −14.4 | −0.3 | 27.5 | 29.9 | 1.47 | 14.1 |
 
 ## Trim
 
@@ -171,9 +175,9 @@ The codes below come from the procedure applied to the recorded sweep at the tri
 
 | Process | D at code 0 (ps) | D at code 7 (ps) | Fitted a (ps) | Chosen code | Residual (ps) |
 |---|---|---|---|---|---|
-| tt | −135.1 | 136.1 | 252.2 | 1 | −25.5 |
-| ss | −190.1 | 114.8 | 245.5 | 2 | 10.0 |
-| ff | −41.0 | 204.3 | 309.5 | 0 | −41.0 |
+| tt | −139.3 | 26.9 | 98.1 | 4 | 6.4 |
+| ss | −159.2 | 34.2 | 117.0 | 4 | 10.3 |
+| ff | −99.0 | 44.5 | 106.0 | 2 | −4.5 |
 
 Source: extracted macro, make codes, run on 2026-12-22.
 
@@ -181,10 +185,10 @@ Each corner holds the code of its process, so the distortion drifts from the res
 
 | Corner | D(0) ps | D(1) ps | D(2) ps | D(3) ps | D(4) ps | D(5) ps | D(6) ps | D(7) ps | Trimmed (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | −135.1 | −25.5 | 45.1 | 76.0 | 104.6 | 118.5 | 128.5 | 136.1 | −25.5 (code 1) |
-| ss_hot | −155.1 | −45.0 | 26.7 | 60.4 | 90.3 | 105.5 | 116.9 | 125.6 | 26.7 (code 2) |
-| ss_cold | −299.5 | −146.0 | −46.9 | 0.7 | 40.7 | 61.2 | 76.1 | 87.2 | −46.9 (code 2) |
-| ff_cold | −65.0 | 52.2 | 123.1 | 149.4 | 174.0 | 184.7 | 192.6 | 198.7 | −65.0 (code 0) |
+| tt | −139.3 | −74.6 | −31.3 | −11.9 | 6.4 | 15.3 | 21.8 | 26.9 | 6.4 (code 4) |
+| ss_hot | −125.7 | −54.9 | −7.7 | 14.5 | 34.9 | 45.3 | 53.3 | 59.5 | 34.9 (code 4) |
+| ss_cold | −270.2 | −165.9 | −98.5 | −66.8 | −39.5 | −25.4 | −15.0 | −7.2 | −39.5 (code 4) |
+| ff_cold | −114.7 | −52.3 | −15.0 | −0.3 | 14.2 | 21.1 | 26.1 | 29.9 | −15.0 (code 2) |
 
 Source: extracted macro, make codes, run on 2026-12-22.
 
@@ -204,10 +208,10 @@ The shortest input pulse, low and high, that the gate still follows to its rail,
 
 | Corner | Low pulse | High pulse |
 |---|---|---|
-| tt | 0.765 ns (step 0.039 ns), shorter ones dropped | 0.850 ns (step 0.039 ns), shorter ones dropped |
-| ss_hot | 0.877 ns (step 0.039 ns), shorter ones dropped | 1.01 ns (step 0.039 ns), shorter ones dropped |
-| ss_cold | 1.02 ns (step 0.039 ns), shorter ones dropped | 0.557 ns (step 0.039 ns), shorter ones dropped |
-| ff_cold | 0.735 ns (step 0.039 ns), shorter ones dropped | 0.803 ns (step 0.039 ns), shorter ones dropped |
+| tt | 0.921 ns (step 0.039 ns), shorter ones dropped | 0.811 ns (step 0.039 ns), shorter ones dropped |
+| ss_hot | 0.800 ns (step 0.039 ns), shorter ones dropped | 0.972 ns (step 0.039 ns), shorter ones dropped |
+| ss_cold | 0.942 ns (step 0.039 ns), shorter ones dropped | 0.557 ns (step 0.039 ns), shorter ones dropped |
+| ff_cold | 0.852 ns (step 0.039 ns), shorter ones dropped | 0.764 ns (step 0.039 ns), shorter ones dropped |
 
 Source: extracted macro, make pulses, run on 2026-12-22.
 
@@ -217,10 +221,10 @@ The latch holds its state through a step on VDDH or on VSSH alone with the input
 
 | Corner | VDDH, 2 ns edge | VDDH, 0.2 ns edge | VSSH, 2 ns edge | VSSH, 0.2 ns edge |
 |---|---|---|---|---|
-| tt | 3.94 V | 2.74 V | 1.05 V | 1.05 V |
-| ss_hot | 3.45 V | 2.36 V | 1.05 V | 1.05 V |
-| ss_cold | ≥ 4 V, no failure found | 3.02 V | 1.16 V | 1.16 V |
-| ff_cold | ≥ 4 V, no failure found | 3.18 V | 1.05 V | 1.05 V |
+| tt | ≥ 4 V, no failure found | 2.85 V | 1.05 V | 1.05 V |
+| ss_hot | ≥ 4 V, no failure found | 2.47 V | 1.05 V | 1.05 V |
+| ss_cold | ≥ 4 V, no failure found | 3.12 V | 1.16 V | 1.16 V |
+| ff_cold | ≥ 4 V, no failure found | 3.23 V | 1.05 V | 1.05 V |
 
 Source: extracted macro, make steps, run on 2026-12-22.
 
@@ -228,10 +232,10 @@ The pulsed pull-downs see their gate drive moved by any static offset of vssh. T
 
 | Corner | vssh above vssl | vssh below vssl |
 |---|---|---|
-| tt | 0.785 V | 1.02 V |
-| ss_hot | 0.598 V | 0.984 V |
-| ss_cold | 0.516 V | 1.12 V |
-| ff_cold | 1.01 V | 1.02 V |
+| tt | 0.727 V | 1.02 V |
+| ss_hot | 0.551 V | 0.984 V |
+| ss_cold | 0.457 V | 1.12 V |
+| ff_cold | 0.938 V | 1.02 V |
 
 Source: extracted macro, make offset, run on 2026-12-22. A "≥" figure is the end of the search, where no failure was found.
 
@@ -241,10 +245,10 @@ With nothing driving ibias the starved legs carry no current, and the bias-loss 
 
 | Corner | tplh | tphl |
 |---|---|---|
-| tt | 1.77 ns | 1.70 ns |
-| ss_hot | 2.34 ns | 2.35 ns |
-| ss_cold | 2.07 ns | 2.12 ns |
-| ff_cold | 1.50 ns | 1.33 ns |
+| tt | 1.63 ns | 1.65 ns |
+| ss_hot | 2.18 ns | 2.22 ns |
+| ss_cold | 1.95 ns | 2.06 ns |
+| ff_cold | 1.35 ns | 1.34 ns |
 
 Source: extracted macro, make bias_delay, run on 2026-12-22.
 
@@ -254,14 +258,14 @@ Source: extracted macro, make bias_delay, run on 2026-12-22.
 
 | Code | Output minus input high time (ps) |
 |---|---|
-| 0 | 140 |
-| 1 | 42 |
-| 2 | −17 |
-| 3 | −56 |
-| 4 | −84 |
-| 5 | −105 |
-| 6 | −121 |
-| 7 | −134 |
+| 0 | 144 |
+| 1 | 84 |
+| 2 | 48 |
+| 3 | 24 |
+| 4 | 7 |
+| 5 | −6 |
+| 6 | −17 |
+| 7 | −24 |
 
 Source: model, make duty, run on 2026-12-22.
 
@@ -275,10 +279,10 @@ The driver's output current returns through the supply pins, so the bond wires m
 
 | Corner | Largest inductance | VDDH − VSSH max | VDDH − VSSH min | VSSH max | VSSH min |
 |---|---|---|---|---|---|
-| tt | 1.09 nH | 5.75 V | 3.91 V | 0.620 V | −0.460 V |
-| ss_hot | 5.84 nH | 4.99 V | 3.75 V | 0.396 V | −0.339 V |
-| ss_cold | none | 6.42 V | 4.21 V | 0.747 V | −0.538 V |
-| ff_cold | none | 6.44 V | 4.09 V | 0.806 V | −0.577 V |
+| tt | 1.09 nH | 5.75 V | 3.93 V | 0.630 V | −0.465 V |
+| ss_hot | 6.14 nH | 4.98 V | 3.74 V | 0.407 V | −0.333 V |
+| ss_cold | none | 6.42 V | 4.23 V | 0.760 V | −0.543 V |
+| ff_cold | none | 6.45 V | 4.12 V | 0.815 V | −0.594 V |
 
 Source: extracted macro, make bond_wire, run on 2026-12-22. "none" marks a corner that failed at 0.5 nH, the start of the search, and a "≥" figure is the end of the search, where no failure was found.
 
@@ -288,17 +292,17 @@ The lockout compares the gate voltage of a long 5 V NMOS with the tap of a 9 Moh
 
 | Corner | Assert | Release | Hysteresis | Longest ignored dip | Current at 5.5 V |
 |---|---|---|---|---|---|
-| tt | 3.37 V | 3.94 V | 0.566 V | 222 ns | 0.70 uA |
-| ss_hot | 3.32 V | 3.92 V | 0.601 V | 262 ns | 0.59 uA |
-| ss_cold | 3.45 V | 4.06 V | 0.609 V | 302 ns | 0.58 uA |
-| ff_cold | 3.37 V | 3.92 V | 0.544 V | 182 ns | 0.86 uA |
+| tt | 3.37 V | 3.94 V | 0.569 V | 222 ns | 0.70 uA |
+| ss_hot | 3.32 V | 3.92 V | 0.604 V | 262 ns | 0.59 uA |
+| ss_cold | 3.45 V | 4.06 V | 0.612 V | 302 ns | 0.58 uA |
+| ff_cold | 3.37 V | 3.92 V | 0.546 V | 182 ns | 0.86 uA |
 
-The mismatch rows give the least and greatest over the samples at each slow corner.
+The mismatch rows run on the extracted lockout alone and give the least and greatest over the samples at each slow corner.
 
 | Corner | Samples | Assert (V) | Release (V) | Hysteresis (V) |
 |---|---|---|---|---|
-| ss_hot | 20 | 3.08 to 3.53 | 3.69 to 4.13 | 0.598 to 0.613 |
-| ss_cold | 20 | 3.24 to 3.64 | 3.86 to 4.24 | 0.602 to 0.627 |
+| ss_hot | 20 | 3.00 to 3.58 | 3.62 to 4.18 | 0.597 to 0.615 |
+| ss_cold | 20 | 3.16 to 3.69 | 3.80 to 4.29 | 0.601 to 0.638 |
 
 At ss_hot with 2 nH on every supply pin and on the gate, the gate made 0 edges with the input high and VDDH steady at 4.5 V, 1 edge on a ramp of VDDH from 2.5 V through the release, and missed 0 input edges of the PWM test pattern.
 
@@ -308,7 +312,7 @@ doc/plots/uvlo.png, made by `make uvlo_plot`. Extracted macro, input high. The p
 
 ## Layout
 
-The core, the driver, the lockout and the top cell are each drawn by one Magic Tcl script from the kit's device generators. The set and reset paths are mirrored about the latch's axis, and the output pair is drawn in finger groups with its gate bus fed from both ends. The lockout's divider is three snake resistors of 2 kohm/sq poly side by side, with a dummy finger at each end. The 5 V NMOS of every block sit in isolated p-wells on vssh inside deep n-well, so vssh and vssl stay separate nets. The macro covers 12848 um2 (`signoff run signoff/macro.toml`).
+The core, the driver, the lockout and the top cell are each drawn by one Magic Tcl script from the kit's device generators. The set and reset paths are mirrored about the latch's axis, and the output pair is drawn in finger groups with its gate bus fed from both ends. The lockout's divider is three snake resistors of 2 kohm/sq poly side by side, with a dummy finger at each end. The 5 V NMOS of every block sit in isolated p-wells on vssh inside deep n-well, so vssh and vssl stay separate nets. The macro covers 13103 um2 (`signoff run signoff/macro.toml`).
 
 ![layout of the whole macro, core, driver and lockout marked](plots/layout.png)
 
