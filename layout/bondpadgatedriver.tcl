@@ -3,7 +3,7 @@
 set gap 2.5          ;# between the core's and the driver's outlines
 set margin 1.0       ;# from a leaf's outline to the macro's edge
 set signal 0.5       ;# m3 signal and pin width
-set latch_node 0.3   ;# m4 for q and qb, thin because q rises through the 1 um latch PMOS
+set latch_node 0.3   ;# m4 for q and qb, thin because q rises through the 2 um latch PMOS
 set supply 4.0       ;# m3 supply width, 60 mA peak at 14.9 mA/um (67 um/A)
 set latch_supply 1.0 ;# the latch's vddh and vssh carry its switching current alone
 set detector_supply 0.5 ;# the lockout draws under 1 uA
@@ -122,7 +122,7 @@ set return_x [expr {$right - $latch_supply / 2}]
 
 # LATCH NODES
 # q and qb cross the core on m4, well above its m1 and m2, because every fF on q slows
-# the gate's rising edge by about 20 ps. q runs straight across to the driver, qb first
+# the gate's rising edge by about 6 ps at tt. q runs straight across to the driver, qb first
 # rises clear of it.
 lassign [at core q] x y
 lassign [at driver q] px py

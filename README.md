@@ -87,7 +87,7 @@ A VDDL monitor in the VDDH domain holds q low while VDDL is absent, so the gate 
 The refresh current is not zero in two cases, both outside normal switching:
 
 - While VDDL returns after VDDH (a late VDDL or the end of a brown-out) with the input high, set stays on against the monitor's hold between about 0.7 and 1.1 V of VDDL. Both latch PMOS then conduct, and the brownout bench reads 0.21 mA (ss_hot) to 0.37 mA (ff_cold) from VDDH as its largest 10 ns average (hold_fight_ua, extracted macro, the run of the status table). On the extracted core with the schematic driver the fight lasted 130 to 180 ns of a 1 us ramp.
-- With VSSH held above VSSL beyond the offset at which the latch still flips (0.457 V at ss_cold, `make offset`), a pulse that cannot flip the latch stays on and draws current through the opposite latch PMOS until the input returns, 0.28 mA from VDDH at ss_cold with VSSH 0.55 V up (copies of the vssh_offset deck with the supply currents saved, extracted core with the schematic driver).
+- With VSSH held above VSSL beyond the offset at which the latch still flips (0.457 V at ss_cold, `make offset`), a pulse that cannot flip the latch stays on and draws current through the opposite latch PMOS until the input returns, 0.28 mA from VDDH at ss_cold with VSSH 0.55 V up (copies of the vssh_offset deck with the supply currents saved, extracted core with the schematic driver and the 1 um latch PMOS, not rerun since).
 
 The driver is four tapered inverters from q to the gate pin, the first a NAND of q and the lockout's ok, with a copy of its first stage on qb so that both latch nodes carry the same load. The latch raises q through its 2 um PMOS, so the rising path is the slow one, and the driver is skewed towards the gate's rising edge to bring the skew into the trim window. Its first-stage PMOS is wide (6.4 um), because a narrow one made the falling edge slow down at ss alone and spread the null over three codes between the processes. The output stage carries about 60 mA at its peak into the 11 pF load. Its straps and the latch's own vddh and vssh wiring meet only in the pins, so the output current never flows in the latch's supply wiring.
 
@@ -268,7 +268,7 @@ Floorplan, from the top, with x = 0 as the latch's mirror axis:
 
 `layout/bondpadgatedriver.tcl` reads the three leaves from their GDS, keeps the core in its own frame and places the driver 2.5 um to its right, with its q input level with the core's q, and the lockout under the driver, 5.9 um below it and 6.5 um right of the core so that the deep n-wells keep their spacing. The leaves' generated devices share names, so the second read keeps the definitions already in memory.
 
-- q and qb cross the core on metal 4, 0.3 um wide, because every fF on q slows the gate's rising edge by about 20 ps. The flat extraction holds 21.9 fF on q and 21.5 fF on qb (`make extract`), of which 3.8 and 3.7 fF are the driver's own.
+- q and qb cross the core on metal 4, 0.3 um wide, because every fF on q slows the gate's rising edge by about 6 ps at tt (the delay deck on a copy of the flat extraction with q's wiring scaled by 1.5). The flat extraction holds 21.9 fF on q and 21.5 fF on qb (`make extract`), of which 3.8 and 3.7 fF are the driver's own.
 - The latch's own vddh and vssh leave the core on 1 um lines, vddh along the top edge and vssh across the core on metal 4, and join the driver's straps only in the pins on the right edge (R22).
 - The lockout's ok rises on metal 2 through the gap to the driver's lockout input. The lockout is placed no higher than 1.5 um below the latch's vssh crossing, so that its vddh line on metal 4 stays clear of it. Its vddh and vssh reach the pins on 0.5 um lines of their own on the right edge, vddh on metal 4 over the latch's vssh return and over the vssh and gate pins.
 - The deep n-wells of core and driver are 12 um apart, and each leaf keeps its wells inside its own outline.
@@ -358,7 +358,7 @@ Before state refresh, powerup_low caught the swapped static pull-downs, because 
 ## Limits of use
 
 - Input pulses of at least 0.97 ns at in, low or high, reach the gate's far rail at every corner (`make pulses`, extracted macro). Shorter pulses are dropped, and the gate ends at the input's level. No pulse of the searches or of the glitch bench (0.05 to 3 ns, every corner and 20 mismatch samples at each slow corner) left the gate stuck. The specification's shortest pulse is 10 ns.
-- Switching is specified with vssh at vssl. The gate still follows the input with vssh 0.457 V above vssl at ss_cold and 0.984 V below it at ss_hot, the worst of each direction (`make offset`, extracted macro). The upper limit lies below the 0.5 V of the supply-step row, which holds the input static. The 2 um latch PMOS of the centred trim window took 59 mV off it at ss_cold. Past the upper limit a pulse that cannot flip the latch stays on for as long as the input holds, and drew up to 0.28 mA from VDDH (ss_cold, vssh 0.55 V above vssl, extracted core with the schematic driver), and the gate keeps its old level.
+- Switching is specified with vssh at vssl. The gate still follows the input with vssh 0.457 V above vssl at ss_cold and 0.984 V below it at ss_hot, the worst of each direction (`make offset`, extracted macro). The upper limit lies below the 0.5 V of the supply-step row, which holds the input static. The 2 um latch PMOS of the centred trim window took 59 mV off it at ss_cold. Past the upper limit a pulse that cannot flip the latch stays on for as long as the input holds, and drew up to 0.28 mA from VDDH (ss_cold, vssh 0.55 V above vssl, extracted core with the schematic driver and the 1 um latch PMOS, not rerun since), and the gate keeps its old level.
 - While VDDL returns after VDDH with the input high, set fights the monitor's hold for part of a 1 us VDDL ramp and draws up to 0.37 mA from VDDH (ff_cold, extracted macro). A faster VDDL ramp shortens the fight.
 - Bond wires on the supply pins ring with the die at every gate edge. With the same inductance on every supply pin and on the gate, and 100 pF behind 0.2 ohm per supply pair at the package, VDDH − VSSH on the die stays within 5.5 V up to 1.09 nH at tt and 6.14 nH at ss_hot. With VDDH at 5.5 V (ss_cold, ff_cold) it passes 5.5 V even with 0.5 nH, by 0.31 to 0.32 V, and with 2 nH it reaches 6.45 V at ff_cold (`make bond_wire`, extracted macro). The drawn lockout made these figures worse (1.98 nH, at least 10 nH and 6.15 V before it), because its deep n-well adds 284 fF from vddh to the substrate, which couples the two supply pairs' ringing (doc/failures.md). The function pattern was followed at every inductance tried. Short bond wires, decoupling at the package and VDDH below 5.5 V keep the 5 V devices within their rating.
 - The undervoltage lockout holds the gate low below 3.32 V (ss_hot) to 3.45 V (ss_cold) of VDDH − VSSH and lets it follow again above 3.92 to 4.06 V (3.00 to 3.69 V and up to 4.29 V over 20 mismatch samples of the lockout alone at each slow corner). Between the assert and the specification's 4.5 V the gate's high level is VDDH, so a switch rated for a 5 V drive is only partly enhanced there. Dips of VDDH to 2.5 V of up to 182 ns (ff_cold) to 302 ns (ss_cold) are ignored, so a supply that sags for less than that does not turn the switch off.
