@@ -126,7 +126,7 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - At the trim condition ff gave D(0) = −41 ps and D(1) = +62 ps, so the trim chose code 0 at ff (1 at tt, 2 at ss) and ff_cold was left at −65.0 ps. Near code 0 the 1/I law has its coarsest steps, and a die with slightly more skew at ff had no code left.
      - serious
      - The first driver PMOS (and its copy on qb) went from 3.2 to 6.4 um, which made the fitted skew the same at tt, ss and ff within 20 ps, because n1's rise at ss had been the process-dependent part of the falling path. The latch PMOS went from 1 to 2 um and the pulsed pull-downs from 12 to 15 um, which takes 160 ps off tpLH at ss_hot and cancels D's drift over temperature. The starved stage's gate load went from 1.5/1 to 0.75/1 um, so the null moved to codes 4 (tt), 4 (ss) and 2 (ff). No delay was added to the falling path: tpHL at ss_hot fell from 2.496 to 2.306 ns. The price is 47 to 70 mV of the ground offset at which the latch still switches, 0.457 V at ss_cold (``make offset``), because the pull-downs fight twice the PMOS. Feeding set straight from the input was tried and dropped, because it left four VDDL stages on the falling path alone (Design failures).
-     - The project's rows trim_code_centred (the chosen code between 2 and 5 at every corner: 4, 4, 4 and 2), distortion_trimmed_centred (±40 ps at every corner: −39.5 ps at worst, ss_cold), delay_rise_centred (at most 2.2 ns at ss_hot: 2.185 ns) and delay_fall_held (at most 2.5 ns at ss_hot: 2.306 ns) in ``signoff run signoff/bondpadgatedriver.toml`` on the extracted macro. ``make mismatch`` at ss_hot, ss_cold and ff_cold, the trim redone on each of 20 dies: every die trims to codes 2 to 5 and meets ±80 ps, and 19 of the 20 dies at ss_cold miss ±40 ps (−66.9 to −37.3 ps), because D falls by about 60 ps per volt of VDDH and ss_cold has the highest (Mismatch at the slow corners and ff_cold). ``make codes`` gives every code at the trim condition and the corners.
+     - The project's rows trim_code_centred (the chosen code between 2 and 5 at every corner: 4, 4, 4 and 2), distortion_trimmed_centred (±40 ps at every corner: −39.5 ps at worst, ss_cold), delay_rise_centred (at most 2.2 ns at ss_hot: 2.185 ns) and delay_fall_held (at most 2.5 ns at ss_hot: 2.306 ns) in ``signoff run signoff/bondpadgatedriver.toml`` on the extracted macro. ``make mismatch`` at ss_hot, ss_cold and ff_cold, the trim redone on each of 20 dies: every die trims to codes 2 to 5 and meets ±80 ps, and 17 of the 20 dies at ss_cold miss ±40 ps (−67.3 to −36.5 ps), because D falls by about 60 ps per volt of VDDH and ss_cold has the highest (Mismatch at the slow corners and ff_cold). ``make codes`` gives every code at the trim condition and the corners.
    * - R26
      - The kit's 2 kohm/sq poly model turns its resistance negative at about 7 V per um of length, so a divider node joined only by poly has a false DC solution kilovolts away. With gmin stepping forced (noopiter) and Gear integration one schematic mismatch sample (ss_cold 19) of short_pulse and glitch still started with the tap at 4307 V, the lockout asserted, and two mismatch rows had no schematic figure. A chip team simulating its top level with default options meets the same state.
      - medium

@@ -120,7 +120,7 @@ make offset steps pulses bias_delay bond_wire                  # datasheet sweep
 
 `make codes`, `make pulse_plot` and `make uvlo_plot` run the extracted macro through ngspice directly, three simulations at a time, with the kit's own process corners in place of signoff's resistor and capacitor corners, and write doc/results/distortion_codes.csv, doc/results/trim_sweep.csv and their plots in doc/plots (doc/plots/uvlo.png for the lockout). `make datasheet` simulates nothing and judges nothing. Each row's limit, worst value and status come from the table that the last `signoff run` of each configuration leaves in build/signoff/NAME/spec/table.md, and the last line of each run from build/signoff/NAME/report.json. The model's parameters come from what its bench printed in that run, the delay plot from build/signoff/bondpadgatedriver/spec/values.csv, and the rest from signoff/pending and the recorded CSV files in doc/results. It fails without writing anything when one of these is missing or cannot be read, or when a table.md and its configuration do not hold the same rows.
 
-`make corners` and `make mismatch` are recorded runs outside CI, which signoff simulates and judges on runs/crossings.toml, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners and ff_cold (doc/mismatch.md). Every crossing met every row in both views on the drawn macro (an earlier run had found a monitor that never asserted at VDDH 4.5 V and 0 C, and the monitor was mended). Every one of the 20 samples at ss_hot, ss_cold and ff_cold, each trimmed on its own die, chose a code between 2 and 5 and met ±80 ps (−66.9 ps at worst, ss_cold) with no missed edge. At ss_cold 19 of the 20 dies miss the ±40 ps that the nominal run meets by 0.5 ps.
+`make corners` and `make mismatch` are recorded runs outside CI, which signoff simulates and judges on runs/crossings.toml, at most four simulations at a time (`JOBS=4`). Their results are in the notes Crossings outside the signoff corners (doc/corners.md) and Mismatch at the slow corners and ff_cold (doc/mismatch.md). Every crossing met every row in both views on the drawn macro (an earlier run had found a monitor that never asserted at VDDH 4.5 V and 0 C, and the monitor was mended). Every one of the 20 samples at ss_hot, ss_cold and ff_cold, each trimmed on its own die, chose a code between 2 and 5 and met ±80 ps (−67.3 ps at worst, ss_cold) with no missed edge. At ss_cold 17 of the 20 dies miss the ±40 ps that the nominal run meets by 0.5 ps.
 
 The five datasheet sweeps (`make offset`, `make steps`, `make pulses`, `make bias_delay` and `make bond_wire`) also run outside CI, on the extracted macro at the four corners, three simulations at a time (`JOBS=3`). They are described with their results in the note Datasheet measurements. With the drawn driver every step run finished, and the latches ride out VDDH steps in 0.2 ns of 2.36 V (ss_hot) to 3.18 V (ff_cold).
 
@@ -161,7 +161,7 @@ The trim window was set from the distortion of a 20 ns low pulse at 27 C and nom
 | D at ss (ps) | −159.2 | −84.3 | −33.9 | −10.8 | 10.3 | 20.7 | 28.4 | 34.2 |
 | D at ff (ps) | −99.0 | −41.7 | −4.5 | 11.6 | 27.1 | 34.7 | 40.2 | 44.5 |
 
-The steps are 65, 43, 19, 18, 9, 6 and 5 ps at tt. They shrink faster than the 1/I law predicts, so the neighbour search after the fit matters. The first driver PMOS of 6.4 um makes the skew the same at the three processes within 20 ps, where the 3.2 um one had let ff's skew lie 60 ps above the others'. The 2 um latch PMOS and 15 um pulsed pull-downs speed the rising path, which made room to halve the starved stage's load: the window spans 166 ps of D at tt where it spanned 271 ps, and its null moved from codes 1, 2 and 0 to 4, 4 and 2 (Trimmed distortion across the corners, section The centred window). The project's row trim_code_centred holds the chosen code between 2 and 5 at every corner, and distortion_trimmed_centred the trimmed distortion within ±40 ps. The VDDH drift (about 60 ps per volt) leaves ss_cold 0.5 ps inside that, and 19 of 20 mismatch dies there outside it (`make mismatch`).
+The steps are 65, 43, 19, 18, 9, 6 and 5 ps at tt. They shrink faster than the 1/I law predicts, so the neighbour search after the fit matters. The first driver PMOS of 6.4 um makes the skew the same at the three processes within 20 ps, where the 3.2 um one had let ff's skew lie 60 ps above the others'. The 2 um latch PMOS and 15 um pulsed pull-downs speed the rising path, which made room to halve the starved stage's load: the window spans 166 ps of D at tt where it spanned 271 ps, and its null moved from codes 1, 2 and 0 to 4, 4 and 2 (Trimmed distortion across the corners, section The centred window). The project's row trim_code_centred holds the chosen code between 2 and 5 at every corner, and distortion_trimmed_centred the trimmed distortion within ±40 ps. The VDDH drift (about 60 ps per volt) leaves ss_cold 0.5 ps inside that, and 17 of 20 mismatch dies there outside it (`make mismatch`).
 
 ### Bias loss
 

@@ -11,7 +11,7 @@ With the trim window centred (section The centred window below), the trim choose
 | ss_cold | 4 | 10.3 | −39.5 |
 | ff_cold | 2 | −4.5 | −15.0 |
 
-ss_cold meets ±40 ps by 0.5 ps only, and with mismatch most dies there do not (Mismatch at the slow corners). Before the window was centred, with the lockout's series NMOS in the driver's first stage, the trim chose codes 1, 2, 2 and 0 and left −25.5, 26.7, −46.9 and −65.0 ps. Before the lockout it chose 2, 3, 3 and 1 and left 11.9, 16.7, −32.4 and 27.4 ps.
+ss_cold meets ±40 ps by 0.5 ps only, and with mismatch 17 of 20 dies there do not (Mismatch at the slow corners and ff_cold). Before the window was centred, with the lockout's series NMOS in the driver's first stage, the trim chose codes 1, 2, 2 and 0 and left −25.5, 26.7, −46.9 and −65.0 ps. Before the lockout it chose 2, 3, 3 and 1 and left 11.9, 16.7, −32.4 and 27.4 ps.
 
 The sections below trace the drift on the core before refresh, where the stretch was missed at ss_cold, and the attempts that followed. On that core (extracted, output PMOS at 250 um) the binding row was met with room:
 

@@ -297,6 +297,6 @@ Fix: the top cell places the lockout no higher than 1.5 um below the latch's vss
 
 ## Centred window still drifts with VDDH
 
-With the window centred, the trimmed distortion at ss_cold is −39.5 ps at the nominal die, inside the ±40 ps of the project's row by 0.5 ps, and 19 of 20 mismatch dies there read −66.9 to −37.3 ps (`make mismatch`). D falls by about 60 ps per volt of VDDH, because the rising q charges through a PMOS whose drive grows with VDDH while the falling q is discharged from VDDH, against the other latch PMOS, by pull-downs whose gates stay at VDDL. ss_hot (4.5 V) and ss_cold (5.5 V) are therefore about 75 ps apart at any code, and the null at ss lies midway between codes 3 and 4, so the dies split between them.
+With the window centred, the trimmed distortion at ss_cold is −39.5 ps at the nominal die, inside the ±40 ps of the project's row by 0.5 ps, and 17 of 20 mismatch dies there miss it, at −67.3 to −36.5 ps (`make mismatch`). D falls by about 60 ps per volt of VDDH, because the rising q charges through a PMOS whose drive grows with VDDH while the falling q is discharged from VDDH, against the other latch PMOS, by pull-downs whose gates stay at VDDL. ss_hot (4.5 V) and ss_cold (5.5 V) are therefore about 75 ps apart at any code, and the null at ss lies midway between codes 3 and 4, so the dies split between them.
 
 Not fixed. The 2 um latch PMOS removed the temperature term, and the wider pull-downs that would weaken the fight also load set and reset on both edges. The stretch (±80 ps) is met on every die.

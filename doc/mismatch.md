@@ -10,19 +10,21 @@ The target runs the distortion and function benches with `signoff sim runs/cross
 
 ## Results
 
-The run on the drawn macro with the centred trim window (commit f40216f, the lockout before its divider clamps, which do not touch these benches) took 6 min 1 s of wall time on 8 cores, beside another run of four simulations, for 60 samples of each bench, on 2026-12-22.
+The run on the final macro, with the centred trim window and the clamped lockout divider, took 8 min 27 s of wall time on 8 cores, beside another run of three simulations, for 60 samples of each bench, on 2026-12-22.
 
 | Figure | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|
-| trim code chosen at the trim condition | 3 on 10 samples, 4 on 9, 5 on 1 | the same dies | 2 on 15 samples, 3 on 5 |
-| residual at the trim condition | −10.2 to +10.4 ps | the same | −7.4 to +4.7 ps |
-| trimmed distortion | +14.7 to +35.2 ps | −66.9 to −37.3 ps (sample 15 worst) | −17.1 to −4.5 ps |
-| one sigma of the trimmed distortion | 6.2 ps | 8.3 ps | 3.6 ps |
+| trim code chosen at the trim condition | 3 on 9 samples, 4 on 10, 5 on 1 | the same dies | 2 on 15 samples, 3 on 5 |
+| residual at the trim condition | −10.3 to +10.3 ps | the same | −7.4 to +8.2 ps |
+| trimmed distortion | +14.1 to +38.5 ps | −67.3 to −36.5 ps (sample 8 worst) | −17.2 to −3.8 ps |
+| one sigma of the trimmed distortion | 7.2 ps | 9.3 ps | 4.4 ps |
 | samples outside ±80 ps | 0 | 0 | 0 |
-| samples outside ±40 ps | 0 | 19 | 0 |
+| samples outside ±40 ps | 0 | 17 | 0 |
 | missed edges in the function pattern | 0 | 0 | 0 |
 
-Every sample meets ±200 ps and the ±80 ps stretch, and misses no edge, and every die trims to a code between 2 and 5. At ss_cold only one die (−37.3 ps) meets the ±40 ps of the centred window, which the nominal run meets by 0.5 ps. The null at ss lies midway between codes 3 and 4 (D = −10.8 and +10.3 ps), so the dies split between them, and code 3 leaves −66.8 ps at ss_cold without mismatch. The mean over the samples is −54.2 ps. The drift that sets this is VDDH's (Trimmed distortion across the corners, section The centred window).
+Every sample meets ±200 ps and the ±80 ps stretch, and misses no edge, and every die trims to a code between 2 and 5. At ss_cold only three dies (−36.5 to −39.4 ps) meet the ±40 ps of the centred window, which the nominal run meets by 0.5 ps. The null at ss lies midway between codes 3 and 4 (D = −10.8 and +10.3 ps), so the dies split between them, and code 3 leaves −66.8 ps at ss_cold without mismatch. The mean over the samples is −50.1 ps. The drift that sets this is VDDH's (Trimmed distortion across the corners, section The centred window).
+
+A first run of the same target on the design before the divider's clamps, whose mismatch draws differ, gave +14.7 to +35.2, −66.9 to −37.3 and −17.1 to −4.5 ps, with 19 dies outside ±40 ps at ss_cold.
 
 Before the window was centred, the same run at the slow corners chose code 2 on every sample and gave +2.7 to +52.0 ps at ss_hot and −72.0 to −13.4 ps at ss_cold.
 
