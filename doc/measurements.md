@@ -20,7 +20,7 @@ Each target builds the extraction first if needed and runs `python3 -m gatedrive
 | bias_delay | benches/bias_open_delay.sp, benches/delay.sp | 8 | 32 s |
 | bond_wire | benches/bond_wire.sp | 15 | 3 min 19 s |
 
-The wall times are those of the runs that gave the figures below, on 2026-12-22, on the whole macro as drawn with the centred trim window: three simulations at a time on the shared 8-core machine, one target after another, beside runs of four other simulations. offset, steps, pulses and bias_delay ran on the lockout before its divider clamps (commit f40216f's design, whose delay and distortion runs match the final macro's to the fifth digit), and bond_wire on the final macro with the clamps. The corners load only the process section of the kit library, with typical passives. The macro's only kit passive is the lockout's poly divider. VDDH stays above the lockout's thresholds in every run except during the larger VDDH steps, which last 20 ns, well inside its filter time.
+The wall times are those of the runs that gave the figures below, on 2026-12-22, on the whole macro as drawn with the centred trim window: three simulations at a time on the shared 8-core machine, one target after another, beside runs of four other simulations. offset, steps, pulses and bias_delay first ran on the macro before the lockout's divider clamps, and were run again on the final macro with the clamps, which wrote the same CSV files. bond_wire ran on the final macro. The corners load only the process section of the kit library, with typical passives. The macro's only kit passive is the lockout's poly divider. VDDH stays above the lockout's thresholds in every run except during the larger VDDH steps, which last 20 ns, well inside its filter time.
 
 | Corner | Process | VDDL (V) | VDDH (V) | Temperature (C) |
 |---|---|---|---|---|
