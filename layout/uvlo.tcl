@@ -89,8 +89,8 @@ proc tie {inst {which {0}}} {
     }
 }
 
-# gate bar down or up the given ring side to the ring line, for a clamp held off
-proc tie_gate {inst side} {
+# gate bar down or up the given ring side to the ring line, which holds a clamp off
+proc hold_off {inst side} {
     lassign [get $inst gate] x1 y1 x2 y2
     set x [get $inst $side]
     set ring [get $inst ring]
@@ -427,8 +427,8 @@ draw_rect metal1 [get XPD left] [expr {$pring - 0.115}] [get XJH right] [expr {$
 
 foreach inst {XPD XPL XPA XPB XPF XPC XPO XNS2 XNA XNB XNC XNO XNF XNH XJTN XJTP XJH} { tie $inst }
 tie XJA {1}
-tie_gate XJA right
-foreach inst {XJTN XJTP XJH} { tie_gate $inst left }
+hold_off XJA right
+foreach inst {XJTN XJTP XJH} { hold_off $inst left }
 foreach inst {XCT XCE XCF} { tie $inst {0 1} }
 
 # STAGES
