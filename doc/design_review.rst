@@ -101,7 +101,7 @@ The plan was reviewed against the requirements before any circuit existed, and R
      - With 2 nH of bond wire on each supply, a gate edge dips VDDH − VSSH by 0.47 V at ss_hot to 0.86 V at ff_cold. An unfiltered lockout asserts in the dip, releases once the ringing decays, and refresh turns the gate on again, so the gate is chopped with the input static.
      - serious
      - Assertion is filtered, release is not. The comparator's output rises only on its load, a quarter of the divider current, and a filter stage after it discharges a 10/5 um NMOS gate (about 150 fF) through a 0.42/20 um NMOS and recharges it through a 2 um PMOS.
-     - The project's row uvlo_filter, the longest dip of VDDH from the corner's level to 2.5 V that leaves the lockout released, at least 100 ns: 182 ns (ff_cold) to 302 ns (ss_cold) on the extracted macro, and uvlo_filter_missed, no wider dip that leaves it released (0 at every corner). The uvlo_bounce bench at ss_hot with 2 nH on every supply pin and on the gate and 100 pF behind 0.2 ohm per supply pair: no gate edge with the input high and VDDH steady at 4.5 V for 12 us (uvlo_bounce_steady), exactly one rising edge with VDDH ramped at 0.2 V/us from 2.5 V through the release (uvlo_bounce_ramp), and no missed edge of the function pattern at 4.5 V (uvlo_bounce_pattern). The bounce case cannot tell a filtered lockout from an unfiltered one at ss_hot: the lockout releases on the ramp near 3.92 V (the uvlo bench's release at ss_hot), the gate's own edge then takes VDDH − VSSH on the die no lower than 3.73 V, still 0.41 V above the 3.32 V assert, and the comparator alone needs over 100 ns to assert (ramp_span_min_v of the bench, extracted macro). The lockout_filter fault (filter capacitor left out) is therefore caught by uvlo_gate_locked instead, because the capacitor also holds the lockout asserted while VDDH ramps up. Without it the gate follows VDDH to 1.57 to 1.78 V at every corner.
+     - The project's row uvlo_filter, the longest dip of VDDH from the corner's level to 2.5 V, with 2 ns edges, that leaves the lockout released, at least 100 ns: 182 ns (ff_cold) to 302 ns (ss_cold) on the extracted macro, and uvlo_filter_missed, no wider dip that leaves it released (0 at every corner). The uvlo_bounce bench at ss_hot with 2 nH on every supply pin and on the gate and 100 pF behind 0.2 ohm per supply pair: no gate edge with the input high and VDDH steady at 4.5 V for 12 us (uvlo_bounce_steady), exactly one rising edge with VDDH ramped at 0.2 V/us from 2.5 V through the release (uvlo_bounce_ramp), and no missed edge of the function pattern at 4.5 V (uvlo_bounce_pattern). The bounce case cannot tell a filtered lockout from an unfiltered one at ss_hot: the lockout releases on the ramp near 3.92 V (the uvlo bench's release at ss_hot), the gate's own edge then takes VDDH − VSSH on the die no lower than 3.73 V, still 0.41 V above the 3.32 V assert, and the comparator alone needs over 100 ns to assert (ramp_span_min_v of the bench, extracted macro). The lockout_filter fault (filter capacitor left out) is therefore caught by uvlo_gate_locked instead, because the capacitor also holds the lockout asserted while VDDH ramps up. Without it the gate follows VDDH to 1.57 to 1.78 V at every corner.
    * - R19
      - A lockout that holds q low with the input high leaves set on, both latch PMOS conduct 0.2 to 0.3 mA, and the down-shifter, with both of its NMOS off, keeps hi only on charge for 0.1 to 1 ms at 85 C.
      - minor

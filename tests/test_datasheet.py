@@ -143,7 +143,7 @@ def test_bond_wire_garbled_inductance_fails(inputs, tmp_path, capsys, value):
 
 def test_uvlo_table_at_each_corner(inputs, tmp_path):
     text = built_text(inputs, tmp_path)
-    assert "| Corner | Assert | Release | Hysteresis | Longest ignored dip | Current at 5.5 V |" in text
+    assert "| Corner | Assert | Release | Hysteresis | Longest ignored dip (2 ns edges) | Current at 5.5 V |" in text
     assert "| tt | 3.36 V | 3.77 V | 0.410 V | 222 ns | 0.71 uA |" in text
     assert "| ss_hot | 3.07 V | 3.48 V | 0.410 V | 302 ns | 0.60 uA |" in text
     assert "| ss_cold | 3.66 V | 4.13 V | 0.470 V | 302 ns | 0.58 uA |" in text

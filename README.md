@@ -49,7 +49,7 @@ The whole macro is drawn, with its undervoltage lockout. Every bench of the whol
 | uvlo_hysteresis (the project's own row) | at least 0.1 V | 0.45 V (ff_cold) | 0.55 V (ff_cold) | met |
 | uvlo_gate_locked (the project's own row) | at most 0.5 V below the assert | 0.015 V (ss_cold) | 0.023 V (ss_cold) | met |
 | uvlo_current (the project's own row) | at most 1 uA at 5.5 V | 0.86 uA (ff_cold) | 0.86 uA (ff_cold) | met |
-| uvlo_filter (the project's own row) | dips to 2.5 V of at least 100 ns ignored | 102 ns (ff_cold) | 182 ns (ff_cold) | met |
+| uvlo_filter (the project's own row) | dips to 2.5 V with 2 ns edges of at least 100 ns ignored | 102 ns (ff_cold) | 182 ns (ff_cold) | met |
 | uvlo_filter_missed (the project's own row) | no wider dip left unasserted | 0 | 0 | met |
 | uvlo_bounce_steady, uvlo_bounce_ramp, uvlo_bounce_pattern (the project's own rows, ss_hot) | 0, exactly 1 and 0 gate edges or misses | 0, 1, 0 | 0, 1, 0 | met |
 | core_delay_rise, core_delay_fall (core alone, signoff/core.toml) | at most 1.5 ns | | 1.22 and 1.26 ns (ss_hot, ss_cold) | met |
@@ -91,7 +91,7 @@ The refresh current is not zero in two cases, both outside normal switching:
 
 The driver is four tapered inverters from q to the gate pin, the first a NAND of q and the lockout's ok, with a copy of its first stage on qb so that both latch nodes carry the same load. The latch raises q through its 2 um PMOS, so the rising path is the slow one, and the driver is skewed towards the gate's rising edge to bring the skew into the trim window. Its first-stage PMOS is wide (6.4 um), because a narrow one made the falling edge slow down at ss alone and spread the null over three codes between the processes. The output stage carries about 60 mA at its peak into the 11 pF load. Its straps and the latch's own vddh and vssh wiring meet only in the pins, so the output current never flows in the latch's supply wiring.
 
-An undervoltage lockout holds the gate low while VDDH is too low to turn the switch fully on. It compares the gate voltage of a 5 V NMOS, biased near the density at which that voltage holds over temperature, with the tap of a 9 Mohm poly divider under a PMOS diode, so it needs no reference, and asserts at 3.32 to 3.45 V and releases at 3.92 to 4.06 V over the corners. It acts on the driver's first stage and not on the latch, so the latch keeps following the input, draws no current against a hold, and the gate takes its state as soon as the lockout releases. The comparator's output rises only on a quarter of the divider current and a filter stage follows it, so the assert ignores dips of VDDH to 2.5 V of up to 182 ns (ff_cold) to 302 ns (ss_cold), and the release waits for neither. It draws 0.58 to 0.86 uA from VDDH at 5.5 V (the uvlo bench, extracted, the run of the status table).
+An undervoltage lockout holds the gate low while VDDH is too low to turn the switch fully on. It compares the gate voltage of a 5 V NMOS, biased near the density at which that voltage holds over temperature, with the tap of a 9 Mohm poly divider under a PMOS diode, so it needs no reference, and asserts at 3.32 to 3.45 V and releases at 3.92 to 4.06 V over the corners. It acts on the driver's first stage and not on the latch, so the latch keeps following the input, draws no current against a hold, and the gate takes its state as soon as the lockout releases. The comparator's output rises only on a quarter of the divider current and a filter stage follows it, so the assert ignores dips of VDDH to 2.5 V with 2 ns edges of up to 182 ns (ff_cold) to 302 ns (ss_cold), counted at mid-level, and the release waits for neither. Dips with 10 ns edges inside those widths assert it. It draws 0.58 to 0.86 uA from VDDH at 5.5 V (the uvlo bench, extracted, the run of the status table).
 
 The macro holds no feedback amplifier. The trim stage's mirror is fed from the ibias pin, so there is no start-up state to show beyond the power-up, brown-out, bias-loss and lockout cases below, and no stability row applies. The lockout's comparator is biased from its own divider, and its start state on a VDDH ramp is set by capacitors on its shaper and filter nodes, which the uvlo bench's 1 us ramp from 0 V checks.
 
@@ -361,6 +361,6 @@ Before state refresh, powerup_low caught the swapped static pull-downs, because 
 - Switching is specified with vssh at vssl. The gate still follows the input with vssh 0.457 V above vssl at ss_cold and 0.984 V below it at ss_hot, the worst of each direction (`make offset`, extracted macro). The upper limit lies below the 0.5 V of the supply-step row, which holds the input static. The 2 um latch PMOS of the centred trim window took 59 mV off it at ss_cold. Past the upper limit a pulse that cannot flip the latch stays on for as long as the input holds, and drew up to 0.28 mA from VDDH (ss_cold, vssh 0.55 V above vssl, extracted core with the schematic driver and the 1 um latch PMOS, not rerun since), and the gate keeps its old level.
 - While VDDL returns after VDDH with the input high, set fights the monitor's hold for part of a 1 us VDDL ramp and draws up to 0.37 mA from VDDH (ff_cold, extracted macro). A faster VDDL ramp shortens the fight.
 - Bond wires on the supply pins ring with the die at every gate edge. With the same inductance on every supply pin and on the gate, and 100 pF behind 0.2 ohm per supply pair at the package, VDDH − VSSH on the die stays within 5.5 V up to 1.09 nH at tt and 6.14 nH at ss_hot. With VDDH at 5.5 V (ss_cold, ff_cold) it passes 5.5 V even with 0.5 nH, by 0.31 to 0.32 V, and with 2 nH it reaches 6.45 V at ff_cold (`make bond_wire`, extracted macro). The drawn lockout made these figures worse (1.98 nH, at least 10 nH and 6.15 V before it), because its deep n-well adds 284 fF from vddh to the substrate, which couples the two supply pairs' ringing (doc/failures.md). The function pattern was followed at every inductance tried. Short bond wires, decoupling at the package and VDDH below 5.5 V keep the 5 V devices within their rating.
-- The undervoltage lockout holds the gate low below 3.32 V (ss_hot) to 3.45 V (ss_cold) of VDDH − VSSH and lets it follow again above 3.92 to 4.06 V (3.00 to 3.69 V and up to 4.29 V over 20 mismatch samples of the lockout alone at each slow corner). Between the assert and the specification's 4.5 V the gate's high level is VDDH, so a switch rated for a 5 V drive is only partly enhanced there. Dips of VDDH to 2.5 V of up to 182 ns (ff_cold) to 302 ns (ss_cold) are ignored, so a supply that sags for less than that does not turn the switch off.
+- The undervoltage lockout holds the gate low below 3.32 V (ss_hot) to 3.45 V (ss_cold) of VDDH − VSSH and lets it follow again above 3.92 to 4.06 V (3.00 to 3.69 V and up to 4.29 V over 20 mismatch samples of the lockout alone at each slow corner). Between the assert and the specification's 4.5 V the gate's high level is VDDH, so a switch rated for a 5 V drive is only partly enhanced there. Dips of VDDH to 2.5 V with 2 ns edges of up to 182 ns (ff_cold) to 302 ns (ss_cold) are ignored. Dips with 10 ns edges inside those widths were seen to take the gate low after VDDH returned, so slower sags are not ridden through.
 - The kit's poly resistor model has false operating points at thousands of volts, where its resistance turns negative. Four off 5 V MOS clamp every node of the lockout's divider within a junction drop of the rails, so that state cannot form, and the configurations run with ngspice's default operating-point options. Every schematic mismatch sample of short_pulse and glitch at ss_cold now finishes, where one started with the tap at 4307 V before the clamps (note Mismatch samples that ngspice could not finish, in Design failures). The uvlo bench keeps Gear integration, because a mismatch sample once stopped on a time step too small with the trapezoidal rule, and that sample was not rerun without it.
 - The Verilog-A model holds the delays, the trim law, the output stage and the lockout (thresholds and filter time fixed at the extracted macro's tt figures, 3.37 V, 3.94 V and 220 ns), and none of the supply, power-up, bias-loss, refresh or short-pulse behaviour.

@@ -100,7 +100,7 @@ Limit, worst, place and status are as signoff reports them. Least to greatest sp
 | `uvlo_hysteresis` | The project's own row: release less assert | at least 0.1 V | 0.546 V at ff_cold | 0.546 to 0.612 | met | extracted macro |
 | `uvlo_gate_locked` | The project's own row: highest gate voltage of two instances, input high and at 1 MHz, while VDDH is more than 0.1 V below the lower of their asserts, on a 1 us ramp up from 0 V and on the slow sweep | at most 0.5 V | 0.0225 V at ss_cold | 0.0197 to 0.0225 | met | extracted macro |
 | `uvlo_current` | The project's own row: the lockout's static current from VDDH at 5.5 V | at most 1 uA | 0.862 uA at ff_cold | 0.578 to 0.862 | met | extracted macro |
-| `uvlo_filter` | The project's own row: the longest dip of VDDH from the corner's level to 2.5 V that leaves the lockout released | at least 100 ns | 182 ns at ff_cold | 182 to 302 | met | extracted macro |
+| `uvlo_filter` | The project's own row: the longest dip of VDDH from the corner's level to 2.5 V, with 2 ns edges, that leaves the lockout released | at least 100 ns | 182 ns at ff_cold | 182 to 302 | met | extracted macro |
 | `uvlo_filter_missed` | The project's own row: dips of VDDH to 2.5 V, wider than the narrowest that asserts the lockout, that leave it released | at most 0 | 0 at tt | 0 | met | extracted macro |
 | `uvlo_bounce_steady` | The project's own row: gate edges with 2 nH on every supply pin and on the gate, the input high and VDDH steady at 4.5 V for 12 us | at most 0 | 0 at ss_hot | 0 | met | extracted macro |
 | `uvlo_bounce_ramp` | The project's own row: gate edges with the same bond wires and the input high, VDDH ramped at 0.2 V/us from 2.5 V through the release to 4.5 V | at least 1, at most 1 | 1.00 at ss_hot | 1.00 | met | extracted macro |
@@ -288,9 +288,9 @@ Source: extracted macro, make bond_wire, run on 2026-12-22. "none" marks a corne
 
 ## Undervoltage lockout
 
-The lockout compares the gate voltage of a long 5 V NMOS with the tap of a 9 Mohm poly divider under a PMOS diode, so it needs no reference. The NMOS runs near the current density at which its gate voltage holds over temperature, which keeps the assert within about 0.15 V from 0 to 85 C. Below the assert it holds the gate low through the driver's first stage, a NAND of the latch node and the lockout's output, while the latch keeps following the input. Above the release the gate takes the latch's state again. Shorting the divider's bottom segment while locked out gives the hysteresis. The assert waits for the comparator's slow pull-up and for a filter stage, and the release does not, so a dip of VDDH shorter than the longest ignored dip leaves the gate switching. The figures are those of the last `signoff run`, the thresholds on the extracted macro, and the longest ignored dip (from the corner's VDDH to 2.5 V) and the current on the extracted lockout alone.
+The lockout compares the gate voltage of a long 5 V NMOS with the tap of a 9 Mohm poly divider under a PMOS diode, so it needs no reference. The NMOS runs near the current density at which its gate voltage holds over temperature, which keeps the assert within about 0.15 V from 0 to 85 C. Below the assert it holds the gate low through the driver's first stage, a NAND of the latch node and the lockout's output, while the latch keeps following the input. Above the release the gate takes the latch's state again. Shorting the divider's bottom segment while locked out gives the hysteresis. The assert waits for the comparator's slow pull-up and for a filter stage, and the release does not, so a dip of VDDH with 2 ns edges shorter than the longest ignored dip leaves the gate switching. Dips with 10 ns edges inside those widths take the gate low. The figures are those of the last `signoff run`, the thresholds on the extracted macro, and the longest ignored dip (from the corner's VDDH to 2.5 V) and the current on the extracted lockout alone.
 
-| Corner | Assert | Release | Hysteresis | Longest ignored dip | Current at 5.5 V |
+| Corner | Assert | Release | Hysteresis | Longest ignored dip (2 ns edges) | Current at 5.5 V |
 |---|---|---|---|---|---|
 | tt | 3.37 V | 3.94 V | 0.569 V | 222 ns | 0.70 uA |
 | ss_hot | 3.32 V | 3.92 V | 0.604 V | 262 ns | 0.59 uA |
