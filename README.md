@@ -361,6 +361,6 @@ Before state refresh, powerup_low caught the swapped static pull-downs, because 
 - Switching is specified with vssh at vssl. The gate still follows the input with vssh 0.457 V above vssl at ss_cold and 0.984 V below it at ss_hot, the worst of each direction (`make offset`, extracted macro). The upper limit lies below the 0.5 V of the supply-step row, which holds the input static. The 2 um latch PMOS of the centred trim window took 59 mV off it at ss_cold. Past the upper limit a pulse that cannot flip the latch stays on for as long as the input holds, and drew up to 0.28 mA from VDDH (ss_cold, vssh 0.55 V above vssl, extracted core with the schematic driver and the 1 um latch PMOS, not rerun since), and the gate keeps its old level.
 - While VDDL returns after VDDH with the input high, set fights the monitor's hold for part of a 1 us VDDL ramp and draws up to 0.37 mA from VDDH (ff_cold, extracted macro). A faster VDDL ramp shortens the fight.
 - Bond wires on the supply pins ring with the die at every gate edge. With the same inductance on every supply pin and on the gate, and 100 pF behind 0.2 ohm per supply pair at the package, VDDH − VSSH on the die stays within 5.5 V up to 1.09 nH at tt and 6.14 nH at ss_hot. With VDDH at 5.5 V (ss_cold, ff_cold) it passes 5.5 V even with 0.5 nH, by 0.31 to 0.32 V, and with 2 nH it reaches 6.45 V at ff_cold (`make bond_wire`, extracted macro). The drawn lockout made these figures worse (1.98 nH, at least 10 nH and 6.15 V before it), because its deep n-well adds 284 fF from vddh to the substrate, which couples the two supply pairs' ringing (doc/failures.md). The function pattern was followed at every inductance tried. Short bond wires, decoupling at the package and VDDH below 5.5 V keep the 5 V devices within their rating.
-- The undervoltage lockout holds the gate low below 3.32 V (ss_hot) to 3.45 V (ss_cold) of VDDH − VSSH and lets it follow again above 3.92 to 4.06 V (3.00 to 3.69 V and up to 4.29 V over 20 mismatch samples of the lockout alone at each slow corner). Between the assert and the specification's 4.5 V the gate's high level is VDDH, so a switch rated for a 5 V drive is only partly enhanced there. Dips of VDDH to 2.5 V with 2 ns edges of up to 182 ns (ff_cold) to 302 ns (ss_cold) are ignored. Dips with 10 ns edges inside those widths were seen to take the gate low after VDDH returned, so slower sags are not ridden through.
+- The undervoltage lockout holds the gate low below 3.32 V (ss_hot) to 3.45 V (ss_cold) of VDDH − VSSH and lets it follow again above 3.92 to 4.06 V (3.00 to 3.69 V and up to 4.29 V over 20 mismatch samples of the lockout alone at each slow corner). Between the assert and the specification's 4.5 V the gate's high level is VDDH, so a switch rated for a 5 V drive is only partly enhanced there. Dips of VDDH to 2.5 V with 2 ns edges of up to 182 ns (ff_cold) to 302 ns (ss_cold) are ignored. Dips with 10 ns edges inside those widths were seen to take the gate low after VDDH returned, so slower sags are not ridden through. The thresholds and dip widths are those of the uvlo bench on the extracted macro, and the mismatch spread that of uvlo_alone on the extracted lockout, both from the run of the status table.
 - The kit's poly resistor model has false operating points at thousands of volts, where its resistance turns negative. Four off 5 V MOS clamp every node of the lockout's divider within a junction drop of the rails, so that state cannot form, and the configurations run with ngspice's default operating-point options. Every schematic mismatch sample of short_pulse and glitch at ss_cold now finishes, where one started with the tap at 4307 V before the clamps (note Mismatch samples that ngspice could not finish, in Design failures). The uvlo bench keeps Gear integration, because a mismatch sample once stopped on a time step too small with the trapezoidal rule, and that sample was not rerun without it.
 - The Verilog-A model holds the delays, the trim law, the output stage and the lockout (thresholds and filter time fixed at the extracted macro's tt figures, 3.37 V, 3.94 V and 220 ns), and none of the supply, power-up, bias-loss, refresh or short-pulse behaviour.
